@@ -1,0 +1,35 @@
+* =============================================================================
+* fixture.inc -- supplies, reference, loads and clock of the benches
+* =============================================================================
+
+* supplies
+* The bench buffers run from their own source so that only the converter
+* counts in the power figure.
+VDD      vdd       0          {vdd}
+VDDB     vddb      0          {vdd}
+
+* reference current
+IREF     vdd       iref_src   62.75u
+RREF     vdd       iref_src   1meg
+VIREF    iref_src  iref       0
+
+* output loads
+ROUTP    vdd       outp_sense 50
+VOUTP    outp_sense outp      0
+COUTP    outp      0          2p
+ROUTN    vdd       outn_sense 50
+VOUTN    outn_sense outn      0
+COUTN    outn      0          2p
+
+* clock: rises at 2.5 ns, falls at 5 ns, 200 MHz
+VCLK     clk_src   0  PULSE(0 {vdd} 2.45n 100p 100p 2.4n 5n)
+XBUFCLK  clk_src   0  0  vddb  vddb  clk    sky130_fd_sc_hd__clkbuf_8
+
+* reset: low across the first rising edge
+VRST     rst_src   0  PWL(0 0 4.95n 0 5.05n {vdd})
+XBUFRST  rst_src   0  0  vddb  vddb  rst_n  sky130_fd_sc_hd__buf_2
+
+* converter
+XDUT     vdd 0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn  dalsteer
+
+.func bit(c,b) {floor(c/pow(2,b)) - 2*floor(c/pow(2,b+1))}

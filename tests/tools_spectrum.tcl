@@ -1,0 +1,100 @@
+# =============================================================================
+# tools_spectrum.tcl -- SFDR and SNDR tests
+# =============================================================================
+
+set pi [expr {acos(-1.0)}]
+set harmonic [expr {pow(10.0, -46.0 / 20.0)}]
+
+# -----------------------------------------------------------------------------
+# Sample records
+# -----------------------------------------------------------------------------
+
+test spectrum_quantised_sine {
+    set samples {}
+    for {set n 0} {$n < 128} {incr n} {
+        lappend samples [expr {round(127.5 + 127.5 * sin(2 * $pi * 11 * $n / 128.0 + 1.0))}]
+    }
+    set result [spectrum::analyse $samples 11]
+    expect {[near [dict get $result sndr_db] 49.9 1.0]}
+    expect {[dict get $result sfdr_db] > [dict get $result sndr_db]}
+}
+
+test spectrum_fifth_harmonic {
+    set samples {}
+    for {set n 0} {$n < 128} {incr n} {
+        lappend samples [expr {sin(2 * $pi * 11 * $n / 128.0)
+                               + $harmonic * sin(2 * $pi * 55 * $n / 128.0 + 0.4)}]
+    }
+    set result [spectrum::analyse $samples 11]
+    expect {[near [dict get $result sfdr_db] 46.0 0.2]}
+    expect {[dict get $result spur_bin] == 55}
+}
+
+test spectrum_worst_spur_either_order {
+    foreach {first second worst} {-50.0 -60.0 20 -60.0 -50.0 33} {
+        set samples {}
+        for {set n 0} {$n < 256} {incr n} {
+            lappend samples [expr {sin(2 * $pi * 11 * $n / 256.0)
+                                   + pow(10.0, $first / 20.0) * sin(2 * $pi * 20 * $n / 256.0)
+                                   + pow(10.0, $second / 20.0) * sin(2 * $pi * 33 * $n / 256.0)}]
+        }
+        set result [spectrum::analyse $samples 11]
+        expect {[dict get $result spur_bin] == $worst}
+        expect {[near [dict get $result sfdr_db] 50.0 0.05]}
+        expect {[near [dict get $result sndr_db] 49.586 0.05]}
+    }
+}
+
+test spectrum_refuses_bad_records {
+    expect {[catch {spectrum::analyse [lrepeat 128 0.0] 11}]}
+    expect {[catch {spectrum::analyse [lrepeat 127 1.0] 11}]}
+    expect {[catch {spectrum::analyse [lrepeat 128 1.0] 65}]}
+}
+
+# -----------------------------------------------------------------------------
+# Waveform with clock-to-output delay
+# -----------------------------------------------------------------------------
+
+# Delay 1.4 ns and a 50 ps pole. The lead-in ends on the last sine code, so
+# that the first sample window sees the same step as in a repeated record.
+set sine_record {}
+for {set n 0} {$n < 128} {incr n} {
+    lappend sine_record [expr {round(127.5 + 127.0 * sin(2 * $pi * 11 * $n / 128.0 + 1.0)
+                                    + 127.0 * $harmonic * sin(2 * $pi * 55 * $n / 128.0))}]
+}
+set sine_codes [concat [list 0 255 0 [lindex $sine_record end]] $sine_record]
+set sine_file [synth [file join $work sine_delay.dat] [lmap code $sine_codes {expr {$code * $lsb}}] \
+    -td 1.4e-9 -tau 50e-12 -fine_span 2.5e-9 -tail 4e-9]
+
+test sine_script_measures_delay {
+    set run [tool sine.tcl $sine_file -codes $sine_codes -lead 4 -points 128 -bin 11]
+    expect {[near [figure $run sfdr_db] 46.0 0.5]}
+    expect {[near [figure $run delay_ns] [expr {1.4 + 0.05 * log(1 / 0.9)}] 0.002]}
+    expect {[figure $run spur_bin] == 55}
+    expect {[figure $run sndr_db] < [figure $run sfdr_db]}
+}
+
+test sine_without_delay_reads_low_passed {
+    set wave [wave::read $sine_file]
+    set edges [wave::clock_edges $wave]
+    set samples [spectrum::samples [dict get $wave time] [dict get $wave vd] $edges \
+                     [wave::period $edges] 0.0 4 128]
+    expect {[dict get [spectrum::analyse $samples 11] sfdr_db] > 51.0}
+}
+
+test sine_script_refuses {
+    expect {[refused [tool sine.tcl [file join $work absent.dat] -codes $sine_codes -lead 4 -points 128 -bin 11]]}
+    expect {[refused [tool sine.tcl $sine_file -codes $sine_codes -lead 4 -points 128]]}
+    expect {[refused [tool sine.tcl $sine_file -codes $sine_codes -lead 4 -points 256 -bin 11]]}
+    expect {[refused [tool sine.tcl $sine_file -codes "0 255 x" -lead 4 -points 128 -bin 11]]}
+    expect {[refused [tool sine.tcl $sine_file -codes "0 255" -lead 4 -points 128 -bin 11]]}
+    expect {[refused [tool sine.tcl [file join $cases garbled.dat] -codes $sine_codes -lead 4 -points 128 -bin 11]]}
+    expect {[refused [tool sine.tcl [file join $cases no_vd.dat] -codes $sine_codes -lead 4 -points 128 -bin 11]]}
+}
+
+test sine_script_needs_large_step {
+    set codes [concat {0 100 0 100} $sine_record]
+    set path [synth [file join $work sine_small_lead.dat] [lmap code $codes {expr {$code * $lsb}}] \
+        -td 1.4e-9 -tau 50e-12 -fine_span 2.5e-9 -coarse 100e-12 -tail 4e-9]
+    expect {[refused [tool sine.tcl $path -codes $codes -lead 4 -points 128 -bin 11]]}
+}
