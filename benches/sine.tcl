@@ -45,7 +45,7 @@ set lines [list "* sine -- coherent sine at fs x $cycles/$points" \
 lappend lines {*}[sequence::data_sources $codes]
 lappend lines ".control" \
     "save v(outp) v(outn) v(clk) i(vdd)" \
-    "tran 20p $stop" \
+    "tran 20p $stop 0 100p" \
     "meas tran supply_a avg i(vdd) from=$from to=$to" \
     "let vd = v(outn) - v(outp)" \
     "let clk = v(clk)" \

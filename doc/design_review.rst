@@ -1,0 +1,88 @@
+=============================
+Dalsteer Design Review Record
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before any design work by reviewers who had no part in
+it. Each row below is a fault that they showed with a failing case, together
+with the fix that the plan took and the run or test that now covers it. The
+last row came from a second reading of the plan, made after the first cut was
+started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 8 26 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Glitch measurement
+     - Taken against an ideal step, a clean single-pole 8 LSB step with
+       tau = 115 ps scored 0.50 pV.s, so a real 0.82 pV.s midscale glitch
+       read 1.77 and passed the limit of 2.
+     - High
+     - Each impulse is taken against a single-pole step of the transition's
+       own size, with delay and time constant fitted to the settled tail of
+       the 64 to 72 step in the same run.
+     - Glitch tests (clean 8 LSB step near zero, 1 LSB step with a 7 LSB,
+       100 ps pulse at 0.55 pV.s), glitch bench
+   * - Full-scale reference
+     - With 1 Mohm across the IREF source the pin carries about 2 % more than
+       the nominal current at the fast corner, so a mirror 5.5 % low read
+       3.6 % and passed.
+     - High
+     - A 0 V source in series with the IREF pin, and each side judged
+       against 255/8 times the measured pin current.
+     - Full-scale tests (pin 2 % off nominal), fullscale bench
+   * - Ramp time
+     - At about 9 s of CPU per clock period the 256-code ramp needs 33 to
+       39 minutes and is stopped at 30.
+     - High
+     - Four segments of 64 steps, each measuring codes 0 and 255 itself.
+       Bench minutes are set to twice the measured time.
+     - Ramp bench at segments 0 to 3, CPU time in the README
+   * - Switch headroom
+     - A 0.15 um lvt switch put the common source at 0.75 V at ss, 1.62 V,
+       -40 C, 0.1 V above the cascode's minimum drain, and the crossing
+       pulled it lower.
+     - High
+     - Switches of L = 0.5 um, cascode Vdsat near 0.13 V, driver crossing at
+       1.3 V or higher.
+     - s_min_v of the settle bench at the slow corner
+   * - Decoder timing
+     - With the decoder after the register the path came to 2.2 to 2.4 ns
+       against the 2.1 ns left in the half period at ss_n40C_1v60.
+     - High
+     - The decoder sits ahead of the register and has a whole period.
+     - Transistor benches at the slow corner, flow slack rows (not built)
+   * - Settling budget
+     - A fan-out of about 35 on each clock phase and the latch with its high
+       crossing took 0.35 ns more than budgeted, leaving about 0.2 ns.
+     - Medium
+     - Clock driver tapered at fan-out 4 or less, budget of 0.60, 0.55 and
+       0.30 ns with 0.32 ns of margin.
+     - Settle bench at the slow corner
+   * - Output-impedance target
+     - 0.1 % compression and 3.2 Mohm per unit were asked together, but
+       255 x 50 ohm / 3.2 Mohm is 0.4 %.
+     - Medium
+     - One target, 3.2 Mohm per unit up to 52 MHz.
+     - AC runs of one cell of each size for the model (not built)
+   * - Bias power
+     - The bias draws IREF and its VCN branch, about 0.23 mW, not 0.15 mW.
+     - Minor
+     - Budget corrected to 6.2 mW in all.
+     - Power figure of the sine bench
+   * - Spectrum sample window
+     - A sample started at the retiming edge mixes 28 % of the previous code
+       at the slow corner, a low-pass that takes 6.4 dB from the 5th
+       harmonic at 55/128 and would fail an ideal converter near Nyquist.
+     - High
+     - Each one-period window starts at the retiming edge plus the
+       clock-to-output delay measured in the same run, on the lead-in
+       full-scale step.
+     - Spectrum tests (1.4 ns delayed single-pole case), sine bench
