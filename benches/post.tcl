@@ -25,11 +25,15 @@ switch -- [lindex $argv 0] {
         set command [list [file join $tools glitch_meas.tcl] $wave -codes [sequence::glitch]]
     }
     ramp {
-        if {![info exists env(SIGNOFF_SEGMENT)] || ![string is integer -strict $env(SIGNOFF_SEGMENT)]} {
-            puts stderr "post: the ramp needs SIGNOFF_SEGMENT"
+        # signoff passes the segment as a real number, such as 2.0
+        if {![info exists env(SIGNOFF_SEGMENT)] || ![string is double -strict $env(SIGNOFF_SEGMENT)]
+                || $env(SIGNOFF_SEGMENT) != int($env(SIGNOFF_SEGMENT)) || $env(SIGNOFF_SEGMENT) < 0
+                || $env(SIGNOFF_SEGMENT) > 3} {
+            puts stderr "post: the ramp needs SIGNOFF_SEGMENT, a whole number from 0 to 3"
             exit 1
         }
-        set command [list [file join $tools ramp.tcl] $wave -codes [sequence::ramp $env(SIGNOFF_SEGMENT)]]
+        set segment [expr {int($env(SIGNOFF_SEGMENT))}]
+        set command [list [file join $tools ramp.tcl] $wave -codes [sequence::ramp $segment]]
     }
     default {
         puts stderr "post: no bench [lindex $argv 0]"
