@@ -26,3 +26,21 @@ bench the output disturbance fell from 0.37 mV to 0.09 mV peak to peak per
 cell, and the settle bench at typical then read 0.80 ns in both directions.
 The clock lines carry 1.5 um more gate per latch, which moved the slow-corner
 crossing from 0.45 to 0.48 ns after the CLK pin edge.
+
+2. Bias drift after a random start
+==================================
+
+The first full-scale run at the slow corner read 1.12 % on the OUTP side and
+0.36 % on the OUTN side, while a DC operating point of the same bias, array
+and switches read -0.16 %. VBN fell by 2.6 mV and VCN by 20 mV over the
+50 ns of the run, so the unit currents drifted down throughout it.
+
+Cause. The operating point of the whole converter leaves every latch in
+whatever state the solver finds, some of them half way. The first clock edges
+then move all 34 common-source nodes at once, and the kick reaches VBN and
+VCN through the cascodes. VBN recovers with about 35 ns (17 pF of unit gates
+against the reference group's 0.5 mS) and VCN with about 130 ns.
+
+Fix. The benches give the operating point hints for the reset state (T1 to
+T16 on), so the run starts where the reset leaves the converter. The
+full-scale run at the slow corner then read 0.0014 %.

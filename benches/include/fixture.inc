@@ -22,7 +22,7 @@ VOUTN    outn_sense outn      0
 COUTN    outn      0          2p
 
 * clock: rises at 2.5 ns, falls at 5 ns, 200 MHz
-VCLK     clk_src   0  PULSE(0 {vdd} 2.45n 100p 100p 2.4n 5n)
+VCLK     clk_src   0  PWL(0 0 2.45n 0 2.55n {vdd} 4.95n {vdd} 5.05n 0 7.45n 0) r=2.45n
 XBUFCLK  clk_src   0  0  vddb  vddb  clk    sky130_fd_sc_hd__clkbuf_8
 
 * reset: low across the first rising edge
@@ -31,5 +31,7 @@ XBUFRST  rst_src   0  0  vddb  vddb  rst_n  sky130_fd_sc_hd__buf_2
 
 * converter
 XDUT     vdd 0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn  dalsteer
+
+.include benches/include/reset_state.inc
 
 .func bit(c,b) {floor(c/pow(2,b)) - 2*floor(c/pow(2,b+1))}
