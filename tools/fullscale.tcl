@@ -14,12 +14,7 @@ namespace eval fullscale {}
 # field after "=" (measure lines carry from= and to= after it). A later line
 # overrides an earlier one.
 proc fullscale::read {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [wave::text $path]
 
     set values [dict create]
     foreach line [split $text \n] {

@@ -131,11 +131,7 @@ proc glitch::measure {path codes} {
     set reference [find $codes 64 72]
     set midscale [find $codes 127 128]
 
-    set wave [wave::read $path]
-    set time [wave::column $wave time]
-    set vd [wave::column $wave vd]
-    set edges [wave::clock_edges $wave]
-    set period [wave::period $edges]
+    lassign [wave::run $path] time vd edges period
     set levels [wave::levels $time $vd $edges $period]
 
     lassign [step_levels $levels $reference 64 72] v0 v1

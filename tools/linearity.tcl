@@ -81,10 +81,7 @@ proc linearity::largest {values} {
 # -----------------------------------------------------------------------------
 
 proc linearity::measure {path codes} {
-    set wave [wave::read $path]
-    set time [wave::column $wave time]
-    set vd [wave::column $wave vd]
-    set edges [wave::clock_edges $wave]
-    set levels [wave::levels $time $vd $edges [wave::period $edges]]
+    lassign [wave::run $path] time vd edges period
+    set levels [wave::levels $time $vd $edges $period]
     return [analyse [code_levels $codes $levels]]
 }

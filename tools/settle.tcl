@@ -47,11 +47,7 @@ proc settle::settling {time vd edge period final band} {
 # -----------------------------------------------------------------------------
 
 proc settle::measure {path codes} {
-    set wave [wave::read $path]
-    set time [wave::column $wave time]
-    set vd [wave::column $wave vd]
-    set edges [wave::clock_edges $wave]
-    set period [wave::period $edges]
+    lassign [wave::run $path] time vd edges period
     set levels [wave::levels $time $vd $edges $period]
 
     set result [dict create]

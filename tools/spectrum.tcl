@@ -176,11 +176,7 @@ proc spectrum::measure {path codes lead points bin} {
     if {[llength $codes] < $lead} {
         error "codes cover [llength $codes] periods, lead-in needs $lead"
     }
-    set wave [wave::read $path]
-    set time [wave::column $wave time]
-    set vd [wave::column $wave vd]
-    set edges [wave::clock_edges $wave]
-    set period [wave::period $edges]
+    lassign [wave::run $path] time vd edges period
     set levels [wave::levels $time $vd [lrange $edges 0 $lead-1] $period]
     if {[llength $levels] < $lead} {
         error "data ends inside the lead-in"

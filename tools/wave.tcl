@@ -30,14 +30,19 @@ proc wave::finite {value} {
 # Reading
 # -----------------------------------------------------------------------------
 
-# Returns a dict of column name -> list of values, in file order.
-proc wave::read {path} {
+proc wave::text {path} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return $text
+}
+
+# Returns a dict of column name -> list of values, in file order.
+proc wave::read {path} {
+    set text [text $path]
 
     set names {}
     set columns {}
@@ -136,6 +141,13 @@ proc wave::period {edges} {
         error "need at least 2 clock edges, found $count"
     }
     return [expr {([lindex $edges end] - [lindex $edges 0]) / ($count - 1)}]
+}
+
+# Time, output, retiming edges and clock period of a bench's wrdata file
+proc wave::run {path} {
+    set wave [read $path]
+    set edges [clock_edges $wave]
+    return [list [column $wave time] [column $wave vd] $edges [period $edges]]
 }
 
 # -----------------------------------------------------------------------------

@@ -17,26 +17,31 @@ load tied to VDD.
 
 ## 1. Results
 
-The figures below come from the transistor benches of the schematic, with estimated wire loads
-and no layout, at the typical corner (tt, 1.8 V, 27 C). Each was printed by the run named beside
-it. Figures at the slow and fast corners are printed by CI and listed in `signoff/pending` where
-they miss.
+The figures below were printed by one CI run of commit c5e1180 on this project's eight-core
+machine (`signoff run signoff/dalsteer.toml`). Every one comes from a transistor bench of the
+schematic, with estimated wire loads and no layout. The corners are tt (1.8 V, 27 C), slow (ss,
+1.62 V, -40 C) and fast (ff, 1.98 V, 125 C).
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| SFDR at fs x 11/128 | @SFDR@ dB | at least 50 dB | `signoff sim signoff/dalsteer.toml sine --corner tt` |
-| Total power, 200 MS/s | @POWER@ mW | at most 11 mW | same run |
-| Ramp, smallest step | 0.998 LSB | at least 0 | `signoff sim signoff/dalsteer.toml ramp --corner tt --at segment=0,1,2,3` |
-| Ramp, worst DNL | 0.002 LSB | at most 0.5 LSB | same run |
-| Midscale glitch ratio | 1.00 | at most 2 | `signoff sim signoff/dalsteer.toml glitch --corner tt` |
-| Full-scale settling | 0.80 ns | at most 2.5 ns | `signoff sim signoff/dalsteer.toml settle --corner tt` |
-| Full-scale error | 0.013 % | at most 5 % | `signoff sim signoff/dalsteer.toml fullscale --corner tt` |
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| SFDR at fs x 11/128 (dB) | 59.0 | 59.2 | 58.9 | at least 50 |
+| SNDR at fs x 11/128 (dB) | 50.0 | 49.5 | 50.1 | none |
+| Total power at 200 MS/s (mW) | 4.59 | 4.02 | 5.32 | at most 11, at tt |
+| Midscale glitch ratio | 1.05 | 1.15 | 0.90 | at most 2 |
+| Full-scale settling (ns) | 0.80 | 1.15 | 0.75 | at most 2.5 |
+| Lowest common source of T16 while settling (V) | 0.95 | 0.74 | 1.15 | at least 0.5 (plan) |
+| Full-scale error, worse side (%) | 0.013 | 0.001 | 0.049 | at most 5 |
+| Ramp, smallest step (LSB) | 0.998 | | | at least 0, at tt |
+| Ramp, worst DNL (LSB) | 0.002 | | | at most 0.5, at tt |
 
-The ramp at typical has no mismatch, so its DNL says only that the array, switches and timing add
-no systematic error. The mismatch yield and the model are not built yet.
+These runs have no mismatch, so the ramp's DNL says only that the array, switches and timing add
+no systematic error. The mismatch yield, the model, the logic's bench and flow and the drawn array
+are not built yet. `signoff/pending` lists them, and the verdict of the run was SIGNOFF OPEN.
 
-A whole-converter transient of about 2,900 MOSFETs takes about @CPU@ s of CPU per clock period on
-one thread with KLU (the sine run above). The sine bench runs for 135 periods.
+A whole-converter transient has about 2,900 MOSFETs. With KLU on one thread it took 5.5 s of CPU
+per clock period at tt when run alone (the 135-period sine took 744 s), and 8.2 s per period of
+wall time with eight benches sharing the eight cores in CI. The CI run took 1290 s in all, of
+which the slow-corner sine took 21 minutes.
 
 ## 2. Use
 
