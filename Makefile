@@ -4,7 +4,7 @@
 
 CONFIG := signoff/dalsteer.toml
 
-.PHONY: all generate check-generated test sine signoff clean
+.PHONY: all generate check-generated test blocks sine signoff clean
 
 all: logic
 
@@ -29,6 +29,11 @@ check-generated: generate
 
 test: logic-rtl
 	tclsh tests/run.tcl
+
+# block benches at tt, outside sign-off
+blocks: logic-bench
+	cd benches/blocks && ngspice -b latch_tt.sp
+	cd benches/blocks && ngspice -b clock_tt.sp
 
 sine: logic
 	signoff sim $(CONFIG) sine --corner tt

@@ -8,6 +8,8 @@
 * CK chain, three stages
 * -----------------------------------------------------------------------------
 
+* Each stage is about 2.5 times the last. The last drives 34 latches, about
+* 120 um of clocked gate, and 200 um of line. P is 2.5 times N for equal edges.
 XA1N   A1   CLK  VSS  VSS  sky130_fd_pr__nfet_01v8  W=1.7  L=0.15 nf=1
 +      ad=0.493  as=0.493  pd=3.98  ps=3.98
 XA1P   A1   CLK  VDD  VDD  sky130_fd_pr__pfet_01v8  W=4.25 L=0.15 nf=1
@@ -25,6 +27,7 @@ XA3P   CK   A2   VDD  VDD  sky130_fd_pr__pfet_01v8  W=24.0 L=0.15 nf=1
 * CKB chain, two stages
 * -----------------------------------------------------------------------------
 
+* same output stage as CK, so both lines see the same drive
 XB1N   B1   CLK  VSS  VSS  sky130_fd_pr__nfet_01v8  W=2.8  L=0.15 nf=1
 +      ad=0.812  as=0.812  pd=6.18  ps=6.18
 XB1P   B1   CLK  VDD  VDD  sky130_fd_pr__pfet_01v8  W=7.0  L=0.15 nf=1

@@ -18,6 +18,7 @@ XDP    DB   D    VDD  VDD  sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1
 * -----------------------------------------------------------------------------
 
 * clocked inverters D -> MB, DB -> M
+* Minimum sizes, because the master has half a period to settle.
 XMNA   MB   D    TM   VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNB   M    DB   TM   VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1
@@ -31,7 +32,7 @@ XMPB   M    DB   HM   VDD  sky130_fd_pr__pfet_01v8      W=0.5  L=0.15 nf=1
 XMPT   HM   CK   VDD  VDD  sky130_fd_pr__pfet_01v8      W=0.5  L=0.15 nf=1
 +      ad=0.145  as=0.145  pd=1.58 ps=1.58
 
-* keeper
+* keeper, long and narrow so that the clocked inverters overwrite it
 XMKN1  M    MB   VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.3  nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKN2  MB   M    VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.3  nf=1
@@ -67,7 +68,7 @@ XSPTB  Q    CKB  HSB  VDD  sky130_fd_pr__pfet_01v8      W=1.5  L=0.15 nf=1
 XSPB   HSB  MB   VDD  VDD  sky130_fd_pr__pfet_01v8      W=1.5  L=0.15 nf=1
 +      ad=0.435  as=0.435  pd=3.58 ps=3.58
 
-* keeper
+* keeper, long and narrow so that the clocked inverters overwrite it
 XSKN1  Q    QB   VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.3  nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSKN2  QB   Q    VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.3  nf=1
@@ -81,6 +82,8 @@ XSKP2  QB   Q    VDD  VDD  sky130_fd_pr__pfet_01v8_hvt  W=0.42 L=0.3  nf=1
 * Switch gate drivers
 * -----------------------------------------------------------------------------
 
+* Sized for about 30 fF of switch gate and wire each. Larger drivers loaded
+* the slave and delayed the crossing.
 XGPN   GP   QB   VSS  VSS  sky130_fd_pr__nfet_01v8      W=1.5  L=0.15 nf=1
 +      ad=0.435  as=0.435  pd=3.58 ps=3.58
 XGPP   GP   QB   VDD  VDD  sky130_fd_pr__pfet_01v8      W=3.0  L=0.15 nf=1

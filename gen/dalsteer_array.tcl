@@ -134,6 +134,12 @@ puts "*"
 puts ""
 puts ".subckt dalsteer_array [join $ports]"
 puts ""
+puts "* Source W=$source_w L=$source_l: 8.1 um2 of gate at about 0.25 V overdrive, for"
+puts "* the 1.4 % unit matching that the linearity yield needs."
+puts "* Cascode W=$cascode_w L=$cascode_l: Vdsat about 0.13 V, which keeps the group drain"
+puts "* inside the 0.5 V minimum of the headroom budget."
+puts "* Dummies have every terminal on VSS."
+puts ""
 
 set counts [dict create]
 set source_j  [junction $source_w]

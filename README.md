@@ -56,6 +56,7 @@ make test     # measurement and logic tests, ending 'N passed, N failed'
 sign-off tool, which must be installed. The sign-off of the whole configuration is `make signoff`
 (`signoff run signoff/dalsteer.toml`). Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which CI prints.
+The block benches of the logic, the retiming latch and the clock driver run with `make blocks`.
 
 The tools used are ngspice 45, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib and the
 SKY130 PDK under `$PDK_ROOT`.
