@@ -27,7 +27,7 @@ check-generated: generate
 # Tests and benches
 # -----------------------------------------------------------------------------
 
-test: logic-rtl
+test: logic-rtl logic-gl
 	tclsh tests/run.tcl
 
 # block benches at tt, outside sign-off
