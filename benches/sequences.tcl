@@ -111,6 +111,17 @@ proc sequence::data_sources {codes} {
     return $lines
 }
 
+# Control lines that write the differential output and the clock pin for the
+# measurement procedures
+proc sequence::waveform_lines {} {
+    return [list \
+        "let vd = v(outn) - v(outp)" \
+        "let clk = v(clk)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata wave.txt vd clk"]
+}
+
 proc sequence::stop_time {codes} {
     variable period
     # the last code's whole period, with room for the output delay

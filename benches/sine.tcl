@@ -47,11 +47,7 @@ lappend lines ".control" \
     "save v(outp) v(outn) v(clk) i(vdd)" \
     "tran 20p $stop 0 100p" \
     "meas tran supply_a avg i(vdd) from=$from to=$to" \
-    "let vd = v(outn) - v(outp)" \
-    "let clk = v(clk)" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "wrdata wave.txt vd clk" \
+    {*}[sequence::waveform_lines] \
     ".endc" \
     ".end"
 set deck [file join $folder sine.sp]

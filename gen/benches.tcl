@@ -24,13 +24,7 @@ proc write_deck {name title codes control {largest_step 100p}} {
     close $channel
 }
 
-set waveform {
-let vd = v(outn) - v(outp)
-let clk = v(clk)
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt vd clk
-}
+set waveform "\n[join [sequence::waveform_lines] \n]\n"
 
 # -----------------------------------------------------------------------------
 # Full scale
