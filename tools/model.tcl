@@ -1,0 +1,236 @@
+# =============================================================================
+# model.tcl -- cell currents and the model's static transfer
+# =============================================================================
+
+source [file join [file dirname [info script]] linearity.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # cell order of the model's current file
+    variable groups {}
+    for {set k 1} {$k <= 31} {incr k} {
+        lappend groups T$k
+    }
+    lappend groups B0 B1 B2
+
+    variable sources {
+        model/dalsteer_transfer_tb.sv
+        model/dalsteer_model.sv
+        rtl/dalsteer_logic.sv
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Cell currents
+# -----------------------------------------------------------------------------
+
+# A current file holds one "GROUP AMPERES" line for each of the 34 groups, in
+# any order. Blank lines and lines starting with # are skipped.
+proc model::read_currents {path} {
+    variable groups
+    set text [wave::text $path]
+
+    set currents [dict create]
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            error "$path line $row: expected a group and a current: '$line'"
+        }
+        lassign $fields group text
+        if {[lsearch -exact $groups $group] < 0} {
+            error "$path line $row: unknown group '$group'"
+        }
+        if {[dict exists $currents $group]} {
+            error "$path line $row: group $group given twice"
+        }
+        set value [wave::number $text]
+        if {$value eq ""} {
+            error "$path line $row: current of $group is not a number: '$text'"
+        }
+        if {$value < 0.0} {
+            error "$path line $row: current of $group is negative ($value)"
+        }
+        dict set currents $group $value
+    }
+    return [check_currents $currents $path]
+}
+
+proc model::check_currents {currents what} {
+    variable groups
+    set missing [lmap group $groups {
+        if {[dict exists $currents $group]} continue
+        set group
+    }]
+    if {[llength $missing] > 0} {
+        error "$what: no current for [join $missing {, }]"
+    }
+    return $currents
+}
+
+proc model::write_currents {currents path} {
+    variable groups
+    set lines {}
+    foreach group $groups {
+        lappend lines [format "%s %.12e" $group [dict get $currents $group]]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+
+# ngspice turns a failed operating point into a transient one without an
+# error, so its fallback messages are refused here.
+proc model::operating_point {path} {
+    variable groups
+    set text [wave::text $path]
+
+    foreach pattern {
+        {(?m)^\s*(Error|ERROR|Fatal)\b[^\n]*}
+        {(?i)error:[^\n]*}
+        {(?i)transient op[^\n]*}
+        {(?i)gmin stepping failed}
+        {(?i)source stepping failed}
+        {(?i)no convergence[^\n]*}
+        {(?i)iteration limit reached}
+        {(?i)simulation\(s\) aborted}
+        {Timestep too small}
+    } {
+        if {[regexp $pattern $text line]} {
+            error "$path: operating point failed: [string trim $line]"
+        }
+    }
+
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*i\(v([a-z0-9]+)\)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set values [string toupper $name] $value
+        }
+    }
+
+    set currents [dict create]
+    foreach group [list {*}$groups IREF] {
+        if {![dict exists $values $group]} {
+            continue
+        }
+        set value [wave::number [dict get $values $group]]
+        if {$value eq ""} {
+            error "$path: current of $group is not a number: '[dict get $values $group]'"
+        }
+        dict set currents $group $value
+    }
+    if {![dict exists $currents IREF]} {
+        error "$path: no reference pin current"
+    }
+    set iref [dict get $currents IREF]
+    dict unset currents IREF
+    check_currents $currents $path
+    dict for {group value} $currents {
+        if {$value < 0.0} {
+            error "$path: current of $group is negative ($value)"
+        }
+    }
+    return [list $currents $iref]
+}
+
+# -----------------------------------------------------------------------------
+# Static transfer
+# -----------------------------------------------------------------------------
+
+# Runs the model over the 256 codes in Icarus and returns a dict of code ->
+# I(OUTP) - I(OUTN).
+proc model::transfer {currents work} {
+    variable root
+    variable sources
+    variable groups
+    check_currents $currents "cell currents"
+    file mkdir $work
+
+    set vector [file join $work currents.txt]
+    set values {}
+    foreach group $groups {
+        lappend values [format %.12e [dict get $currents $group]]
+    }
+    set channel [open $vector w]
+    puts $channel [join $values \n]
+    close $channel
+
+    set binary [file join $work transfer.vvp]
+    set files [lmap source $sources {file join $root $source}]
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-array \
+            -o $binary {*}$files 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    if {[catch {exec vvp -n $binary +currents=$vector 2>@1} output]} {
+        error "vvp failed: $output"
+    }
+
+    set table [dict create]
+    set done 0
+    foreach line [split $output \n] {
+        if {$line eq ""} {
+            continue
+        }
+        if {$done} {
+            error "model: output after the last code: '$line'"
+        }
+        if {$line eq "done"} {
+            set done 1
+        } elseif {[regexp {^level (\d+) (\S+) (\S+)$} $line -> code outp outn]} {
+            if {$code != [dict size $table]} {
+                error "model: code $code out of order"
+            }
+            set outp [wave::number $outp]
+            set outn [wave::number $outn]
+            if {$outp eq "" || $outn eq ""} {
+                error "model: output not a number: '$line'"
+            }
+            dict set table $code [expr {$outp - $outn}]
+        } else {
+            error "model: unexpected line: '$line'"
+        }
+    }
+    if {!$done || [dict size $table] != 256} {
+        error "model: [dict size $table] codes of 256"
+    }
+    return $table
+}
+
+# -----------------------------------------------------------------------------
+# Linearity
+# -----------------------------------------------------------------------------
+
+proc model::worst_code {values} {
+    set worst 0.0
+    set at -1
+    dict for {code value} $values {
+        if {$at < 0 || abs($value) > $worst} {
+            set worst [expr {abs($value)}]
+            set at $code
+        }
+    }
+    return $at
+}
+
+# A sample passes when |INL| and |DNL| both stay within the limit in LSB.
+proc model::linearity {currents work {limit 0.5}} {
+    set result [linearity::analyse [transfer $currents $work]]
+    set inl [dict get $result inl_lsb]
+    set dnl [dict get $result dnl_lsb]
+    return [dict create \
+        pass     [expr {$inl <= $limit && $dnl <= $limit ? 1 : 0}] \
+        inl_lsb  $inl \
+        dnl_lsb  $dnl \
+        inl_code [worst_code [dict get $result inl]] \
+        dnl_code [worst_code [dict get $result dnl]]]
+}
