@@ -90,7 +90,8 @@ proc model::write_currents {currents path} {
 # -----------------------------------------------------------------------------
 
 # ngspice turns a failed operating point into a transient one without an
-# error, so its fallback messages are refused here.
+# error, so its fallback messages are refused here. A failed gmin stepping
+# alone is no failure, because source stepping can still converge.
 proc model::operating_point {path} {
     variable groups
     set text [wave::text $path]
@@ -99,7 +100,6 @@ proc model::operating_point {path} {
         {(?m)^\s*(Error|ERROR|Fatal)\b[^\n]*}
         {(?i)error:[^\n]*}
         {(?i)transient op[^\n]*}
-        {(?i)gmin stepping failed}
         {(?i)source stepping failed}
         {(?i)no convergence[^\n]*}
         {(?i)iteration limit reached}
