@@ -29,6 +29,32 @@ for {set k 1} {$k <= 31} {incr k} {
     dict set units T$k 8
 }
 
+# The array is connected by port name, because an extracted array need not
+# list its ports in the schematic's order.
+proc array_nodes {netlist} {
+    set text [wave::text $netlist]
+    regsub -all {\n\+} $text " " text
+    if {![regexp -nocase -line {^\s*\.subckt\s+dalsteer_array\s+(.*)$} $text -> line]} {
+        error "no subcircuit dalsteer_array in $netlist"
+    }
+    set ports [string toupper [regexp -all -inline {\S+} $line]]
+    if {[lsort $ports] ne [lsort [list VSS VBN VCN REF {*}$model::groups]]} {
+        error "the ports of dalsteer_array are not the schematic's: $line"
+    }
+    return [lmap port $ports {
+        switch -- $port {
+            VSS       {string cat 0}
+            VBN - REF {string cat vbn}
+            VCN       {string cat vcn}
+            default   {string cat d_[string tolower $port]}
+        }
+    }]
+}
+
+if {[catch {array_nodes $env(SIGNOFF_NETLIST)} nodes]} {
+    fail $nodes
+}
+
 set lines [list "* linearity -- operating point of bias, array and switch pairs" \
     ".include \"$env(SIGNOFF_HEADER)\"" \
     ".include \"$env(SIGNOFF_NETLIST)\"" \
@@ -41,7 +67,7 @@ set lines [list "* linearity -- operating point of bias, array and switch pairs"
     "" \
     "* bias and array, joined as at the top level" \
     "XBIAS  vdd 0 vbn vcn dalsteer_bias" \
-    "XARRAY 0 vbn vcn vbn [lmap group $model::groups {string cat d_ [string tolower $group]}]" \
+    "XARRAY $nodes" \
     "+      dalsteer_array" \
     "" \
     "* switch gates and outputs" \

@@ -68,6 +68,8 @@ module dalsteer_transfer_tb;
       code = value[7:0];
       @(posedge clk);
       #1;
+      // Each vector is tested on its own, because Icarus 13 reports a
+      // concatenation of known variables as unknown.
       if ($isunknown(dut.T) || $isunknown(dut.B))
         $fatal(1, "registered code unknown at code %0d", value);
       $display("level %0d %.12e %.12e", value, outp_current, outn_current);
