@@ -13,8 +13,9 @@ set clock_r_half   90
 set clock_c_half   20f
 set data_c         10f
 set gate_c         5f
-set source_c_therm 30f
-set source_c_bin   15f
+# The array's own drain wiring comes with its extraction. What is left is the
+# route from the array's edge to the switch row, alike for every group.
+set source_c       10f
 set output_c       60f
 
 # -----------------------------------------------------------------------------
@@ -22,10 +23,10 @@ set output_c       60f
 # -----------------------------------------------------------------------------
 
 set cells {}
-for {set t 1} {$t <= 31} {incr t} { lappend cells [list T$t dalsteer_switch8 $source_c_therm] }
-lappend cells [list B2 dalsteer_switch4 $source_c_bin]
-lappend cells [list B1 dalsteer_switch2 $source_c_bin]
-lappend cells [list B0 dalsteer_switch1 $source_c_bin]
+for {set t 1} {$t <= 31} {incr t} { lappend cells [list T$t dalsteer_switch8 $source_c] }
+lappend cells [list B2 dalsteer_switch4 $source_c]
+lappend cells [list B1 dalsteer_switch2 $source_c]
+lappend cells [list B0 dalsteer_switch1 $source_c]
 
 set rule "* [string repeat = 77]"
 set thin "* [string repeat - 77]"
