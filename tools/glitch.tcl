@@ -124,6 +124,30 @@ proc glitch::impulse {time vd edge td tau v0 v1 {span 2.5e-9} {grid 1.0e-12}} {
 }
 
 # -----------------------------------------------------------------------------
+# Settling tail
+# -----------------------------------------------------------------------------
+
+# Largest |vd - level| over [edge + from, edge + to], taking every sample
+# inside the window and the interpolated values at both ends.
+proc glitch::tail {time vd edge level {from 1.0e-9} {to 2.5e-9}} {
+    set start [expr {$edge + $from}]
+    set stop [expr {$edge + $to}]
+    if {![wave::inside $time $start $stop]} {
+        error "data does not cover the tail window \[$start, $stop\]"
+    }
+    set largest [expr {max(abs([wave::at $time $vd $start] - $level),
+                           abs([wave::at $time $vd $stop] - $level))}]
+    set last [expr {[llength $time] - 1}]
+    for {set i [expr {[wave::locate $time $start] + 1}]} {$i <= $last} {incr i} {
+        if {[lindex $time $i] >= $stop} {
+            break
+        }
+        set largest [expr {max($largest, abs([lindex $vd $i] - $level))}]
+    }
+    return $largest
+}
+
+# -----------------------------------------------------------------------------
 # Measurement
 # -----------------------------------------------------------------------------
 
@@ -145,6 +169,11 @@ proc glitch::measure {path codes} {
     set edge [lindex $edges $midscale]
     set midscale_impulse [impulse $time $vd $edge $td $tau $v0 $v1]
 
+    # LSB from the 8-code reference step of the same run
+    lassign [step_levels $levels $reference 64 72] r0 r1
+    set lsb [expr {abs($r1 - $r0) / 8.0}]
+    set tail_lsb [expr {[tail $time $vd $edge $v1] / $lsb}]
+
     if {!($reference_impulse > 0.0)} {
         error "reference impulse is zero"
     }
@@ -153,5 +182,6 @@ proc glitch::measure {path codes} {
         impulse_reference $reference_impulse \
         impulse_midscale  $midscale_impulse \
         td                $td \
-        tau               $tau]
+        tau               $tau \
+        tail_lsb          $tail_lsb]
 }

@@ -17,5 +17,6 @@ wave::main {
         impulse_ref_pvs [expr {1e12 * [dict get $result impulse_reference]}] \
         impulse_mid_pvs [expr {1e12 * [dict get $result impulse_midscale]}] \
         tau_ps          [expr {1e12 * [dict get $result tau]}] \
-        td_ps           [expr {1e12 * [dict get $result td]}]
+        td_ps           [expr {1e12 * [dict get $result td]}] \
+        tail_lsb        [dict get $result tail_lsb]
 }
