@@ -52,6 +52,80 @@ test spectrum_refuses_bad_records {
 }
 
 # -----------------------------------------------------------------------------
+# Circuit-added spurs
+# -----------------------------------------------------------------------------
+
+# The converter's own sine codes, and their previous codes with the last code
+# ahead of the first as in the bench's lead-in
+set excess_codes {}
+for {set n 0} {$n < 128} {incr n} {
+    lappend excess_codes [expr {int(round(127.5 + 127 * sin(2 * $pi * 11 * $n / 128.0 + 0.3)))}]
+}
+set excess_previous [concat [lindex $excess_codes end] [lrange $excess_codes 0 end-1]]
+set excess_tone [expr {sqrt([lindex [spectrum::powers $excess_codes] 10] / 2.0) / 64.0}]
+
+# Adds spurs given as {bin dBc phase ...} to a record in LSB of 0.78 mV
+proc with_spurs {samples spurs} {
+    set result {}
+    set n 0
+    foreach sample $samples {
+        foreach {bin dbc phase} $spurs {
+            set sample [expr {$sample + $::excess_tone * pow(10.0, $dbc / 20.0)
+                              * sin(2 * $::pi * $bin * $n / 128.0 + $phase)}]
+        }
+        lappend result [expr {0.1 + 0.7843e-3 * $sample}]
+        incr n
+    }
+    return $result
+}
+
+test excess_ideal_reads_ceiling {
+    set result [spectrum::excess [with_spurs $excess_codes {}] $excess_codes $excess_previous 11]
+    expect {[dict get $result excess_sfdr_db] == $spectrum::ceiling_db}
+}
+
+test excess_third_harmonic {
+    set samples [with_spurs $excess_codes {33 -70.0 0.7}]
+    set result [spectrum::excess $samples $excess_codes $excess_previous 11]
+    expect {[near [dict get $result excess_sfdr_db] 70.0 0.3]}
+    expect {[dict get $result excess_spur_bin] == 33}
+
+    # the plain SFDR of the same record sits on the quantisation floor
+    expect {[dict get [spectrum::analyse $samples 11] sfdr_db] < 62.0}
+}
+
+test excess_worst_spur_either_order {
+    foreach {first second worst} {-70.0 -76.0 33 -76.0 -70.0 20} {
+        set samples [with_spurs $excess_codes [list 33 $first 0.7 20 $second 1.9]]
+        set result [spectrum::excess $samples $excess_codes $excess_previous 11]
+        expect {[near [dict get $result excess_sfdr_db] 70.0 0.3]} "for $first, $second"
+        expect {[dict get $result excess_spur_bin] == $worst}
+    }
+}
+
+# 28 % of the previous code is a linear delay, not distortion
+test excess_ignores_memory {
+    set mixed [lmap code $excess_codes last $excess_previous {expr {0.72 * $code + 0.28 * $last}}]
+    set result [spectrum::excess [with_spurs $mixed {}] $excess_codes $excess_previous 11]
+    expect {[dict get $result excess_sfdr_db] > 100.0}
+
+    # the same memory fitted against the wrong neighbour is not removed
+    set next [concat [lrange $excess_codes 1 end] [lindex $excess_codes 0]]
+    set result [spectrum::excess [with_spurs $mixed {}] $excess_codes $next 11]
+    expect {[dict get $result excess_sfdr_db] < 80.0}
+}
+
+test excess_refuses_bad_records {
+    set samples [with_spurs $excess_codes {33 -70.0 0.7}]
+    expect {[catch {spectrum::excess [lrange $samples 0 end-1] $excess_codes $excess_previous 11}]}
+    expect {[catch {spectrum::excess $samples [lrange $excess_codes 0 end-1] $excess_previous 11}]}
+    expect {[catch {spectrum::excess [lreplace $samples 5 5 0.1x] $excess_codes $excess_previous 11}]}
+    expect {[catch {spectrum::excess $samples [lreplace $excess_codes 5 5 -1] $excess_previous 11}]}
+    expect {[catch {spectrum::excess $samples $excess_codes $excess_previous 65}]}
+    expect {[catch {spectrum::excess $samples $excess_codes $excess_codes 11}]}
+}
+
+# -----------------------------------------------------------------------------
 # Waveform with clock-to-output delay
 # -----------------------------------------------------------------------------
 
@@ -66,12 +140,31 @@ set sine_codes [concat [list 0 255 0 [lindex $sine_record end]] $sine_record]
 set sine_file [synth [file join $work sine_delay.dat] [lmap code $sine_codes {expr {$code * $lsb}}] \
     -td 1.4e-9 -tau 50e-12 -fine_span 2.5e-9 -tail 4e-9]
 
+proc sine_third {t} {
+    set k [expr {int(floor(($t - 1e-9 - 1.4e-9) / 5e-9)) - 4}]
+    if {$k < 0 || $k >= 128} {
+        return 0.0
+    }
+    return [expr {127.0 * pow(10.0, -70.0 / 20.0) * $::lsb * sin(2 * $::pi * 33 * $k / 128.0 + 0.7)}]
+}
+
 test sine_script_measures_delay {
     set run [tool sine.tcl $sine_file -codes $sine_codes -lead 4 -points 128 -bin 11]
     expect {[near [figure $run sfdr_db] 46.0 0.5]}
     expect {[near [figure $run delay_ns] [expr {1.4 + 0.05 * log(1 / 0.9)}] 0.002]}
     expect {[figure $run spur_bin] == 55}
     expect {[figure $run sndr_db] < [figure $run sfdr_db]}
+
+    # the harmonic is in the codes, and so is not the circuit's
+    expect {[figure $run excess_sfdr_db] > 100.0}
+}
+
+# -70 dBc third harmonic added to the output, one level per sample period
+test sine_script_excess_spur {
+    set path [synth [file join $work sine_hd3.dat] [lmap code $sine_codes {expr {$code * $lsb}}] \
+        -td 1.4e-9 -tau 50e-12 -fine_span 2.5e-9 -tail 4e-9 -extra sine_third]
+    set run [tool sine.tcl $path -codes $sine_codes -lead 4 -points 128 -bin 11]
+    expect {[near [figure $run excess_sfdr_db] 70.0 0.3]}
 }
 
 test sine_without_delay_reads_low_passed {

@@ -10,15 +10,11 @@ namespace eval spectrum {}
 # Spectrum of a coherent record
 # -----------------------------------------------------------------------------
 
-# One-sided power of bins 1..M/2 of an unwindowed DFT, with the signal in bin.
-proc spectrum::analyse {samples bin} {
+# One-sided power of bins 1..M/2 of an unwindowed DFT
+proc spectrum::powers {samples} {
     set count [llength $samples]
     if {$count < 8 || $count % 2} {
         error "need an even number of samples, at least 8 (have $count)"
-    }
-    set half [expr {$count / 2}]
-    if {$bin < 1 || $bin > $half} {
-        error "signal bin $bin outside 1..$half"
     }
     foreach sample $samples {
         if {![wave::finite $sample]} {
@@ -32,6 +28,7 @@ proc spectrum::analyse {samples bin} {
         lappend sines [expr {sin($step * $n)}]
     }
 
+    set half [expr {$count / 2}]
     set powers {}
     for {set k 1} {$k <= $half} {incr k} {
         set real 0.0
@@ -47,6 +44,16 @@ proc spectrum::analyse {samples bin} {
             set power [expr {2.0 * $power}]
         }
         lappend powers $power
+    }
+    return $powers
+}
+
+# SFDR and SNDR with the signal in bin
+proc spectrum::analyse {samples bin} {
+    set half [expr {[llength $samples] / 2}]
+    set powers [powers $samples]
+    if {$bin < 1 || $bin > $half} {
+        error "signal bin $bin outside 1..$half"
     }
 
     set signal [lindex $powers $bin-1]
@@ -75,6 +82,84 @@ proc spectrum::analyse {samples bin} {
         sndr_db  [expr {10.0 * log10($signal / $rest)}] \
         spur_bin $spur \
         powers   $powers]
+}
+
+# -----------------------------------------------------------------------------
+# Circuit-added spurs
+# -----------------------------------------------------------------------------
+
+# Readings above this many dB, and a residual of exactly zero, read as the
+# ceiling, so a perfect record gives a finite figure.
+set spectrum::ceiling_db 200.0
+
+# Tone of the samples over the largest other bin of the residual left by a
+# least-squares fit to an offset, the codes and the previous codes. The
+# previous code stands for the output's linear memory, which shapes the
+# quantisation spurs and must not read as distortion.
+proc spectrum::excess {samples codes previous bin} {
+    variable ceiling_db
+    set count [llength $samples]
+    if {[llength $codes] != $count || [llength $previous] != $count} {
+        error "$count samples need as many codes and previous codes\
+            (have [llength $codes] and [llength $previous])"
+    }
+    foreach code [concat $codes $previous] {
+        if {![string is double -strict $code] || $code < 0} {
+            error "not a code: $code"
+        }
+    }
+    set powers [powers $samples]
+    set half [expr {$count / 2}]
+    if {$bin < 1 || $bin > $half} {
+        error "signal bin $bin outside 1..$half"
+    }
+
+    # centred regressors
+    foreach name {samples codes previous} {
+        set sum 0.0
+        foreach value [set $name] {
+            set sum [expr {$sum + $value}]
+        }
+        set mean [expr {$sum / $count}]
+        set centred($name) [lmap value [set $name] {expr {$value - $mean}}]
+    }
+    lassign {0.0 0.0 0.0 0.0 0.0} s11 s12 s22 s1y s2y
+    foreach x1 $centred(codes) x2 $centred(previous) y $centred(samples) {
+        set s11 [expr {$s11 + $x1 * $x1}]
+        set s12 [expr {$s12 + $x1 * $x2}]
+        set s22 [expr {$s22 + $x2 * $x2}]
+        set s1y [expr {$s1y + $x1 * $y}]
+        set s2y [expr {$s2y + $x2 * $y}]
+    }
+    set determinant [expr {$s11 * $s22 - $s12 * $s12}]
+    if {!($determinant > 1.0e-9 * $s11 * $s22)} {
+        error "codes and previous codes cannot be told apart in the fit"
+    }
+    set gain [expr {($s1y * $s22 - $s2y * $s12) / $determinant}]
+    set memory [expr {($s2y * $s11 - $s1y * $s12) / $determinant}]
+    set residual [lmap x1 $centred(codes) x2 $centred(previous) y $centred(samples) {
+        expr {$y - $gain * $x1 - $memory * $x2}
+    }]
+
+    set tone [lindex $powers $bin-1]
+    if {!($tone > 0.0)} {
+        error "no power in signal bin $bin"
+    }
+    set largest 0.0
+    set spur 0
+    set k 0
+    foreach power [powers $residual] {
+        incr k
+        if {$k != $bin && $power > $largest} {
+            set largest $power
+            set spur $k
+        }
+    }
+    if {!($largest > $tone * 10.0 ** (-$ceiling_db / 10.0))} {
+        return [dict create excess_sfdr_db $ceiling_db excess_spur_bin 0]
+    }
+    return [dict create excess_sfdr_db [expr {10.0 * log10($tone / $largest)}] \
+        excess_spur_bin $spur]
 }
 
 # -----------------------------------------------------------------------------
@@ -185,6 +270,12 @@ proc spectrum::measure {path codes lead points bin} {
     set delay [delay $time $vd $edges $period $levels $codes $lead]
     set samples [samples $time $vd $edges $period $delay $lead $points]
     set result [analyse $samples $bin]
+    set codes [lrange $codes $lead-1 [expr {$lead + $points - 1}]]
+    if {[llength $codes] != $points + 1} {
+        error "codes cover [expr {[llength $codes] - 1}] of the $points samples"
+    }
+    set result [dict merge $result \
+        [excess $samples [lrange $codes 1 end] [lrange $codes 0 end-1] $bin]]
     dict set result delay $delay
     dict set result samples $samples
     return $result
