@@ -18,9 +18,10 @@ wave::main {
 
     set result [spectrum::measure [dict get $options file] $codes $lead $points $bin]
     list \
-        sfdr_db  [dict get $result sfdr_db] \
-        sndr_db  [dict get $result sndr_db] \
-        excess_sfdr_db [dict get $result excess_sfdr_db] \
-        delay_ns [expr {1e9 * [dict get $result delay]}] \
-        spur_bin [dict get $result spur_bin]
+        sfdr_db         [dict get $result sfdr_db] \
+        sndr_db         [dict get $result sndr_db] \
+        excess_sfdr_db  [dict get $result excess_sfdr_db] \
+        delay_ns        [expr {1e9 * [dict get $result delay]}] \
+        spur_bin        [dict get $result spur_bin] \
+        excess_spur_bin [dict get $result excess_spur_bin]
 }
