@@ -62,3 +62,83 @@ test array_netlist_from_map {
     expect {[catch {exec [info nameofexecutable] [file join $root gen dalsteer_array.tcl] \
         [file join $cases array_garbled.map]}]}
 }
+
+# -----------------------------------------------------------------------------
+# Group currents
+# -----------------------------------------------------------------------------
+
+source [file join $root tools array.tcl]
+
+# Writes a bench log with every group at its ideal current for a 62.8 uA
+# reference, except the errors given in percent. -drop leaves a group out,
+# -lines adds raw lines at the end.
+proc array_log {name errors args} {
+    set drop  {}
+    set extra {}
+    foreach {option value} $args {
+        switch -- $option {
+            -drop  { set drop $value }
+            -lines { set extra $value }
+            default { error "array_log: unknown option $option" }
+        }
+    }
+    set lines [list "Circuit: * array testbench" "" "Doing analysis at TEMP = 27.000000"]
+    set unit [expr {62.8e-6 / 8}]
+    dict for {group units} [array_current::units] {
+        if {[lsearch -exact $drop $group] >= 0} {
+            continue
+        }
+        set error [expr {[dict exists $errors $group] ? [dict get $errors $group] : 0.0}]
+        lappend lines [format "group %s %.9e" $group [expr {$units * $unit * (1.0 + $error / 100.0)}]]
+    }
+    lappend lines {*}$extra
+    set path [file join $::work $name.log]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+test array_current_known_answer {
+    set run [tool array_meas.tcl [array_log ideal {}]]
+    expect {[near [figure $run error_pct] 0.0 1e-6]}
+    expect {[near [figure $run reference_ua] 62.8 1e-4]}
+
+    set run [tool array_meas.tcl [array_log known {T7 0.5 B0 -1.2}]]
+    expect {[near [figure $run error_pct] 1.2 1e-4]}
+
+    # a binary group with half its units reads -50 %
+    set run [tool array_meas.tcl [array_log half {B2 -50}]]
+    expect {[near [figure $run error_pct] 50.0 1e-4]}
+
+    # the reference drawing 10 % more puts every other group 9.09 % low
+    set run [tool array_meas.tcl [array_log reference {REF 10}]]
+    expect {[near [figure $run error_pct] [expr {100.0 * (1.0 - 1.0 / 1.1)}] 1e-4]}
+}
+
+test array_current_worst_either_order {
+    foreach {name errors worst group} {
+        first_high  {T2 1.5 T30 -0.5}  1.5 T2
+        last_high   {T2 -0.5 T30 1.5}  1.5 T30
+        first_low   {T2 -1.5 T30 0.5}  1.5 T2
+        last_low    {T2 0.5 T30 -1.5}  1.5 T30
+    } {
+        set run [tool array_meas.tcl [array_log $name $errors]]
+        expect {[near [figure $run error_pct] $worst 1e-4]} $name
+        set result [array_current::worst [array_current::read [array_log $name $errors]]]
+        expect {[dict get $result group] eq $group} $name
+        expect {[near [dict get $result signed_pct] [dict get $errors $group] 1e-4]} $name
+    }
+}
+
+test array_current_refuses {
+    expect {[refused [tool array_meas.tcl [array_log missing {} -drop B1]]]}
+    expect {[refused [tool array_meas.tcl [array_log no_reference {} -drop REF]]]}
+    expect {[refused [tool array_meas.tcl [array_log garbled {} -drop T4 -lines {"group T4 6.28e-5x"}]]]}
+    expect {[refused [tool array_meas.tcl [array_log twice {} -lines {"group T4 6.28e-05"}]]]}
+    expect {[refused [tool array_meas.tcl [array_log stranger {} -lines {"group T32 6.28e-05"}]]]}
+    expect {[refused [tool array_meas.tcl [array_log zero {REF -100}]]]}
+    expect {[refused [tool array_meas.tcl [array_log negative {T9 -200}]]]}
+    expect {[refused [tool array_meas.tcl [file join $work absent.log]]]}
+    expect {[refused [tool array_meas.tcl]]}
+}
