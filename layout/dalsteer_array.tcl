@@ -17,14 +17,14 @@ set columns     20   ;# sites across, ring included; must equal the map's
 set rows        18   ;# sites up, ring included
 set ring        1    ;# dummy sites around the core
 set pitch_x     6.0  ;# um, cascode with its gate contacts (4.88) and poly spacing
-set pitch_y     8.0  ;# um, device stack (6.9) with nine drain tracks across it
+set pitch_y     10.0 ;# um, device stack (6.9) with nine drain tracks across it
 set source_y    1.2  ;# um, source above the row's tap and VSS rail
 set stack_gap   0.3  ;# um, diffusion spacing between source and cascode
 set track_y0    0.6  ;# um, first drain track above the site's bottom edge
-set track_step  0.85 ;# um, met3 tracks 0.4 wide, 0.45 apart
-set track_w     0.4
-set column_step 0.9  ;# um, met4 column tracks 0.4 wide, 0.5 apart
-set column_w    0.4
+set track_step  1.05 ;# um, met3 tracks 0.3 wide, 0.75 apart
+set track_w     0.3
+set column_step 2.6  ;# um, met4 column tracks 0.3 wide with a VSS shield 1 um away
+set column_w    0.3
 set spine_w     0.8  ;# um, met2 spines of VSS, VBN and VCN beside the ring
 set spine_step  1.5
 set port_margin 2.0  ;# um, column tracks run past the top ring to the ports
@@ -197,44 +197,104 @@ for {set column 0} {$column <= $columns} {incr column} {
 # Group wiring
 # -----------------------------------------------------------------------------
 
-# Column tracks in one bundle at the centre, in port order
-set groups [sitemap::groups]
-set bundle [expr {([llength $groups] - 1) * $column_step}]
-set column_x [dict create]
-set index 0
-foreach group $groups {
-    dict set column_x $group [expr {$width / 2.0 - $bundle / 2.0 + $index * $column_step}]
-    incr index
-}
-
-# One row track for each group in a row, from its units to its column track
+# Sites of each group, row by row
+set sites [dict create]
 for {set row $ring} {$row < $rows - $ring} {incr row} {
-    set y [expr {$row * $pitch_y}]
-    set present {}
     for {set column 0} {$column < $columns} {incr column} {
         set group [sitemap::site $map $column $row]
-        if {$group ne "DUMMY" && [lsearch -exact $present $group] < 0} {
-            lappend present $group
+        if {$group ne "DUMMY"} {
+            dict lappend sites $group $row [expr {$column * $pitch_x + $pitch_x / 2.0}]
         }
     }
+}
+
+# metal 3 that a group's row tracks need with its column track at x
+proc track_length {group x} {
+    set extents [dict create]
+    foreach {row site_x} [dict get $::sites $group] {
+        dict lappend extents $row $site_x
+    }
+    set length 0.0
+    dict for {row xs} $extents {
+        set ends [lsort -real [concat $xs $x]]
+        set length [expr {$length + [lindex $ends end] - [lindex $ends 0]}]
+    }
+    return $length
+}
+
+# Column tracks in one bundle at the centre. Groups whose units reach least
+# far from the centre take the middle of the bundle, each the free position
+# that needs the least metal 3.
+set groups [sitemap::groups]
+set positions {}
+for {set index 0} {$index < [llength $groups]} {incr index} {
+    set x [expr {$width / 2.0 + ($index - ([llength $groups] - 1) / 2.0) * $column_step}]
+    lappend positions [list $x [expr {abs($x - $width / 2.0)}]]
+}
+set positions [lmap entry [lsort -real -index 1 $positions] {lindex $entry 0}]
+set by_reach {}
+foreach group $groups {
+    set reach 1e9
+    foreach {row site_x} [dict get $sites $group] {
+        set reach [expr {min($reach, abs($site_x - $width / 2.0))}]
+    }
+    lappend by_reach [list $group $reach]
+}
+set column_x [dict create]
+foreach entry [lsort -real -index 1 $by_reach] {
+    set group [lindex $entry 0]
+    set best ""
+    foreach x $positions {
+        set length [track_length $group $x]
+        if {$best eq "" || $length < $best_length - 1e-6} {
+            set best $x
+            set best_length $length
+        }
+    }
+    dict set column_x $group $best
+    set positions [lsearch -all -inline -not -exact $positions $best]
+}
+
+# One row track for each group in a row, from its units to its column track.
+# Long and short tracks alternate across the row to keep the coupling
+# between neighbouring groups down.
+for {set row $ring} {$row < $rows - $ring} {incr row} {
+    set y [expr {$row * $pitch_y}]
+    set spans [dict create]
+    for {set column 0} {$column < $columns} {incr column} {
+        set group [sitemap::site $map $column $row]
+        if {$group ne "DUMMY"} {
+            dict lappend spans $group [expr {$column * $pitch_x + $pitch_x / 2.0}]
+        }
+    }
+    set by_length {}
+    dict for {group xs} $spans {
+        set ends [lsort -real [concat $xs [dict get $column_x $group]]]
+        lappend by_length [list $group [expr {[lindex $ends end] - [lindex $ends 0]}]]
+    }
+    set by_length [lsort -real -decreasing -index 1 [lsort -index 0 $by_length]]
+    set order {}
+    while {[llength $by_length] > 0} {
+        lappend order [lindex $by_length 0 0]
+        set by_length [lrange $by_length 1 end]
+        if {[llength $by_length] > 0} {
+            lappend order [lindex $by_length end 0]
+            set by_length [lrange $by_length 0 end-1]
+        }
+    }
+
     set slot 0
-    foreach group $present {
+    foreach group $order {
         set track_y [expr {$y + $track_y0 + $slot * $track_step}]
-        set xs [list [dict get $column_x $group]]
-        for {set column 0} {$column < $columns} {incr column} {
-            if {[sitemap::site $map $column $row] ne $group} {
-                continue
-            }
-            set x [expr {$column * $pitch_x + $pitch_x / 2.0}]
-            lappend xs $x
+        foreach x [dict get $spans $group] {
             set low  [expr {min($track_y, $y + $via1_y) - 0.19}]
             set high [expr {max($track_y, $y + $via1_y) + 0.19}]
             rect metal2 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
             via via2 $x $track_y 0.28
         }
-        set xs [lsort -real $xs]
-        rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$track_y - $track_w / 2.0}] \
-                    [expr {[lindex $xs end] + 0.3}] [expr {$track_y + $track_w / 2.0}]
+        set ends [lsort -real [concat [dict get $spans $group] [dict get $column_x $group]]]
+        rect metal3 [expr {[lindex $ends 0] - 0.3}] [expr {$track_y - $track_w / 2.0}] \
+                    [expr {[lindex $ends end] + 0.3}] [expr {$track_y + $track_w / 2.0}]
         via via3 [dict get $column_x $group] $track_y 0.32
         incr slot
     }
@@ -243,6 +303,25 @@ for {set row $ring} {$row < $rows - $ring} {incr row} {
 set bottom [expr {$ring * $pitch_y}]
 dict for {group x} $column_x {
     rect metal4 [expr {$x - $column_w / 2.0}] $bottom [expr {$x + $column_w / 2.0}] $top
+}
+
+# VSS shields between the column tracks, so a group couples to VSS rather
+# than to its neighbours, joined by a bar in the bottom ring row
+set ends [lsort -real [dict values $column_x]]
+set first_shield [expr {[lindex $ends 0] - $column_step / 2.0}]
+set last_shield  [expr {[lindex $ends end] + $column_step / 2.0}]
+for {set x $first_shield} {$x < $last_shield + 0.01} {set x [expr {$x + $column_step}]} {
+    rect metal4 [expr {$x - $column_w / 2.0}] 1.0 [expr {$x + $column_w / 2.0}] $top
+}
+rect metal4 [expr {$first_shield - $column_w / 2.0}] 1.0 \
+            [expr {$last_shield + $column_w / 2.0}] 1.6
+for {set column 0} {$column <= $columns} {incr column} {
+    set x [expr {$column * $pitch_x}]
+    if {$x > $first_shield && $x < $last_shield} {
+        via via2 $x 1.3 0.28
+        rect metal3 [expr {$x - 0.3}] 1.0 [expr {$x + 0.3}] 1.6
+        via via3 $x 1.3 0.32
+    }
 }
 
 # -----------------------------------------------------------------------------
@@ -259,8 +338,8 @@ proc pin {name layer x y} {
 foreach net {VSS VBN VCN} {
     pin $net metal2 [spine_left $net] [expr {$top - 0.5}]
 }
-dict for {group x} $column_x {
-    pin $group metal4 $x [expr {$top - 0.5}]
+foreach group $groups {
+    pin $group metal4 [dict get $column_x $group] [expr {$top - 0.5}]
 }
 
 # -----------------------------------------------------------------------------
