@@ -283,6 +283,11 @@ for {set row $ring} {$row < $rows - $ring} {incr row} {
         }
     }
 
+    set needed [expr {$track_y0 + ([llength $order] - 1) * $track_step + $track_w / 2.0 + 0.6}]
+    if {$needed > $pitch_y} {
+        error "row $row needs [llength $order] drain tracks, more than a site of $pitch_y um holds"
+    }
+
     set slot 0
     foreach group $order {
         set track_y [expr {$y + $track_y0 + $slot * $track_step}]
