@@ -13,7 +13,7 @@ LAYOUT_GDS       := $(LAYOUT_OUT)/dalsteer_array.gds
 LAYOUT_CONFIG    := signoff/dalsteer_array.toml
 LAYOUT_SOURCES   := layout/dalsteer_array.tcl cells/dalsteer_array.map gen/sitemap.tcl
 
-.PHONY: layout layout-png layout-extract layout-signoff layout-clean
+.PHONY: layout layout-png layout-extract layout-caps layout-signoff layout-clean
 
 # -----------------------------------------------------------------------------
 # Drawing
@@ -39,6 +39,9 @@ layout-png: $(LAYOUT_GDS)
 
 layout-extract: $(LAYOUT_GDS)
 	signoff extract $(LAYOUT_CONFIG) dalsteer_array
+
+layout-caps: layout-extract
+	tclsh tools/array_caps.tcl build/extracted/dalsteer_array.spice
 
 layout-signoff: $(LAYOUT_GDS)
 	signoff run $(LAYOUT_CONFIG)

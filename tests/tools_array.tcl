@@ -142,3 +142,75 @@ test array_current_refuses {
     expect {[refused [tool array_meas.tcl [file join $work absent.log]]]}
     expect {[refused [tool array_meas.tcl]]}
 }
+
+# -----------------------------------------------------------------------------
+# Wiring capacitance of the groups
+# -----------------------------------------------------------------------------
+
+source [file join $root tools array_caps.tcl]
+
+# Writes an extracted netlist in which every group has 10 fF to VSS, plus the
+# capacitor lines given.
+proc array_netlist {name lines {header ".subckt dalsteer_array VSS VBN VCN REF"}} {
+    set text [list "* dalsteer_array, test case" $header]
+    set index 0
+    foreach group [sitemap::groups] {
+        lappend text "Cw[incr index] $group VSS 1e-14"
+    }
+    foreach line $lines {
+        lappend text "Cw[incr index] $line"
+    }
+    lappend text ".ends"
+    set path [file join $::work $name.spice]
+    set channel [open $path w]
+    puts $channel [join $text \n]
+    close $channel
+    return $path
+}
+
+test array_caps_known_answer {
+    set table [array_caps::groups [array_caps::read [array_netlist known {
+        "T1 T2 3e-15" "VBN T1 2fF" "T1 VCN 0.5f" "B0 VSS 20.0e-15"
+    }]]]
+    set t1 [dict get $table T1]
+    expect {[near [dict get $t1 total] 15.5 1e-9]}
+    expect {[near [dict get $t1 vss] 10.0 1e-9]}
+    expect {[near [dict get $t1 bias] 2.5 1e-9]}
+    expect {[near [dict get $t1 groups] 3.0 1e-9]}
+    expect {[dict get $t1 neighbour] eq "T2"}
+    expect {[near [dict get [dict get $table T2] total] 13.0 1e-9]}
+    expect {[near [dict get [dict get $table B0] vss] 30.0 1e-9]}
+}
+
+test array_caps_largest_either_order {
+    set table [array_caps::groups [array_caps::read [array_netlist order {
+        "T5 T6 2e-15" "T5 T7 5e-15" "T8 T9 5e-15" "T10 T8 2e-15"
+    }]]]
+    expect {[dict get [dict get $table T5] neighbour] eq "T7"}
+    expect {[near [dict get [dict get $table T5] coupling] 5.0 1e-9]}
+    expect {[dict get [dict get $table T8] neighbour] eq "T9"}
+    expect {[near [dict get [dict get $table T8] coupling] 5.0 1e-9]}
+}
+
+test array_caps_refuses {
+    expect {[catch {array_caps::read [array_netlist garbled {"T1 T2 3x"}]}]}
+    expect {[catch {array_caps::read [array_netlist short {"T1 T2"}]}]}
+    expect {[catch {array_caps::read [array_netlist other {} ".subckt dalsteer_bias VDD VSS"]}]}
+    expect {[catch {array_caps::read [file join $work absent.spice]}]}
+
+    # a group that the netlist never names
+    set path [array_netlist missing {}]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts $channel [regsub -line {^Cw\d+ B1 VSS .*$} $text ""]
+    close $channel
+    expect {[catch {array_caps::groups [array_caps::read $path]} message]}
+    expect {[string match "*group B1*" $message]}
+}
+
+test array_caps_command_refuses {
+    expect {[refused [tool array_caps.tcl [file join $work absent.spice]]]}
+    expect {[refused [tool array_caps.tcl]]}
+}
