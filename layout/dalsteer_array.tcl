@@ -23,7 +23,7 @@ set stack_gap   0.3  ;# um, diffusion spacing between source and cascode
 set track_y0    0.6  ;# um, first drain track above the site's bottom edge
 set track_step  1.05 ;# um, met3 tracks 0.3 wide, 0.75 apart
 set track_w     0.3
-set column_step 2.6  ;# um, met4 column tracks 0.3 wide with a VSS shield 1 um away
+set column_step 2.6  ;# um, met4 column tracks 0.3 wide and 2.3 apart
 set column_w    0.3
 set spine_w     0.8  ;# um, met2 spines of VSS, VBN and VCN beside the ring
 set spine_step  1.5
@@ -308,25 +308,6 @@ for {set row $ring} {$row < $rows - $ring} {incr row} {
 set bottom [expr {$ring * $pitch_y}]
 dict for {group x} $column_x {
     rect metal4 [expr {$x - $column_w / 2.0}] $bottom [expr {$x + $column_w / 2.0}] $top
-}
-
-# VSS shields between the column tracks, so a group couples to VSS rather
-# than to its neighbours, joined by a bar in the bottom ring row
-set ends [lsort -real [dict values $column_x]]
-set first_shield [expr {[lindex $ends 0] - $column_step / 2.0}]
-set last_shield  [expr {[lindex $ends end] + $column_step / 2.0}]
-for {set x $first_shield} {$x < $last_shield + 0.01} {set x [expr {$x + $column_step}]} {
-    rect metal4 [expr {$x - $column_w / 2.0}] 1.0 [expr {$x + $column_w / 2.0}] $top
-}
-rect metal4 [expr {$first_shield - $column_w / 2.0}] 1.0 \
-            [expr {$last_shield + $column_w / 2.0}] 1.6
-for {set column 0} {$column <= $columns} {incr column} {
-    set x [expr {$column * $pitch_x}]
-    if {$x > $first_shield && $x < $last_shield} {
-        via via2 $x 1.3 0.28
-        rect metal3 [expr {$x - 0.3}] 1.0 [expr {$x + 0.3}] 1.6
-        via via3 $x 1.3 0.32
-    }
 }
 
 # -----------------------------------------------------------------------------
