@@ -41,7 +41,7 @@ foreach name {columns rows ring} {
 }
 
 # -----------------------------------------------------------------------------
-# Drawing helpers
+# Drawing procedures
 # -----------------------------------------------------------------------------
 
 proc um {value} { format %.3fum $value }
