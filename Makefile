@@ -2,22 +2,30 @@
 # Makefile -- Dalsteer build, tests and benches
 # =============================================================================
 
-CONFIG := signoff/dalsteer.toml
+CONFIG       := signoff/dalsteer.toml
+ARRAY_CONFIG := signoff/dalsteer_array.toml
 
-.PHONY: all generate check-generated test blocks sine signoff clean
+.PHONY: all generate array-netlist check-generated test blocks sine linearity signoff clean
 
-all: logic
+all: logic layout
 
 include logic/logic.mk
+include layout/layout.mk
+include crossings/crossings.mk
 
 # -----------------------------------------------------------------------------
 # Generated netlists and decks
 # -----------------------------------------------------------------------------
 
 generate:
+	tclsh gen/dalsteer_map.tcl > cells/dalsteer_array.map
 	tclsh gen/dalsteer_array.tcl > cells/dalsteer_array.spice
 	tclsh gen/dalsteer_top.tcl > cells/dalsteer.spice
 	tclsh gen/benches.tcl
+
+# the array netlist alone, from the map as it stands
+array-netlist:
+	tclsh gen/dalsteer_array.tcl > cells/dalsteer_array.spice
 
 # The committed files must be what their generators write now.
 check-generated: generate
@@ -35,11 +43,16 @@ blocks: logic-bench
 	cd benches/blocks && ngspice -b latch_tt.sp
 	cd benches/blocks && ngspice -b clock_tt.sp
 
-sine: logic
+# Every converter bench simulates the extracted array, so the layout comes first.
+sine: logic layout
 	signoff sim $(CONFIG) sine --corner tt
 
-signoff: logic
-	signoff run $(CONFIG)
+linearity: logic layout
+	signoff sim $(CONFIG) linearity --corner slow
 
-clean: logic-clean
+signoff: logic layout
+	signoff run $(CONFIG)
+	signoff run $(ARRAY_CONFIG)
+
+clean: logic-clean layout-clean
 	rm -rf build spec

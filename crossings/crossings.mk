@@ -11,7 +11,7 @@ CROSSINGS_OUT     := build/crossings
 
 # Two simulations at a time, so that the run can share the machine. signoff
 # empties its output folder first, so the log is kept beside it.
-crossings: logic
+crossings: logic layout
 	mkdir -p build
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) \
 	  -j 2 --out $(CROSSINGS_OUT) > build/crossings.log 2>&1; \
