@@ -68,6 +68,20 @@ XSPTB  Q    CKB  HSB  VDD  sky130_fd_pr__pfet_01v8      W=1.5  L=0.15 nf=1
 XSPB   HSB  MB   VDD  VDD  sky130_fd_pr__pfet_01v8      W=1.5  L=0.15 nf=1
 +      ad=0.435  as=0.435  pd=3.58 ps=3.58
 
+* injection dummies
+* Shorted devices on the opposite clock take back part of the charge that the
+* clocked devices put on Q and QB as the slave closes. That kick reached the
+* switch gates through the drivers and moved every common source at once.
+* Width 0.5 left a smaller kick than 0.75 at the slow corner.
+XSDNA  QB   CKB  QB   VSS  sky130_fd_pr__nfet_01v8      W=0.5  L=0.15 nf=1
++      ad=0.145  as=0.145  pd=1.58 ps=1.58
+XSDNB  Q    CKB  Q    VSS  sky130_fd_pr__nfet_01v8      W=0.5  L=0.15 nf=1
++      ad=0.145  as=0.145  pd=1.58 ps=1.58
+XSDPA  QB   CK   QB   VDD  sky130_fd_pr__pfet_01v8      W=0.5  L=0.15 nf=1
++      ad=0.145  as=0.145  pd=1.58 ps=1.58
+XSDPB  Q    CK   Q    VDD  sky130_fd_pr__pfet_01v8      W=0.5  L=0.15 nf=1
++      ad=0.145  as=0.145  pd=1.58 ps=1.58
+
 * keeper, long and narrow so that the clocked inverters overwrite it
 XSKN1  Q    QB   VSS  VSS  sky130_fd_pr__nfet_01v8      W=0.42 L=0.3  nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
