@@ -86,3 +86,123 @@ started.
        clock-to-output delay measured in the same run, on the lead-in
        full-scale step.
      - Spectrum tests (1.4 ns delayed single-pole case), sine bench
+
+2. Findings on the First Circuit and the Revised Plan
+=====================================================
+
+The first circuit was reviewed from its CI run and from further transistor
+runs of the schematic, and the revised plan was then read against the
+sign-off tool's documented behaviour. Each row below names the run or test
+that covers the finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 8 26 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Binary common source
+     - At typical the 127 to 128 step was 0.16 LSB from its settled level
+       1.0 ns after the edge. S of B0 dipped 42 mV and took about 1.5 ns to
+       recover, because the dummy gates that equalise the driver load had
+       their channel on S.
+     - Medium
+     - Dummy gates with their channel on VSS, 0.4 of the missing switch
+       width. The glitch bench prints tail_lsb.
+     - Glitch tests, row midscale_tail at every corner, crossings run
+   * - SFDR on the quantisation floor
+     - An ideal 8-bit record reads 59.1 dB, so the sfdr row cannot see a
+       circuit spur below about -65 dBc.
+     - Medium
+     - The sine bench prints excess_sfdr_db, the tone over the largest bin
+       of the residual of a fit to offset, code and previous code.
+     - Spectrum tests, sine bench at every corner (printed, gates nothing)
+   * - Slowest corner
+     - At ss, 1.62 V and 125 C the full-scale step settled later than at
+       the slow corner.
+     - Minor
+     - None needed. It stays inside the limit and is recorded.
+     - Crossings run (slow_hot)
+   * - Bias ports
+     - The plan gave the bias an IREF port that it does not have.
+     - Minor
+     - IREF enters the reference group's drain, which is VBN, at the top
+       level.
+     - Top-level netlist, every converter bench
+   * - Array configuration refused
+     - With only an area row, an analog configuration fails with "no
+       binding row is measured by a bench", and it cannot borrow the locked
+       corners.
+     - High
+     - The array's configuration has its own tt, slow and fast corners and
+       a bench of the extracted array alone that measures the worst group
+       current against its units.
+     - Sign-off of the array's configuration in CI
+   * - Excess spurs and linear memory
+     - Fitted to offset and LSB alone, a record carrying 28 % of the
+       previous code read 66 to 68 dB, and an exact record was refused.
+     - High
+     - The previous code is fitted too, and a zero residual reads as a fixed
+       200 dB ceiling.
+     - Spectrum tests (28 % previous code above 100 dB, ideal record at the
+       ceiling)
+   * - Self-checking bench that crashes
+     - A bench reporting with $error or $fatal is read as a crash, so a
+       logic fault that it finds is not caught.
+     - High
+     - The logic bench will count its failures and print them as figures.
+     - Not built yet. The logic bench and its planted fault come with the
+       model's timing
+   * - CI time
+     - The extracted array, the model's runs, the faults and the array's
+       configuration run after the converter's would take CI to 35 to 40
+       minutes.
+     - Medium
+     - Both configurations run side by side, the block fault aims at the
+       fullscale bench, and CI prints each phase's time.
+     - CI phase times in the README
+   * - Crossings
+     - The planned crossings were neither fast and hot at low supply nor
+       passives against transistors, and --at cannot set res or cap.
+     - Medium
+     - A configuration outside the sign-off folder adds four corners, run on
+       the fullscale, settle and glitch benches by make crossings.
+     - make crossings, figures in the README
+
+3. Cases Found While Building
+=============================
+
+These cases came up while the drawn array and the linearity bench were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 8 26 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Map slip in both views
+     - A slip in the site map that gives T5 a ninth unit builds in both the
+       netlist and the layout, so DRC and LVS pass.
+     - High
+     - The unit count of every group is a test of the map, and the
+       linearity bench reads each group's current.
+     - Map tests, planted fault map_ninth_unit on linearity_yield
+   * - Operating point fallback
+     - A failed operating point silently becomes a transient one and still
+       prints currents.
+     - High
+     - The linearity bench refuses a log that shows the fallback, failed
+       source stepping or any ngspice error.
+     - Model tests on operating-point logs
+   * - Cascode line slip
+     - The VCN line drawn at the source's height joins VCN to VBN and leaves
+       every cascode gate open.
+     - High
+     - None needed. LVS reports it.
+     - Planted fault vcn_line_on_source on lvs

@@ -51,3 +51,110 @@ VCN with about 130 ns (about 7 pF against the 52 uS of its diode).
 Fix. The benches give the operating point hints for the reset state (T1 to
 T16 on), so the run starts where the reset leaves the converter. The
 same full-scale run at the slow corner then read 0.0014 %.
+
+3. Slow common source of the binary cells
+=========================================
+
+In the glitch bench at typical (schematic, `signoff sim signoff/dalsteer.toml
+glitch --corner tt`) the 127 to 128 step was still 0.156 LSB from its settled
+level 1.0 ns after the retiming edge. The same bench read 0.288 LSB at the
+slow corner and 0.122 LSB at the fast corner.
+
+Cause. The dummy gate area that gives every switch driver the load of the
+8-unit pair had its channel on S in the 1-, 2- and 4-unit cells. The inverted
+dummy held its gate capacitance on S, and the small group current recharged
+it slowly after each edge. In a scratch deck of four retiming cells at
+typical, S of B0 took 1.54 ns to come within 2 mV of its final level, against
+0.61 ns for T16.
+
+Fix. The dummy devices have source, drain and body on VSS. Their channel
+inverts from about 0.4 V, earlier in the gate swing than the switch's own, so
+their width is 0.4 of the missing switch width. In the same scratch deck every
+binary pair then crossed within 4 ps of the 8-unit pair at tt, ss and ff, and
+S of B0 came within 2 mV in 0.90 ns. On the schematic the glitch bench read
+tail_lsb of 0.029, 0.040 and 0.025 LSB at tt, slow and fast (`signoff sim
+signoff/dalsteer.toml glitch --corner X`), and the figure is now the row
+midscale_tail.
+
+4. Array shields raised the common-source capacitance
+=====================================================
+
+The first drawn array ran a VSS shield between every two column tracks. In a
+scratch copy of the converter with that extracted array (`signoff sim
+signoff/dalsteer.toml settle --corner slow`), settling read 2.77 ns against
+1.06 ns with the schematic array. Each full-scale code carried a 0.55 LSB
+spike 0.26 ns after the rising CLK edge.
+
+Cause. The shields gave every group's drain net 23 to 50 fF to ground. A
+disturbance that moves the switch gates moves the common source with them,
+and the charge of that capacitance is drawn through the conducting switch
+from the output. Removing only the drain-to-VSS capacitors from the extracted
+netlist brought the run back to 1.06 ns.
+
+Fix. The shields were dropped and the column tracks spread to a 2.6 um pitch,
+with each group's place in the bundle chosen by how far its units reach.
+Ground capacitance is now 9 to 24 fF per thermometer group
+(`make layout-caps`), and the largest coupling between two groups 11.2 fF.
+Item 5 removed the rest of the spike.
+
+5. Slave clock injection reached the outputs
+============================================
+
+The first CI run with the extracted array in every bench (fresh clone of
+commit b0f20c7) missed the settling row at the slow corner: 2.76 ns against
+the specification's 2.5 ns. Settling at tt and fast was 0.72 to 0.81 ns. The
+full-scale code left the 0.5 LSB band again 0.5 ns after the rising CLK edge,
+with a dip of 0.53 LSB followed by a rise of 0.40 LSB.
+
+Cause. Probing T20 in a scratch rerun of that deck showed the closing slave
+putting its clocked devices' channel charge on Q and QB: the low node fell to
+-28 mV and the high node rose to +35 mV. Through the drivers' gate-drain
+capacitance the conducting switch's gate dipped 1.3 mV, its common source
+followed by 0.6 mV, and the charge of the extracted drain wiring moved
+through the switch to the output in every cell at once. The route estimate of
+10 fF that replaced the old 30 fF also stays on that node.
+
+Attempts, each a scratch copy with `signoff sim signoff/dalsteer.toml settle
+--corner slow`, with the largest deviation from the settled level between
+2.5 and 4.5 ns after the retiming edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shorted dummies on Q and QB
+     - Settling (ns)
+     - Spike (LSB)
+   * - none
+     - 2.76
+     - 0.53
+   * - nfet on CKB and pfet on CK, W = 0.5 um
+     - 1.10
+     - 0.38
+   * - nfet on CKB and pfet on CK, W = 0.75 um
+     - 1.11
+     - 0.38
+   * - nfet on CKB only, W = 0.75 um
+     - 1.03
+     - 0.44
+   * - nfet on CKB only, W = 1.0 um
+     - 2.85
+     - 0.51
+
+Fix. Each slave node has an nfet dummy on CKB and a pfet dummy on CK, both
+0.5 um wide. The low node's kick fell to -21 mV. The same bench with that
+latch read 0.81 ns at tt, 0.75 ns at fast, 1.45 ns at ss 1.62 V 125 C and
+1.14 ns at ff 1.62 V 125 C, with spikes of 0.30, 0.25, 0.29 and 0.24 LSB. The
+spike is still the largest disturbance of a settled output, 0.12 LSB inside
+the band at the slow corner.
+
+6. Icarus read a known register as unknown
+==========================================
+
+The first run of the model's transfer testbench stopped with "registered code
+unknown at code 0", while T and B printed as known values.
+
+Cause. Icarus 13 returns 1 from $isunknown on a concatenation of variables,
+here {T, B}, although each of them alone returns 0.
+
+Fix. Each vector is tested on its own. The test model_transfer_nominal runs
+the transfer that failed.

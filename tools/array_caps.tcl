@@ -5,6 +5,7 @@
 # Usage: tclsh tools/array_caps.tcl NETLIST   (as build/extracted/dalsteer_array.spice)
 
 source [file join [file dirname [info script]] .. gen sitemap.tcl]
+source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval array_caps {}
 
@@ -19,12 +20,7 @@ proc array_caps::value {text} {
 
 # Capacitors of the netlist as {net net farads} triples
 proc array_caps::read {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [wave::text $path]
     if {![regexp -line {^\.subckt\s+dalsteer_array\s} $text]} {
         error "$path: no subcircuit dalsteer_array"
     }
