@@ -15,61 +15,139 @@ load tied to VDD.
  IREF --> wide-swing cascode bias --VBN/VCN--> current-source array (263 units + 97 dummies) --+
 ```
 
+The current-source array is drawn by a Magic script from the kit's device generator and simulated
+from its extraction in every converter bench. The other blocks are simulated as schematics with
+estimated wire loads.
+
 ## 1. Results
 
-The figures below were printed by one CI run of commit c5e1180 on this project's eight-core
-machine (`signoff run signoff/dalsteer.toml`). Every one comes from a transistor bench of the
-schematic, with estimated wire loads and no layout. The corners are tt (1.8 V, 27 C), slow (ss,
-1.62 V, -40 C) and fast (ff, 1.98 V, 125 C).
+### 1.1 Converter
+
+The figures below were printed by one CI run of commit 19331a2 on a fresh clone, on this project's
+eight-core machine (`signoff run signoff/dalsteer.toml`). Every one comes from a transistor bench
+with the extracted array and the other blocks as schematics. The corners are tt (1.8 V, 27 C),
+slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 125 C, low ones).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| SFDR at fs x 11/128 (dB) | 59.0 | 59.2 | 58.9 | at least 50 |
-| SNDR at fs x 11/128 (dB) | 50.0 | 49.5 | 50.1 | none |
-| Total power at 200 MS/s (mW) | 4.59 | 4.02 | 5.32 | at most 11, at tt |
-| Midscale glitch ratio | 1.05 | 1.15 | 0.90 | at most 2 |
-| Full-scale settling (ns) | 0.80 | 1.15 | 0.75 | at most 2.5 |
-| Lowest common source of T16 while settling (V) | 0.95 | 0.74 | 1.15 | at least 0.5 (plan) |
-| Full-scale error, worse side (%) | 0.013 | 0.001 | 0.049 | at most 5 |
-| Ramp, smallest step (LSB) | 0.998 | | | at least 0, at tt |
-| Ramp, worst DNL (LSB) | 0.002 | | | at most 0.5, at tt |
+| SFDR at fs x 11/128 (dB) | 58.99 | 58.56 | 58.96 | at least 50 |
+| SNDR at fs x 11/128 (dB) | 50.07 | 49.13 | 49.99 | none |
+| Circuit-added spurs, excess_sfdr_db (dB) | 68.9 | 68.7 | 67.1 | none yet |
+| Total power at 200 MS/s (mW) | 4.64 | 4.06 | 5.38 | at most 11, at tt |
+| Midscale glitch ratio | 0.377 | 0.315 | 0.403 | at most 2 |
+| Midscale tail, 1.0 to 2.5 ns after the edge (LSB) | 0.038 | 0.043 | 0.040 | at most 0.1 (project's row) |
+| Full-scale settling (ns) | 0.81 | 1.10 | 0.75 | at most 2.5 |
+| Lowest common source of T16 while settling (V) | 0.95 | 0.75 | 1.16 | at least 0.5 (plan) |
+| Full-scale error, worse side (%) | 0.014 | 0.001 | 0.051 | at most 5 |
+| Ramp, smallest step (LSB) | 0.999 | | | at least 0, at tt |
+| Ramp, worst DNL (LSB) | 0.001 | | | at most 0.5, at tt |
 
-These runs have no mismatch, so the ramp's DNL says only that the array, switches and timing add
-no systematic error. The mismatch yield, the model, the logic's bench and flow and the drawn array
-are not built yet. `signoff/pending` lists them, and the verdict of the run was SIGNOFF OPEN.
+The ramp has no mismatch, so its DNL says only that the array, switches and timing add no
+systematic error. An ideal 8-bit record of the same sine reads 59.1 dB SFDR, so the sfdr row sits
+on the quantisation floor. The excess figure is the tone over the largest spur left after the
+samples are fitted to an offset, the ideal code and the previous ideal code. It is printed and
+gates nothing.
 
-A whole-converter transient has about 2,900 MOSFETs. With KLU on one thread it took 5.5 s of CPU
-per clock period at tt when run alone (the 135-period sine took 744 s), and 8.2 s per period of
-wall time with eight benches sharing the eight cores in CI. The CI run took 1290 s in all, of
-which the slow-corner sine took 21 minutes.
+### 1.2 Static Linearity
+
+The same run measured the linearity yield at the slow corner in 40 fixed-seed mismatch samples of
+the extracted array. Each sample takes the 34 group currents from one operating point of bias,
+array and switch pairs and reads INL and DNL from the model's static transfer over the 256 codes,
+against the end-point line.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Samples within 0.5 LSB of INL and DNL | 40 of 40 | at least 38 of 40 |
+| Worst INL over the samples (LSB) | 0.270 | 0.5 |
+| Worst DNL over the samples (LSB) | 0.157 | 0.5 |
+| Mean of the samples' worst INL and DNL (LSB) | 0.165, 0.096 | none |
+
+### 1.3 Drawn Array
+
+The array's own configuration (`signoff run signoff/dalsteer_array.toml`, same CI run) passes
+Magic's and KLayout's DRC and LVS (720 devices), and its bench on the extracted array alone
+compares every group's current with its units times one eighth of the reference group's.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Worst group current error (%) | 0.007 | 0.004 | 0.032 | at most 1 |
+| Area (um2) | 23,624 | | | at most 40,000 |
+| Wiring capacitance, all nets (fF) | 2,689 | | | none |
+
+![Drawn array](doc/array.png)
+
+### 1.4 Crossings
+
+`make crossings` ran the fullscale, settle and glitch benches once, outside CI, at four corners
+that the specification's ranges allow, on commit 19331a2 with the extracted array. Every row
+held.
+
+| Corner | Full-scale error (%) | Settling (ns) | Glitch ratio | Tail (LSB) |
+|---|---|---|---|---|
+| ff, 1.62 V, 125 C | 0.019 | 1.14 | 0.335 | 0.031 |
+| ss, 1.62 V, 125 C | 0.013 | 1.45 | 0.285 | 0.076 |
+| ss, 1.62 V, -40 C, low resistors and capacitors | 0.001 | 1.10 | 0.315 | 0.043 |
+| ff, 1.98 V, 125 C, high resistors and capacitors | 0.051 | 0.75 | 0.403 | 0.040 |
+
+The slowest settling is at ss, 1.62 V and 125 C, not at the slow corner. The passive corners read
+almost as the slow and fast ones, because the only kit passives are the bias decoupling
+capacitors.
+
+### 1.5 Open Items
+
+The model has its static transfer only, so the model's agreement and its stretch rows print no
+figure. The logic's self-checking bench, its reset test and its route through the stock flow are
+not built, nor is the datasheet. `signoff/pending` lists them, and the verdict of the converter's
+configuration was SIGNOFF OPEN. The array's configuration ended SIGNOFF PASS.
+
+### 1.6 Run Time
+
+The same CI run took 1,065 s with `make crossings` sharing the machine. CI prints each phase.
+
+| Phase | Time (s) |
+|---|---|
+| Build and tests | 20 |
+| Converter's rows (spec check) | 966 |
+| Converter's planted faults | 79 |
+| Array's configuration, beside the converter's | 22 |
+
+A whole-converter transient has about 3,000 MOSFETs. In the first circuit's CI run (commit c5e1180)
+it took 5.5 s of CPU per clock period at tt on one thread with KLU.
 
 ## 2. Use
 
-Two commands serve a new user, from the project root:
+These commands serve a new user, from the project root:
 
 ```
-make sine     # transistor sine at typical: prints sfdr_db and power_mw
-make test     # measurement and logic tests, ending 'N passed, N failed'
+make sine       # transistor sine at typical: sfdr_db, excess_sfdr_db and power_mw
+make linearity  # linearity yield at the slow corner, 40 mismatch samples
+make test       # measurement, model and logic tests, ending 'N passed, N failed'
 ```
 
-`make sine` builds the logic netlist with Yosys and runs the sine through `signoff`, the project's
-sign-off tool, which must be installed. The sign-off of the whole configuration is `make signoff`
-(`signoff run signoff/dalsteer.toml`). Only a run whose last line is SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which CI prints.
-The block benches of the logic, the retiming latch and the clock driver run with `make blocks`.
+The benches need the logic netlist (Yosys) and the drawn array (Magic), and each target builds
+both first. They run through `signoff`, the project's sign-off tool, which must be installed. The
+sign-off of both configurations is `make signoff`. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which CI
+prints. `make layout` draws the array into build/layout, `make layout-png` redraws its picture,
+`make layout-caps` prints each group's wiring capacitance, and `make crossings` runs the
+crossings. The block benches of the logic, the retiming latch and the clock driver run with
+`make blocks`.
 
-The tools used are ngspice 45, Yosys with read_slang, Icarus Verilog, Tcl 8.6 with tcllib and the
-SKY130 PDK under `$PDK_ROOT`.
+The tools used are ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout with
+its Python module, Tcl 8.6 with tcllib and the SKY130 PDK under `$PDK_ROOT`.
 
 ## 3. Files
 
 | Folder | Content |
 |---|---|
-| cells | Leaf blocks as SPICE subcircuits, and the top level `dalsteer.spice` |
+| cells | Leaf blocks as SPICE subcircuits, the array's site map, and the top level `dalsteer.spice` |
+| layout | Magic script that draws the array from the site map, its picture and make fragment |
 | rtl, logic | Decoder and register in SystemVerilog, synthesis and SPICE netlisting |
-| benches | Transistor benches of the specification's rows, and block benches under `blocks` |
-| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale) |
-| gen | Generators of the array netlist, the top level and the converter decks |
-| tests | Tests of the measurements and the logic |
-| signoff | Sign-off configuration, the copied limits and the pending list |
-| doc | Design review record and design failures |
+| model | Real-number SystemVerilog model of the converter (static transfer) and its transfer testbench |
+| benches | Transistor benches of the specification's rows, the array's bench, and block benches under `blocks` |
+| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array) |
+| gen | Generators of the site map, the array netlist, the top level and the converter decks |
+| tests | Tests of the measurements, the model and the logic, test cases and planted faults |
+| signoff | Sign-off configurations of the converter and the array, the copied limits and the pending list |
+| crossings | Configuration and make fragment of the corner crossings, outside CI |
+| doc | Design review record, design failures and the array's picture |
