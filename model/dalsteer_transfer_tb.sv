@@ -9,45 +9,28 @@ module dalsteer_transfer_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic [7:0]  code = 8'd0;
-  real         thermometer_current [1:31];
-  real         binary_current      [0:2];
+  logic [7:0]  retimed;
   real         outp_current;
   real         outn_current;
+  real         outp_sink;
+  real         outn_sink;
+  real         outp_voltage;
+  real         outn_voltage;
 
-  dalsteer_model dut (
+  dalsteer_model #(.STEP(0.0)) dut (
       .CLK(clk),
       .RST_N(rst_n),
       .D(code),
-      .thermometer_current(thermometer_current),
-      .binary_current(binary_current),
+      .code(retimed),
       .outp_current(outp_current),
-      .outn_current(outn_current)
+      .outn_current(outn_current),
+      .outp_sink(outp_sink),
+      .outn_sink(outn_sink),
+      .outp_voltage(outp_voltage),
+      .outn_voltage(outn_voltage)
   );
 
   always #2.5 clk = ~clk;
-
-  // ---------------------------------------------------------------------------
-  // Cell currents
-  // ---------------------------------------------------------------------------
-
-  // One current in amperes a line, T1 to T31, then B0, B1 and B2. The file is
-  // written by tools/model.tcl, which checks the names and numbers first.
-  task automatic read_currents(input string path);
-    int  file;
-    real value;
-    file = $fopen(path, "r");
-    if (file == 0)
-      $fatal(1, "cannot open %0s", path);
-    for (int k = 1; k <= 34; k++) begin
-      if ($fscanf(file, "%f", value) != 1)
-        $fatal(1, "%0s: no current for cell %0d", path, k);
-      if (k <= 31)
-        thermometer_current[k] = value;
-      else
-        binary_current[k - 32] = value;
-    end
-    $fclose(file);
-  endtask
 
   // ---------------------------------------------------------------------------
   // Codes
@@ -57,9 +40,12 @@ module dalsteer_transfer_tb;
   // rising edge that registers them.
   initial begin
     string path;
-    if (!$value$plusargs("currents=%s", path))
-      $fatal(1, "no +currents=FILE");
-    read_currents(path);
+    // The parameter file is written by tools/model.tcl, which checks the
+    // names and numbers first.
+    if (!$value$plusargs("parameters=%s", path))
+      $fatal(1, "no +parameters=FILE");
+    if (!dut.load(path))
+      $fatal(1, "%0s: not a parameter file of 34 cells", path);
 
     @(negedge clk);
     rst_n = 1'b1;

@@ -19,6 +19,16 @@ namespace eval model {
         model/dalsteer_model.sv
         rtl/dalsteer_logic.sv
     }
+
+    # fields of a cell in the model's parameter file, in its order
+    variable fields {
+        current conductance capacitance arrive_delay depart_delay
+        rise_time fall_time arrive_charge depart_charge
+    }
+
+    # the bench's loads: 50 ohm to VDD, 2 pF of pad and 60 fF of output bus
+    variable load_resistance  50.0
+    variable load_capacitance 2.06e-12
 }
 
 # -----------------------------------------------------------------------------
@@ -79,6 +89,70 @@ proc model::write_currents {currents path} {
     set lines {}
     foreach group $groups {
         lappend lines [format "%s %.12e" $group [dict get $currents $group]]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# -----------------------------------------------------------------------------
+# Parameter file
+# -----------------------------------------------------------------------------
+
+# Parameters are a dict of vdd, reference (the output level at which the cell
+# currents were taken), load_resistance, load_capacitance and cells, a dict of
+# group -> dict of the fields above.
+proc model::static_parameters {currents vdd} {
+    variable groups
+    variable fields
+    variable load_resistance
+    variable load_capacitance
+    check_currents $currents "cell currents"
+    set cells [dict create]
+    foreach group $groups {
+        set cell [dict create]
+        foreach field $fields {
+            dict set cell $field 0.0
+        }
+        dict set cell current [dict get $currents $group]
+        dict set cells $group $cell
+    }
+    return [dict create vdd $vdd reference [expr {$vdd - 0.1}] \
+        load_resistance $load_resistance load_capacitance $load_capacitance cells $cells]
+}
+
+# Numbers only, in the order that the model's load() reads them
+proc model::write_parameters {parameters path} {
+    variable groups
+    variable fields
+    set line {}
+    foreach name {vdd load_resistance load_capacitance reference} {
+        set value [dict get $parameters $name]
+        if {![wave::finite $value]} {
+            error "model parameter $name is not a number: '$value'"
+        }
+        lappend line [format %.12e $value]
+    }
+    if {!([dict get $parameters load_resistance] > 0.0 && [dict get $parameters load_capacitance] > 0.0)} {
+        error "model loads must be positive"
+    }
+    set lines [list [join $line " "]]
+    foreach group $groups {
+        if {![dict exists $parameters cells $group]} {
+            error "model parameters: no cell $group"
+        }
+        set line {}
+        foreach field $fields {
+            if {![dict exists $parameters cells $group $field]} {
+                error "model parameters: no $field for $group"
+            }
+            set value [dict get $parameters cells $group $field]
+            if {![wave::finite $value]} {
+                error "model parameters: $field of $group is not a number: '$value'"
+            }
+            lappend line [format %.12e $value]
+        }
+        lappend lines [join $line " "]
     }
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -156,14 +230,8 @@ proc model::transfer {currents work} {
     check_currents $currents "cell currents"
     file mkdir $work
 
-    set vector [file join $work currents.txt]
-    set values {}
-    foreach group $groups {
-        lappend values [format %.12e [dict get $currents $group]]
-    }
-    set channel [open $vector w]
-    puts $channel [join $values \n]
-    close $channel
+    set vector [file join $work parameters.txt]
+    write_parameters [static_parameters $currents 1.8] $vector
 
     set binary [file join $work transfer.vvp]
     set files [lmap source $sources {file join $root $source}]
@@ -171,7 +239,7 @@ proc model::transfer {currents work} {
             -o $binary {*}$files 2>@1} message]} {
         error "iverilog failed: $message"
     }
-    if {[catch {exec vvp -n $binary +currents=$vector 2>@1} output]} {
+    if {[catch {exec vvp -n $binary +parameters=$vector 2>@1} output]} {
         error "vvp failed: $output"
     }
 
