@@ -12,6 +12,7 @@ all: logic layout
 include logic/logic.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include flow/flow.mk
 
 # -----------------------------------------------------------------------------
 # Generated netlists and decks
