@@ -1,0 +1,325 @@
+# Dalsteer 8-Bit 200 MS/s Current-Steering DAC
+
+## 1. Description
+
+Dalsteer is an 8-bit current-steering transmit DAC for the I/Q baseband of an automotive V2X
+radio, in SKY130. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C at 200 MS/s, and
+each of its two outputs sinks up to 2 mA from a 50 ohm load tied to VDD.
+
+The code is segmented as five thermometer bits over three binary bits. The five MSBs are decoded
+to 31 thermometer lines, which steer eight unit currents each, and the three LSBs steer four, two
+and one units. The logic registers the 34 lines on the rising CLK edge. A differential latch
+flip-flop in every cell retimes its line on the falling edge, so all 34 switch pairs move together
+half a period after the code was sampled. The unit sources are cascoded nfet_01v8 devices in a
+common-centroid array with a dummy ring, the switches are nfet_01v8_lvt pairs sized with their
+group current, and a wide-swing cascode mirror biases the array from the IREF pin.
+
+Features:
+
+- 8-bit resolution, 5 thermometer bits over 3 binary bits, no trim
+- 200 MS/s update rate, one clock
+- 2 mA full scale per side, 200 mV peak to peak differential into 50 ohm loads
+- Every cell retimed on the same clock edge
+- Synchronous reset to midscale (code 128)
+- Drawn current-source array of 263 units and 97 dummies, 23,624 um2
+- Real-number SystemVerilog model for system simulation
+
+The block diagram shows the signal path from the code to the outputs.
+
+```
+ D[7:0] --> 5-to-31 decoder --> 34-bit register --T[31:1]--+
+ RST_N      (sky130_fd_sc_hd, CLK rising)         B[2:0]---+--> 34 retiming latches --> 34 switch pairs --> OUTP
+ CLK ---------------------------------+                          (CLK falling)        (nfet_01v8_lvt)    OUTN
+                                      +--> clock driver --CK/CKB--^                          |
+ IREF --> wide-swing cascode bias --VBN/VCN--> current-source array (263 units + 97 dummies) --+
+```
+
+## 2. Pins
+
+The converter has 15 pins. The last column gives what drives or loads each pin in every
+converter testbench.
+
+| Pin   | Direction    | Level                                    | Testbench drive or load                                                 |
+|-------|--------------|------------------------------------------|-------------------------------------------------------------------------|
+| VDD   | Supply       | 1.62 to 1.98 V                           | Voltage source. The testbench buffers run from their own supply         |
+| VSS   | Ground       | 0 V                                      | Testbench ground                                                        |
+| CLK   | Input        | CMOS, 0 to VDD, 200 MHz, 50 % duty cycle | PWL source with 100 ps edges through sky130_fd_sc_hd__clkbuf_8          |
+| RST_N | Input        | CMOS, active low, synchronous            | PWL source with 100 ps edges through sky130_fd_sc_hd__buf_2             |
+| D7:D0 | Input        | CMOS, offset binary, D7 is the MSB       | PWL source with 100 ps edges through one sky130_fd_sc_hd__buf_2 per bit |
+| IREF  | Input, sink  | 62.75 uA into the pin, pin near 0.8 V    | 62.75 uA current source from VDD with 1 Mohm in parallel                |
+| OUTP  | Output, sink | VDD - 0.10 V (code 255) to VDD (code 0)  | 50 ohm to VDD and 2 pF to VSS                                           |
+| OUTN  | Output, sink | VDD (code 255) to VDD - 0.10 V (code 0)  | 50 ohm to VDD and 2 pF to VSS                                           |
+
+A higher code steers more current into OUTP, so the differential output V(OUTN) - V(OUTP) rises
+with the code from -100 mV to +100 mV. The full-scale current of each side is 255/8 times the
+current into the IREF pin, 2.000 mA at 62.75 uA. Because the 1 Mohm across the reference source
+also conducts, the pin carried 63.54 to 63.97 uA in the testbenches, and each side's full scale
+read 2.025 to 2.040 mA (fullscale bench of the CI run of commit ceef5a4). The full-scale row is
+judged against the measured pin current.
+
+## 3. Operating Conditions
+
+The converter is specified over the following conditions.
+
+| Parameter          | Min  | Typ   | Max  | Unit |
+|--------------------|------|-------|------|------|
+| Supply voltage VDD | 1.62 | 1.80  | 1.98 | V    |
+| Temperature        | -40  | 27    | 125  | C    |
+| Update rate        |      | 200   |      | MS/s |
+| Reference current  |      | 62.75 |      | uA   |
+| Load per output    |      | 50    |      | ohm  |
+| Pad capacitance    |      | 2     |      | pF   |
+
+Sign-off runs at three corners of process, supply and temperature. The slow and fast corners
+also take the kit's high and low resistor and capacitor corners.
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|--------|---------|---------|-----------------|--------------------------|
+| tt     | tt      | 1.80    | 27              | typical                  |
+| slow   | ss      | 1.62    | -40             | high                     |
+| fast   | ff      | 1.98    | 125             | low                      |
+
+### 3.1 Code Timing
+
+The code on D7:D0 is registered on the rising CLK edge and retimed in every cell on the following
+falling edge, so the output changes half a period after the rising edge that samples it. Every
+figure that refers to the clock edge means that falling edge at the CLK pin. RST_N is synchronous.
+RST_N low at a rising edge loads code 128 (T1 to T16 on, the binary cells off), which reaches the
+outputs at the next falling edge.
+
+The timing below was measured in the testbenches of the CI run of commit ceef5a4.
+
+| Parameter                                               | tt   | slow | fast | Unit |
+|---------------------------------------------------------|------|------|------|------|
+| Retiming edge to 10 % of a full-scale step (sine bench) | 0.45 | 0.64 | 0.39 | ns   |
+| Retiming edge to within 0.5 LSB of a full-scale step    | 0.81 | 1.10 | 0.75 | ns   |
+
+In the testbenches D7:D0 and RST_N change at the falling CLK edge, 2.5 ns away from the rising
+edges on either side. The setup and hold times of D and RST_N at the pins are not characterised,
+because the logic has not yet been through the stock OpenROAD flow (section 11).
+
+## 4. Electrical Characteristics
+
+### 4.1 Converter
+
+The table holds every row of the specification and the project's own row midscale_tail. The
+figures were printed by the CI run of commit ceef5a4 (`signoff run signoff/dalsteer.toml`), whose
+verdict was SIGNOFF OPEN because the model, logic and flow rows were not yet measured. Every
+converter testbench simulates the current-source array from its Magic extraction (capacitance
+only) and the bias, switches, latches, clock driver and logic as schematics with estimated wire
+loads. The sign-off tool's own table prints these rows as met "on the schematic", although each
+testbench's netlist in that run holds the extracted array. A dash marks a corner at which the row
+is not judged.
+
+| Row                | Figure                                                              | Limit         | tt                           | slow                         | fast                         | Source                                       |
+|--------------------|---------------------------------------------------------------------|---------------|------------------------------|------------------------------|------------------------------|----------------------------------------------|
+| linearity_yield    | Share of 40 mismatch samples with INL and DNL within 0.5 LSB        | at least 0.95 | -                            | 1.00                         | -                            | Model's static transfer, extracted array     |
+| ramp_monotonic     | Smallest step of the 256-code ramp (LSB)                            | at least 0    | 0.999                        | -                            | -                            | Transistors, extracted array                 |
+| ramp_dnl           | Worst DNL of the 256-code ramp (LSB)                                | at most 0.5   | 0.001                        | -                            | -                            | Transistors, extracted array                 |
+| sfdr               | SFDR at fs x 11/128, 128 points (dB)                                | at least 50   | 58.99                        | 58.56                        | 58.96                        | Transistors, extracted array                 |
+| midscale_glitch    | Glitch impulse of 127 to 128 over that of 64 to 72                  | at most 2     | 0.377                        | 0.315                        | 0.403                        | Transistors, extracted array                 |
+| settling           | Full-scale step to 0.5 LSB from the clock edge (ns)                 | at most 2.5   | 0.81                         | 1.10                         | 0.75                         | Transistors, extracted array                 |
+| fullscale          | Full-scale error of the worse side, before trim (%)                 | at most 5     | 0.014                        | 0.001                        | 0.051                        | Transistors, extracted array                 |
+| power              | Total power during the sine, 200 MS/s (mW)                          | at most 11    | 4.64                         | -                            | -                            | Transistors, extracted array                 |
+| midscale_tail      | Deviation of the 127 to 128 step 1.0 to 2.5 ns after the edge (LSB) | at most 0.1   | 0.038                        | 0.043                        | 0.040                        | Transistors, extracted array (project's row) |
+| model_agreement    | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3     | not yet measured in this run | not yet measured in this run | not yet measured in this run | Model and transistors                        |
+| model_sndr_nyquist | Model SNDR at fs x 101/256, 256 points (dB), stretch                | at least 47   | not yet measured in this run | not yet measured in this run | not yet measured in this run | Model                                        |
+| model_sfdr_nyquist | Model SFDR at fs x 101/256, 256 points (dB), stretch                | at least 50   | not yet measured in this run | not yet measured in this run | not yet measured in this run | Model                                        |
+| logic_bench        | Failed checks of the self-checking testbench                        | at most 0     | not yet measured in this run | -                            | -                            | RTL and model in Icarus                      |
+| logic_reset        | Outputs unknown after reset                                         | at most 0     | not yet measured in this run | -                            | -                            | RTL in Icarus                                |
+| flow_violations    | Routing, DRC and antenna violations of the routed logic             | at most 0     | not yet measured in this run | -                            | -                            | Routed logic, OpenROAD                       |
+| flow_setup_slow    | Setup slack at ss_n40C_1v60, 5 % derate (ns)                        | at least 0    | not yet measured in this run | -                            | -                            | Routed logic, OpenROAD                       |
+| flow_hold_slow     | Hold slack at ss_n40C_1v60, 5 % derate (ns)                         | at least 0    | not yet measured in this run | -                            | -                            | Routed logic, OpenROAD                       |
+| flow_setup_fast    | Setup slack at ff_n40C_1v95, 5 % derate (ns)                        | at least 0    | not yet measured in this run | -                            | -                            | Routed logic, OpenROAD                       |
+| flow_hold_fast     | Hold slack at ff_n40C_1v95, 5 % derate (ns)                         | at least 0    | not yet measured in this run | -                            | -                            | Routed logic, OpenROAD                       |
+
+The ramp has no mismatch, so its DNL shows only that the array, switches and timing add no
+systematic error. The worst of its four segments is given. The logic and flow rows sit in the tt
+column because no process corner bears on an RTL simulation, and the flow times its own library
+corners. The model's stretch rows are printed and gate nothing.
+
+### 4.2 Drawn Array
+
+The array's own configuration ran in the same CI run (`signoff run signoff/dalsteer_array.toml`)
+and ended SIGNOFF PASS. Its testbench simulates the extracted array alone, with the reference
+group fed from a testbench current. Magic's and KLayout's DRC found no violation, LVS matched
+720 devices and 38 ports, and the extraction held 2,689 fF of wiring capacitance and no
+resistors.
+
+| Row           | Figure                                                                              | Limit          | tt     | slow  | fast  | Source          |
+|---------------|-------------------------------------------------------------------------------------|----------------|--------|-------|-------|-----------------|
+| group_current | Worst group current against its units times one eighth of the reference group's (%) | at most 1      | 0.007  | 0.004 | 0.032 | Extracted array |
+| area          | Array with its dummy ring (um2)                                                     | at most 40,000 | 23,624 | -     | -     | Layout          |
+
+### 4.3 Crossings
+
+The full-scale, settle and glitch testbenches also ran once, outside CI, at four corners that the
+specification's ranges allow (`make crossings` on commit 19331a2, with the extracted array). These
+corners are not part of sign-off. Every row held.
+
+| Corner                 | Process | VDD (V) | Temperature (C) | Resistors and capacitors | Full-scale error (%) | Settling (ns) | Glitch ratio | Tail (LSB) |
+|------------------------|---------|---------|-----------------|--------------------------|----------------------|---------------|--------------|------------|
+| fast_hot_low_supply    | ff      | 1.62    | 125             | typical                  | 0.019                | 1.14          | 0.335        | 0.031      |
+| slow_hot               | ss      | 1.62    | 125             | typical                  | 0.013                | 1.45          | 0.285        | 0.076      |
+| slow_cold_low_passives | ss      | 1.62    | -40             | low                      | 0.001                | 1.10          | 0.315        | 0.043      |
+| fast_hot_high_passives | ff      | 1.98    | 125             | high                     | 0.051                | 0.75          | 0.403        | 0.040      |
+
+The slowest settling is at ss, 1.62 V and 125 C, not at the slow corner. The passive corners read
+almost as the slow and fast ones, because the only kit passives in the converter are the bias
+decoupling capacitors. The sine, ramp and linearity testbenches were not run at the crossings.
+
+## 5. Dynamic Performance
+
+The sine testbench drives 128 codes of a coherent sine at fs x 11/128 (17.19 MHz), with an
+amplitude of 127 LSB around 127.5. Each spectrum sample is the mean of the differential output
+over one clock period, starting at the retiming edge plus the clock-to-output delay of the same
+run, so glitches and incomplete settling count as errors. SFDR and SNDR take the tone and every
+other bin of the unwindowed DFT.
+
+An ideal 8-bit record of the same sine reads 59.1 dB SFDR and 50.1 dB SNDR, so the sfdr row sits
+on the quantisation floor. The testbench therefore also prints excess_sfdr_db. The samples are
+fitted by least squares to an offset, the ideal code and the previous ideal code, and the figure is
+the tone over the largest bin of what remains. The previous code stands for the output's linear
+memory, which shapes the quantisation spurs and is not distortion, so the residual holds only the
+distortion that the circuit adds. The figure is printed and gates nothing.
+
+The table gives the figures of the sine testbench in the CI run of commit ceef5a4, on transistors
+with the extracted array.
+
+| Figure                              | tt    | slow  | fast  | Unit |
+|-------------------------------------|-------|-------|-------|------|
+| SFDR (row sfdr)                     | 58.99 | 58.56 | 58.96 | dB   |
+| SNDR                                | 50.07 | 49.13 | 49.99 | dB   |
+| Largest spur, bin                   | 23    | 23    | 23    |      |
+| Circuit-added spurs, excess_sfdr_db | 68.90 | 68.66 | 67.05 | dB   |
+| Largest circuit-added spur, bin     | 22    | 50    | 22    |      |
+
+![Spectrum of the transistor sine at each corner](sine_spectrum.png)
+
+Figure 1. Spectrum of the transistor sine at the three corners, extracted array, CI run of commit
+ceef5a4. The corners are drawn side by side within each bin. The model's spectrum appears beside each corner when the run holds the model's output
+waveform. That run had none, as the plot's key says.
+
+## 6. Static Linearity
+
+The yield was measured at the slow corner in 40 fixed-seed mismatch samples of the extracted
+array. Each sample takes the 34 group currents from one operating point of bias, array and switch
+pairs, with every pair steered to OUTP and both outputs at their full-scale levels. The currents
+feed the model's static transfer over the 256 codes, and INL and DNL are taken against the
+end-point line. A sample passes when both stay within 0.5 LSB.
+
+The figures below come from the CI run of commit ceef5a4.
+
+| Figure                                | Value    | Limit             |
+|---------------------------------------|----------|-------------------|
+| Samples within 0.5 LSB of INL and DNL | 40 of 40 | at least 38 of 40 |
+| Worst INL over the samples (LSB)      | 0.270    | 0.5               |
+| Worst DNL over the samples (LSB)      | 0.157    | 0.5               |
+| Mean of the samples' worst INL (LSB)  | 0.165    | none              |
+| Mean of the samples' worst DNL (LSB)  | 0.096    | none              |
+
+![INL and DNL of the 40 mismatch samples](linearity.png)
+
+Figure 2. INL and DNL against code of the 40 mismatch samples at the slow corner, from the group
+currents of the extracted array through the model's static transfer, CI run of commit ceef5a4.
+
+## 7. Step Response
+
+Figure 3 shows the full-scale step from code 0 to 255 against time from the retiming edge. Its
+right half shows the distance from the final level, with the 0.5 LSB band. The disturbance about
+2.7 ns after the edge follows the rising CLK edge, where the closing slave latches inject clock
+charge towards the switch gates (Dalsteer Design Failures, section 5, Slave clock injection reached
+the outputs). It stays inside the band at every corner.
+
+![Full-scale step at the three corners](fullscale_step.png)
+
+Figure 3. Full-scale step, code 0 to 255, at the three corners, extracted array, CI run of commit
+ceef5a4. Only the rising step is drawn. The falling step settled within 1 ps of it.
+
+Figure 4 shows the midscale transition from code 127 to 128, in LSB taken from the 64 to 72 step
+of the same run. The glitch row compares the area of this transition's deviation from a fitted
+single-pole step with that of the 64 to 72 step. The shaded window from 1.0 to 2.5 ns after the
+edge is where the row midscale_tail takes its largest deviation.
+
+![Midscale transition at the three corners](midscale_step.png)
+
+Figure 4. Midscale transition, code 127 to 128, at the three corners, extracted array, CI run of
+commit ceef5a4.
+
+## 8. Power
+
+The power row is the mean current of the VDD pin during the 128 samples of the sine, times VDD. It
+includes the current drawn through the 50 ohm loads, which are tied to VDD, and excludes the
+testbench buffers, which run from their own supply. The CI run of commit ceef5a4 read the figures
+below.
+
+| Corner | Power (mW) | Limit (mW) |
+|--------|------------|------------|
+| tt     | 4.64       | at most 11 |
+| slow   | 4.06       | none       |
+| fast   | 5.38       | none       |
+
+The loads and array carry 2 mA in all, about 3.6 mW at 1.8 V. The rest is taken by the bias, the
+34 retiming cells with their drivers, the clock driver and the logic.
+
+## 9. Layout
+
+The current-source array is drawn by a Magic script from the kit's device generator and is the
+only drawn block. The other blocks have no layout yet.
+
+![Drawn current-source array](array.png)
+
+Figure 5. The drawn current-source array, 263 units with their cascodes and 97 dummies in a ring,
+23,624 um2. The picture was drawn by `make layout-png` at commit dfa3291. The drawing script
+has changed since only in a comment, so it shows the array of commit ceef5a4.
+
+## 10. Model
+
+The model (model/dalsteer_model.sv) is a real-number SystemVerilog description of the converter.
+It instantiates the logic's decoder and register and sums the 34 cell currents by the registered
+code. Its cell currents, output resistance and capacitance, and edge timing come from block runs
+at the corner of the sine testbench, and it drives the 50 ohm loads and the pad capacitance,
+integrated in steps of 10 ps. The linearity testbench feeds the same model with the group currents
+of each mismatch sample.
+
+The CI run of commit ceef5a4 had the model's static transfer only, without output resistance,
+capacitance or edge timing. The linearity yield comes from that transfer, but the sine testbench
+printed no model figure, so the rows model_agreement, model_sndr_nyquist and model_sfdr_nyquist
+have no value yet.
+
+### 10.1 Use in a System Simulation
+
+The model is compiled with the logic in Icarus, for example
+`iverilog -g2012 -o dalsteer.vvp model/dalsteer_model.sv rtl/dalsteer_logic.sv system_tb.sv`.
+It reads a parameter file of one corner, which holds the cell currents, output resistance and
+capacitance, and edge timing. The system testbench drives CLK, RST_N and D as on the pins, holds
+RST_N low across at least one rising CLK edge, and reads the output voltages outp_voltage and
+outn_voltage. The code reaches the outputs half a
+period after the rising edge that samples it, as on the transistors.
+
+## 11. Not Run
+
+The following checks were not run for the figures in this datasheet.
+
+- The model's agreement with the transistors and its two stretch rows, because the model had its
+  static transfer only.
+- The logic's self-checking testbench, its reset test and its route through the stock OpenROAD
+  flow, so the setup and hold slack of the logic and the setup and hold times of D at the pins are
+  not known.
+- Layout of the bias, switch pairs, latches, clock driver and logic. They are simulated as
+  schematics with estimated wire loads. The array's extraction holds capacitance only.
+- Mismatch in any transient. Mismatch enters only the linearity yield, at the slow corner.
+- The ramp at the slow and fast corners, and the linearity yield at tt and fast. The specification
+  asks for them at one corner each.
+- Any update rate other than 200 MS/s and any tone other than fs x 11/128 on transistors.
+- The sine, ramp and linearity testbenches at the crossings.
+- DRC density and antenna rules on the array. The sign-off tool runs neither on this cell.
+- Noise. The converter's devices are silent in a transient, and no estimate from a noise analysis
+  was made.
+
+No block has a feedback amplifier or a self-biased loop, so the specification's stability and
+start-up rows do not apply.
+
+The plots in this datasheet are generated files, committed with their generator doc/plots.tcl,
+and redrawn with `make plots RUN=build/signoff/dalsteer RUN_LABEL="CI run of ..."` from a sign-off
+run folder. The array's picture is redrawn with `make layout-png`.
