@@ -12,6 +12,7 @@ all: logic layout
 include logic/logic.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include doc/plots.mk
 include flow/flow.mk
 
 # -----------------------------------------------------------------------------
