@@ -158,3 +158,63 @@ here {T, B}, although each of them alone returns 0.
 
 Fix. Each vector is tested on its own. The test model_transfer_nominal runs
 the transfer that failed.
+
+7. The static transfer did not follow the register
+==================================================
+
+After the model gained its retiming, its transfer testbench read the same
+level at every code, and the linearity tests stopped with "level of code 255
+is not above code 0".
+
+Cause. The static sum read each cell's bit through a function of T and B.
+Icarus builds the sensitivity of an always @* block from the names in the
+block itself, not from those that a called function reads, so the sum was
+never evaluated again after time zero.
+
+Fix. The 34 register bits are one vector, assigned from T and B, and the sum
+reads it by index. The model tests model_transfer_nominal and
+model_twice_current run the transfer.
+
+8. The model's time steps slowed every linearity sample
+=======================================================
+
+With the output nodes integrated in 10 ps steps, one static transfer over the
+256 codes took 86 s in Icarus (`tclsh tools/model_linearity.tcl
+tests/cases/model_nominal.cur`), against 0.1 s before. The linearity bench
+runs one for each of its 40 samples.
+
+Cause. The static transfer needs only the summed currents, but the model
+stepped its 34 cells and both output nodes 130,000 times.
+
+Fix. A STEP parameter of zero leaves the output nodes alone, and the transfer
+testbench sets it. In the stepped model, a cell whose ramps and charges are
+over is taken at its static share without evaluating its edge, which brought
+the 128-point sine to 17 s.
+
+9. Edge timing read from the power-up move
+==========================================
+
+The first edge run at typical (the block deck alone in ngspice, on the
+typical header and netlist of the CI run of ceef5a4) found three moves of T1
+where two were planned, and the reader refused it.
+
+Cause. The latches start from the operating point in either state, so the
+first retiming edge can move a cell before the planned 0, 1, 0 sequence.
+
+Fix. The reader takes the last move to each side. The test
+cell_edges_power_up_move puts a move out of the power-up state first.
+
+10. Thin setup slack of the logic at the slow corner
+====================================================
+
+The first routed logic read 0.19 ns of setup slack at ss_n40C_1v60 with the
+5 % derate (`make flow`), on a path from a register through a buf_2 output
+buffer to the T outputs, which are captured by the retiming latches half a
+period later.
+
+Cause. The flow's repair stops once the slack margin that it is given is
+met, and that margin was 0.1 ns.
+
+Fix. SETUP_SLACK_MARGIN is 0.3 ns. The repair moved those paths to buf_6 and
+dfxtp_2, and the slack became 0.285 ns. Most of the rest is the clock tree's
+0.72 ns insertion delay at ss.

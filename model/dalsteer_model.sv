@@ -36,6 +36,7 @@ module dalsteer_model #(
   real current        [1:CELLS];
   real conductance    [1:CELLS];
   real capacitance    [1:CELLS];
+  real off_capacitance[1:CELLS];
   real arrive_delay   [1:CELLS];
   real depart_delay   [1:CELLS];
   real rise_time      [1:CELLS];
@@ -49,6 +50,7 @@ module dalsteer_model #(
       current[k]       = units[k] * UNIT;
       conductance[k]   = 0.0;
       capacitance[k]   = 0.0;
+      off_capacitance[k] = 0.0;
       arrive_delay[k]  = 0.0;
       depart_delay[k]  = 0.0;
       rise_time[k]     = 0.0;
@@ -62,7 +64,7 @@ module dalsteer_model #(
   // currents were taken, then one line for each of the 34 cells.
   function automatic int load(input string path);
     int  file;
-    real field [0:8];
+    real field [0:9];
     file = $fopen(path, "r");
     if (file == 0)
       return 0;
@@ -71,20 +73,21 @@ module dalsteer_model #(
       return 0;
     end
     for (int k = 1; k <= CELLS; k++) begin
-      if ($fscanf(file, "%f %f %f %f %f %f %f %f %f", field[0], field[1], field[2], field[3],
-                  field[4], field[5], field[6], field[7], field[8]) != 9) begin
+      if ($fscanf(file, "%f %f %f %f %f %f %f %f %f %f", field[0], field[1], field[2],
+                  field[3], field[4], field[5], field[6], field[7], field[8], field[9]) != 10) begin
         $fclose(file);
         return 0;
       end
       current[k]       = field[0];
       conductance[k]   = field[1];
       capacitance[k]   = field[2];
-      arrive_delay[k]  = field[3];
-      depart_delay[k]  = field[4];
-      rise_time[k]     = field[5];
-      fall_time[k]     = field[6];
-      arrive_charge[k] = field[7];
-      depart_charge[k] = field[8];
+      off_capacitance[k] = field[3];
+      arrive_delay[k]  = field[4];
+      depart_delay[k]  = field[5];
+      rise_time[k]     = field[6];
+      fall_time[k]     = field[7];
+      arrive_charge[k] = field[8];
+      depart_charge[k] = field[9];
     end
     $fclose(file);
     return 1;
@@ -199,7 +202,7 @@ module dalsteer_model #(
 
   // Each output node: C dV/dt = (VDD - V) / R_load - sum over its cells of
   // share(k) (I(k) + g(k) (V - V_ref)) - coupled charge current, with
-  // C = C_load + sum of share(k) C(k). Over one step the shares and charges
+  // C = C_load + sum of C_off(k) + share(k) (C_on(k) - C_off(k)). Over one step the shares and charges
   // are taken at their means, and the node is advanced by its exact
   // exponential.
   real conductance_p, conductance_n;
@@ -225,7 +228,7 @@ module dalsteer_model #(
                      input int k, input real share, input real pulse);
     conductance_sum += share * conductance[k];
     source          -= share * (current[k] - conductance[k] * reference) + pulse;
-    node_cap        += share * capacitance[k];
+    node_cap        += off_capacitance[k] + share * (capacitance[k] - off_capacitance[k]);
   endtask
 
   task automatic node_sums(input real start, input real stop);

@@ -19,10 +19,15 @@ namespace eval model {
         model/dalsteer_model.sv
         rtl/dalsteer_logic.sv
     }
+    variable sine_sources {
+        model/dalsteer_sine_tb.sv
+        model/dalsteer_model.sv
+        rtl/dalsteer_logic.sv
+    }
 
     # fields of a cell in the model's parameter file, in its order
     variable fields {
-        current conductance capacitance arrive_delay depart_delay
+        current conductance capacitance off_capacitance arrive_delay depart_delay
         rise_time fall_time arrive_charge depart_charge
     }
 
@@ -301,4 +306,45 @@ proc model::linearity {currents work {limit 0.5}} {
         dnl_lsb  $dnl \
         inl_code [worst_code [dict get $result inl]] \
         dnl_code [worst_code [dict get $result dnl]]]
+}
+
+# -----------------------------------------------------------------------------
+# Code sequence into the loads
+# -----------------------------------------------------------------------------
+
+# Runs the model over codes (entry k on D from k periods) with the given
+# parameters and returns the path of its waveform, in the columns of the
+# transistor benches' wrdata files.
+proc model::waveform {parameters codes work name} {
+    variable root
+    variable sine_sources
+    file mkdir $work
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 255} {
+            error "not a code: '$code'"
+        }
+    }
+    set parameter_file [file join $work $name.parameters]
+    set code_file [file join $work $name.codes]
+    set wave [file join $work $name.txt]
+    write_parameters $parameters $parameter_file
+    set channel [open $code_file w]
+    puts $channel [join $codes \n]
+    close $channel
+
+    set binary [file join $work sine.vvp]
+    set files [lmap source $sine_sources {file join $root $source}]
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-array \
+            -o $binary {*}$files 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    file delete $wave
+    if {[catch {exec vvp -n $binary +parameters=$parameter_file +codes=$code_file \
+            +wave=$wave 2>@1} output]} {
+        error "vvp failed: $output"
+    }
+    if {[string trim $output] ne "done"} {
+        error "model: unexpected output: [string range $output 0 400]"
+    }
+    return $wave
 }

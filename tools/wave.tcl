@@ -41,7 +41,7 @@ proc wave::text {path} {
 }
 
 # Returns a dict of column name -> list of values, in file order.
-proc wave::read {path} {
+proc wave::read {path {scale time}} {
     set text [text $path]
 
     set names {}
@@ -55,8 +55,8 @@ proc wave::read {path} {
         }
         if {[llength $names] == 0} {
             set names $fields
-            if {[lsearch -exact $names time] < 0} {
-                error "$path: header has no time column"
+            if {[lsearch -exact $names $scale] < 0} {
+                error "$path: header has no $scale column"
             }
             if {[llength [lsort -unique $names]] != [llength $names]} {
                 error "$path: repeated column name in header"
@@ -85,14 +85,14 @@ proc wave::read {path} {
     foreach name $names values $columns {
         dict set wave $name $values
     }
-    set time [dict get $wave time]
+    set time [dict get $wave $scale]
     if {[llength $time] < 2} {
         error "$path: fewer than two rows"
     }
     set previous [lindex $time 0]
     foreach t [lrange $time 1 end] {
         if {$t < $previous} {
-            error "$path: time goes backwards at $t"
+            error "$path: $scale goes backwards at $t"
         }
         set previous $t
     }

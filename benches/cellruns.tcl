@@ -1,0 +1,285 @@
+# =============================================================================
+# cellruns.tcl -- block decks for the model's cell parameters
+# =============================================================================
+
+source [file join [file dirname [info script]] .. tools model.tcl]
+source [file join [file dirname [info script]] sequences.tcl]
+
+namespace eval cellruns {
+    variable switches [dict create 8 dalsteer_switch8 4 dalsteer_switch4 \
+        2 dalsteer_switch2 1 dalsteer_switch1]
+
+    variable units [dict create B0 1 B1 2 B2 4]
+    for {set k 1} {$k <= 31} {incr k} {
+        dict set units T$k 8
+    }
+
+    # The cells measured for their size, and for T1 to T17 against T18 to T31,
+    # the clock line's tap that they sit on at the top level
+    variable measured {T1 T18 B2 B1 B0}
+    variable taps [dict create T1 mid T18 far B2 far B1 far B0 far]
+
+    # outputs held halfway through their swing in the edge run
+    variable swing 0.1
+}
+
+# The array is connected by port name, because an extracted array need not
+# list its ports in the schematic's order.
+proc cellruns::array_nodes {netlist} {
+    set text [wave::text $netlist]
+    regsub -all {\n\+} $text " " text
+    if {![regexp -nocase -line {^\s*\.subckt\s+dalsteer_array\s+(.*)$} $text -> line]} {
+        error "no subcircuit dalsteer_array in $netlist"
+    }
+    set ports [string toupper [regexp -all -inline {\S+} $line]]
+    if {[lsort $ports] ne [lsort [list VSS VBN VCN REF {*}$model::groups]]} {
+        error "the ports of dalsteer_array are not the schematic's: $line"
+    }
+    return [lmap port $ports {
+        switch -- $port {
+            VSS       {string cat 0}
+            VBN - REF {string cat vbn}
+            VCN       {string cat vcn}
+            default   {string cat d_[string tolower $port]}
+        }
+    }]
+}
+
+proc cellruns::bias_lines {netlist} {
+    return [list \
+        "* supply and reference" \
+        "VDD    vdd       0         {vdd}" \
+        "IREF   vdd       iref_src  62.75u" \
+        "RREF   vdd       iref_src  1meg" \
+        "VIREF  iref_src  vbn       0" \
+        "" \
+        "* bias and array, joined as at the top level" \
+        "XBIAS  vdd 0 vbn vcn dalsteer_bias" \
+        "XARRAY [array_nodes $netlist]" \
+        "+      dalsteer_array" \
+        ""]
+}
+
+proc cellruns::switch_of {group} {
+    variable switches
+    variable units
+    return [dict get $switches [dict get $units $group]]
+}
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+
+# Every pair is steered to OUTP, and both outputs sit at their full-scale
+# levels, so each group's current is taken at its switch in the on state.
+proc cellruns::operating_point {header netlist title} {
+    set lines [list "* $title" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        "" \
+        {*}[bias_lines $netlist] \
+        "* switch gates and outputs" \
+        "VGP    gp        0         {vdd}" \
+        "VGN    gn        0         0" \
+        "VOUTP  outp      0         {vdd - 50 * 2e-3}" \
+        "VOUTN  outn      0         {vdd}" \
+        "" \
+        "* group current sources and switch pairs"]
+    foreach group $model::groups {
+        set name [string tolower $group]
+        lappend lines \
+            [format "%-8s %-8s %-8s 0" V$name s_$name d_$name] \
+            [format "%-8s 0 gp gn s_%s outp outn %s" XSW_$name $name [switch_of $group]]
+    }
+    lappend lines "" ".control" "op"
+    foreach group [list {*}$model::groups iref] {
+        lappend lines "print i(v[string tolower $group])"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# -----------------------------------------------------------------------------
+# Output impedance
+# -----------------------------------------------------------------------------
+
+# The deck of the operating point, with each measured cell's outputs on their
+# own sources at the full-scale levels. The first run puts 1 V of AC on the
+# side that the switch steers to, the second on the other.
+proc cellruns::impedance {header netlist} {
+    variable measured
+    set lines [list "* cell impedance -- output admittance of one cell of each size" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        "" \
+        {*}[bias_lines $netlist] \
+        "* switch gates and outputs" \
+        "VGP    gp        0         {vdd}" \
+        "VGN    gn        0         0" \
+        "VOUTP  outp      0         {vdd - 50 * 2e-3}" \
+        "VOUTN  outn      0         {vdd}" \
+        "" \
+        "* switch pairs, the measured ones on their own outputs"]
+    foreach group $model::groups {
+        set name [string tolower $group]
+        if {$group in $measured} {
+            lappend lines \
+                [format "%-8s 0 gp gn d_%s op_%s on_%s %s" XSW_$name $name $name $name [switch_of $group]] \
+                [format "%-8s op_%s 0 dc {vdd - 50 * 2e-3} ac 1" VOP_$name $name] \
+                [format "%-8s on_%s 0 dc {vdd} ac 0" VON_$name $name]
+        } else {
+            lappend lines [format "%-8s 0 gp gn d_%s outp outn %s" XSW_$name $name [switch_of $group]]
+        }
+    }
+    lappend lines "" ".control" "ac dec 10 1meg 100meg"
+    foreach group $measured {
+        set name [string tolower $group]
+        lappend lines "let re_$name = -real(i(vop_$name))" "let im_$name = -imag(i(vop_$name))"
+    }
+    foreach group $measured {
+        set name [string tolower $group]
+        lappend lines "alter @vop_$name\[acmag\] = 0" "alter @von_$name\[acmag\] = 1"
+    }
+    lappend lines "ac dec 10 1meg 100meg"
+    set vectors {}
+    foreach group $measured {
+        set name [string tolower $group]
+        lappend lines "let off_re_$name = -real(i(von_$name))" "let off_im_$name = -imag(i(von_$name))"
+        lappend vectors ac1.re_$name ac1.im_$name off_re_$name off_im_$name
+    }
+    lappend lines \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata impedance.txt [join $vectors]" \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+# -----------------------------------------------------------------------------
+# Edges
+# -----------------------------------------------------------------------------
+
+# The clock driver with the top level's line and all 34 latches as its load.
+# The measured cells have their switch pairs and groups, each output on its
+# own source, and their latches' D toggles 0, 1, 0 after the rising edges
+# that precede the retiming edges at 15 and 20 ns.
+proc cellruns::edges {header netlist kit} {
+    variable measured
+    variable taps
+    variable swing
+    set period $sequence::period
+    set edge $sequence::edge
+    set lines [list "* cell edges -- retiming cell, switch pair and clock driver of each size" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".include \"$kit\"" \
+        "" \
+        {*}[bias_lines $netlist] \
+        "VDDB   vddb      0         {vdd}" \
+        "VOUT   out       0         {vdd - [expr {$swing / 2.0}]}" \
+        "" \
+        "* clock: rises at 2.5 ns, falls at 5 ns, 200 MHz" \
+        "VCLK   clk_src   0  PWL(0 0 2.45n 0 2.55n {vdd} 4.95n {vdd} 5.05n 0 7.45n 0) r=2.45n" \
+        "XBUFCLK clk_src  0  0  vddb  vddb  clk    sky130_fd_sc_hd__clkbuf_8" \
+        "" \
+        "* clock driver and line, as at the top level" \
+        "XCLOCK vdd 0 clk ck_drv ckb_drv dalsteer_clock" \
+        "RCK1   ck_drv  ck_mid  90" \
+        "RCK2   ck_mid  ck_far  90" \
+        "RCKB1  ckb_drv ckb_mid 90" \
+        "RCKB2  ckb_mid ckb_far 90" \
+        "CCK1   ck_mid  0       20f" \
+        "CCK2   ck_far  0       20f" \
+        "CCKB1  ckb_mid 0       20f" \
+        "CCKB2  ckb_far 0       20f" \
+        "" \
+        "* data of the measured cells, launched 0.3 ns after the rising edges" \
+        [format "VDATA  data_src  0  PWL(0 0 %s 0 %s {vdd} %s {vdd} %s 0)" \
+            [sequence::seconds [expr {2.5 * $period + 0.3e-9}]] \
+            [sequence::seconds [expr {2.5 * $period + 0.3e-9 + $edge}]] \
+            [sequence::seconds [expr {3.5 * $period + 0.3e-9}]] \
+            [sequence::seconds [expr {3.5 * $period + 0.3e-9 + $edge}]]] \
+        "XBUFD  data_src  0  0  vddb  vddb  data   sky130_fd_sc_hd__buf_2" \
+        "" \
+        "* retiming cells"]
+    set index 0
+    foreach group $model::groups {
+        incr index
+        set name [string tolower $group]
+        set tap [expr {$index <= 17 ? "mid" : "far"}]
+        if {[dict exists $taps $group] && [dict get $taps $group] ne $tap} {
+            error "cell $group sits on the $tap tap, not [dict get $taps $group]"
+        }
+        if {$group in $measured} {
+            lappend lines \
+                [format "XLATCH_%s vdd 0 data ck_%s ckb_%s gp_%s gn_%s dalsteer_latch" $name $tap $tap $name $name] \
+                [format "XSW_%s 0 gp_%s gn_%s s_%s op_%s on_%s %s" $name $name $name $name $name $name [switch_of $group]] \
+                [format "VOP_%s out op_%s 0" $name $name] \
+                [format "VON_%s out on_%s 0" $name $name] \
+                [format "VS_%s s_%s d_%s 0" $name $name $name] \
+                [format "CS_%s s_%s 0 10f" $name $name]
+        } else {
+            # idle cells hold their reset level and only load the clock
+            set level [expr {$index <= 16 ? "vdd" : "0"}]
+            lappend lines \
+                [format "XLATCH_%s vdd 0 %s ck_%s ckb_%s gp_%s gn_%s dalsteer_latch" $name $level $tap $tap $name $name] \
+                [format "VS_%s vdd d_%s 0" $name $name]
+        }
+        lappend lines \
+            [format "CGP_%s gp_%s 0 5f" $name $name] \
+            [format "CGN_%s gn_%s 0 5f" $name $name]
+    }
+    lappend lines "CD data 0 [expr {10 * [llength $measured]}]f"
+
+    set saved {}
+    foreach group $measured {
+        set name [string tolower $group]
+        lappend saved i(vop_$name) i(von_$name)
+    }
+    lappend lines "" ".control" \
+        "save v(clk) [join $saved]" \
+        "tran 5p [sequence::seconds [expr {5.0 * $period}]] 0 5p" \
+        "set wr_singlescale" \
+        "set wr_vecnames"
+    set names {}
+    foreach group $measured {
+        set name [string tolower $group]
+        lappend lines "let p_$name = i(vop_$name)" "let n_$name = i(von_$name)"
+        lappend names p_$name n_$name
+    }
+    lappend lines "let clk = v(clk)" "wrdata edges.txt clk [join $names]" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# -----------------------------------------------------------------------------
+# Model parameters
+# -----------------------------------------------------------------------------
+
+# Each cell takes the impedance and timing of the measured cell of its size
+# and, for the thermometer cells, of its clock tap.
+proc cellruns::representative {group} {
+    variable measured
+    if {$group in $measured} {
+        return $group
+    }
+    if {[regexp {^T([0-9]+)$} $group -> index]} {
+        return [expr {$index <= 17 ? "T1" : "T18"}]
+    }
+    error "no measured cell stands for $group"
+}
+
+proc cellruns::parameters {currents impedance edges vdd} {
+    set parameters [model::static_parameters $currents $vdd]
+    foreach group $model::groups {
+        set source [representative $group]
+        foreach table [list $impedance $edges] {
+            if {![dict exists $table $source]} {
+                error "no figures for $source"
+            }
+            dict for {field value} [dict get $table $source] {
+                dict set parameters cells $group $field $value
+            }
+        }
+    }
+    return $parameters
+}
