@@ -60,6 +60,22 @@ proc cellruns::bias_lines {netlist} {
         ""]
 }
 
+# Models, cells, bias and array, with every switch on towards OUTP and both
+# outputs at their full-scale levels
+proc cellruns::static_lines {header netlist} {
+    return [list \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        "" \
+        {*}[bias_lines $netlist] \
+        "* switch gates and outputs" \
+        "VGP    gp        0         {vdd}" \
+        "VGN    gn        0         0" \
+        "VOUTP  outp      0         {vdd - 50 * 2e-3}" \
+        "VOUTN  outn      0         {vdd}" \
+        ""]
+}
+
 proc cellruns::switch_of {group} {
     variable switches
     variable units
@@ -74,16 +90,7 @@ proc cellruns::switch_of {group} {
 # levels, so each group's current is taken at its switch in the on state.
 proc cellruns::operating_point {header netlist title} {
     set lines [list "* $title" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        "" \
-        {*}[bias_lines $netlist] \
-        "* switch gates and outputs" \
-        "VGP    gp        0         {vdd}" \
-        "VGN    gn        0         0" \
-        "VOUTP  outp      0         {vdd - 50 * 2e-3}" \
-        "VOUTN  outn      0         {vdd}" \
-        "" \
+        {*}[static_lines $header $netlist] \
         "* group current sources and switch pairs"]
     foreach group $model::groups {
         set name [string tolower $group]
@@ -109,16 +116,7 @@ proc cellruns::operating_point {header netlist title} {
 proc cellruns::impedance {header netlist} {
     variable measured
     set lines [list "* cell impedance -- output admittance of one cell of each size" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        "" \
-        {*}[bias_lines $netlist] \
-        "* switch gates and outputs" \
-        "VGP    gp        0         {vdd}" \
-        "VGN    gn        0         0" \
-        "VOUTP  outp      0         {vdd - 50 * 2e-3}" \
-        "VOUTN  outn      0         {vdd}" \
-        "" \
+        {*}[static_lines $header $netlist] \
         "* switch pairs, the measured ones on their own outputs"]
     foreach group $model::groups {
         set name [string tolower $group]

@@ -153,17 +153,20 @@ that covers the finding now.
      - A bench reporting with $error or $fatal is read as a crash, so a
        logic fault that it finds is not caught.
      - High
-     - The logic bench will count its failures and print them as figures.
-     - Not built yet. The logic bench and its planted fault come with the
-       model's timing
+     - The logic bench counts its failures and prints them as figures, and
+       exits 0 whenever it ran.
+     - Planted fault logic_decoder_slip, caught on logic_bench with 1,250
+       failures in the CI run of 0cd214a
    * - CI time
      - The extracted array, the model's runs, the faults and the array's
        configuration run after the converter's would take CI to 35 to 40
        minutes.
      - Medium
      - Both configurations run side by side, the block fault aims at the
-       fullscale bench, and CI prints each phase's time.
-     - CI phase times in the README
+       fullscale bench, the model's block runs go beside the transistor
+       sine, and CI prints each phase's time.
+     - CI run of 0cd214a with the model, the logic bench and the flow:
+       1,117 s on eight cores, phase times in the README
    * - Crossings
      - The planned crossings were neither fast and hot at low supply nor
        passives against transistors, and --at cannot set res or cap.
@@ -175,7 +178,8 @@ that covers the finding now.
 3. Cases Found While Building
 =============================
 
-These cases came up while the drawn array and the linearity bench were built.
+These cases came up while the drawn array, the linearity bench, the model and
+the logic's flow were built.
 
 .. list-table::
    :header-rows: 1
@@ -200,6 +204,22 @@ These cases came up while the drawn array and the linearity bench were built.
      - The linearity bench refuses a log that shows the fallback, failed
        source stepping or any ngspice error.
      - Model tests on operating-point logs
+   * - Model capacitance on one side
+     - The AC run of T1 at tt read 7.45 fF on the side that its switch
+       steers to and 5.57 fF on the other. Capacitance on the steered side
+       alone would move about 240 fF between the outputs across the code
+       range, where the circuit moves about 60 fF.
+     - Medium
+     - The AC run measures both sides, and the model keeps each cell's
+       other-side capacitance on the other output.
+     - Cell impedance tests, sine bench at every corner (model rows)
+   * - Code timing at the pins
+     - The flow times D and RST_N arriving 0.2 to 2.0 ns after the rising
+       edge, while the transistor benches change them 2.5 ns after it.
+     - Minor
+     - None needed. A timing session of the routed logic with a 2.5 ns
+       input delay read 0.75 ns of setup slack at ss_n40C_1v60.
+     - Scratch timing run on the routed logic of bb747d2, in the datasheet
    * - Cascode line slip
      - The VCN line drawn at the source's height joins VCN to VBN and leaves
        every cascode gate open.

@@ -116,7 +116,8 @@ proc plot_spectrum {run label work png} {
             lappend lines {*}[datablock model_$corner $rows]
             lappend plots "\$model_$corner using $x:2 with points pt 6 ps 0.7\
                 lc rgb [quoted [dict get $colours $corner]]\
-                title [quoted [format "%s, model, SFDR %.2f dB" $corner $sfdr]]"
+                title [quoted [format "%s, model, SFDR %.2f dB" \
+                    [dict get $corner_names $corner] $sfdr]]"
         } else {
             lappend missing $corner
         }
@@ -128,7 +129,7 @@ proc plot_spectrum {run label work png} {
         lappend plots "keyentry with points pt 6 ps 0.7 lc rgb \"#808080\" title [quoted $note]"
     }
     lappend lines \
-        "set title [quoted "Transistor sine at fs x 11/128, 200 MS/s, extracted array ($label)"]" \
+        "set title [quoted "Sine at fs x 11/128, 200 MS/s, transistors with extracted array and model ($label)"]" \
         "set xlabel \"Frequency (MHz)\"" \
         "set ylabel \"Power relative to the tone (dB)\"" \
         "set xrange \[0:101\]" \

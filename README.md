@@ -23,10 +23,12 @@ estimated wire loads.
 
 ### 1.1 Converter
 
-The figures below were printed by one CI run of commit 19331a2 on a fresh clone, on this project's
-eight-core machine (`signoff run signoff/dalsteer.toml`). Every one comes from a transistor bench
-with the extracted array and the other blocks as schematics. The corners are tt (1.8 V, 27 C),
-slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 125 C, low ones).
+The figures below were printed by one CI run of commit 0cd214a on a fresh clone, on this project's
+eight-core machine (`signoff run signoff/dalsteer.toml`), which ended SIGNOFF PASS. The transistor
+figures come from benches with the extracted array and the other blocks as schematics, and the
+model's from the model run in the same sine bench with the parameters of that corner's block runs.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast
+(ff, 1.98 V, 125 C, low ones). The datasheet (doc/datasheet.md) holds every row with its plots.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -41,12 +43,33 @@ slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V, 12
 | Full-scale error, worse side (%) | 0.014 | 0.001 | 0.051 | at most 5 |
 | Ramp, smallest step (LSB) | 0.999 | | | at least 0, at tt |
 | Ramp, worst DNL (LSB) | 0.001 | | | at most 0.5, at tt |
+| Model SFDR at fs x 11/128 (dB) | 59.19 | 59.15 | 59.24 | none |
+| Model agreement on SFDR (dB) | 0.20 | 0.59 | 0.29 | at most 3 |
+| Model excess_sfdr_db (dB) | 68.56 | 69.10 | 68.17 | none |
+| Model agreement on excess_sfdr_db (dB) | 0.34 | 0.44 | 1.12 | at most 3 (project's row) |
+| Model SNDR at fs x 101/256, 256 points (dB) | 49.79 | 49.77 | 49.80 | at least 47 (stretch) |
+| Model SFDR at fs x 101/256, 256 points (dB) | 61.78 | 61.77 | 61.75 | at least 50 (stretch) |
+| Logic bench, failed checks | 0 | | | at most 0 |
+| Logic reset test, unknown outputs | 0 | | | at most 0 |
+| Routed logic, violations | 0 | | | at most 0 |
+| Routed logic, setup and hold slack at ss_n40C_1v60 (ns) | 0.285, 0.454 | | | at least 0 |
+| Routed logic, setup and hold slack at ff_n40C_1v95 (ns) | 1.443, 0.256 | | | at least 0 |
 
 The ramp has no mismatch, so its DNL says only that the array, switches and timing add no
 systematic error. An ideal 8-bit record of the same sine reads 59.1 dB SFDR, so the sfdr row sits
 on the quantisation floor. The excess figure is the tone over the largest spur left after the
-samples are fitted to an offset, the ideal code and the previous ideal code. It is printed and
-gates nothing.
+samples are fitted to an offset, the ideal code and the previous ideal code. On the transistors it
+is printed and gates nothing, and the model is held to it within 3 dB by a row of the project.
+
+The model (model/dalsteer_model.sv) retimes the 34 cells on the falling CLK edge and moves each
+cell's current between the outputs as a ramp with its measured delay, transition time and coupled
+charge. Its cells carry their output conductance and capacitance, and the two output nodes, 50 ohm
+to VDD with 2.06 pF, are integrated in 10 ps steps. The sine bench takes the cell parameters from
+an operating point, an AC run and a transient of the blocks at its own corner, run beside the
+transistor sine, so the agreement compares two results of one run. The logic rows are judged at
+tt only: the logic bench and its reset test simulate the mapped netlist with the kit's functional
+models around the model, and the flow times its own slow and fast library corners with a 5 %
+derate.
 
 ### 1.2 Static Linearity
 
@@ -93,34 +116,45 @@ The slowest settling is at ss, 1.62 V and 125 C, not at the slow corner. The pas
 almost as the slow and fast ones, because the only kit passives are the bias decoupling
 capacitors.
 
-### 1.5 Open Items
+### 1.5 Planted Faults
 
-The model has its static transfer only, so the model's agreement and its stretch rows print no
-figure. The logic's self-checking bench, its reset test and its route through the stock flow are
-not built, nor is the datasheet. `signoff/pending` lists them, and the verdict of the converter's
-configuration was SIGNOFF OPEN. The array's configuration ended SIGNOFF PASS.
+The same run caught every planted fault, each a patch applied to a copy.
 
-### 1.6 Run Time
+| Fault | Slip | Row | Reading |
+|---|---|---|---|
+| logic_decoder_slip | decoder compares with > where >= is meant | logic_bench | 1,250 failures |
+| map_ninth_unit | the site map gives T5 a ninth unit | linearity_yield | 0 of 40 samples |
+| latch_gn_from_qb | a latch's gate driver fed from the wrong node | fullscale | 100 % error |
+| vcn_line_on_source | the cascode gate line drawn at the source's height | LVS of the array | mismatch |
 
-The same CI run took 1,065 s with `make crossings` sharing the machine. CI prints each phase.
+### 1.6 Open Items
+
+Nothing is pending. `signoff/pending` holds no row, and both configurations ended SIGNOFF PASS.
+
+### 1.7 Run Time
+
+That CI run took 1,117 s in all. CI prints each phase and each check.
 
 | Phase | Time (s) |
 |---|---|
-| Build and tests | 20 |
-| Converter's rows (spec check) | 966 |
-| Converter's planted faults | 79 |
-| Array's configuration, beside the converter's | 22 |
+| Build and tests | 102 |
+| Converter's rows (spec check) | 885 |
+| Converter's planted faults | 129 |
+| Array's configuration, beside the converter's | 26 |
 
-A whole-converter transient has about 3,000 MOSFETs. In the first circuit's CI run (commit c5e1180)
-it took 5.5 s of CPU per clock period at tt on one thread with KLU.
+The slow sine is the longest bench, and the model's block runs and model runs go beside it. The
+tests take about 90 s, most of it the model's three spectrum runs in Icarus. A whole-converter
+transient has about 3,000 MOSFETs. In the first circuit's CI run (commit c5e1180) it took 5.5 s of
+CPU per clock period at tt on one thread with KLU.
 
 ## 2. Use
 
 These commands serve a new user, from the project root:
 
 ```
-make sine       # transistor sine at typical: sfdr_db, excess_sfdr_db and power_mw
+make sine       # sine at typical: transistor and model figures side by side, and power_mw
 make linearity  # linearity yield at the slow corner, 40 mismatch samples
+make flow       # the logic through the stock OpenROAD flow into build/flow
 make test       # measurement, model and logic tests, ending 'N passed, N failed'
 ```
 
@@ -131,10 +165,12 @@ signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pendin
 prints. `make layout` draws the array into build/layout, `make layout-png` redraws its picture,
 `make layout-caps` prints each group's wiring capacitance, and `make crossings` runs the
 crossings. The block benches of the logic, the retiming latch and the clock driver run with
-`make blocks`.
+`make blocks`. `make plots RUN=build/signoff/dalsteer RUN_LABEL="..."` redraws the datasheet's
+plots from a sign-off run folder, with gnuplot (Debian's gnuplot-nox, which CI does not need).
 
 The tools used are ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout with
-its Python module, Tcl 8.6 with tcllib and the SKY130 PDK under `$PDK_ROOT`.
+its Python module, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with
+tcllib and the SKY130 PDK under `$PDK_ROOT`.
 
 ## 3. Files
 
@@ -143,11 +179,12 @@ its Python module, Tcl 8.6 with tcllib and the SKY130 PDK under `$PDK_ROOT`.
 | cells | Leaf blocks as SPICE subcircuits, the array's site map, and the top level `dalsteer.spice` |
 | layout | Magic script that draws the array from the site map, its picture and make fragment |
 | rtl, logic | Decoder and register in SystemVerilog, synthesis and SPICE netlisting |
-| model | Real-number SystemVerilog model of the converter (static transfer) and its transfer testbench |
-| benches | Transistor benches of the specification's rows, the array's bench, and block benches under `blocks` |
-| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array) |
+| model | Real-number SystemVerilog model of the converter, its transfer and sine testbenches |
+| benches | Transistor benches of the specification's rows, the model's block runs, the logic benches, the flow bench, the array's bench, and block benches under `blocks` |
+| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array, cell impedance and edges, logic and flow reports) |
+| flow | Configuration, constraints and script of the logic's run through the stock OpenROAD flow |
 | gen | Generators of the site map, the array netlist, the top level and the converter decks |
 | tests | Tests of the measurements, the model and the logic, test cases and planted faults |
 | signoff | Sign-off configurations of the converter and the array, the copied limits and the pending list |
 | crossings | Configuration and make fragment of the corner crossings, outside CI |
-| doc | Design review record, design failures and the array's picture |
+| doc | Datasheet with its plots and their script, design review record, design failures |

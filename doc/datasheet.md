@@ -54,7 +54,7 @@ A higher code steers more current into OUTP, so the differential output V(OUTN) 
 with the code from -100 mV to +100 mV. The full-scale current of each side is 255/8 times the
 current into the IREF pin, 2.000 mA at 62.75 uA. Because the 1 Mohm across the reference source
 also conducts, the pin carried 63.54 to 63.97 uA in the testbenches, and each side's full scale
-read 2.025 to 2.040 mA (fullscale bench of the CI run of commit ceef5a4). The full-scale row is
+read 2.025 to 2.040 mA (fullscale bench of the CI run of commit 0cd214a). The full-scale row is
 judged against the measured pin current.
 
 ## 3. Operating Conditions
@@ -87,24 +87,37 @@ figure that refers to the clock edge means that falling edge at the CLK pin. RST
 RST_N low at a rising edge loads code 128 (T1 to T16 on, the binary cells off), which reaches the
 outputs at the next falling edge.
 
-The timing below was measured in the testbenches of the CI run of commit ceef5a4.
+The timing below was measured in the testbenches of the CI run of commit 0cd214a.
 
 | Parameter                                               | tt   | slow | fast | Unit |
 |---------------------------------------------------------|------|------|------|------|
 | Retiming edge to 10 % of a full-scale step (sine bench) | 0.45 | 0.64 | 0.39 | ns   |
+| The same delay in the model's own run                   | 0.44 | 0.58 | 0.38 | ns   |
 | Retiming edge to within 0.5 LSB of a full-scale step    | 0.81 | 1.10 | 0.75 | ns   |
 
-In the testbenches D7:D0 and RST_N change at the falling CLK edge, 2.5 ns away from the rising
-edges on either side. The setup and hold times of D and RST_N at the pins are not characterised,
-because the logic has not yet been through the stock OpenROAD flow (section 11).
+The logic was routed by the stock OpenROAD flow and timed at ss_n40C_1v60 and ff_n40C_1v95 with a
+5 % derate, with D7:D0 and RST_N arriving 0.2 to 2.0 ns after a rising CLK edge and T and B
+needed 0.5 ns before the falling edge at the latches. The table gives the slack of the same CI
+run.
+
+| Corner       | Setup slack (ns) | Hold slack (ns) |
+|--------------|------------------|-----------------|
+| ss_n40C_1v60 | 0.285            | 0.454           |
+| ff_n40C_1v95 | 1.443            | 0.256           |
+
+The worst setup path runs from the register to the T outputs. In the testbenches D7:D0 and RST_N
+change at the falling CLK edge, 2.5 ns after the rising edge. A timing session of the routed logic
+of commit bb747d2 (same RTL) with the input delay set to 2.5 ns read 0.75 ns of setup slack on
+the input paths at ss_n40C_1v60, so the testbenches' stimulus lies inside the timed window.
 
 ## 4. Electrical Characteristics
 
 ### 4.1 Converter
 
-The table holds every row of the specification and the project's own row midscale_tail. The
-figures were printed by the CI run of commit ceef5a4 (`signoff run signoff/dalsteer.toml`), whose
-verdict was SIGNOFF OPEN because the model, logic and flow rows were not yet measured. Every
+The table holds every row of the specification and the project's own rows midscale_tail and
+model_excess_agreement. The
+figures were printed by the CI run of commit 0cd214a (`signoff run signoff/dalsteer.toml`), whose
+verdict was SIGNOFF PASS. Every
 converter testbench simulates the current-source array from its Magic extraction (capacitance
 only) and the bias, switches, latches, clock driver and logic as schematics with estimated wire
 loads. The sign-off tool's own table prints these rows as met "on the schematic", although each
@@ -122,21 +135,25 @@ is not judged.
 | fullscale          | Full-scale error of the worse side, before trim (%)                 | at most 5     | 0.014                        | 0.001                        | 0.051                        | Transistors, extracted array                 |
 | power              | Total power during the sine, 200 MS/s (mW)                          | at most 11    | 4.64                         | -                            | -                            | Transistors, extracted array                 |
 | midscale_tail      | Deviation of the 127 to 128 step 1.0 to 2.5 ns after the edge (LSB) | at most 0.1   | 0.038                        | 0.043                        | 0.040                        | Transistors, extracted array (project's row) |
-| model_agreement    | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3     | not yet measured in this run | not yet measured in this run | not yet measured in this run | Model and transistors                        |
-| model_sndr_nyquist | Model SNDR at fs x 101/256, 256 points (dB), stretch                | at least 47   | not yet measured in this run | not yet measured in this run | not yet measured in this run | Model                                        |
-| model_sfdr_nyquist | Model SFDR at fs x 101/256, 256 points (dB), stretch                | at least 50   | not yet measured in this run | not yet measured in this run | not yet measured in this run | Model                                        |
-| logic_bench        | Failed checks of the self-checking testbench                        | at most 0     | not yet measured in this run | -                            | -                            | RTL and model in Icarus                      |
-| logic_reset        | Outputs unknown after reset                                         | at most 0     | not yet measured in this run | -                            | -                            | RTL in Icarus                                |
-| flow_violations    | Routing, DRC and antenna violations of the routed logic             | at most 0     | not yet measured in this run | -                            | -                            | Routed logic, OpenROAD                       |
-| flow_setup_slow    | Setup slack at ss_n40C_1v60, 5 % derate (ns)                        | at least 0    | not yet measured in this run | -                            | -                            | Routed logic, OpenROAD                       |
-| flow_hold_slow     | Hold slack at ss_n40C_1v60, 5 % derate (ns)                         | at least 0    | not yet measured in this run | -                            | -                            | Routed logic, OpenROAD                       |
-| flow_setup_fast    | Setup slack at ff_n40C_1v95, 5 % derate (ns)                        | at least 0    | not yet measured in this run | -                            | -                            | Routed logic, OpenROAD                       |
-| flow_hold_fast     | Hold slack at ff_n40C_1v95, 5 % derate (ns)                         | at least 0    | not yet measured in this run | -                            | -                            | Routed logic, OpenROAD                       |
+| model_agreement    | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3     | 0.20  | 0.59  | 0.29  | Model and transistors, extracted array       |
+| model_excess_agreement | Model excess_sfdr_db against the transistors' at fs x 11/128 (dB) | at most 3   | 0.34  | 0.44  | 1.12  | Model and transistors (project's row)        |
+| model_sndr_nyquist | Model SNDR at fs x 101/256, 256 points (dB), stretch                | at least 47   | 49.79 | 49.77 | 49.80 | Model                                        |
+| model_sfdr_nyquist | Model SFDR at fs x 101/256, 256 points (dB), stretch                | at least 50   | 61.78 | 61.77 | 61.75 | Model                                        |
+| logic_bench        | Failed checks of the self-checking testbench                        | at most 0     | 0     | -     | -     | Mapped logic (kit's functional models) and model, Icarus |
+| logic_reset        | Outputs unknown after reset                                         | at most 0     | 0     | -     | -     | Mapped logic and model, Icarus               |
+| flow_violations    | Routing, DRC and antenna violations of the routed logic             | at most 0     | 0     | -     | -     | Routed logic, OpenROAD and KLayout           |
+| flow_setup_slow    | Setup slack at ss_n40C_1v60, 5 % derate (ns)                        | at least 0    | 0.285 | -     | -     | Routed logic, OpenROAD                       |
+| flow_hold_slow     | Hold slack at ss_n40C_1v60, 5 % derate (ns)                         | at least 0    | 0.454 | -     | -     | Routed logic, OpenROAD                       |
+| flow_setup_fast    | Setup slack at ff_n40C_1v95, 5 % derate (ns)                        | at least 0    | 1.443 | -     | -     | Routed logic, OpenROAD                       |
+| flow_hold_fast     | Hold slack at ff_n40C_1v95, 5 % derate (ns)                         | at least 0    | 0.256 | -     | -     | Routed logic, OpenROAD                       |
 
 The ramp has no mismatch, so its DNL shows only that the array, switches and timing add no
 systematic error. The worst of its four segments is given. The logic and flow rows sit in the tt
-column because no process corner bears on an RTL simulation, and the flow times its own library
-corners. The model's stretch rows are printed and gate nothing.
+column because no process corner bears on a simulation of the kit's functional models, and the
+flow times its own library corners. The model's stretch rows are printed and gate nothing. The
+same run caught its three planted faults: a decoder slip (logic_bench read 1,250 failures), a
+ninth unit in one thermometer group of the site map (linearity_yield read 0) and a latch gate
+driver taken from the wrong node (fullscale read 100 %).
 
 ### 4.2 Drawn Array
 
@@ -183,7 +200,7 @@ the tone over the largest bin of what remains. The previous code stands for the 
 memory, which shapes the quantisation spurs and is not distortion, so the residual holds only the
 distortion that the circuit adds. The figure is printed and gates nothing.
 
-The table gives the figures of the sine testbench in the CI run of commit ceef5a4, on transistors
+The table gives the figures of the sine testbench in the CI run of commit 0cd214a, on transistors
 with the extracted array.
 
 | Figure                              | tt    | slow  | fast  | Unit |
@@ -194,11 +211,34 @@ with the extracted array.
 | Circuit-added spurs, excess_sfdr_db | 68.90 | 68.66 | 67.05 | dB   |
 | Largest circuit-added spur, bin     | 22    | 50    | 22    |      |
 
+The model ran in the same testbench at each corner, with the parameters of that corner's block
+runs (section 10), and its spectrum windows start at the retiming edge plus the delay measured
+in its own run. At fs x 101/256 it ran alone, with 256 points. The agreement rows take the
+absolute difference from the transistor figure of the same run.
+
+| Model figure                                 | tt    | slow  | fast  | Unit |
+|----------------------------------------------|-------|-------|-------|------|
+| SFDR at fs x 11/128                          | 59.19 | 59.15 | 59.24 | dB   |
+| SNDR at fs x 11/128                          | 50.14 | 50.17 | 50.14 | dB   |
+| excess_sfdr_db at fs x 11/128                | 68.56 | 69.10 | 68.17 | dB   |
+| Largest circuit-added spur, bin              | 22    | 22    | 22    |      |
+| SFDR agreement (row model_agreement)         | 0.20  | 0.59  | 0.29  | dB   |
+| excess_sfdr_db agreement                     | 0.34  | 0.44  | 1.12  | dB   |
+| SNDR at fs x 101/256 (stretch row)           | 49.79 | 49.77 | 49.80 | dB   |
+| SFDR at fs x 101/256 (stretch row)           | 61.78 | 61.77 | 61.75 | dB   |
+| excess_sfdr_db at fs x 101/256               | 66.84 | 67.35 | 66.50 | dB   |
+
+The model's SNDR at fs x 11/128 stands 1 dB above the transistors' at the slow corner. The model
+holds each edge as one ramp with its coupled charge, and which part of the transistors' error this
+leaves out was not traced. Both
+records place their largest circuit-added spur at the second harmonic (bin 22) except the slow
+transistor record, whose spur of nearly equal size lies at bin 50.
+
 ![Spectrum of the transistor sine at each corner](sine_spectrum.png)
 
-Figure 1. Spectrum of the transistor sine at the three corners, extracted array, CI run of commit
-ceef5a4. The corners are drawn side by side within each bin. The model's spectrum appears beside each corner when the run holds the model's output
-waveform. That run had none, as the plot's key says.
+Figure 1. Spectrum of the transistor sine (bars) and of the model (circles) at the three
+corners, extracted array, CI run of commit 0cd214a. The corners are drawn side by side within
+each bin.
 
 ## 6. Static Linearity
 
@@ -208,7 +248,7 @@ pairs, with every pair steered to OUTP and both outputs at their full-scale leve
 feed the model's static transfer over the 256 codes, and INL and DNL are taken against the
 end-point line. A sample passes when both stay within 0.5 LSB.
 
-The figures below come from the CI run of commit ceef5a4.
+The figures below come from the CI run of commit 0cd214a.
 
 | Figure                                | Value    | Limit             |
 |---------------------------------------|----------|-------------------|
@@ -221,7 +261,7 @@ The figures below come from the CI run of commit ceef5a4.
 ![INL and DNL of the 40 mismatch samples](linearity.png)
 
 Figure 2. INL and DNL against code of the 40 mismatch samples at the slow corner, from the group
-currents of the extracted array through the model's static transfer, CI run of commit ceef5a4.
+currents of the extracted array through the model's static transfer, CI run of commit 0cd214a.
 
 ## 7. Step Response
 
@@ -234,7 +274,7 @@ the outputs). It stays inside the band at every corner.
 ![Full-scale step at the three corners](fullscale_step.png)
 
 Figure 3. Full-scale step, code 0 to 255, at the three corners, extracted array, CI run of commit
-ceef5a4. Only the rising step is drawn. The falling step settled within 1 ps of it.
+0cd214a. Only the rising step is drawn. The falling step settled within 1 ps of it.
 
 Figure 4 shows the midscale transition from code 127 to 128, in LSB taken from the 64 to 72 step
 of the same run. The glitch row compares the area of this transition's deviation from a fitted
@@ -244,13 +284,13 @@ edge is where the row midscale_tail takes its largest deviation.
 ![Midscale transition at the three corners](midscale_step.png)
 
 Figure 4. Midscale transition, code 127 to 128, at the three corners, extracted array, CI run of
-commit ceef5a4.
+commit 0cd214a.
 
 ## 8. Power
 
 The power row is the mean current of the VDD pin during the 128 samples of the sine, times VDD. It
 includes the current drawn through the 50 ohm loads, which are tied to VDD, and excludes the
-testbench buffers, which run from their own supply. The CI run of commit ceef5a4 read the figures
+testbench buffers, which run from their own supply. The CI run of commit 0cd214a read the figures
 below.
 
 | Corner | Power (mW) | Limit (mW) |
@@ -271,49 +311,110 @@ only drawn block. The other blocks have no layout yet.
 
 Figure 5. The drawn current-source array, 263 units with their cascodes and 97 dummies in a ring,
 23,624 um2. The picture was drawn by `make layout-png` at commit dfa3291. The drawing script
-has changed since only in a comment, so it shows the array of commit ceef5a4.
+has changed since only in a comment, so it shows the array of commit 0cd214a.
 
 ## 10. Model
 
 The model (model/dalsteer_model.sv) is a real-number SystemVerilog description of the converter.
-It instantiates the logic's decoder and register and sums the 34 cell currents by the registered
-code. Its cell currents, output resistance and capacitance, and edge timing come from block runs
-at the corner of the sine testbench, and it drives the 50 ohm loads and the pad capacitance,
-integrated in steps of 10 ps. The linearity testbench feeds the same model with the group currents
-of each mismatch sample.
+It instantiates the logic's decoder and register. Every falling CLK edge retimes the 34 register
+bits into the cells, and a cell whose bit changed moves its current from one output to the other
+as a linear ramp. The side that gains the current reaches half of it after the arrival delay,
+with the measured 10 to 90 % rise time, and the side that loses it follows the departure delay
+and fall time. The charge that the switch gates couple to each output is spread evenly over that
+side's ramp. Each output node obeys
 
-The CI run of commit ceef5a4 had the model's static transfer only, without output resistance,
-capacitance or edge timing. The linearity yield comes from that transfer, but the sine testbench
-printed no model figure, so the rows model_agreement, model_sndr_nyquist and model_sfdr_nyquist
-have no value yet.
+C dV/dt = (VDD - V) / R_L - sum over cells of share (I + g (V - V_ref)) - coupled current,
+
+with C = C_L plus, for each cell, its off-side capacitance and its share of the difference to
+its on-side capacitance. R_L is 50 ohm, C_L is 2.06 pF (2 pF of pad and 60 fF of output bus), and
+V_ref is VDD - 0.1 V, the level at which the cell currents were taken. The nodes are advanced in
+10 ps steps by their exact exponential, with the shares and charges taken at their means over
+the step.
+
+The sine testbench makes the block runs through the sign-off tool's header and netlist at its own
+corner, beside the transistor sine:
+
+- the cell currents from an operating point of the bias, the extracted array and the 34 switch
+  pairs, every pair steered to OUTP and both outputs at their full-scale levels;
+- the output conductance (real part at 1 MHz) and the capacitance on the steered and on the
+  other side (slope of the imaginary part against frequency) from an AC run up to 100 MHz of one
+  cell of each size (T1, B2, B1, B0, and T18 on the far clock tap);
+- the delays from the CLK pin's falling edge, the transition times and the coupled charges from a
+  transient of the clock driver with its line and all 34 latches, of which T1, T18, B2, B1 and B0
+  drive their switch pairs and groups into outputs held at VDD - 50 mV.
+
+Cells T2 to T17 take the figures of T1, and T19 to T31 those of T18. The table gives the measured
+cells' parameters of the CI run of commit 0cd214a.
+
+| Parameter                          | Cell | tt     | slow   | fast   | Unit |
+|------------------------------------|------|--------|--------|--------|------|
+| Current                            | T1   | 63.76  | 63.54  | 64.00  | uA   |
+| Current                            | B0   | 7.970  | 7.942  | 8.000  | uA   |
+| Output resistance                  | T1   | 2.39   | 1.96   | 2.52   | Gohm |
+| Capacitance, steered side          | T1   | 7.45   | 7.83   | 7.13   | fF   |
+| Capacitance, other side            | T1   | 5.57   | 6.01   | 5.10   | fF   |
+| Arrival delay from the CLK pin     | T1   | 396    | 564    | 330    | ps   |
+| Arrival delay from the CLK pin     | T18  | 405    | 572    | 340    | ps   |
+| Arrival delay from the CLK pin     | B0   | 398    | 558    | 336    | ps   |
+| Departure delay from the CLK pin   | T1   | 394    | 569    | 325    | ps   |
+| Rise time, 10 to 90 %              | T1   | 43     | 56     | 37     | ps   |
+| Fall time, 10 to 90 %              | T1   | 38     | 87     | 33     | ps   |
+| Coupled charge, gaining side       | T1   | -1.83  | -0.96  | -2.67  | fC   |
+| Coupled charge, losing side        | T1   | 1.93   | 0.60   | 3.01   | fC   |
+
+A negative charge leaves the output node, so it lowers the current that the output sinks.
+
+The model's tests run it on its own: with equal currents and no timing it reads the ideal codes'
+59.1 dB SFDR and 50.1 dB SNDR at fs x 11/128, one cell 50 ps late gives the spur of its hand
+calculation within 1 dB, and a cell with twice its current moves the static transfer by one
+group. The self-checking logic testbench runs it with ideal cells around the mapped logic. With
+the parameter STEP at zero the model keeps only its static transfer, which the linearity
+testbench uses for each mismatch sample.
 
 ### 10.1 Use in a System Simulation
 
 The model is compiled with the logic in Icarus, for example
 `iverilog -g2012 -o dalsteer.vvp model/dalsteer_model.sv rtl/dalsteer_logic.sv system_tb.sv`.
-It reads a parameter file of one corner, which holds the cell currents, output resistance and
-capacitance, and edge timing. The system testbench drives CLK, RST_N and D as on the pins, holds
-RST_N low across at least one rising CLK edge, and reads the output voltages outp_voltage and
-outn_voltage. The code reaches the outputs half a
-period after the rising edge that samples it, as on the transistors.
+Without a parameter file it has ideal cells (7.84375 uA per unit, no output conductance,
+capacitance or timing) and the bench's loads. The function load(path) reads the parameters of
+one corner and returns 0 if the file cannot be read. The sine testbench writes that file at each
+corner as model_wave.parameters in its run folder: a first line of VDD, load resistance, load
+capacitance and V_ref, then one line for each cell (T1 to T31, B0, B1, B2) of current,
+conductance, steered-side capacitance, other-side capacitance, arrival delay, departure delay,
+rise time, fall time, gaining-side charge and losing-side charge, all in SI units.
+
+The ports are given in the table below. The system testbench drives CLK, RST_N and D as on the
+pins, with a `timescale of 1 ns / 1 ps, and holds RST_N low across at least one rising CLK edge.
+The code reaches the outputs half a period after the rising edge that samples it, as on the
+transistors.
+
+| Port                       | Direction | Content                                                        |
+|----------------------------|-----------|----------------------------------------------------------------|
+| CLK, RST_N, D[7:0]         | Input     | As the converter's pins                                        |
+| code[7:0]                  | Output    | Code held by the retiming cells, unknown until the first retiming edge after reset |
+| outp_voltage, outn_voltage | Output    | Output node voltages (V)                                       |
+| outp_sink, outn_sink       | Output    | Current drawn from each output by the cells (A)                |
+| outp_current, outn_current | Output    | Static currents summed by the register's state (A)             |
+
+The parameter STEP (default 10 ps) sets the integration step. A run of 1 us takes about 30 s in
+Icarus 13 at the default step.
 
 ## 11. Not Run
 
 The following checks were not run for the figures in this datasheet.
 
-- The model's agreement with the transistors and its two stretch rows, because the model had its
-  static transfer only.
-- The logic's self-checking testbench, its reset test and its route through the stock OpenROAD
-  flow, so the setup and hold slack of the logic and the setup and hold times of D at the pins are
-  not known.
 - Layout of the bias, switch pairs, latches, clock driver and logic. They are simulated as
-  schematics with estimated wire loads. The array's extraction holds capacitance only.
+  schematics with estimated wire loads. The array's extraction holds capacitance only. The
+  logic's routed layout from the stock flow is not put back into the converter's testbenches.
 - Mismatch in any transient. Mismatch enters only the linearity yield, at the slow corner.
 - The ramp at the slow and fast corners, and the linearity yield at tt and fast. The specification
   asks for them at one corner each.
-- Any update rate other than 200 MS/s and any tone other than fs x 11/128 on transistors.
+- Any update rate other than 200 MS/s and any tone other than fs x 11/128 on transistors. The tone
+  at fs x 101/256 ran on the model only.
+- The model with mismatch in its timing, and the model at the crossings.
 - The sine, ramp and linearity testbenches at the crossings.
 - DRC density and antenna rules on the array. The sign-off tool runs neither on this cell.
+- The flow's LVS of the routed logic, which fails as installed on this machine.
 - Noise. The converter's devices are silent in a transient, and no estimate from a noise analysis
   was made.
 
