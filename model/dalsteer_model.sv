@@ -32,36 +32,37 @@ module dalsteer_model #(
   real load_capacitance = 2.06e-12;
   real reference        = 1.7;
 
-  int  units          [1:CELLS];
-  real current        [1:CELLS];
-  real conductance    [1:CELLS];
-  real capacitance    [1:CELLS];
-  real off_capacitance[1:CELLS];
-  real arrive_delay   [1:CELLS];
-  real depart_delay   [1:CELLS];
-  real rise_time      [1:CELLS];
-  real fall_time      [1:CELLS];
-  real arrive_charge  [1:CELLS];
-  real depart_charge  [1:CELLS];
+  int  units           [1:CELLS];
+  real current         [1:CELLS];
+  real conductance     [1:CELLS];
+  real capacitance     [1:CELLS];
+  real off_capacitance [1:CELLS];
+  real arrive_delay    [1:CELLS];
+  real depart_delay    [1:CELLS];
+  real rise_time       [1:CELLS];
+  real fall_time       [1:CELLS];
+  real arrive_charge   [1:CELLS];
+  real depart_charge   [1:CELLS];
 
   initial
     for (int k = 1; k <= CELLS; k++) begin
-      units[k]         = k <= 31 ? 8 : 1 << (k - 32);
-      current[k]       = units[k] * UNIT;
-      conductance[k]   = 0.0;
-      capacitance[k]   = 0.0;
+      units[k]           = k <= 31 ? 8 : 1 << (k - 32);
+      current[k]         = units[k] * UNIT;
+      conductance[k]     = 0.0;
+      capacitance[k]     = 0.0;
       off_capacitance[k] = 0.0;
-      arrive_delay[k]  = 0.0;
-      depart_delay[k]  = 0.0;
-      rise_time[k]     = 0.0;
-      fall_time[k]     = 0.0;
-      arrive_charge[k] = 0.0;
-      depart_charge[k] = 0.0;
+      arrive_delay[k]    = 0.0;
+      depart_delay[k]    = 0.0;
+      rise_time[k]       = 0.0;
+      fall_time[k]       = 0.0;
+      arrive_charge[k]   = 0.0;
+      depart_charge[k]   = 0.0;
     end
 
   // The file holds numbers only, as tools/model.tcl writes them: first VDD,
   // load resistance, load capacitance and the output level at which the cell
-  // currents were taken, then one line for each of the 34 cells.
+  // currents were taken, then one line for each of the 34 cells with the
+  // ten arrays above, current to depart_charge, in their order.
   function automatic int load(input string path);
     int  file;
     real field [0:9];
@@ -78,16 +79,16 @@ module dalsteer_model #(
         $fclose(file);
         return 0;
       end
-      current[k]       = field[0];
-      conductance[k]   = field[1];
-      capacitance[k]   = field[2];
+      current[k]         = field[0];
+      conductance[k]     = field[1];
+      capacitance[k]     = field[2];
       off_capacitance[k] = field[3];
-      arrive_delay[k]  = field[4];
-      depart_delay[k]  = field[5];
-      rise_time[k]     = field[6];
-      fall_time[k]     = field[7];
-      arrive_charge[k] = field[8];
-      depart_charge[k] = field[9];
+      arrive_delay[k]    = field[4];
+      depart_delay[k]    = field[5];
+      rise_time[k]       = field[6];
+      fall_time[k]       = field[7];
+      arrive_charge[k]   = field[8];
+      depart_charge[k]   = field[9];
     end
     $fclose(file);
     return 1;
@@ -202,9 +203,9 @@ module dalsteer_model #(
 
   // Each output node: C dV/dt = (VDD - V) / R_load - sum over its cells of
   // share(k) (I(k) + g(k) (V - V_ref)) - coupled charge current, with
-  // C = C_load + sum of C_off(k) + share(k) (C_on(k) - C_off(k)). Over one step the shares and charges
-  // are taken at their means, and the node is advanced by its exact
-  // exponential.
+  // C = C_load + sum of C_off(k) + share(k) (C_on(k) - C_off(k)). Over one
+  // step the shares and charges are taken at their means, and the node is
+  // advanced by its exact exponential.
   real conductance_p, conductance_n;
   real source_p,      source_n;
   real node_cap_p,    node_cap_n;

@@ -108,17 +108,15 @@ run.
 The worst setup path runs from the register to the T outputs. In the testbenches D7:D0 and RST_N
 change at the falling CLK edge, 2.5 ns after the rising edge. A timing session of the routed logic
 of commit bb747d2 (same RTL) with the input delay set to 2.5 ns read 0.75 ns of setup slack on
-the input paths at ss_n40C_1v60, so the testbenches' stimulus lies inside the timed window.
+the input paths at ss_n40C_1v60, so the testbenches' later code edge also meets setup there.
 
 ## 4. Electrical Characteristics
 
 ### 4.1 Converter
 
 The table holds every row of the specification and the project's own rows midscale_tail and
-model_excess_agreement. The
-figures were printed by the CI run of commit 0cd214a (`signoff run signoff/dalsteer.toml`), whose
-verdict was SIGNOFF PASS. Every
-converter testbench simulates the current-source array from its Magic extraction (capacitance
+model_excess_agreement. The figures were printed by the CI run of commit 0cd214a (`signoff run
+signoff/dalsteer.toml`), whose verdict was SIGNOFF PASS. Every converter testbench simulates the current-source array from its Magic extraction (capacitance
 only) and the bias, switches, latches, clock driver and logic as schematics with estimated wire
 loads. The sign-off tool's own table prints these rows as met "on the schematic", although each
 testbench's netlist in that run holds the extracted array. A dash marks a corner at which the row
