@@ -25,11 +25,10 @@ if {[catch {cellruns::operating_point $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
         "linearity -- operating point of bias, array and switch pairs"} text]} {
     fail $text
 }
-set lines [list $text]
 
 set deck [file join $folder linearity.sp]
 set channel [open $deck w]
-puts $channel [join $lines \n]
+puts $channel $text
 close $channel
 
 set log [file join $folder linearity.log]

@@ -40,12 +40,13 @@ set to   [sequence::seconds [expr {($lead + 1 + $points) * $period}]]
 # Transistor run
 # -----------------------------------------------------------------------------
 
+set kit "$env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 set lines [list "* sine -- coherent sine at fs x $cycles/$points" \
     ".include \"$env(SIGNOFF_HEADER)\"" \
     ".include \"$env(SIGNOFF_NETLIST)\"" \
     ".include \"$root/cells/dalsteer.spice\"" \
     ".include \"$root/build/logic/dalsteer_logic.spice\"" \
-    ".include \"$env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"" \
+    ".include \"$kit\"" \
     ".include \"$root/benches/include/fixture.inc\"" \
     ""]
 lappend lines {*}[sequence::data_sources $codes]
@@ -56,7 +57,6 @@ lappend lines ".control" \
     {*}[sequence::waveform_lines] \
     ".endc" \
     ".end"
-set kit "$env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 set decks [dict create sine [join $lines \n]]
 if {[catch {
     dict set decks operating_point [cellruns::operating_point $env(SIGNOFF_HEADER) \

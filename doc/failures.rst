@@ -163,8 +163,9 @@ the transfer that failed.
 ==================================================
 
 After the model gained its retiming, its transfer testbench read the same
-level at every code, and the linearity tests stopped with "level of code 255
-is not above code 0".
+level at every code, and the linearity tests (`tclsh tests/run.tcl`, in the
+working tree that became commit f66eb65) stopped with "level of code 255 is
+not above code 0".
 
 Cause. The static sum read each cell's bit through a function of T and B.
 Icarus builds the sensitivity of an always @* block from the names in the
@@ -180,7 +181,8 @@ model_twice_current run the transfer.
 
 With the output nodes integrated in 10 ps steps, one static transfer over the
 256 codes took 86 s in Icarus (`tclsh tools/model_linearity.tcl
-tests/cases/model_nominal.cur`), against 0.1 s before. The linearity bench
+tests/cases/model_nominal.cur`, in the same working tree), against 0.1 s
+before. The linearity bench
 runs one for each of its 40 samples.
 
 Cause. The static transfer needs only the summed currents, but the model
@@ -208,7 +210,8 @@ cell_edges_power_up_move puts a move out of the power-up state first.
 ====================================================
 
 The first routed logic read 0.19 ns of setup slack at ss_n40C_1v60 with the
-5 % derate (`make flow`), on a path from a register through a buf_2 output
+5 % derate (`make flow` with the flow's first settings, in the working tree
+that became commit bb747d2), on a path from a register through a buf_2 output
 buffer to the T outputs, which are captured by the retiming latches half a
 period later.
 

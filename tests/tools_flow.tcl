@@ -144,10 +144,10 @@ test flow_slack_refuses {
 test flow_violations_known_answer {
     expect {[flow::route_violations [file join $cases flow_route.log]] == 2}
     expect {[flow::antenna_violations [file join $cases flow_route.log]] == 1}
-    expect {[flow::drc_violations [file join $cases flow_drc.lyrdb]] == 3}
+    expect {[flow::drc_violations [file join $cases flow_drc_report.xml]] == 3}
 
     # the same database with no items
-    regsub {<items>.*</items>} [wave::text [file join $cases flow_drc.lyrdb]] \
+    regsub {<items>.*</items>} [wave::text [file join $cases flow_drc_report.xml]] \
         "<items>\n </items>" text
     set path [file join $work drc_clean.lyrdb]
     set channel [open $path w]
@@ -169,7 +169,7 @@ test flow_violations_refuses {
     expect {[catch {flow::antenna_violations $path} message] && [string match "*no count*" $message]}
 
     # a KLayout run cut short leaves an open database
-    set text [wave::text [file join $cases flow_drc.lyrdb]]
+    set text [wave::text [file join $cases flow_drc_report.xml]]
     foreach {name tag} {items_cut </items> database_cut </report-database>} {
         set path [file join $work drc_$name.lyrdb]
         set channel [open $path w]
@@ -189,7 +189,7 @@ test flow_violations_refuses {
 
 test flow_meas_known_answer {
     set run [tool flow_meas.tcl [flow_folder run_known \
-        [file join $cases flow_route.log] [file join $cases flow_drc.lyrdb] \
+        [file join $cases flow_route.log] [file join $cases flow_drc_report.xml] \
         [file join $cases flow_timing_slow.rpt] [file join $cases flow_timing_fast.rpt]]]
     expect {[figure $run violations] == 6}
     expect {[near [figure $run setup_slack_slow_ns] 0.2852 1e-9]}
@@ -201,7 +201,7 @@ test flow_meas_known_answer {
 
 test flow_meas_refuses {
     set route [file join $cases flow_route.log]
-    set drc   [file join $cases flow_drc.lyrdb]
+    set drc   [file join $cases flow_drc_report.xml]
     set slow  [file join $cases flow_timing_slow.rpt]
     set fast  [file join $cases flow_timing_fast.rpt]
     expect {[refused [tool flow_meas.tcl [flow_folder run_no_fast $route $drc $slow ""]]]}

@@ -90,23 +90,24 @@ proc cell::crossing {time values start level rising} {
 # Integral over [t1, t2] of values less the ramp from before to after,
 # centred on centre with the whole width span
 proc cell::excess_charge {time values t1 t2 before after centre span} {
-    set sum 0.0
+    set residual {{t y before after centre span} {
+        expr {$y - $before - ($after - $before) * [cell::ramp [expr {($t - $centre) / $span}]]}
+    }}
+    set shape [list $before $after $centre $span]
     set tp $t1
-    set yp [expr {[wave::at $time $values $t1] - $before
-                  - ($after - $before) * [ramp [expr {($t1 - $centre) / $span}]]}]
+    set yp [apply $residual $t1 [wave::at $time $values $t1] {*}$shape]
+    set sum 0.0
     set i [expr {[wave::locate $time $t1] + 1}]
     set last [expr {[llength $time] - 1}]
     while {$i <= $last && [lindex $time $i] < $t2} {
         set t [lindex $time $i]
-        set y [expr {[lindex $values $i] - $before
-                     - ($after - $before) * [ramp [expr {($t - $centre) / $span}]]}]
+        set y [apply $residual $t [lindex $values $i] {*}$shape]
         set sum [expr {$sum + 0.5 * ($y + $yp) * ($t - $tp)}]
         set tp $t
         set yp $y
         incr i
     }
-    set y [expr {[wave::at $time $values $t2] - $before
-                 - ($after - $before) * [ramp [expr {($t2 - $centre) / $span}]]}]
+    set y [apply $residual $t2 [wave::at $time $values $t2] {*}$shape]
     return [expr {$sum + 0.5 * ($y + $yp) * ($t2 - $tp)}]
 }
 
