@@ -2,8 +2,9 @@
 # sine.tcl -- transistor and model sine with the model's block runs
 # =============================================================================
 #
-# Usage: tclsh benches/sine.tcl   (from the project root, under signoff, which
-# sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST)
+# Usage: tclsh benches/sine.tcl ?-points N? ?-cycles K? ?-control ci|tight?
+# (from the project root, under signoff, which sets SIGNOFF_DIR,
+# SIGNOFF_HEADER and SIGNOFF_NETLIST)
 
 source [file join [file dirname [info script]] cellruns.tcl]
 source [file join [file dirname [info script]] .. tools cell.tcl]
@@ -25,9 +26,35 @@ set root   [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 set vdd    $env(SIGNOFF_VDD)
 
-set points 128
-set cycles 11
+set options [dict create -points 128 -cycles 11 -control ci]
+foreach {name value} $argv {
+    if {![dict exists $options $name] || $value eq ""} {
+        fail "usage: tclsh benches/sine.tcl ?-points N? ?-cycles K? ?-control ci|tight?"
+    }
+    dict set options $name $value
+}
+set points [dict get $options -points]
+set cycles [dict get $options -cycles]
+if {![string is integer -strict $points] || ![string is integer -strict $cycles]
+        || $points < 8 || $cycles < 1 || 2 * $cycles >= $points} {
+    fail "no coherent record of $cycles cycles in $points points"
+}
+
+# Time-step control. At the default trtol the clock driver's edges were
+# placed in 37 to 90 ps steps and the retiming clock wandered by 42 ps at the
+# slow corner, which read as a sampling error growing with the input
+# frequency. The tight control serves the convergence run.
+switch -- [dict get $options -control] {
+    ci      { set tolerance 1.0 ; set largest_step 100p }
+    tight   { set tolerance 0.5 ; set largest_step 50p }
+    default { fail "unknown control '[dict get $options -control]'" }
+}
+
 set codes  [sequence::sine $points $cycles 0.3]
+
+# The stretch rows read the model at fs x 101/256 beside the 11/128 record.
+set stretch [expr {$points == 128 && $cycles == 11}]
+set codes_101 [sequence::sine 256 101 0.3]
 set lead   [sequence::sine_lead]
 set period $sequence::period
 set stop   [sequence::stop_time $codes]
@@ -50,11 +77,27 @@ set lines [list "* sine -- coherent sine at fs x $cycles/$points" \
     ".include \"$root/benches/include/fixture.inc\"" \
     ""]
 lappend lines {*}[sequence::data_sources $codes]
-lappend lines ".control" \
-    "save v(outp) v(outn) v(clk) i(vdd)" \
-    "tran 20p $stop 0 100p" \
+# full-scale current at the start and at the end of the lead-in
+set start_at  [sequence::seconds 1e-9]
+set lead_from [sequence::seconds [expr {($lead - 1) * $period}]]
+set lead_to   [sequence::seconds [expr {$lead * $period}]]
+lappend lines "* time step: trtol of $tolerance, at most $largest_step" \
+    ".option trtol=$tolerance" \
+    "" \
+    ".control" \
+    "save v(outp) v(outn) v(clk) v(xdut.ck_mid) i(vdd) i(voutp) i(voutn)" \
+    "tran 20p $stop 0 $largest_step" \
     "meas tran supply_a avg i(vdd) from=$from to=$to" \
-    {*}[sequence::waveform_lines] \
+    "meas tran start_p find i(voutp) at=$start_at" \
+    "meas tran start_n find i(voutn) at=$start_at" \
+    "meas tran lead_p avg i(voutp) from=$lead_from to=$lead_to" \
+    "meas tran lead_n avg i(voutn) from=$lead_from to=$lead_to" \
+    "let vd = v(outn) - v(outp)" \
+    "let clk = v(clk)" \
+    "let tap = v(xdut.ck_mid)" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "wrdata wave.txt vd clk tap" \
     ".endc" \
     ".end"
 set decks [dict create sine [join $lines \n]]
@@ -100,6 +143,22 @@ proc finish {name} {
     return $text
 }
 
+# The start state is lost without an error when the operating point falls
+# back to a transient one, which never applies .ic, or when .ic names a node
+# that does not exist.
+proc check_start {text log} {
+    foreach pattern {{(?i)IC on non-existent node[^\n]*} {(?i)transient op[^\n]*}} {
+        if {[regexp $pattern $text line]} { fail "start state lost: [string trim $line], see $log" }
+    }
+}
+
+proc measured {text name log} {
+    if {![regexp "(?m)^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        fail "no $name in $log"
+    }
+    return $value
+}
+
 foreach name {operating_point impedance edges} {
     finish $name
 }
@@ -108,16 +167,22 @@ if {[catch {
     set impedance [cell::impedance impedance.txt $cellruns::measured]
     set edges [cell::edges edges.txt $cellruns::measured]
     set parameters [cellruns::parameters $currents $impedance $edges $vdd]
-    set codes_101 [sequence::sine 256 101 0.3]
+    model::write_parameters $parameters [file join $folder model.parameters]
     model::waveform $parameters $codes $folder model_wave
-    model::waveform $parameters $codes_101 $folder model_wave_101
+    if {$stretch} {
+        model::waveform $parameters $codes_101 $folder model_wave_101
+    }
 } message]} {
     fail "model: $message"
 }
 
 set text [finish sine]
-if {![regexp {(?m)^supply_a\s*=\s*(\S+)} $text -> supply] || ![string is double -strict $supply]} {
-    fail "no supply current in sine.log"
+check_start $text sine.log
+set supply [measured $text supply_a sine.log]
+set start [expr {[measured $text start_p sine.log] + [measured $text start_n sine.log]}]
+set settled [expr {[measured $text lead_p sine.log] + [measured $text lead_n sine.log]}]
+if {!($settled > 0.0)} {
+    fail "no full-scale current at the end of the lead-in"
 }
 
 # -----------------------------------------------------------------------------
@@ -125,10 +190,10 @@ if {![regexp {(?m)^supply_a\s*=\s*(\S+)} $text -> supply] || ![string is double 
 # -----------------------------------------------------------------------------
 
 # Figures of tools/sine.tcl on one waveform, as a dict
-proc spectrum {wave codes points bin} {
+proc spectrum {wave codes points bin args} {
     global root lead
     if {[catch {exec tclsh [file join $root tools sine.tcl] $wave -codes $codes -lead $lead \
-            -points $points -bin $bin 2>@1} output]} {
+            -points $points -bin $bin {*}$args 2>@1} output]} {
         fail "the spectrum of $wave could not be measured: $output"
     }
     set figures [dict create]
@@ -141,21 +206,24 @@ proc spectrum {wave codes points bin} {
     return $figures
 }
 
-set transistor [spectrum wave.txt $codes $points $cycles]
+set transistor [spectrum wave.txt $codes $points $cycles -tap tap -samples samples.txt]
 set model [spectrum model_wave.txt $codes $points $cycles]
-set model_101 [spectrum model_wave_101.txt $codes_101 256 101]
 
 dict for {name value} $transistor {
     puts "$name = $value"
 }
 puts [format "power_mw = %.4f" [expr {-1000.0 * $supply * $vdd}]]
+puts [format "start_current_pct = %.4f" [expr {100.0 * ($start - $settled) / $settled}]]
 dict for {name value} $model {
     puts "model_$name = $value"
 }
-puts [format "model_error_db = %.4f" \
-    [expr {abs([dict get $model sfdr_db] - [dict get $transistor sfdr_db])}]]
-puts [format "model_excess_error_db = %.4f" \
-    [expr {abs([dict get $model excess_sfdr_db] - [dict get $transistor excess_sfdr_db])}]]
-puts "model_sndr_101_db = [dict get $model_101 sndr_db]"
-puts "model_sfdr_101_db = [dict get $model_101 sfdr_db]"
-puts "model_excess_sfdr_101_db = [dict get $model_101 excess_sfdr_db]"
+foreach {figure name} {sfdr_db error_db excess_sfdr_db excess_error_db sndr_db sndr_error_db} {
+    puts [format "model_%s = %.4f" $name \
+        [expr {abs([dict get $model $figure] - [dict get $transistor $figure])}]]
+}
+if {$stretch} {
+    set model_101 [spectrum model_wave_101.txt $codes_101 256 101]
+    puts "model_sndr_101_db = [dict get $model_101 sndr_db]"
+    puts "model_sfdr_101_db = [dict get $model_101 sfdr_db]"
+    puts "model_excess_sfdr_101_db = [dict get $model_101 excess_sfdr_db]"
+}

@@ -191,3 +191,99 @@ test sine_script_needs_large_step {
         -td 1.4e-9 -tau 50e-12 -fine_span 2.5e-9 -coarse 100e-12 -tail 4e-9]
     expect {[refused [tool sine.tcl $path -codes $codes -lead 4 -points 128 -bin 11]]}
 }
+
+# -----------------------------------------------------------------------------
+# Circuit-added error
+# -----------------------------------------------------------------------------
+
+# 2 mV a code, 0.3 V of offset and a 0.1 LSB tone at bin 33 left for the
+# residual, whose rms is 0.1 / sqrt(2) LSB
+test excess_circuit_error {
+    set samples [lmap code $excess_codes n [lsearch -all $excess_codes *] {
+        expr {0.3 + 2e-3 * $code + 0.1 * 2e-3 * sin(2 * $pi * 33 * $n / 128.0 + 0.2)}
+    }]
+    set result [spectrum::excess $samples $excess_codes $excess_previous 11]
+    expect {[near [dict get $result lsb_v] 2e-3 2e-6]}
+    expect {[near [dict get $result circuit_error_lsb] [expr {0.1 / sqrt(2.0)}] 0.002]}
+
+    set clean [lmap code $excess_codes {expr {0.3 - 2e-3 * $code}}]
+    set result [spectrum::excess $clean $excess_codes $excess_previous 11]
+    expect {[dict get $result circuit_error_lsb] < 1e-9}
+    expect {[near [dict get $result lsb_v] 2e-3 1e-9]}
+}
+
+test excess_refuses_flat_record {
+    expect {[catch {spectrum::excess [lrepeat 128 0.5] $excess_codes $excess_previous 11}]}
+}
+
+# -----------------------------------------------------------------------------
+# Retiming clock spread
+# -----------------------------------------------------------------------------
+
+# A tap that rises through 0.9 V at each edge plus its delay, with 20 ps ramps
+proc tap_wave {delays} {
+    set time {}
+    set tap {}
+    set edges {}
+    set t 0.0
+    set k 0
+    foreach delay $delays {
+        set edge [expr {1e-9 + $k * 5e-9}]
+        lappend edges $edge
+        foreach offset {0.0 1e-9} level {0.0 0.0} {
+            lappend time [expr {$edge - 2.4e-9 + $offset}]
+            lappend tap $level
+        }
+        foreach offset {-10e-12 10e-12 2.5e-9} level {0.0 1.8 1.8} {
+            lappend time [expr {$edge + $delay + $offset}]
+            lappend tap $level
+        }
+        incr k
+    }
+    return [list $time $tap $edges]
+}
+
+test clock_spread_known {
+    foreach delays {{250e-12 280e-12 262e-12 251e-12} {280e-12 262e-12 251e-12 250e-12}} {
+        lassign [tap_wave $delays] time tap edges
+        set spread [spectrum::clock_spread $time $tap $edges 5e-9]
+        expect {[near $spread 30e-12 1e-15]} "for $delays"
+    }
+    lassign [tap_wave {250e-12 250e-12 250e-12}] time tap edges
+    expect {[spectrum::clock_spread $time $tap $edges 5e-9] < 1e-15}
+}
+
+test clock_spread_refuses {
+    lassign [tap_wave {250e-12 280e-12}] time tap edges
+    expect {[catch {spectrum::clock_spread $time [lrepeat [llength $tap] 1.0] $edges 5e-9}]}
+    expect {[catch {spectrum::clock_spread $time $tap [lrange $edges 0 0] 5e-9}]}
+
+    # a tap that never rises within half a period
+    lassign [tap_wave {250e-12 2.6e-9}] time tap edges
+    expect {[catch {spectrum::clock_spread $time $tap $edges 5e-9}]}
+}
+
+# -----------------------------------------------------------------------------
+# Sample file
+# -----------------------------------------------------------------------------
+
+test sine_script_writes_samples {
+    set path [file join $work sine_samples.txt]
+    file delete $path
+    set run [tool sine.tcl $sine_file -codes $sine_codes -lead 4 -points 128 -bin 11 -samples $path]
+    expect {[figure $run circuit_error_lsb] < 0.01}
+    set lines [split [string trim [wave::text $path]] \n]
+    expect {[llength $lines] == 129}
+    expect {[regexp {^# lsb_v (\S+)$} [lindex $lines 0] -> lsb_v]}
+    expect {[near $lsb_v $lsb [expr {0.001 * $lsb}]]}
+    # the 50 ps pole leaves 0.9 x 50 ps / 5 ns of the step out of the window
+    lassign [lindex $lines 1] index code sample
+    expect {$index == 0 && $code == [lindex $sine_record 0]}
+    set step [expr {$code - [lindex $sine_record end]}]
+    expect {[near $sample [expr {($code - 0.009 * $step) * $lsb}] [expr {0.05 * $lsb}]]}
+    lassign [lindex $lines end] index code sample
+    expect {$index == 127 && $code == [lindex $sine_record end]}
+
+    # the synthetic file has no clock tap
+    expect {[refused [tool sine.tcl $sine_file -codes $sine_codes -lead 4 -points 128 -bin 11 -tap tap]]}
+}

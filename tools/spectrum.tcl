@@ -145,6 +145,19 @@ proc spectrum::excess {samples codes previous bin} {
     if {!($tone > 0.0)} {
         error "no power in signal bin $bin"
     }
+
+    # rms residual in LSB of the fitted static gain, the code's share and
+    # the previous code's together
+    set lsb [expr {abs($gain + $memory)}]
+    if {!($lsb > 0.0)} {
+        error "samples do not follow the codes"
+    }
+    set sum 0.0
+    foreach value $residual {
+        set sum [expr {$sum + $value * $value}]
+    }
+    set fit [dict create circuit_error_lsb [expr {sqrt($sum / $count) / $lsb}] lsb_v $lsb]
+
     set largest 0.0
     set spur 0
     set k 0
@@ -156,10 +169,10 @@ proc spectrum::excess {samples codes previous bin} {
         }
     }
     if {!($largest > $tone * 10.0 ** (-$ceiling_db / 10.0))} {
-        return [dict create excess_sfdr_db $ceiling_db excess_spur_bin 0]
+        return [dict merge $fit [dict create excess_sfdr_db $ceiling_db excess_spur_bin 0]]
     }
-    return [dict create excess_sfdr_db [expr {10.0 * log10($tone / $largest)}] \
-        excess_spur_bin $spur]
+    return [dict merge $fit [dict create excess_sfdr_db [expr {10.0 * log10($tone / $largest)}] \
+        excess_spur_bin $spur]]
 }
 
 # -----------------------------------------------------------------------------
@@ -235,6 +248,36 @@ proc spectrum::delay {time vd edges period levels codes lead} {
         }
     }
     error "lead-in has no step of 128 LSB or more"
+}
+
+# -----------------------------------------------------------------------------
+# Retiming clock
+# -----------------------------------------------------------------------------
+
+# Range over the given bench clock edges of the delay to the next rise of the
+# clock driver's tap through half of its swing. A wandering delay acts as a
+# sampling-time error that grows with the signal's slope.
+proc spectrum::clock_spread {time tap edges period} {
+    if {[llength $edges] < 2} {
+        error "need at least 2 clock edges for the spread, found [llength $edges]"
+    }
+    set sorted [lsort -real $tap]
+    set low [lindex $sorted 0]
+    set high [lindex $sorted end]
+    if {!($high - $low > 0.0)} {
+        error "the clock tap is flat"
+    }
+    set level [expr {($low + $high) / 2.0}]
+    set delays {}
+    foreach edge $edges {
+        set rise [reach $time $tap $edge [expr {$edge + $period / 2.0}] $low $high 0.5]
+        if {$rise == $edge && [wave::at $time $tap $edge] > $level} {
+            error "the clock tap is already high at the edge at $edge"
+        }
+        lappend delays [expr {$rise - $edge}]
+    }
+    set delays [lsort -real $delays]
+    return [expr {[lindex $delays end] - [lindex $delays 0]}]
 }
 
 # -----------------------------------------------------------------------------
