@@ -12,6 +12,8 @@ all: logic layout
 include logic/logic.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include convergence/convergence.mk
+include nyquist/nyquist.mk
 include doc/plots.mk
 include flow/flow.mk
 
