@@ -5,7 +5,8 @@
 CONVERGENCE_CONFIG  := convergence/dalsteer_convergence.toml
 CONVERGENCE_CORNERS := tt,slow,fast
 CONVERGENCE_BENCHES := sine sine_nyquist glitch settle fullscale
-CONVERGENCE_JOBS    := 6
+CONVERGENCE_JOBS    := 4
+CONVERGENCE_RAMP_JOBS := 1
 CONVERGENCE_OUT     := build/convergence
 CONVERGENCE_TABLE   := doc/convergence.rst
 
@@ -15,23 +16,24 @@ CONVERGENCE_COMPARE = tclsh tools/convergence.tcl -run $(CONVERGENCE_OUT)/run.tx
 
 .PHONY: convergence convergence-table
 
-# The ramp sweeps its segments at tt alone, so it runs by itself after the
-# corners. signoff empties each output folder first, so the logs are kept
-# beside them. A failed simulation still leaves the table to be written, and
-# the comparison then names every run that is missing.
+# The ramp sweeps its segments at tt alone, so it runs in its own signoff
+# sim beside the corners. signoff empties each output folder first, so the
+# logs are kept beside them. A failed simulation still leaves the table to be
+# written, and the comparison then names every run that is missing.
 convergence: logic layout
 	mkdir -p $(CONVERGENCE_OUT)
 	echo "make convergence, commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC')" \
 	  > $(CONVERGENCE_OUT)/run.txt
 	tclsh gen/benches.tcl -control tight -out $(CONVERGENCE_OUT)/decks
 	status=0; \
+	signoff sim $(CONVERGENCE_CONFIG) ramp_tight ramp --corner tt --at segment=0,1,2,3 \
+	  -j $(CONVERGENCE_RAMP_JOBS) --out $(CONVERGENCE_OUT)/ramp > $(CONVERGENCE_OUT)/ramp.log 2>&1 & \
+	ramp=$$!; \
 	signoff sim $(CONVERGENCE_CONFIG) $(foreach bench,$(CONVERGENCE_BENCHES),$(bench)_tight $(bench)) \
 	  --corner $(CONVERGENCE_CORNERS) -j $(CONVERGENCE_JOBS) --out $(CONVERGENCE_OUT)/corners \
 	  > $(CONVERGENCE_OUT)/corners.log 2>&1 || status=1; \
-	cat $(CONVERGENCE_OUT)/corners.log; \
-	signoff sim $(CONVERGENCE_CONFIG) ramp_tight ramp --corner tt --at segment=0,1,2,3 \
-	  -j $(CONVERGENCE_JOBS) --out $(CONVERGENCE_OUT)/ramp > $(CONVERGENCE_OUT)/ramp.log 2>&1 || status=1; \
-	cat $(CONVERGENCE_OUT)/ramp.log; \
+	wait $$ramp || status=1; \
+	cat $(CONVERGENCE_OUT)/corners.log $(CONVERGENCE_OUT)/ramp.log; \
 	$(CONVERGENCE_COMPARE) || status=1; \
 	exit $$status
 
