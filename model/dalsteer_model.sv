@@ -19,8 +19,14 @@ module dalsteer_model #(
     output real        outn_voltage
 );
 
-  localparam int  CELLS = 34;
-  localparam real UNIT  = 62.75e-6 / 8.0;
+  localparam int  CELLS  = 34;
+  localparam int  BREAKS = 6 * CELLS;
+  localparam int  FIELDS = 10;
+  localparam real UNIT   = 62.75e-6 / 8.0;
+
+  // node index of the arrays below
+  localparam int  OUTP   = 0;
+  localparam int  OUTN   = 1;
 
   // ---------------------------------------------------------------------------
   // Parameters
@@ -44,53 +50,126 @@ module dalsteer_model #(
   real arrive_charge   [1:CELLS];
   real depart_charge   [1:CELLS];
 
-  initial
-    for (int k = 1; k <= CELLS; k++) begin
-      units[k]           = k <= 31 ? 8 : 1 << (k - 32);
-      current[k]         = units[k] * UNIT;
-      conductance[k]     = 0.0;
-      capacitance[k]     = 0.0;
-      off_capacitance[k] = 0.0;
-      arrive_delay[k]    = 0.0;
-      depart_delay[k]    = 0.0;
-      rise_time[k]       = 0.0;
-      fall_time[k]       = 0.0;
-      arrive_charge[k]   = 0.0;
-      depart_charge[k]   = 0.0;
-    end
+  // The defaults must not overwrite a file that a testbench loads at time 0.
+  bit  loaded = 1'b0;
 
-  // The file holds numbers only, as tools/model.tcl writes them: first VDD,
+  initial begin
+    for (int k = 1; k <= CELLS; k++)
+      units[k] = k <= 31 ? 8 : 1 << (k - 32);
+    if (!loaded) begin
+      for (int k = 1; k <= CELLS; k++) begin
+        current[k]         = units[k] * UNIT;
+        conductance[k]     = 0.0;
+        capacitance[k]     = 0.0;
+        off_capacitance[k] = 0.0;
+        arrive_delay[k]    = 0.0;
+        depart_delay[k]    = 0.0;
+        rise_time[k]       = 0.0;
+        fall_time[k]       = 0.0;
+        arrive_charge[k]   = 0.0;
+        depart_charge[k]   = 0.0;
+      end
+      restart(0.0);
+    end
+  end
+
+  // Numbers of the last line read by fields()
+  real field [0:FIELDS];
+
+  function automatic bit numeric(input string token);
+    byte c;
+    for (int i = 0; i < token.len(); i++) begin
+      c = token[i];
+      if (!((c >= "0" && c <= "9") || c == "." || c == "-" || c == "+" || c == "e" || c == "E"))
+        return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  // Count of the numbers on a line, or -1 if a field is not a finite number
+  function automatic int fields(input string line);
+    int    count;
+    int    first;
+    byte   c;
+    string token;
+    real   value;
+    count = 0;
+    first = -1;
+    for (int i = 0; i <= line.len(); i++) begin
+      c = i < line.len() ? line[i] : 8'd32;
+      if (c == " " || c == "\t" || c == "\n" || c == "\r") begin
+        if (first >= 0) begin
+          token = line.substr(first, i - 1);
+          if (!numeric(token) || $sscanf(token, "%f", value) != 1 || !(value == value)
+              || value > 1.0e300 || value < -1.0e300 || count > FIELDS)
+            return -1;
+          field[count] = value;
+          count++;
+          first = -1;
+        end
+      end else if (first < 0) begin
+        if (c == "#" && count == 0)
+          return 0;
+        first = i;
+      end
+    end
+    return count;
+  endfunction
+
+  // The file holds numbers only, as tools/model.tcl writes them, and may
+  // carry blank lines and lines starting with #. The first line gives VDD,
   // load resistance, load capacitance and the output level at which the cell
-  // currents were taken, then one line for each of the 34 cells with the
-  // ten arrays above, current to depart_charge, in their order.
+  // currents were taken, then one line for each of the 34 cells (T1 to T31,
+  // B0, B1, B2) the ten arrays above, current to depart_charge, in their
+  // order. A short, long or garbled file is refused and changes nothing.
   function automatic int load(input string path);
-    int  file;
-    real field [0:9];
+    int    file;
+    int    row;
+    int    count;
+    string line;
+    real   loads [0:3];
+    real   cells [0:CELLS * FIELDS - 1];
     file = $fopen(path, "r");
     if (file == 0)
       return 0;
-    if ($fscanf(file, "%f %f %f %f", vdd, load_resistance, load_capacitance, reference) != 4) begin
-      $fclose(file);
-      return 0;
-    end
-    for (int k = 1; k <= CELLS; k++) begin
-      if ($fscanf(file, "%f %f %f %f %f %f %f %f %f %f", field[0], field[1], field[2],
-                  field[3], field[4], field[5], field[6], field[7], field[8], field[9]) != 10) begin
+    row = 0;
+    while ($fgets(line, file) > 0) begin
+      count = fields(line);
+      if (count == 0)
+        continue;
+      if (count != (row == 0 ? 4 : FIELDS) || row > CELLS) begin
         $fclose(file);
         return 0;
       end
-      current[k]         = field[0];
-      conductance[k]     = field[1];
-      capacitance[k]     = field[2];
-      off_capacitance[k] = field[3];
-      arrive_delay[k]    = field[4];
-      depart_delay[k]    = field[5];
-      rise_time[k]       = field[6];
-      fall_time[k]       = field[7];
-      arrive_charge[k]   = field[8];
-      depart_charge[k]   = field[9];
+      for (int i = 0; i < count; i++)
+        if (row == 0)
+          loads[i] = field[i];
+        else
+          cells[(row - 1) * FIELDS + i] = field[i];
+      row++;
     end
     $fclose(file);
+    if (row != CELLS + 1 || !(loads[0] > 0.0 && loads[1] > 0.0 && loads[2] > 0.0))
+      return 0;
+
+    vdd              = loads[0];
+    load_resistance  = loads[1];
+    load_capacitance = loads[2];
+    reference        = loads[3];
+    for (int k = 1; k <= CELLS; k++) begin
+      current[k]         = cells[(k - 1) * FIELDS + 0];
+      conductance[k]     = cells[(k - 1) * FIELDS + 1];
+      capacitance[k]     = cells[(k - 1) * FIELDS + 2];
+      off_capacitance[k] = cells[(k - 1) * FIELDS + 3];
+      arrive_delay[k]    = cells[(k - 1) * FIELDS + 4];
+      depart_delay[k]    = cells[(k - 1) * FIELDS + 5];
+      rise_time[k]       = cells[(k - 1) * FIELDS + 6];
+      fall_time[k]       = cells[(k - 1) * FIELDS + 7];
+      arrive_charge[k]   = cells[(k - 1) * FIELDS + 8];
+      depart_charge[k]   = cells[(k - 1) * FIELDS + 9];
+    end
+    loaded = 1'b1;
+    restart($realtime * 1.0e-9);
     return 1;
   endfunction
 
@@ -110,11 +189,14 @@ module dalsteer_model #(
   );
 
   // Cell k: T[k] at k = 1..31, then B0, B1 and B2 at 32, 33 and 34
-  logic [1:CELLS] registered;
-  assign registered = {T[1], T[2], T[3], T[4], T[5], T[6], T[7], T[8], T[9], T[10],
-                       T[11], T[12], T[13], T[14], T[15], T[16], T[17], T[18], T[19], T[20],
-                       T[21], T[22], T[23], T[24], T[25], T[26], T[27], T[28], T[29], T[30],
-                       T[31], B[0], B[1], B[2]};
+  logic registered [1:CELLS];
+
+  always_comb begin
+    for (int k = 1; k <= 31; k++)
+      registered[k] = T[k];
+    for (int j = 0; j <= 2; j++)
+      registered[32 + j] = B[j];
+  end
 
   // Static transfer: I(OUTP) = sum of bit(k) I(k), I(OUTN) = the rest
   always @* begin
@@ -135,22 +217,37 @@ module dalsteer_model #(
   // Retiming
   // ---------------------------------------------------------------------------
 
+  // Node voltages at state_time, which lies in segment state_segment
+  real state_time    = 0.0;
+  int  state_segment = 0;
+  real voltage_p;
+  real voltage_n;
+
   // side[k] is 1 while cell k steers to OUTP. Latches power up unknown.
   logic side      [1:CELLS];
   real  edge_time [1:CELLS];
 
-  initial
-    for (int k = 1; k <= CELLS; k++) begin
-      side[k]      = 1'bx;
-      edge_time[k] = -1.0;
-    end
+  // Time of the last retiming edge, triggered after it is handled
+  real  last_edge = -1.0;
+  event retimed;
 
-  always @(negedge CLK)
+  always @(negedge CLK) begin
+    retime($realtime * 1.0e-9);
+    -> retimed;
+  end
+
+  task automatic retime(input real now);
+    advance(now);
     for (int k = 1; k <= CELLS; k++)
       if (registered[k] !== side[k]) begin
         side[k]      = registered[k];
-        edge_time[k] = $realtime * 1.0e-9;
+        edge_time[k] = now;
       end
+    lay_out(now);
+    state_segment = 0;
+    last_edge     = now;
+    refresh(now);
+  endtask
 
   always @* begin
     logic [7:0] total;
@@ -168,135 +265,367 @@ module dalsteer_model #(
 
   // The current moves as a linear ramp centred on its delay, whose 10 to 90 %
   // time is the measured transition time, so its whole width is that / 0.8.
-  // ramp(x) is the moved share at x = (t - centre) / width, and its integral
-  // gives the exact mean over a time step.
+  // The coupled charge flows evenly across the ramp, and the cell's output
+  // conductance and capacitance change sides at its centre.
   function automatic real ramp(input real x);
     return x <= -0.5 ? 0.0 : x >= 0.5 ? 1.0 : x + 0.5;
   endfunction
 
-  function automatic real ramp_integral(input real x);
-    return x <= -0.5 ? 0.0 : x >= 0.5 ? x : 0.5 * (x + 0.5) * (x + 0.5);
-  endfunction
-
-  function automatic real width(input real transition);
+  function automatic real ramp_width(input real transition);
     return transition > 0.8e-15 ? transition / 0.8 : 1.0e-15;
   endfunction
 
-  // Mean moved share over [start, stop] of an edge at centre
-  function automatic real moved(input real start, input real stop, input real centre,
-                                input real span);
-    real x1, x2;
-    x1 = (start - centre) / span;
-    x2 = (stop - centre) / span;
-    return (ramp_integral(x2) - ramp_integral(x1)) / (x2 - x1);
-  endfunction
+  // whole widths of the ramps
+  real arrive_width [1:CELLS];
+  real depart_width [1:CELLS];
 
-  // Mean current over [start, stop] of a charge spread evenly across the ramp
-  function automatic real coupled(input real start, input real stop, input real centre,
-                                  input real span, input real charge);
-    return charge * (ramp((stop - centre) / span) - ramp((start - centre) / span)) / (stop - start);
+  function automatic bit inside_ramp(input real t, input real centre, input real whole);
+    return t > centre - 0.5 * whole && t < centre + 0.5 * whole;
   endfunction
 
   // ---------------------------------------------------------------------------
-  // Outputs
+  // Segments
   // ---------------------------------------------------------------------------
 
-  // Each output node: C dV/dt = (VDD - V) / R_load - sum over its cells of
-  // share(k) (I(k) + g(k) (V - V_ref)) - coupled charge current, with
-  // C = C_load + sum of C_off(k) + share(k) (C_on(k) - C_off(k)). Over one
-  // step the shares and charges are taken at their means, and the node is
-  // advanced by its exact exponential.
-  real conductance_p, conductance_n;
-  real source_p,      source_n;
-  real node_cap_p,    node_cap_n;
+  // Between the starts, centres and ends of the ramps each output node obeys
+  //
+  //   C dV/dt = S + S' (t - t0) - G V
+  //
+  //   G = 1 / R_load + sum of on(k) g(k)
+  //   C = C_load + sum of C_off(k) + on(k) (C_on(k) - C_off(k))
+  //   S = VDD / R_load - sum of share(k) I(k) - on(k) g(k) V_ref + coupled(k)
+  //
+  // where share(k) is the part of cell k's current on that node, on(k) is 1
+  // from the centre of the ramp onto the node to the centre of the ramp off
+  // it, and coupled(k) is the coupled charge over the ramp's width. At each
+  // retiming edge the segments up to the last break point are laid out.
+  // Segment i starts at segment_start[i] with the source S, and the last
+  // lasts until the next edge.
+  int  segments = 0;
+  real segment_start       [0:BREAKS];
+  real segment_source      [0:1][0:BREAKS];
+  real segment_slope       [0:1][0:BREAKS];
+  real segment_conductance [0:1][0:BREAKS];
+  real segment_capacitance [0:1][0:BREAKS];
 
-  initial begin
-    outp_voltage = vdd - 127.5 * UNIT * load_resistance;
-    outn_voltage = outp_voltage;
-    outp_sink    = 0.0;
-    outn_sink    = 0.0;
-  end
+  // Break point after now, in time order and equal times once
+  function automatic void add_break(input real t, input real now);
+    int at;
+    if (t <= now)
+      return;
+    at = 1;
+    while (at < segments && segment_start[at] < t)
+      at++;
+    if (at < segments && segment_start[at] == t)
+      return;
+    for (int i = segments; i > at; i--)
+      segment_start[i] = segment_start[i - 1];
+    segment_start[at] = t;
+    segments++;
+  endfunction
 
-  // Time after its edge from which a cell's ramps and charges are over
-  real quiet_after [1:CELLS];
+  function automatic int segment_at(input real t);
+    int i;
+    i = segments - 1;
+    while (i > 0 && segment_start[i] > t)
+      i--;
+    return i;
+  endfunction
 
-  always @(negedge CLK)
-    for (int k = 1; k <= CELLS; k++)
-      quiet_after[k] = $max(arrive_delay[k] + width(rise_time[k]),
-                            depart_delay[k] + width(fall_time[k]));
+  // Change on node j from segment i on, in the slope of cell k's share, its
+  // coupled current and the share of its conductance on that node
+  function automatic void add_change(input int i, input int j, input int k, input real slope,
+                                     input real pulse, input real on);
+    segment_conductance[j][i] += on * conductance[k];
+    segment_capacitance[j][i] += on * (capacitance[k] - off_capacitance[k]);
+    segment_source[j][i]      += on * conductance[k] * reference - pulse;
+    segment_slope[j][i]       -= slope * current[k];
+  endfunction
 
-  task automatic add(inout real conductance_sum, inout real source, inout real node_cap,
-                     input int k, input real share, input real pulse);
-    conductance_sum += share * conductance[k];
-    source          -= share * (current[k] - conductance[k] * reference) + pulse;
-    node_cap        += off_capacitance[k] + share * (capacitance[k] - off_capacitance[k]);
-  endtask
+  // Cell k on node j of segment 0, with its share at the segment's start
+  function automatic void add_cell(input int j, input int k, input real share, input real slope,
+                                   input real pulse, input real on);
+    segment_capacitance[j][0] += off_capacitance[k];
+    segment_source[j][0]      -= share * current[k];
+    add_change(0, j, k, slope, pulse, on);
+  endfunction
 
-  task automatic node_sums(input real start, input real stop);
-    real share_p, share_n, pulse_p, pulse_n;
-    real arrive, depart, arrive_span, depart_span;
-    conductance_p = 1.0 / load_resistance;
-    conductance_n = conductance_p;
-    source_p      = vdd / load_resistance;
-    source_n      = source_p;
-    node_cap_p    = load_capacitance;
-    node_cap_n    = load_capacitance;
+  // Ramping cell k on segment 0, which starts at now and holds middle, and
+  // the changes at its later break points
+  function automatic void place(input int k, input real now, input real middle);
+    real arrive, depart, rise, fall;
+    int  gaining, losing;
+    arrive  = edge_time[k] + arrive_delay[k];
+    depart  = edge_time[k] + depart_delay[k];
+    rise    = arrive_width[k];
+    fall    = depart_width[k];
+    gaining = side[k] ? OUTP : OUTN;
+    losing  = 1 - gaining;
+
+    if (inside_ramp(middle, arrive, rise))
+      add_cell(gaining, k, ramp((now - arrive) / rise), 1.0 / rise, arrive_charge[k] / rise,
+               middle > arrive ? 1.0 : 0.0);
+    else
+      add_cell(gaining, k, middle > arrive ? 1.0 : 0.0, 0.0, 0.0, middle > arrive ? 1.0 : 0.0);
+    if (inside_ramp(middle, depart, fall))
+      add_cell(losing, k, 1.0 - ramp((now - depart) / fall), -1.0 / fall, depart_charge[k] / fall,
+               middle > depart ? 0.0 : 1.0);
+    else
+      add_cell(losing, k, middle > depart ? 0.0 : 1.0, 0.0, 0.0, middle > depart ? 0.0 : 1.0);
+
+    // start, centre and end of each ramp
+    if (arrive - 0.5 * rise > now)
+      add_change(segment_at(arrive - 0.5 * rise), gaining, k, 1.0 / rise, arrive_charge[k] / rise, 0.0);
+    if (arrive > now)
+      add_change(segment_at(arrive), gaining, k, 0.0, 0.0, 1.0);
+    if (arrive + 0.5 * rise > now)
+      add_change(segment_at(arrive + 0.5 * rise), gaining, k, -1.0 / rise, -arrive_charge[k] / rise, 0.0);
+    if (depart - 0.5 * fall > now)
+      add_change(segment_at(depart - 0.5 * fall), losing, k, -1.0 / fall, depart_charge[k] / fall, 0.0);
+    if (depart > now)
+      add_change(segment_at(depart), losing, k, 0.0, 0.0, -1.0);
+    if (depart + 0.5 * fall > now)
+      add_change(segment_at(depart + 0.5 * fall), losing, k, 1.0 / fall, -depart_charge[k] / fall, 0.0);
+  endfunction
+
+  // Cell k settled on its side, or split while unknown
+  function automatic void add_steady(input int k);
+    int gaining;
+    if (side[k] !== 1'b0 && side[k] !== 1'b1) begin
+      add_cell(OUTP, k, 0.5, 0.0, 0.0, 0.5);
+      add_cell(OUTN, k, 0.5, 0.0, 0.0, 0.5);
+      return;
+    end
+    gaining = side[k] ? OUTP : OUTN;
+    segment_conductance[gaining][0]     += conductance[k];
+    segment_capacitance[gaining][0]     += capacitance[k];
+    segment_source[gaining][0]          -= current[k] - conductance[k] * reference;
+    segment_capacitance[1 - gaining][0] += off_capacitance[k];
+  endfunction
+
+  function automatic void lay_out(input real now);
+    bit  moving [1:CELLS];
+    real arrive, depart, rise, fall;
+
+    // break points after now, the same expressions as in place()
+    segments         = 1;
+    segment_start[0] = now;
     for (int k = 1; k <= CELLS; k++) begin
-      pulse_p = 0.0;
-      pulse_n = 0.0;
-      if (side[k] !== 1'b0 && side[k] !== 1'b1) begin
-        share_p = 0.5;
-        share_n = 0.5;
-      end else if (start > edge_time[k] + quiet_after[k]) begin
-        share_p = side[k] ? 1.0 : 0.0;
-        share_n = 1.0 - share_p;
-      end else begin
-        arrive      = edge_time[k] + arrive_delay[k];
-        depart      = edge_time[k] + depart_delay[k];
-        arrive_span = width(rise_time[k]);
-        depart_span = width(fall_time[k]);
-        if (side[k]) begin
-          share_p = moved(start, stop, arrive, arrive_span);
-          share_n = 1.0 - moved(start, stop, depart, depart_span);
-          pulse_p = coupled(start, stop, arrive, arrive_span, arrive_charge[k]);
-          pulse_n = coupled(start, stop, depart, depart_span, depart_charge[k]);
-        end else begin
-          share_n = moved(start, stop, arrive, arrive_span);
-          share_p = 1.0 - moved(start, stop, depart, depart_span);
-          pulse_n = coupled(start, stop, arrive, arrive_span, arrive_charge[k]);
-          pulse_p = coupled(start, stop, depart, depart_span, depart_charge[k]);
-        end
+      arrive    = edge_time[k] + arrive_delay[k];
+      depart    = edge_time[k] + depart_delay[k];
+      rise      = arrive_width[k];
+      fall      = depart_width[k];
+      moving[k] = (side[k] === 1'b0 || side[k] === 1'b1)
+                  && (arrive + 0.5 * rise > now || depart + 0.5 * fall > now);
+      if (moving[k]) begin
+        add_break(arrive - 0.5 * rise, now);
+        add_break(arrive, now);
+        add_break(arrive + 0.5 * rise, now);
+        add_break(depart - 0.5 * fall, now);
+        add_break(depart, now);
+        add_break(depart + 0.5 * fall, now);
       end
-      add(conductance_p, source_p, node_cap_p, k, share_p, pulse_p);
-      add(conductance_n, source_n, node_cap_n, k, share_n, pulse_n);
+    end
+
+    // loads and cells on the first segment, changes on the others
+    for (int i = 0; i < segments; i++)
+      for (int j = OUTP; j <= OUTN; j++) begin
+        segment_source[j][i]      = i == 0 ? vdd / load_resistance : 0.0;
+        segment_slope[j][i]       = 0.0;
+        segment_conductance[j][i] = i == 0 ? 1.0 / load_resistance : 0.0;
+        segment_capacitance[j][i] = i == 0 ? load_capacitance : 0.0;
+      end
+    for (int k = 1; k <= CELLS; k++)
+      if (moving[k])
+        place(k, now, 0.5 * (now + segment_start[1]));
+      else
+        add_steady(k);
+
+    // running sums, the source carried along its slope
+    for (int i = 1; i < segments; i++)
+      for (int j = OUTP; j <= OUTN; j++) begin
+        segment_source[j][i]      += segment_source[j][i - 1]
+                                   + segment_slope[j][i - 1] * (segment_start[i] - segment_start[i - 1]);
+        segment_slope[j][i]       += segment_slope[j][i - 1];
+        segment_conductance[j][i] += segment_conductance[j][i - 1];
+        segment_capacitance[j][i] += segment_capacitance[j][i - 1];
+      end
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Closed form
+  // ---------------------------------------------------------------------------
+
+  // From V(a) on segment i, with beta = S' / G and alpha = (S(a) - C beta) / G,
+  //
+  //   V(a + h) = alpha + beta h + (V(a) - alpha) exp(-h G / C)
+  //
+  // and its integral over h follows term by term.
+  task automatic settle(input int j, input int i, input real from, input real to,
+                        inout real voltage, inout real area);
+    real span, beta, alpha, tau, decay;
+    span  = to - from;
+    beta  = segment_slope[j][i] / segment_conductance[j][i];
+    alpha = (segment_source[j][i] + segment_slope[j][i] * (from - segment_start[i])
+             - segment_capacitance[j][i] * beta) / segment_conductance[j][i];
+    tau   = segment_capacitance[j][i] / segment_conductance[j][i];
+    decay = $exp(-span / tau);
+    area    = area + alpha * span + 0.5 * beta * span * span + (voltage - alpha) * tau * (1.0 - decay);
+    voltage = alpha + beta * span + (voltage - alpha) * decay;
+  endtask
+
+  // Carries both nodes from time from on segment i (or a later one) to time
+  // to, and adds the integral of v(outn) - v(outp) to difference.
+  task automatic walk(input real from, input real to, inout int i, inout real node_p,
+                      inout real node_n, inout real difference);
+    real stop, area_p, area_n;
+    while (i + 1 < segments && segment_start[i + 1] <= from)
+      i++;
+    while (from < to) begin
+      stop = i + 1 < segments && segment_start[i + 1] < to ? segment_start[i + 1] : to;
+      area_p = 0.0;
+      area_n = 0.0;
+      settle(OUTP, i, from, stop, node_p, area_p);
+      settle(OUTN, i, from, stop, node_n, area_n);
+      difference = difference + area_n - area_p;
+      from = stop;
+      while (i + 1 < segments && segment_start[i + 1] <= from)
+        i++;
     end
   endtask
 
-  function automatic real settle(input real voltage, input real conductance_sum,
-                                 input real source, input real node_cap, input real step);
-    real final_voltage;
-    final_voltage = source / conductance_sum;
-    return final_voltage + (voltage - final_voltage) * $exp(-conductance_sum * step / node_cap);
-  endfunction
+  // ---------------------------------------------------------------------------
+  // State and outputs
+  // ---------------------------------------------------------------------------
 
-  // Sink current of the cells, from the same sums
-  function automatic real sink(input real voltage, input real conductance_sum,
-                               input real source);
-    return vdd / load_resistance - source + (conductance_sum - 1.0 / load_resistance) * voltage;
-  endfunction
-
-  // STEP = 0 leaves the outputs alone, for the static transfer
-  initial
-    while (STEP > 0.0) begin
-      real start, stop;
-      start = $realtime * 1.0e-9;
-      #(STEP * 1.0e9);
-      stop = $realtime * 1.0e-9;
-      node_sums(start, stop);
-      outp_voltage = settle(outp_voltage, conductance_p, source_p, node_cap_p, stop - start);
-      outn_voltage = settle(outn_voltage, conductance_n, source_n, node_cap_n, stop - start);
-      outp_sink    = sink(outp_voltage, conductance_p, source_p);
-      outn_sink    = sink(outn_voltage, conductance_n, source_n);
+  // Puts both nodes at rest on the segments laid out from now, as at time 0
+  // and after load().
+  function automatic void restart(input real now);
+    for (int k = 1; k <= CELLS; k++) begin
+      arrive_width[k] = ramp_width(rise_time[k]);
+      depart_width[k] = ramp_width(fall_time[k]);
     end
+    state_time    = now;
+    state_segment = 0;
+    lay_out(now);
+    voltage_p = segment_source[OUTP][0] / segment_conductance[OUTP][0];
+    voltage_n = segment_source[OUTN][0] / segment_conductance[OUTN][0];
+    outp_voltage = voltage_p;
+    outn_voltage = voltage_n;
+    outp_sink    = sink(OUTP, voltage_p, now);
+    outn_sink    = sink(OUTN, voltage_n, now);
+  endfunction
+
+  task automatic advance(input real to);
+    real ignored;
+    ignored = 0.0;
+    if (to > state_time) begin
+      walk(state_time, to, state_segment, voltage_p, voltage_n, ignored);
+      state_time = to;
+    end
+  endtask
+
+  // Sink current of the cells on node j at time t of the present segment
+  function automatic real sink(input int j, input real voltage, input real t);
+    return vdd / load_resistance - segment_source[j][state_segment]
+         - segment_slope[j][state_segment] * (t - segment_start[state_segment])
+         + (segment_conductance[j][state_segment] - 1.0 / load_resistance) * voltage;
+  endfunction
+
+  task automatic refresh(input real now);
+    advance(now);
+    outp_voltage = voltage_p;
+    outn_voltage = voltage_n;
+    outp_sink    = sink(OUTP, voltage_p, now);
+    outn_sink    = sink(OUTN, voltage_n, now);
+  endtask
+
+  // The outputs are exact at every STEP and at every retiming edge. STEP = 0
+  // updates them at the edges only.
+  initial
+    if (STEP > 0.0) begin
+      if (STEP < 1.0e-12)
+        $fatal(1, "STEP of %g s is below the 1 ps time precision", STEP);
+      forever begin
+        #(STEP * 1.0e9);
+        refresh($realtime * 1.0e-9);
+      end
+    end
+
+  // ---------------------------------------------------------------------------
+  // Look-ahead
+  // ---------------------------------------------------------------------------
+
+  // Both tasks look at the outputs from the present state up to the next
+  // retiming edge, which the caller must not pass, and change nothing.
+
+  // Integral of v(outn) - v(outp) over [from, to]
+  task automatic integral(input real from, input real to, output real area);
+    int  i;
+    real node_p, node_n, ignored;
+    if (from < state_time || to < from)
+      $fatal(1, "integral over [%g, %g] s from the state at %g s", from, to, state_time);
+    i       = state_segment;
+    node_p  = voltage_p;
+    node_n  = voltage_n;
+    ignored = 0.0;
+    area    = 0.0;
+    walk(state_time, from, i, node_p, node_n, ignored);
+    walk(from, to, i, node_p, node_n, area);
+  endtask
+
+  // First time in [from, to] at which v(outn) - v(outp) reaches target,
+  // rising or falling, or -1 if it never does. Each segment is scanned in
+  // 32 parts and the first part that reaches it is halved 64 times.
+  task automatic reach(input real from, input real to, input real target, input bit rising,
+                       output real reached);
+    int  i, i_low;
+    real node_p, node_n, low_p, low_n, ignored;
+    real low, high, part, stop, middle, sign;
+    if (from < state_time || to < from)
+      $fatal(1, "reach over [%g, %g] s from the state at %g s", from, to, state_time);
+    sign    = rising ? 1.0 : -1.0;
+    i       = state_segment;
+    node_p  = voltage_p;
+    node_n  = voltage_n;
+    ignored = 0.0;
+    walk(state_time, from, i, node_p, node_n, ignored);
+    reached = -1.0;
+    if (sign * (node_n - node_p - target) >= 0.0) begin
+      reached = from;
+      return;
+    end
+    low = from;
+    while (low < to && reached < 0.0) begin
+      stop = i + 1 < segments && segment_start[i + 1] < to ? segment_start[i + 1] : to;
+      part = (stop - low) / 32.0;
+      for (int n = 1; n <= 32 && reached < 0.0; n++) begin
+        high  = n == 32 ? stop : low + part;
+        low_p = node_p;
+        low_n = node_n;
+        i_low = i;
+        walk(low, high, i, node_p, node_n, ignored);
+        if (sign * (node_n - node_p - target) >= 0.0) begin
+          for (int halving = 0; halving < 64; halving++) begin
+            middle = 0.5 * (low + high);
+            node_p = low_p;
+            node_n = low_n;
+            i      = i_low;
+            walk(low, middle, i, node_p, node_n, ignored);
+            if (sign * (node_n - node_p - target) >= 0.0)
+              high = middle;
+            else begin
+              low   = middle;
+              low_p = node_p;
+              low_n = node_n;
+              i_low = i;
+            end
+          end
+          reached = high;
+        end else
+          low = high;
+      end
+    end
+  endtask
 
 endmodule

@@ -1,5 +1,5 @@
 # =============================================================================
-# tools_model.tcl -- static transfer, INL and DNL of the model
+# tools_model.tcl -- static transfer, records and parameter files of the model
 # =============================================================================
 
 source [file join $tools model.tcl]
@@ -124,47 +124,46 @@ proc ideal_parameters {} {
     return [model::static_parameters $currents 1.8]
 }
 
-# Samples of a model run, with the delay of the window given or measured
-proc model_samples {parameters name {delay ""}} {
-    set wave [model::waveform $parameters $::sine_codes $::model_work $name]
-    if {$delay eq ""} {
-        return [spectrum::measure $wave $::sine_codes 5 128 11]
-    }
-    lassign [wave::run $wave] time vd edges period
-    return [dict create samples [spectrum::samples $time $vd $edges $period $delay 5 128]]
+proc sine_run {parameters name {delay ""}} {
+    return [model::record $parameters $::sine_codes 5 128 $::model_work $name $delay]
 }
 
-# Equal currents, no cell timing and a pole of 50 fs read the ideal codes'
-# spectrum.
+# Equal currents, no cell timing and a pole of 50 fs read the ideal codes,
+# (2 code - 255) x 50 ohm x one unit, and their spectrum. The 1 fs ramps that
+# stand for no transition time leave 10 nV.
 test model_ideal_spectrum {
     set parameters [ideal_parameters]
     dict set parameters load_capacitance 1e-18
-    set result [model_samples $parameters ideal]
+    set run [sine_run $parameters ideal]
     set ideal [spectrum::analyse $sine_record 11]
     expect {[near [dict get $ideal sfdr_db] 59.1 0.05]}
     expect {[near [dict get $ideal sndr_db] 50.1 0.05]}
-    expect {[near [dict get $result sfdr_db] [dict get $ideal sfdr_db] 0.01]}
-    expect {[near [dict get $result sndr_db] [dict get $ideal sndr_db] 0.01]}
-    expect {[dict get $result delay] < 5e-12}
+    set result [spectrum::analyse [dict get $run samples] 11]
+    expect {[near [dict get $result sfdr_db] [dict get $ideal sfdr_db] 1e-3]}
+    expect {[near [dict get $result sndr_db] [dict get $ideal sndr_db] 1e-3]}
+    expect {[dict get $run delay] < 1e-15}
+    foreach code $sine_record sample [dict get $run samples] {
+        expect {[near $sample [expr {(2 * $code - 255) * 50.0 * $unit}] 2e-8]} "code $code"
+    }
 }
 
 # Every cell 400 ps late in both directions, and T16 50 ps later still. The
-# window follows the 400 ps, and T16 moves 2 x 50 ohm x I x 50 ps / 5 ns of a
-# sample each time that it switches. The spur of that
-# sequence alone is the hand value.
+# window follows the 400 ps and the load's 10 % point, and T16 moves 2 x 50
+# ohm x I x 50 ps / 5 ns of a sample each time that it switches. The spur of
+# that sequence alone is the hand value.
 test model_late_cell {
     set parameters [ideal_parameters]
     foreach group $model::groups {
         dict set parameters cells $group arrive_delay 400e-12
         dict set parameters cells $group depart_delay 400e-12
     }
-    set on_time [model_samples $parameters on_time]
+    set on_time [sine_run $parameters on_time]
     set delay [dict get $on_time delay]
-    expect {[near $delay [expr {400e-12 + 50.0 * 2.06e-12 * log(10.0 / 9.0)}] 2e-12]}
+    expect {[near $delay [expr {400e-12 + 50.0 * 2.06e-12 * log(10.0 / 9.0)}] 1e-15]}
 
     dict set parameters cells T16 arrive_delay 450e-12
     dict set parameters cells T16 depart_delay 450e-12
-    set late [dict get [model_samples $parameters late $delay] samples]
+    set late [dict get [sine_run $parameters late $delay] samples]
     set error [lmap a $late b [dict get $on_time samples] {expr {$a - $b}}]
 
     set current [dict get $parameters cells T16 current]
@@ -181,8 +180,308 @@ test model_late_cell {
     set spur_hand [tcl::mathfunc::max {*}[spectrum::powers $hand]]
     expect {[near [expr {10.0 * log10($tone / $spur_model)}] \
         [expr {10.0 * log10($tone / $spur_hand)}] 1.0]}
-    expect {[near [lindex $error [lsearch -exact [lmap a $hand {expr {$a != 0.0}}] 1]] \
-        [lindex $hand [lsearch -exact [lmap a $hand {expr {$a != 0.0}}] 1]] [expr {0.02 * $step}]]}
+    set first [lsearch -exact [lmap a $hand {expr {$a != 0.0}}] 1]
+    expect {[near [lindex $error $first] [lindex $hand $first] [expr {0.02 * $step}]]}
+}
+
+# -----------------------------------------------------------------------------
+# Closed form against fine steps
+# -----------------------------------------------------------------------------
+
+# The node equations of the model, integrated from nothing but the
+# parameters and the codes in fixed steps (fine for busy seconds after each
+# retiming edge, coarse after), each step with the cells taken at its middle
+# and advanced by the exponential of its constant coefficients. The ramps'
+# starts, centres and ends are put on the grid, because the coupled current
+# and the conductance jump there. Returns a dict of time -> {vd, integral of
+# vd from time 0} at every grid time, which includes the given times.
+proc fine_steps {parameters codes times {fine 1e-12} {coarse 5e-12} {busy 1e-9}} {
+    set period 5e-9
+    set vdd [dict get $parameters vdd]
+    set resistance [dict get $parameters load_resistance]
+    set load [dict get $parameters load_capacitance]
+    set reference [dict get $parameters reference]
+
+    set cells {}
+    foreach group $model::groups {
+        set cell [dict get $parameters cells $group]
+        set widths {}
+        foreach name {rise_time fall_time} {
+            set transition [dict get $cell $name]
+            lappend widths [expr {$transition > 0.8e-15 ? $transition / 0.8 : 1.0e-15}]
+        }
+        lappend cells [list {*}[lmap name {current conductance capacitance off_capacitance
+            arrive_delay depart_delay} {dict get $cell $name}] {*}$widths \
+            [dict get $cell arrive_charge] [dict get $cell depart_charge]]
+    }
+
+    # edge k retimes entry k (the reset code first), and the last entry stays on D
+    set edges {}
+    set states {}
+    set count [llength $codes]
+    for {set k 0} {$k <= $count + 1} {incr k} {
+        set code [expr {$k == 0 ? 128 : [lindex $codes [expr {min($k, $count - 1)}]]}]
+        set bits {}
+        for {set i 1} {$i <= 31} {incr i} {
+            lappend bits [expr {($code >> 3) >= $i}]
+        }
+        for {set j 0} {$j <= 2} {incr j} {
+            lappend bits [expr {($code >> $j) & 1}]
+        }
+        lappend edges [expr {($k + 1) * $period}]
+        lappend states $bits
+    }
+    set stop [expr {($count + 2) * $period}]
+
+    # grid
+    set grid {}
+    set t 0.0
+    set busy_until -1.0
+    foreach edge [concat $edges [list $stop]] {
+        while {$t < $edge} {
+            lappend grid $t
+            set t [expr {$t + ($t < $busy_until ? $fine : $coarse)}]
+        }
+        set t $edge
+        set busy_until [expr {$edge + $busy}]
+    }
+    foreach edge $edges {
+        foreach cell $cells {
+            lassign $cell current conductance on_cap off_cap arrive depart arrive_width depart_width
+            foreach delay [list $arrive $depart] width [list $arrive_width $depart_width] {
+                foreach n {-0.5 0.0 0.5} {
+                    set t [expr {$edge + $delay + $n * $width}]
+                    if {$t > $edge && $t < $stop} {
+                        lappend grid $t
+                    }
+                }
+            }
+        }
+    }
+    set grid [lsort -real -unique [concat $grid [list $stop] $times $edges]]
+
+    # at rest with every cell split between the outputs
+    set source [expr {$vdd / $resistance}]
+    set total [expr {1.0 / $resistance}]
+    foreach cell $cells {
+        lassign $cell current conductance
+        set source [expr {$source - 0.5 * $current + 0.5 * $conductance * $reference}]
+        set total [expr {$total + 0.5 * $conductance}]
+    }
+    set voltage [lrepeat 2 [expr {$source / $total}]]
+
+    set sides [lrepeat 34 -1]
+    set since [lrepeat 34 0.0]
+    set next_edge 0
+    set area 0.0
+    set previous [lindex $grid 0]
+    set result [dict create]
+    foreach t $grid {
+        set h [expr {$t - $previous}]
+        if {$h > 0.0} {
+            set middle [expr {0.5 * ($previous + $t)}]
+            foreach j {0 1} {
+                set g($j) [expr {1.0 / $resistance}]
+                set c($j) $load
+                set s($j) [expr {$vdd / $resistance}]
+            }
+            foreach cell $cells side $sides edge $since {
+                lassign $cell current conductance on_cap off_cap arrive depart \
+                    arrive_width depart_width arrive_charge depart_charge
+                if {$side < 0} {
+                    set shares {0.5 0.5}
+                    set ons {0.5 0.5}
+                    set pulses {0.0 0.0}
+                } else {
+                    set x [expr {($middle - $edge - $arrive) / $arrive_width}]
+                    set gained [expr {$x <= -0.5 ? 0.0 : $x >= 0.5 ? 1.0 : $x + 0.5}]
+                    set gained_on [expr {$x > 0.0 ? 1.0 : 0.0}]
+                    set gained_pulse [expr {abs($x) < 0.5 ? $arrive_charge / $arrive_width : 0.0}]
+                    set x [expr {($middle - $edge - $depart) / $depart_width}]
+                    set kept [expr {$x <= -0.5 ? 1.0 : $x >= 0.5 ? 0.0 : 0.5 - $x}]
+                    set kept_on [expr {$x > 0.0 ? 0.0 : 1.0}]
+                    set kept_pulse [expr {abs($x) < 0.5 ? $depart_charge / $depart_width : 0.0}]
+                    if {$side} {
+                        set shares [list $gained $kept]
+                        set ons [list $gained_on $kept_on]
+                        set pulses [list $gained_pulse $kept_pulse]
+                    } else {
+                        set shares [list $kept $gained]
+                        set ons [list $kept_on $gained_on]
+                        set pulses [list $kept_pulse $gained_pulse]
+                    }
+                }
+                foreach j {0 1} share $shares on $ons pulse $pulses {
+                    set g($j) [expr {$g($j) + $on * $conductance}]
+                    set c($j) [expr {$c($j) + $off_cap + $on * ($on_cap - $off_cap)}]
+                    set s($j) [expr {$s($j) - $share * $current + $on * $conductance * $reference - $pulse}]
+                }
+            }
+            foreach j {0 1} sign {-1.0 1.0} {
+                set final [expr {$s($j) / $g($j)}]
+                set tau [expr {$c($j) / $g($j)}]
+                set decay [expr {exp(-$h / $tau)}]
+                set v [lindex $voltage $j]
+                set area [expr {$area + $sign * ($final * $h + ($v - $final) * $tau * (1.0 - $decay))}]
+                lset voltage $j [expr {$final + ($v - $final) * $decay}]
+            }
+        }
+
+        # retiming edge at t, after the step that ends on it
+        while {$next_edge < [llength $edges] && [lindex $edges $next_edge] <= $t} {
+            set k 0
+            foreach bit [lindex $states $next_edge] {
+                if {[lindex $sides $k] != $bit} {
+                    lset sides $k $bit
+                    lset since $k [lindex $edges $next_edge]
+                }
+                incr k
+            }
+            incr next_edge
+        }
+        dict set result $t [list [expr {[lindex $voltage 1] - [lindex $voltage 0]}] $area]
+        set previous $t
+    }
+    return $result
+}
+
+proc fine_area {fine from to} {
+    return [expr {[lindex [dict get $fine $to] 1] - [lindex [dict get $fine $from] 1]}]
+}
+
+# Five timing classes with large conductance, capacitance and charge, B2
+# switching at the edge itself. The lead-in's only full-scale step rises at
+# edge 2.
+set classes_codes {128 64 255 77 200 136 7 255 128 129}
+
+test model_closed_form {
+    set parameters [model::read_parameters [file join $cases model_classes.par]]
+    set run [model::record $parameters $classes_codes 3 7 $model_work classes]
+    set wave [model::waveform $parameters $classes_codes $model_work classes 50e-12]
+    lassign [wave::run $wave] time vd edges period
+    set delay [dict get $run delay]
+
+    set windows {}
+    for {set k 3} {$k <= 10} {incr k} {
+        lappend windows [expr {($k + 1) * 5e-9 + $delay}]
+    }
+    set levels {}
+    for {set k 1} {$k <= 2} {incr k} {
+        lappend levels [expr {($k + 1) * 5e-9 + 3e-9}] [expr {($k + 2) * 5e-9}]
+    }
+    set fine [fine_steps $parameters $classes_codes [concat $time $windows $levels]]
+
+    set worst 0.0
+    foreach t $time value $vd {
+        set worst [expr {max($worst, abs([lindex [dict get $fine $t] 0] - $value))}]
+    }
+    expect {$worst < 2e-6} "waveform"
+
+    foreach from [lrange $windows 0 end-1] to [lrange $windows 1 end] sample [dict get $run samples] {
+        expect {[near $sample [expr {[fine_area $fine $from $to] / 5e-9}] 2e-7]} "window at $from"
+    }
+
+    # 10 % of the step at edge 2, rising, from the levels of edges 1 and 2
+    lassign [lmap {from to} $levels {expr {[fine_area $fine $from $to] / 2e-9}}] before after
+    set target [expr {$before + 0.1 * ($after - $before)}]
+    set previous ""
+    foreach t [lsort -real [dict keys $fine]] {
+        set value [lindex [dict get $fine $t] 0]
+        if {$t >= 15e-9 && $value >= $target} {
+            set reached [expr {$previous + ($t - $previous) * ($target - $last) / ($value - $last)}]
+            break
+        }
+        set previous $t
+        set last $value
+    }
+    expect {[near [dict get $run delay] [expr {$reached - 15e-9}] 1e-14]}
+    expect {$delay > 400e-12 && $delay < 500e-12}
+}
+
+# The record takes delay and period means as tools/spectrum.tcl takes them
+# from a waveform, here the model's own at 1 ps.
+test model_record_as_spectrum {
+    set parameters [model::read_parameters [file join $cases model_classes.par]]
+    set run [model::record $parameters $classes_codes 3 7 $model_work classes]
+    set wave [model::waveform $parameters $classes_codes $model_work classes_fine 1e-12]
+    lassign [wave::run $wave] time vd edges period
+    set levels [wave::levels $time $vd [lrange $edges 0 2] $period]
+    set delay [spectrum::delay $time $vd $edges $period $levels $classes_codes 3]
+    expect {[near [dict get $run delay] $delay 0.05e-12]}
+    set samples [spectrum::samples $time $vd $edges $period $delay 3 7]
+    foreach a [dict get $run samples] b $samples {
+        expect {[near $a $b 2e-6]}
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Parameter files
+# -----------------------------------------------------------------------------
+
+proc load_run {name} {
+    set codes [file join $::model_work load.codes]
+    model::write_codes $::classes_codes $codes
+    return [model::run [model::build dalsteer_sine_tb $::model_work icarus] \
+        +parameters=[file join $::cases $name] +codes=$codes +lead=3 +points=7]
+}
+
+# Comment lines and blank lines anywhere change nothing, in the model and in
+# the reader.
+test model_parameter_comments {
+    set plain [model::read_parameters [file join $cases model_classes.par]]
+    set commented [model::read_parameters [file join $cases model_parameter_comments.par]]
+    expect {$plain eq $commented}
+    expect {[dict get $plain cells T18 depart_delay] == 455e-12}
+    expect {[dict get $plain cells B1 rise_time] == 100e-12}
+    set first [model::read_record [load_run model_classes.par] 7]
+    set second [model::read_record [load_run model_parameter_comments.par] 7]
+    expect {$first eq $second}
+}
+
+test model_parameter_refusals {
+    foreach name {model_parameters_short.par model_parameters_garbled.par
+                  model_parameters_long_line.par model_parameters_extra_cell.par
+                  model_parameters_no_load.par model_parameters_nan.par absent.par} {
+        expect {[catch {model::read_parameters [file join $cases $name]}]} "reader, $name"
+        expect {[catch {load_run $name} message] && [string match "*not a parameter file*" $message]} \
+            "model, $name"
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Verilator
+# -----------------------------------------------------------------------------
+
+# The model alone must lint clean, and the same record must come out of a
+# Verilator build as out of Icarus.
+test model_verilator {
+    set files [lmap name {model/dalsteer_model.vlt model/dalsteer_model.sv rtl/dalsteer_logic.sv} {
+        file join $root $name
+    }]
+    if {[catch {exec verilator --lint-only --timing --top-module dalsteer_model {*}$files 2>@1} message]} {
+        error "verilator lint: $message"
+    }
+
+    set parameters [ideal_parameters]
+    dict set parameters load_capacitance 1e-18
+    set model::simulator verilator
+    set broken [catch {
+        set ideal [sine_run $parameters ideal_verilator]
+        set classes [model::record [model::read_parameters [file join $cases model_classes.par]] \
+            $classes_codes 3 7 $model_work classes_verilator]
+    } message]
+    set model::simulator icarus
+    if {$broken} {
+        error $message
+    }
+    set result [spectrum::analyse [dict get $ideal samples] 11]
+    expect {[near [dict get $result sfdr_db] 59.1185 0.0001]}
+    set icarus [model::record [model::read_parameters [file join $cases model_classes.par]] \
+        $classes_codes 3 7 $model_work classes]
+    expect {[near [dict get $classes delay] [dict get $icarus delay] 1e-18]}
+    foreach a [dict get $classes samples] b [dict get $icarus samples] {
+        expect {[near $a $b 1e-10]}
+    }
 }
 
 # T5 with twice its current moves the static transfer one group up from code

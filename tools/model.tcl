@@ -1,5 +1,5 @@
 # =============================================================================
-# model.tcl -- cell currents and the model's static transfer
+# model.tcl -- cell currents, parameter files and runs of the model
 # =============================================================================
 
 source [file join [file dirname [info script]] linearity.tcl]
@@ -14,16 +14,11 @@ namespace eval model {
     }
     lappend groups B0 B1 B2
 
-    variable sources {
-        model/dalsteer_transfer_tb.sv
-        model/dalsteer_model.sv
-        rtl/dalsteer_logic.sv
-    }
-    variable sine_sources {
-        model/dalsteer_sine_tb.sv
-        model/dalsteer_model.sv
-        rtl/dalsteer_logic.sv
-    }
+    # icarus or verilator, for the record runs
+    variable simulator icarus
+
+    # clock period of the model's testbench, as on the transistor benches
+    variable period 5e-9
 
     # fields of a cell in the model's parameter file, in its order
     variable fields {
@@ -126,8 +121,9 @@ proc model::static_parameters {currents vdd} {
         load_resistance $load_resistance load_capacitance $load_capacitance cells $cells]
 }
 
-# Numbers only, in the order that the model's load() reads them
-proc model::write_parameters {parameters path} {
+# Numbers only, in the order that the model's load() reads them, after
+# comment lines
+proc model::write_parameters {parameters path {comments {}}} {
     variable groups
     variable fields
     set line {}
@@ -141,7 +137,8 @@ proc model::write_parameters {parameters path} {
     if {!([dict get $parameters load_resistance] > 0.0 && [dict get $parameters load_capacitance] > 0.0)} {
         error "model loads must be positive"
     }
-    set lines [list [join $line " "]]
+    set lines [lmap comment $comments {string cat "# " $comment}]
+    lappend lines [join $line " "]
     foreach group $groups {
         if {![dict exists $parameters cells $group]} {
             error "model parameters: no cell $group"
@@ -162,6 +159,50 @@ proc model::write_parameters {parameters path} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# Reads a parameter file as the model's load() does, and refuses what it
+# refuses.
+proc model::read_parameters {path} {
+    variable groups
+    variable fields
+    set rows {}
+    set row 0
+    foreach line [split [wave::text $path] \n] {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set numbers {}
+        foreach text [regexp -all -inline {\S+} $line] {
+            set value [wave::number $text]
+            if {$value eq ""} {
+                error "$path line $row: not a number: '$text'"
+            }
+            lappend numbers $value
+        }
+        set expected [expr {[llength $rows] == 0 ? 4 : [llength $fields]}]
+        if {[llength $numbers] != $expected} {
+            error "$path line $row: [llength $numbers] numbers where $expected belong"
+        }
+        lappend rows $numbers
+    }
+    if {[llength $rows] != [llength $groups] + 1} {
+        error "$path: [expr {max(0, [llength $rows] - 1)}] cells of [llength $groups]"
+    }
+    lassign [lindex $rows 0] vdd resistance capacitance reference
+    if {!($vdd > 0.0 && $resistance > 0.0 && $capacitance > 0.0)} {
+        error "$path: VDD and the loads must be positive"
+    }
+    set cells [dict create]
+    foreach group $groups numbers [lrange $rows 1 end] {
+        foreach field $fields value $numbers {
+            dict set cells $group $field $value
+        }
+    }
+    return [dict create vdd $vdd load_resistance $resistance load_capacitance $capacitance \
+        reference $reference cells $cells]
 }
 
 # -----------------------------------------------------------------------------
@@ -229,24 +270,12 @@ proc model::operating_point {path} {
 # Runs the model over the 256 codes in Icarus and returns a dict of code ->
 # I(OUTP) - I(OUTN).
 proc model::transfer {currents work} {
-    variable root
-    variable sources
-    variable groups
     check_currents $currents "cell currents"
     file mkdir $work
 
     set vector [file join $work parameters.txt]
     write_parameters [static_parameters $currents 1.8] $vector
-
-    set binary [file join $work transfer.vvp]
-    set files [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-array \
-            -o $binary {*}$files 2>@1} message]} {
-        error "iverilog failed: $message"
-    }
-    if {[catch {exec vvp -n $binary +parameters=$vector 2>@1} output]} {
-        error "vvp failed: $output"
-    }
+    set output [run [build dalsteer_transfer_tb $work icarus] +parameters=$vector]
 
     set table [dict create]
     set done 0
@@ -309,40 +338,179 @@ proc model::linearity {currents work {limit 0.5}} {
 }
 
 # -----------------------------------------------------------------------------
-# Code sequence into the loads
+# Simulators
 # -----------------------------------------------------------------------------
 
-# Runs the model over codes (entry k on D from k periods) with the given
-# parameters and returns the path of its waveform, in the columns of the
-# transistor benches' wrdata files.
-proc model::waveform {parameters codes work name} {
+# Builds a testbench with the model and the logic in Icarus or Verilator and
+# returns the command that runs it. A build is kept for the life of the
+# process until a source changes.
+proc model::build {bench work {simulator ""}} {
     variable root
-    variable sine_sources
+    variable built
+    if {$simulator eq ""} {
+        set simulator $model::simulator
+    }
+    set files [lmap source [list model/$bench.sv model/dalsteer_model.sv rtl/dalsteer_logic.sv] {
+        file join $root $source
+    }]
+    foreach path $files {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    set newest [tcl::mathfunc::max {*}[lmap path $files {file mtime $path}]]
+    set key [list $bench $simulator [file normalize $work]]
+    if {[info exists built] && [dict exists $built $key]} {
+        lassign [dict get $built $key] command stamp
+        if {$stamp >= $newest} {
+            return $command
+        }
+    }
     file mkdir $work
+
+    switch -- $simulator {
+        icarus {
+            set binary [file join $work $bench.vvp]
+            if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-array \
+                    -s $bench -o $binary {*}$files 2>@1} message]} {
+                error "iverilog failed: $message"
+            }
+            set command [list vvp -n $binary]
+        }
+        verilator {
+            set folder [file join $work verilator_$bench]
+            set log [file join $work verilator_$bench.log]
+            set waivers [file join $root model dalsteer_model.vlt]
+            if {[catch {exec verilator --binary --timing --no-sched-zero-delay --top-module $bench --build-jobs 2 \
+                    -Mdir $folder -o $bench $waivers {*}$files > $log 2>@1}]} {
+                error "verilator failed on $bench, see $log"
+            }
+            set command [list [file join $folder $bench] +verilator+quiet]
+        }
+        default {
+            error "unknown simulator '$simulator' (icarus or verilator)"
+        }
+    }
+    dict set built $key [list $command $newest]
+    return $command
+}
+
+# Output of a testbench run. Verilator's closing note on $finish is dropped.
+proc model::run {command args} {
+    if {[catch {exec {*}$command {*}$args 2>@1} output]} {
+        error "model run failed: [string range $output 0 1000]"
+    }
+    set lines [lsearch -all -inline -not -regexp [split $output \n] {^- .*: Verilog \$finish$}]
+    return [join $lines \n]
+}
+
+proc model::check_codes {codes} {
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 0 || $code > 255} {
             error "not a code: '$code'"
         }
     }
+}
+
+proc model::write_codes {codes path} {
+    check_codes $codes
+    set channel [open $path w]
+    puts $channel [join $codes \n]
+    close $channel
+}
+
+# -----------------------------------------------------------------------------
+# Record of period means
+# -----------------------------------------------------------------------------
+
+# Runs the model over codes (entry k on D from k periods) and returns a dict
+# of samples, the points period means of v(outn) - v(outp) in volts after
+# lead lead-in periods, and delay, the clock-to-output delay in seconds that
+# places their windows. Both come from the model's exact integrals, and the
+# delay from the 10 % point of the lead-in's full-scale step, unless a delay
+# is given, which then places the windows.
+proc model::record {parameters codes lead points work name {delay ""}} {
+    foreach {value label least} [list $lead lead 2 $points points 1] {
+        if {![string is integer -strict $value] || $value < $least} {
+            error "$label must be an integer of at least $least: '$value'"
+        }
+    }
+    if {[llength $codes] < $lead + $points} {
+        error "[llength $codes] codes cannot hold $lead lead-in periods and $points points"
+    }
+    set parameter_file [file join $work $name.parameters]
+    set code_file [file join $work $name.codes]
+    file mkdir $work
+    write_parameters $parameters $parameter_file
+    write_codes $codes $code_file
+
+    set options [list +parameters=$parameter_file +codes=$code_file +lead=$lead +points=$points]
+    if {$delay ne ""} {
+        if {![wave::finite $delay] || $delay < 0.0 || $delay >= $model::period} {
+            error "delay must lie within one period: '$delay'"
+        }
+        lappend options [format +delay=%.17e $delay]
+    }
+    set output [run [build dalsteer_sine_tb $work] {*}$options]
+    return [read_record $output $points]
+}
+
+proc model::read_record {output points} {
+    set samples {}
+    set delay ""
+    set done 0
+    foreach line [split $output \n] {
+        if {$done} {
+            error "model: output after the record: '$line'"
+        }
+        if {$line eq "done"} {
+            set done 1
+        } elseif {[regexp {^delay (\S+)$} $line -> value] && $delay eq ""} {
+            set delay [wave::number $value]
+            if {$delay eq "" || $delay < 0.0} {
+                error "model: delay is not a time: '$line'"
+            }
+        } elseif {[regexp {^sample (\d+) (\S+)$} $line -> index value]} {
+            if {$index != [llength $samples]} {
+                error "model: sample $index out of order"
+            }
+            set value [wave::number $value]
+            if {$value eq ""} {
+                error "model: sample not a number: '$line'"
+            }
+            lappend samples $value
+        } else {
+            error "model: unexpected line: '$line'"
+        }
+    }
+    if {!$done || $delay eq "" || [llength $samples] != $points} {
+        error "model: [llength $samples] samples of $points"
+    }
+    return [dict create samples $samples delay $delay]
+}
+
+# -----------------------------------------------------------------------------
+# Waveform
+# -----------------------------------------------------------------------------
+
+# The same run, written every step seconds from the model's closed form into
+# a file with the columns of the transistor benches' wrdata files. Returns
+# its path.
+proc model::waveform {parameters codes work name {step 10e-12}} {
+    file mkdir $work
     set parameter_file [file join $work $name.parameters]
     set code_file [file join $work $name.codes]
     set wave [file join $work $name.txt]
     write_parameters $parameters $parameter_file
-    set channel [open $code_file w]
-    puts $channel [join $codes \n]
-    close $channel
+    write_codes $codes $code_file
+    if {!($step >= 1e-12)} {
+        error "waveform step of $step s is below the 1 ps time precision"
+    }
 
-    set binary [file join $work sine.vvp]
-    set files [lmap source $sine_sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-array \
-            -o $binary {*}$files 2>@1} message]} {
-        error "iverilog failed: $message"
-    }
     file delete $wave
-    if {[catch {exec vvp -n $binary +parameters=$parameter_file +codes=$code_file \
-            +wave=$wave 2>@1} output]} {
-        error "vvp failed: $output"
-    }
+    set command [build dalsteer_sine_tb $work icarus]
+    set output [run $command +parameters=$parameter_file +codes=$code_file +wave=$wave \
+        +step=$step]
     if {[string trim $output] ne "done"} {
         error "model: unexpected output: [string range $output 0 400]"
     }
