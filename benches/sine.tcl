@@ -92,6 +92,7 @@ lappend lines "* time step: trtol of $tolerance, at most $largest_step" \
     "meas tran start_n find i(voutn) at=$start_at" \
     "meas tran lead_p avg i(voutp) from=$lead_from to=$lead_to" \
     "meas tran lead_n avg i(voutn) from=$lead_from to=$lead_to" \
+    "rusage time tranpoints" \
     "let vd = v(outn) - v(outp)" \
     "let clk = v(clk)" \
     "let tap = v(xdut.ck_mid)" \
