@@ -221,3 +221,74 @@ met, and that margin was 0.1 ns.
 Fix. SETUP_SLACK_MARGIN is 0.3 ns. The repair moved those paths to buf_6 and
 dfxtp_2, and the slack became 0.285 ns. Most of the rest is the clock tree's
 0.72 ns insertion delay at ss.
+
+11. Sine records lost to the time step near Nyquist
+===================================================
+
+At the slow corner the sine bench read SNDR near 44 dB at tones above
+fs x 11/128, and the model near 49.8 dB. The record at fs x 29/64 (64 points,
+extracted array) shows it. Both runs below used the same netlist, models and
+start state and differ only in the deck's time-step control. The first is
+the deck of `signoff sim signoff/dalsteer.toml sine_nyquist --corner slow`,
+in the working tree that became commit caf7b33, rerun in ngspice with its
+trtol line removed (a scratch copy), and the second is that bench itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time-step control
+     - SNDR (dB)
+     - SFDR (dB)
+     - Circuit error (LSB rms)
+     - Clock-edge spread (ps)
+   * - default trtol (7), at most 100 ps
+     - 43.78
+     - 53.16
+     - 0.474
+     - 42.5
+   * - trtol of 1, at most 100 ps
+     - 49.85
+     - 55.16
+     - 0.086
+     - 2.3
+
+An ideal record of the same codes reads 49.84 dB SNDR and 55.27 dB SFDR.
+
+Cause. At the default trtol ngspice crossed the clock driver's edges in steps
+of tens of picoseconds, so the retiming clock's middle tap rose at a delay
+from the bench clock that wandered by 42.5 ps over the record. That acts as a
+sampling-time error, which grows with the signal's slope and so with the
+input frequency. The circuit was not the cause. The runs that ruled out the
+bias lines, the outputs, the array's coupling and the extraction are those
+of the design review (finding 23), which were not repeated here.
+
+Fix. Every converter deck states its time-step control beside its tran line.
+The sine records run at a trtol of 1, and each prints the clock-edge spread
+(clock_spread_ps) and the circuit-added error (circuit_error_lsb). A row
+holds SNDR at fs x 29/64 to 48 dB at every corner, and `make convergence`
+reruns every dynamic bench with the control tightened. The CPU time of a
+sine record grows by about 1.7 times.
+
+12. Retiming masters started metastable
+=======================================
+
+The converter's reset state gave operating-point hints for each retiming
+cell's slave latch, switch gates and data, but none for its master, which
+holds on its keeper alone while CK is high at time zero. In the design
+review's mismatch runs at the slow corner (finding 26), 5 to 7 of the 34
+slaves followed their master to its midpoint, and the record started with
+the full-scale current at 1.62 to 1.77 mA and read SNDR of 41.9 to 44.5 dB.
+Those mismatch runs were not repeated here.
+
+Cause. .nodeset on the master's nodes does not move the operating point of
+this converter, and the operating point leaves a held master at its
+metastable midpoint.
+
+Fix. The generated reset state sets each master's M and MB with .ic, without
+uic, so they are held at their reset levels through the operating point
+only. The sine records fail when their log holds "IC on non-existent node" or
+a transient operating point, under which .ic is lost without an error, and
+print start_current_pct, the full-scale current 1 ns after time zero
+against its mean over the last lead-in period. In the sine_nyquist runs at
+tt and slow of the working tree that became commit caf7b33, M and MB of every master sat at the rails in the operating point, and
+start_current_pct read -0.008 % at tt and -0.0075 % at slow.
