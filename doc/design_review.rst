@@ -226,3 +226,85 @@ the logic's flow were built.
      - High
      - None needed. LVS reports it.
      - Planted fault vcn_line_on_source on lvs
+
+4. Findings on the Signed-Off Converter
+=======================================
+
+The signed-off converter was run again at tones, seeds and time steps that
+its CI did not use, and the changed verification was then read once more.
+Each row below names the run or test that covers the finding now, or says
+that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 8 26 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Loss near Nyquist at slow
+     - The sine record at fs x 29/64 read 44 dB SNDR at the slow corner
+       against an ideal 49.84 dB, and no row or model saw it. The cause was
+       the bench's time step, not the circuit.
+     - High
+     - The sine records run at a trtol of 1 and print the clock-edge spread
+       and the circuit-added error. The 64-point record at fs x 29/64 has
+       its own SNDR row and a model agreement row at every corner.
+     - Rows nyquist_sndr and model_nyquist_agreement, scratch run of the
+       landed control at slow (43.78 dB, 42.5 ps) against the bench
+       (49.85 dB, 2.3 ps) in the design failures, item 11
+   * - Time step never tested
+     - Every dynamic figure rested on a transient whose step control was
+       never tightened.
+     - High
+     - Every converter deck states its control beside its tran line.
+       `make convergence` reruns each dynamic bench at every corner with the
+       control tightened and writes the convergence table.
+     - make convergence, its table in the datasheet
+   * - Masters started metastable
+     - With no hint for the master latches, the operating point left them
+       at their midpoint, and under mismatch some cells started with both
+       switches off.
+     - High
+     - The generated reset state sets M and MB of every master with .ic,
+       without uic.
+     - Operating points of the sine records (masters at the rails), row
+       start_current
+   * - Start state lost silently
+     - .ic is dropped without an error when the operating point falls back
+       to a transient one or names a node that does not exist.
+     - High
+     - The sine records fail on both log messages and print
+       start_current_pct.
+     - Rows start_current and start_current_nyquist at every corner
+   * - Convergence on pattern scatter
+     - A tenth of the SNDR margin is smaller than the scatter that a new
+       error pattern alone gives a 64-point record.
+     - Medium
+     - A spectral record is judged on its period means (0.02 LSB rms, 0.05
+       LSB in any sample) and on the clock-edge spread (under 3 ps) at every
+       corner. Other figures keep the tenth-of-margin rule.
+     - Convergence tests, make convergence
+   * - CI budget of the added runs
+     - Three 128-point mismatch sines at slow and the near-Nyquist record
+       would take CI near 40 minutes.
+     - High
+     - Mismatch samples go on the 64-point record. They are not built yet,
+       and CI's phase times come from its measured runs.
+     - Open: the mismatch rows stand in the pending list
+   * - Mismatch rows blind to their fault
+     - An SFDR row over the mismatch samples passes the failing start
+       state.
+     - Medium
+     - Each sample is to be held on its circuit-added error beside SNDR.
+     - Open: the mismatch rows stand in the pending list
+   * - Model agreement on SNDR alone
+     - An ideal-code model agrees within 0.2 dB of SNDR at fs x 29/64,
+       while the transistors' circuit-added error is four times the
+       model's.
+     - Medium
+     - The model is to be held on the circuit-added error itself. Both
+       sine records print circuit_error_lsb beside the model's.
+     - Open: model_error_agreement stands in the pending list
