@@ -8,6 +8,7 @@
 
 source [file join [file dirname [info script]] cellruns.tcl]
 source [file join [file dirname [info script]] .. tools cell.tcl]
+source [file join [file dirname [info script]] .. tools spectrum.tcl]
 
 # A failure stops the runs still going, so no ngspice outlives the bench.
 set runs [dict create]
@@ -160,6 +161,24 @@ proc measured {text name log} {
     return $value
 }
 
+# Figures of the model's period means, from its closed form
+proc model_figures {parameters codes points bin name} {
+    global folder lead
+    set record [model::record $parameters $codes $lead $points $folder $name]
+    set samples [dict get $record samples]
+    set codes [lrange $codes $lead-1 [expr {$lead + $points - 1}]]
+    set result [dict merge [spectrum::analyse $samples $bin] \
+        [spectrum::excess $samples [lrange $codes 1 end] [lrange $codes 0 end-1] $bin]]
+    set figures [dict create]
+    foreach figure {sfdr_db sndr_db excess_sfdr_db circuit_error_lsb} {
+        dict set figures $figure [format %.6g [dict get $result $figure]]
+    }
+    dict set figures delay_ns [format %.6g [expr {1e9 * [dict get $record delay]}]]
+    dict set figures spur_bin [dict get $result spur_bin]
+    dict set figures excess_spur_bin [dict get $result excess_spur_bin]
+    return $figures
+}
+
 foreach name {operating_point impedance edges} {
     finish $name
 }
@@ -168,10 +187,10 @@ if {[catch {
     set impedance [cell::impedance impedance.txt $cellruns::measured]
     set edges [cell::edges edges.txt $cellruns::measured]
     set parameters [cellruns::parameters $currents $impedance $edges $vdd]
-    model::write_parameters $parameters [file join $folder model.parameters]
-    model::waveform $parameters $codes $folder model_wave
+    set model [model_figures $parameters $codes $points $cycles model]
     if {$stretch} {
-        model::waveform $parameters $codes_101 $folder model_wave_101
+        set model_101 [model_figures $parameters $codes_101 256 101 model_101]
+        model::waveform $parameters $codes $folder model_wave
     }
 } message]} {
     fail "model: $message"
@@ -191,7 +210,7 @@ if {!($settled > 0.0)} {
 # -----------------------------------------------------------------------------
 
 # Figures of tools/sine.tcl on one waveform, as a dict
-proc spectrum {wave codes points bin args} {
+proc transistor_figures {wave codes points bin args} {
     global root lead
     if {[catch {exec tclsh [file join $root tools sine.tcl] $wave -codes $codes -lead $lead \
             -points $points -bin $bin {*}$args 2>@1} output]} {
@@ -207,8 +226,7 @@ proc spectrum {wave codes points bin args} {
     return $figures
 }
 
-set transistor [spectrum wave.txt $codes $points $cycles -tap tap -samples samples.txt]
-set model [spectrum model_wave.txt $codes $points $cycles]
+set transistor [transistor_figures wave.txt $codes $points $cycles -tap tap -samples samples.txt]
 
 dict for {name value} $transistor {
     puts "$name = $value"
@@ -223,7 +241,6 @@ foreach {figure name} {sfdr_db error_db excess_sfdr_db excess_error_db sndr_db s
         [expr {abs([dict get $model $figure] - [dict get $transistor $figure])}]]
 }
 if {$stretch} {
-    set model_101 [spectrum model_wave_101.txt $codes_101 256 101]
     puts "model_sndr_101_db = [dict get $model_101 sndr_db]"
     puts "model_sfdr_101_db = [dict get $model_101 sfdr_db]"
     puts "model_excess_sfdr_101_db = [dict get $model_101 excess_sfdr_db]"
