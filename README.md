@@ -153,6 +153,7 @@ These commands serve a new user, from the project root:
 
 ```
 make sine       # sine at typical: transistor and model figures side by side, and power_mw
+make sine-nyquist  # the 64-point sine at fs x 29/64 at typical, transistors and model
 make linearity  # linearity yield at the slow corner, 40 mismatch samples
 make flow       # the logic through the stock OpenROAD flow into build/flow
 make test       # measurement, model and logic tests, ending 'N passed, N failed'
@@ -164,7 +165,10 @@ sign-off of both configurations is `make signoff`. Only a run whose last line is
 signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which CI
 prints. `make layout` draws the array into build/layout, `make layout-png` redraws its picture,
 `make layout-caps` prints each group's wiring capacitance, and `make crossings` runs the
-crossings. The block benches of the logic, the retiming latch and the clock driver run with
+crossings. `make convergence` reruns every dynamic bench at every corner with its time-step
+control tightened and writes the convergence table, and `make nyquist-transistors` runs the
+256-point transistor sine at fs x 101/256 at the three corners. Both run outside CI for one to
+two hours. The block benches of the logic, the retiming latch and the clock driver run with
 `make blocks`. `make plots RUN=build/signoff/dalsteer RUN_LABEL="..."` redraws the datasheet's
 plots from a sign-off run folder, with gnuplot (Debian's gnuplot-nox, which CI does not need).
 
@@ -187,4 +191,6 @@ tcllib and the SKY130 PDK under `$PDK_ROOT`.
 | tests | Tests of the measurements, the model and the logic, test cases and planted faults |
 | signoff | Sign-off configurations of the converter and the array, the copied limits and the pending list |
 | crossings | Configuration and make fragment of the corner crossings, outside CI |
+| convergence | Configuration and make fragment of the time-step convergence run, outside CI |
+| nyquist | Configuration, make fragment and table script of the transistor sine at fs x 101/256, outside CI |
 | doc | Datasheet with its plots and their script, design review record, design failures |
