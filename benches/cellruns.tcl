@@ -3,6 +3,7 @@
 # =============================================================================
 
 source [file join [file dirname [info script]] .. tools model.tcl]
+source [file join [file dirname [info script]] .. tools cell.tcl]
 source [file join [file dirname [info script]] sequences.tcl]
 
 namespace eval cellruns {
@@ -280,4 +281,26 @@ proc cellruns::parameters {currents impedance edges vdd} {
         }
     }
     return $parameters
+}
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+# The three decks of one corner by name, each to be run in the same folder
+proc cellruns::decks {header netlist kit} {
+    return [dict create \
+        operating_point [operating_point $header $netlist \
+            "cell currents -- operating point of bias, array and switch pairs"] \
+        impedance       [impedance $header $netlist] \
+        edges           [edges $header $netlist $kit]]
+}
+
+# Model parameters from what the three decks left in folder
+proc cellruns::measure {folder vdd} {
+    variable measured
+    lassign [model::operating_point [file join $folder operating_point.log]] currents
+    set impedance [cell::impedance [file join $folder impedance.txt] $measured]
+    set edges [cell::edges [file join $folder edges.txt] $measured]
+    return [parameters $currents $impedance $edges $vdd]
 }

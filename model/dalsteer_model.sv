@@ -308,6 +308,13 @@ module dalsteer_model #(
   real segment_conductance [0:1][0:BREAKS];
   real segment_capacitance [0:1][0:BREAKS];
 
+  // The last segment's final voltages and sink currents, its G / C and the
+  // cells' part of G
+  real settled_p,           settled_n;
+  real settled_sink_p,      settled_sink_n;
+  real rate_p,              rate_n;
+  real cells_conductance_p, cells_conductance_n;
+
   // Break point after now, in time order and equal times once
   function automatic void add_break(input real t, input real now);
     int at;
@@ -450,6 +457,14 @@ module dalsteer_model #(
         segment_conductance[j][i] += segment_conductance[j][i - 1];
         segment_capacitance[j][i] += segment_capacitance[j][i - 1];
       end
+    settled_p = segment_source[OUTP][segments - 1] / segment_conductance[OUTP][segments - 1];
+    settled_n = segment_source[OUTN][segments - 1] / segment_conductance[OUTN][segments - 1];
+    rate_p    = segment_conductance[OUTP][segments - 1] / segment_capacitance[OUTP][segments - 1];
+    rate_n    = segment_conductance[OUTN][segments - 1] / segment_capacitance[OUTN][segments - 1];
+    cells_conductance_p = segment_conductance[OUTP][segments - 1] - 1.0 / load_resistance;
+    cells_conductance_n = segment_conductance[OUTN][segments - 1] - 1.0 / load_resistance;
+    settled_sink_p      = (vdd - settled_p) / load_resistance;
+    settled_sink_n      = (vdd - settled_n) / load_resistance;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -532,12 +547,23 @@ module dalsteer_model #(
          + (segment_conductance[j][state_segment] - 1.0 / load_resistance) * voltage;
   endfunction
 
+  // Past the last break point the sources are constant, so the nodes are
+  // carried there by their exponential alone. This path holds the time of a
+  // run with a short STEP.
   task automatic refresh(input real now);
-    advance(now);
+    if (state_segment == segments - 1 && now > state_time) begin
+      voltage_p  = settled_p + (voltage_p - settled_p) * $exp((state_time - now) * rate_p);
+      voltage_n  = settled_n + (voltage_n - settled_n) * $exp((state_time - now) * rate_n);
+      state_time = now;
+      outp_sink  = settled_sink_p + cells_conductance_p * (voltage_p - settled_p);
+      outn_sink  = settled_sink_n + cells_conductance_n * (voltage_n - settled_n);
+    end else begin
+      advance(now);
+      outp_sink = sink(OUTP, voltage_p, now);
+      outn_sink = sink(OUTN, voltage_n, now);
+    end
     outp_voltage = voltage_p;
     outn_voltage = voltage_n;
-    outp_sink    = sink(OUTP, voltage_p, now);
-    outn_sink    = sink(OUTN, voltage_n, now);
   endtask
 
   // The outputs are exact at every STEP and at every retiming edge. STEP = 0

@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module dalsteer_sine_tb;
+module dalsteer_sine_tb #(
+    parameter real MODEL_STEP = 0.0
+);
 
   localparam real PERIOD = 5.0;
   localparam real EDGE   = 0.1;
@@ -22,8 +24,8 @@ module dalsteer_sine_tb;
   real         outn_voltage;
 
   // The testbench reads the model's state itself, so the outputs need no
-  // refresh between edges.
-  dalsteer_model #(.STEP(0.0)) dut (
+  // refresh between edges unless MODEL_STEP asks for one.
+  dalsteer_model #(.STEP(MODEL_STEP)) dut (
       .CLK(clk),
       .RST_N(rst_n),
       .D(data),
@@ -195,8 +197,10 @@ module dalsteer_sine_tb;
 
   // Same columns as the transistor benches' wrdata: time, v(outn) - v(outp)
   // and the CLK pin, whose edges are drawn as the bench's 100 ps ramps
-  // centred on the model's own edges. Rows sit 1 ps off the grid of +step,
-  // clear of the edges.
+  // centred on the model's own edges. Rows sit +offset (1 ps) off the grid
+  // of +step, clear of the edges. With MODEL_STEP the model's output ports
+  // follow, as last refreshed.
+  real offset = 1.0e-12;
 
   function automatic real clock_level(input real time_ns);
     real phase;
@@ -215,15 +219,21 @@ module dalsteer_sine_tb;
     if ($value$plusargs("wave=%s", path)) begin
       if ($value$plusargs("step=%f", step) && !(step >= 1.0e-12))
         $fatal(1, "+step below the 1 ps time precision");
+      if ($value$plusargs("offset=%f", offset) && !(offset >= 0.0 && offset < step))
+        $fatal(1, "+offset outside the step");
       wave = $fopen(path, "w");
       if (wave == 0)
         $fatal(1, "cannot write %0s", path);
-      $fdisplay(wave, " time vd clk");
-      #0.001;
+      $fdisplay(wave, MODEL_STEP > 0.0 ? " time vd clk outp outn" : " time vd clk");
+      #(offset * 1.0e9);
       forever begin
         dut.advance($realtime * 1.0e-9);
-        $fdisplay(wave, " %.10e %.10e %.10e", $realtime * 1.0e-9, dut.voltage_n - dut.voltage_p,
-                  clock_level($realtime));
+        if (MODEL_STEP > 0.0)
+          $fdisplay(wave, " %.10e %.10e %.10e %.10e %.10e", $realtime * 1.0e-9,
+                    dut.voltage_n - dut.voltage_p, clock_level($realtime), outp_voltage, outn_voltage);
+        else
+          $fdisplay(wave, " %.10e %.10e %.10e", $realtime * 1.0e-9, dut.voltage_n - dut.voltage_p,
+                    clock_level($realtime));
         #(step * 1.0e9);
       end
     end

@@ -414,6 +414,36 @@ test model_record_as_spectrum {
     }
 }
 
+# With STEP = 10 ps the output ports hold, 5 ps after each refresh, the
+# exact voltages of the refresh, which a run without refresh writes on the
+# grid itself.
+test model_refreshed_outputs {
+    set parameters [model::read_parameters [file join $cases model_classes.par]]
+    set codes [file join $model_work refreshed.codes]
+    set parameter_file [file join $model_work refreshed.parameters]
+    model::write_codes $classes_codes $codes
+    model::write_parameters $parameters $parameter_file
+    set ports [file join $model_work refreshed_ports.txt]
+    set exact [file join $model_work refreshed_exact.txt]
+    foreach {values wave offset} [list {MODEL_STEP 10e-12} $ports 5e-12 {} $exact 0] {
+        model::run [model::build dalsteer_sine_tb $model_work icarus $values] \
+            +parameters=$parameter_file +codes=$codes +wave=$wave +offset=$offset
+    }
+    set ports [wave::read $ports]
+    set exact [wave::read $exact]
+    set count 0
+    foreach t [dict get $ports time] outp [dict get $ports outp] outn [dict get $ports outn] \
+            grid [dict get $exact time] vd [dict get $exact vd] {
+        if {$t eq "" || $grid eq ""} {
+            break
+        }
+        expect {[near $t [expr {$grid + 5e-12}] 1e-16]}
+        expect {[near [expr {$outn - $outp}] $vd 1e-9]} "at $grid"
+        incr count
+    }
+    expect {$count > 5000}
+}
+
 # -----------------------------------------------------------------------------
 # Parameter files
 # -----------------------------------------------------------------------------

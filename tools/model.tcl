@@ -341,10 +341,10 @@ proc model::linearity {currents work {limit 0.5}} {
 # Simulators
 # -----------------------------------------------------------------------------
 
-# Builds a testbench with the model and the logic in Icarus or Verilator and
-# returns the command that runs it. A build is kept for the life of the
-# process until a source changes.
-proc model::build {bench work {simulator ""}} {
+# Builds a testbench with the model and the logic in Icarus or Verilator,
+# with the given values of its parameters, and returns the command that runs
+# it. A build is kept for the life of the process until a source changes.
+proc model::build {bench work {simulator ""} {values {}}} {
     variable root
     variable built
     if {$simulator eq ""} {
@@ -359,7 +359,7 @@ proc model::build {bench work {simulator ""}} {
         }
     }
     set newest [tcl::mathfunc::max {*}[lmap path $files {file mtime $path}]]
-    set key [list $bench $simulator [file normalize $work]]
+    set key [list $bench $simulator [file normalize $work] $values]
     if {[info exists built] && [dict exists $built $key]} {
         lassign [dict get $built $key] command stamp
         if {$stamp >= $newest} {
@@ -367,22 +367,29 @@ proc model::build {bench work {simulator ""}} {
         }
     }
     file mkdir $work
+    set name $bench
+    dict for {parameter value} $values {
+        append name _${parameter}_$value
+    }
 
     switch -- $simulator {
         icarus {
-            set binary [file join $work $bench.vvp]
+            set binary [file join $work $name.vvp]
+            set overrides [lmap {parameter value} $values {string cat -P $bench.$parameter = $value}]
             if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-array \
-                    -s $bench -o $binary {*}$files 2>@1} message]} {
+                    -s $bench {*}$overrides -o $binary {*}$files 2>@1} message]} {
                 error "iverilog failed: $message"
             }
             set command [list vvp -n $binary]
         }
         verilator {
-            set folder [file join $work verilator_$bench]
-            set log [file join $work verilator_$bench.log]
+            set folder [file join $work verilator_$name]
+            set log [file join $work verilator_$name.log]
             set waivers [file join $root model dalsteer_model.vlt]
-            if {[catch {exec verilator --binary --timing --no-sched-zero-delay --top-module $bench --build-jobs 2 \
-                    -Mdir $folder -o $bench $waivers {*}$files > $log 2>@1}]} {
+            set overrides [lmap {parameter value} $values {string cat -G $parameter = $value}]
+            if {[catch {exec verilator --binary --timing --no-sched-zero-delay --top-module $bench \
+                    --build-jobs 2 {*}$overrides -Mdir $folder -o $bench $waivers {*}$files \
+                    > $log 2>@1}]} {
                 error "verilator failed on $bench, see $log"
             }
             set command [list [file join $folder $bench] +verilator+quiet]
@@ -395,13 +402,17 @@ proc model::build {bench work {simulator ""}} {
     return $command
 }
 
-# Output of a testbench run. Verilator's closing note on $finish is dropped.
+# Output of a testbench run
 proc model::run {command args} {
     if {[catch {exec {*}$command {*}$args 2>@1} output]} {
         error "model run failed: [string range $output 0 1000]"
     }
-    set lines [lsearch -all -inline -not -regexp [split $output \n] {^- .*: Verilog \$finish$}]
-    return [join $lines \n]
+    return [without_notes $output]
+}
+
+# Verilator's closing note on $finish is dropped.
+proc model::without_notes {output} {
+    return [join [lsearch -all -inline -not -regexp [split $output \n] {^- .*: Verilog \$finish$}] \n]
 }
 
 proc model::check_codes {codes} {
@@ -459,7 +470,7 @@ proc model::read_record {output points} {
     set samples {}
     set delay ""
     set done 0
-    foreach line [split $output \n] {
+    foreach line [split [string trimright $output \n] \n] {
         if {$done} {
             error "model: output after the record: '$line'"
         }
