@@ -5,7 +5,7 @@
 CONFIG       := signoff/dalsteer.toml
 ARRAY_CONFIG := signoff/dalsteer_array.toml
 
-.PHONY: all generate array-netlist check-generated test blocks sine linearity signoff clean
+.PHONY: all generate array-netlist check-generated test blocks sine sine-nyquist linearity signoff clean
 
 all: logic layout
 
@@ -51,6 +51,9 @@ blocks: logic-bench
 # Every converter bench simulates the extracted array, so the layout comes first.
 sine: logic layout
 	signoff sim $(CONFIG) sine --corner tt
+
+sine-nyquist: logic layout
+	signoff sim $(CONFIG) sine_nyquist --corner tt
 
 linearity: logic layout
 	signoff sim $(CONFIG) linearity --corner slow
