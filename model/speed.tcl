@@ -20,18 +20,28 @@ set lead   [sequence::sine_lead]
 # CPU time
 # -----------------------------------------------------------------------------
 
-# Runs a command with its output in a file and returns the user and system
-# seconds that it took, from the shell's times.
-proc cpu_seconds {output args} {
-    set script {"$@" > "$0"; status=$?; times; exit $status}
-    if {[catch {exec sh -c $script $output {*}$args} times]} {
+# Runs a command count times with its output in a file and returns the user
+# and system seconds of one run, from the shell's times. Verilator needs
+# many runs to rise above the 10 ms tick.
+proc cpu_seconds {count output args} {
+    set script {
+        count=$1
+        shift
+        n=0
+        while [ $n -lt $count ]; do
+            "$@" > "$0" || exit 1
+            n=$((n + 1))
+        done
+        times
+    }
+    if {[catch {exec sh -c $script $output $count {*}$args} times]} {
         error "[lindex $args 0] failed: [string range [wave::text $output] 0 600] $times"
     }
     set line [lindex [split [string trim $times] \n] end]
     if {![regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$} $line -> user_m user_s system_m system_s]} {
         error "cannot read the shell's times: '$times'"
     }
-    return [expr {60.0 * ($user_m + $system_m) + $user_s + $system_s}]
+    return [expr {(60.0 * ($user_m + $system_m) + $user_s + $system_s) / $count}]
 }
 
 # -----------------------------------------------------------------------------
@@ -51,8 +61,8 @@ proc model_speed {parameters work simulator {refresh 0.0}} {
     set name speed_${simulator}_[expr {$refresh > 0.0 ? "refresh" : "edges"}]
     set command [model::build dalsteer_sine_tb $work $simulator [list MODEL_STEP $refresh]]
     set output [file join $work $name.out]
-    set seconds [cpu_seconds $output {*}$command +parameters=$parameter_file +codes=$codes \
-        +lead=$lead +points=$points]
+    set seconds [cpu_seconds [expr {$simulator eq "verilator" ? 200 : 1}] $output {*}$command \
+        +parameters=$parameter_file +codes=$codes +lead=$lead +points=$points]
     model::read_record [model::without_notes [wave::text $output]] $points
     set simulated [expr {([llength [sequence::sine $points $::cycles 0.3]] + 2) * $model::period}]
     return [list $simulated $seconds]
@@ -62,8 +72,6 @@ proc model_speed {parameters work simulator {refresh 0.0}} {
 # Transistors
 # -----------------------------------------------------------------------------
 
-# Simulated time from the deck's tran line and ngspice's analysis time, which
-# the sine deck prints with rusage
 proc transistor_speed {run} {
     set folder [file join $run spec sine tt]
     foreach name {sine.sp sine.log} {
@@ -71,18 +79,7 @@ proc transistor_speed {run} {
             error "no [file join $folder $name]: no tt sine in this run folder"
         }
     }
-    if {![regexp -line {^\s*tran\s+\S+\s+(\S+)} [wave::text [file join $folder sine.sp]] -> stop]} {
-        error "no tran line in [file join $folder sine.sp]"
-    }
-    set stop [wave::number $stop]
-    if {$stop eq ""} {
-        error "the stop time of [file join $folder sine.sp] is not a plain number"
-    }
-    set log [wave::text [file join $folder sine.log]]
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
-        error "no CPU time in [file join $folder sine.log]: the sine deck prints none (ngspice's rusage)"
-    }
-    return [list $stop $seconds]
+    return [model::ngspice_speed [file join $folder sine.sp] [file join $folder sine.log]]
 }
 
 # -----------------------------------------------------------------------------

@@ -527,3 +527,44 @@ proc model::waveform {parameters codes work name {step 10e-12}} {
     }
     return $wave
 }
+
+# -----------------------------------------------------------------------------
+# Run folders
+# -----------------------------------------------------------------------------
+
+# Figures that a command bench printed into its command.log in a sign-off
+# run folder, as a dict. A figure not printed as "name = number" is absent.
+proc model::bench_figures {run bench corner} {
+    set log [file join $run spec $bench $corner command.log]
+    set figures [dict create]
+    foreach line [split [wave::text $log] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name text]} {
+            set value [wave::number $text]
+            if {$value ne ""} {
+                dict set figures $name $value
+            }
+        }
+    }
+    return $figures
+}
+
+# Simulated seconds and ngspice's analysis (CPU) seconds of a transient, from
+# the stop time on the deck's tran line and the log's rusage lines
+proc model::ngspice_speed {deck log} {
+    if {![regexp -line {^\s*tran\s+\S+\s+(\S+)} [wave::text $deck] -> stop]} {
+        error "no tran line in $deck"
+    }
+    set simulated [wave::number $stop]
+    if {$simulated eq "" || !($simulated > 0.0)} {
+        error "the stop time of $deck is not a plain number of seconds: '$stop'"
+    }
+    set times [regexp -all -inline {Total analysis time \(seconds\) = (\S+)} [wave::text $log]]
+    if {[llength $times] == 0} {
+        error "no CPU time in $log: its deck prints none (ngspice's rusage)"
+    }
+    set seconds [wave::number [lindex $times end]]
+    if {$seconds eq "" || !($seconds > 0.0)} {
+        error "$log: analysis time is not a number of seconds: '[lindex $times end]'"
+    }
+    return [list $simulated $seconds]
+}
