@@ -482,25 +482,42 @@ test model_parameter_refusals {
 # Run folders
 # -----------------------------------------------------------------------------
 
+# A sign-off run folder laid out from the cases
+proc case_run_folder {name files} {
+    set run [file join $::work $name]
+    file delete -force $run
+    foreach {path case} $files {
+        file mkdir [file dirname [file join $run $path]]
+        file copy [file join $::cases $case] [file join $run $path]
+    }
+    return $run
+}
+
+set case_run [case_run_folder case_run {
+    spec/sine/tt/command.log          model_run_command.log
+    spec/sine/tt/sine.sp              model_run_sine.sp
+    spec/sine/tt/sine.log             model_run_sine.log
+    spec/sine_nyquist/slow/command.log model_run_nyquist_command.log
+}]
+
 test model_bench_figures {
-    set figures [model::bench_figures [file join $cases model_run] sine tt]
+    set figures [model::bench_figures $case_run sine tt]
     expect {[dict get $figures sfdr_db] == 58.99}
     expect {[dict get $figures excess_sfdr_db] == 68.9}
     expect {[dict get $figures model_sfdr_db] == 59.19}
     expect {![dict exists $figures power_mw]}
-    set figures [model::bench_figures [file join $cases model_run] sine_nyquist slow]
+    set figures [model::bench_figures $case_run sine_nyquist slow]
     expect {[dict get $figures sndr_db] == 49.84 && ![dict exists $figures excess_sfdr_db]}
-    expect {[catch {model::bench_figures [file join $cases model_run] sine fast}]}
+    expect {[catch {model::bench_figures $case_run sine fast}]}
 }
 
 # 675 ns in 742.5 s of analysis time
 test model_ngspice_speed {
-    set folder [file join $cases model_run spec sine tt]
+    set folder [file join $case_run spec sine tt]
     lassign [model::ngspice_speed [file join $folder sine.sp] [file join $folder sine.log]] simulated seconds
     expect {[near $simulated 675e-9 1e-18] && [near $seconds 742.5 1e-9]}
-    set folder [file join $cases model_run_no_rusage spec sine tt]
-    expect {[catch {model::ngspice_speed [file join $folder sine.sp] [file join $folder sine.log]} message]
-            && [string match "*no CPU time*" $message]}
+    expect {[catch {model::ngspice_speed [file join $folder sine.sp] \
+        [file join $cases model_run_no_rusage.log]} message] && [string match "*no CPU time*" $message]}
     expect {[catch {model::ngspice_speed [file join $folder sine.log] [file join $folder sine.log]}]}
 }
 
