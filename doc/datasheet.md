@@ -313,36 +313,51 @@ has changed since only in a comment, so it shows the array of commit 0cd214a.
 
 ## 10. Model
 
-The model (model/dalsteer_model.sv) is a real-number SystemVerilog description of the converter.
-It instantiates the logic's decoder and register. Every falling CLK edge retimes the 34 register
-bits into the cells, and a cell whose bit changed moves its current from one output to the other
-as a linear ramp. The side that gains the current reaches half of it after the arrival delay,
-with the measured 10 to 90 % rise time, and the side that loses it follows the departure delay
-and fall time. The charge that the switch gates couple to each output is spread evenly over that
-side's ramp. Each output node obeys
+The model (model/dalsteer_model.sv) is a real-number SystemVerilog description of the converter
+for system simulation. It instantiates the logic's decoder and register, and every falling CLK
+edge retimes the 34 register bits into the cells. A cell whose bit changed moves its current from
+one output to the other as a linear ramp. The side that gains the current reaches half of it
+after the arrival delay, with the measured 10 to 90 % rise time, and the side that loses it
+follows the departure delay and fall time. The charge that the switch gates couple to each output
+flows evenly across that side's ramp, and the cell's output conductance and capacitance change
+sides at the ramp's centre. Each output node obeys
 
-C dV/dt = (VDD - V) / R_L - sum over cells of share (I + g (V - V_ref)) - coupled current,
+C dV/dt = (VDD - V) / R_L - sum over cells of (share I + on g (V - V_ref) + coupled current),
 
-with C = C_L plus, for each cell, its off-side capacitance and its share of the difference to
-its on-side capacitance. R_L is 50 ohm, C_L is 2.06 pF (2 pF of pad and 60 fF of output bus), and
-V_ref is VDD - 0.1 V, the level at which the cell currents were taken. The nodes are advanced in
-10 ps steps by their exact exponential, with the shares and charges taken at their means over
-the step.
+where share is the part of the cell's current on that node and on is 1 while the cell's
+conductance sits on it. C is C_L plus, for each cell, its other-side capacitance and, while on,
+the difference to its steered-side capacitance. R_L is 50 ohm, C_L is 2.06 pF (2 pF of pad and
+60 fF of output bus), and V_ref is VDD - 0.1 V, the level at which the cell currents were taken.
 
-The sine testbench makes the block runs through the sign-off tool's header and netlist at its own
-corner, beside the transistor sine:
+Between the starts, centres and ends of the ramps every term is constant except the steered
+current, which is linear in time. At each retiming edge the model lays out these segments, and
+it carries both nodes across each one by the exact solution of its linear equation. The period
+means and the clock-to-output delay of a record are exact integrals and crossings of the same
+solution, so the model holds no integration step.
 
-- the cell currents from an operating point of the bias, the extracted array and the 34 switch
-  pairs, every pair steered to OUTP and both outputs at their full-scale levels;
-- the output conductance (real part at 1 MHz) and the capacitance on the steered and on the
-  other side (slope of the imaginary part against frequency) from an AC run up to 100 MHz of one
-  cell of each size (T1, B2, B1, B0, and T18 on the far clock tap);
-- the delays from the CLK pin's falling edge, the transition times and the coupled charges from a
-  transient of the clock driver with its line and all 34 latches, of which T1, T18, B2, B1 and B0
-  drive their switch pairs and groups into outputs held at VDD - 50 mV.
+### 10.1 Parameter Sets
 
-Cells T2 to T17 take the figures of T1, and T19 to T31 those of T18. The table gives the measured
-cells' parameters of the CI run of commit 0cd214a.
+The cell parameters of one corner come from three block runs through the sign-off tool's header
+and netlist:
+
+- The cell currents come from an operating point of the bias, the extracted array and the 34
+  switch pairs, every pair steered to OUTP and both outputs at their full-scale levels.
+- The output conductance (real part at 1 MHz) and the capacitance on the steered and on the other
+  side (slope of the imaginary part against frequency) come from an AC run up to 100 MHz of one
+  cell of each size (T1, B2, B1, B0, and T18 on the far clock tap).
+- The delays from the CLK pin's falling edge, the transition times and the coupled charges come
+  from a transient of the clock driver with its line and all 34 latches, of which T1, T18, B2, B1
+  and B0 drive their switch pairs and groups into outputs held at VDD - 50 mV.
+
+Cells T2 to T17 take the figures of T1, and T19 to T31 those of T18. `make model-parameters` runs
+the three decks at tt, slow and fast as the cellruns bench of model/dalsteer_model.toml, two
+corners at a time, and writes model/dalsteer_tt.par, dalsteer_slow.par and dalsteer_fast.par. It
+needs `make logic layout` and takes about 4 minutes. The first line of each set names the run
+that made it, and the committed sets come from one run at commit 4134953. The sine testbench
+makes the same block runs beside the transistor sine, so its model figures (section 5) use the
+parameters of their own run.
+
+The table gives the measured cells of the committed sets.
 
 | Parameter                          | Cell | tt     | slow   | fast   | Unit |
 |------------------------------------|------|--------|--------|--------|------|
@@ -362,24 +377,26 @@ cells' parameters of the CI run of commit 0cd214a.
 
 A negative charge leaves the output node, so it lowers the current that the output sinks.
 
-The model's tests run it on its own: with equal currents and no timing it reads the ideal codes'
-59.1 dB SFDR and 50.1 dB SNDR at fs x 11/128, one cell 50 ps late gives the spur of its hand
-calculation within 1 dB, and a cell with twice its current moves the static transfer by one
-group. The self-checking logic testbench runs it with ideal cells around the mapped logic. With
-the parameter STEP at zero the model keeps only its static transfer, which the linearity
-testbench uses for each mismatch sample.
+### 10.2 Use in a System Simulation
 
-### 10.1 Use in a System Simulation
+The model is plain IEEE 1800 SystemVerilog and is compiled with the logic in Icarus 13 or
+Verilator 5, for example
 
-The model is compiled with the logic in Icarus, for example
-`iverilog -g2012 -o dalsteer.vvp model/dalsteer_model.sv rtl/dalsteer_logic.sv system_tb.sv`.
-Without a parameter file it has ideal cells (7.84375 uA per unit, no output conductance,
-capacitance or timing) and the bench's loads. The function load(path) reads the parameters of
-one corner and returns 0 if the file cannot be read. The sine testbench writes that file at each
-corner as model_wave.parameters in its run folder: a first line of VDD, load resistance, load
-capacitance and V_ref, then one line for each cell (T1 to T31, B0, B1, B2) of current,
-conductance, steered-side capacitance, other-side capacitance, arrival delay, departure delay,
-rise time, fall time, gaining-side charge and losing-side charge, all in SI units.
+```
+iverilog -g2012 -o system.vvp model/dalsteer_model.sv rtl/dalsteer_logic.sv system_tb.sv
+verilator --binary --timing --top-module system_tb model/dalsteer_model.vlt \
+  model/dalsteer_model.sv rtl/dalsteer_logic.sv system_tb.sv
+```
+
+The Verilator file model/dalsteer_model.vlt waives the width warning of the decoder's comparison
+in the logic. Without a parameter file the model has ideal cells (7.84375 uA per unit, no output
+conductance, capacitance or timing) and the bench's loads. The function load(path) reads one
+corner's set, puts both outputs at rest and returns 1. It returns 0 and changes nothing when the
+file cannot be read or is short, long or garbled. A parameter file holds numbers in SI units and
+may carry blank lines and comment lines starting with #. Its first line gives VDD, load
+resistance, load capacitance and V_ref, and each of the next 34 lines one cell (T1 to T31, B0,
+B1, B2) as current, conductance, steered-side capacitance, other-side capacitance, arrival delay,
+departure delay, rise time, fall time, gaining-side charge and losing-side charge.
 
 The ports are given in the table below. The system testbench drives CLK, RST_N and D as on the
 pins, with a `timescale of 1 ns / 1 ps, and holds RST_N low across at least one rising CLK edge.
@@ -394,8 +411,75 @@ transistors.
 | outp_sink, outn_sink       | Output    | Current drawn from each output by the cells (A)                |
 | outp_current, outn_current | Output    | Static currents summed by the register's state (A)             |
 
-The parameter STEP (default 10 ps) sets the integration step. A run of 1 us takes about 30 s in
-Icarus 13 at the default step.
+The parameter STEP (default 10 ps) sets how often the voltage and sink ports are refreshed. They
+are exact at every refresh and at every retiming edge, and STEP = 0 refreshes them at the edges
+only. A testbench that needs the outputs between refreshes or their period means calls the
+model's own tasks, as the sine testbench (model/dalsteer_sine_tb.sv) does. The table lists
+them.
+
+| Name                                   | Kind     | Use                                                         |
+|----------------------------------------|----------|-------------------------------------------------------------|
+| load(path)                             | Function | Reads a parameter file, 1 when it was taken                 |
+| retimed, last_edge                     | Event    | Triggered once each retiming edge is handled, at last_edge (s) |
+| advance(t)                             | Task     | Carries voltage_p and voltage_n to time t (s), never past the next retiming edge |
+| integral(from, to, area)               | Task     | Integral of v(OUTN) - v(OUTP) over [from, to] (V s), ahead of the state and before the next retiming edge |
+| reach(from, to, target, rising, time)  | Task     | First time in [from, to] at which v(OUTN) - v(OUTP) reaches target, or -1 |
+
+The project's scripts run the sine testbench through tools/model.tcl. Its model::record returns
+the period means and the delay of a code sequence, taken as tools/spectrum.tcl takes them from a
+transistor waveform (section 5), and model::waveform writes the same run as a waveform file. Both
+run in Icarus, or in Verilator when model::simulator is verilator.
+
+`make model-speed` runs the model on a 10 us sine (2,000 samples at fs x 173/2000) at tt from the
+committed set and prints the simulated time per CPU second. The table gives one run on this
+project's eight-core machine while other simulations shared it.
+
+| Simulator   | Output ports refreshed          | Simulated time per CPU second |
+|-------------|---------------------------------|-------------------------------|
+| Icarus 13   | At the retiming edges (STEP = 0) | 2.6 us/s                     |
+| Icarus 13   | Every 10 ps (default STEP)      | 1.2 us/s                      |
+| Verilator 5 | At the retiming edges           | 710 us/s                      |
+
+The Verilator build takes about 30 s. The target also prints the ratio to the transistors, from
+the ngspice CPU time of the tt sine in a sign-off run folder (SPEED_RUN, by default
+build/signoff/dalsteer), and fails when that folder holds none, as it did for this datasheet.
+
+### 10.3 Verification
+
+The model's tests (`make test`) hold it to known answers in Icarus. With equal currents, no cell
+timing and a 50 fs load pole, each period mean at fs x 11/128 is (2 code - 255) x 50 ohm x one
+unit within 20 nV, and the record reads the ideal codes' 59.1 dB SFDR and 50.1 dB SNDR. With
+every cell 400 ps late the delay is 400 ps plus the load's 10 % point within 1 fs, and T16 50 ps
+later still gives the spur of its hand calculation within 1 dB. A cell with twice its current
+moves the static transfer by one group.
+
+On a ten-code sequence with five timing classes, B2 switching at the edge itself and large
+conductance, capacitance and coupled charge, the closed form agrees with a fine-step integration
+of the same equations within 2 uV on a 50 ps grid, 0.2 uV in every period mean and 0.01 ps in
+the delay. Its record matches tools/spectrum.tcl applied to its own waveform at 1 ps, its
+refreshed ports match its exact outputs within 1 nV, and a Verilator build repeats the Icarus
+record within 0.1 nV after a clean Verilator lint of the model. Short, long and garbled parameter
+files are refused by the model and by tools/model.tcl alike. The self-checking logic testbench
+runs the model with ideal cells around the mapped logic, and the linearity testbench reads its
+static transfer for each mismatch sample.
+
+### 10.4 Tone Sweep
+
+`make sweep` runs the model from the committed sets at 16 coherent tones from 2.3 to 96.1 MHz
+(256-point records at odd bins 3 to 123) at each corner, writes SFDR, SNDR and excess_sfdr_db to
+build/sweep/sweep.tsv and draws Figure 6. With RUN set to a sign-off run folder, the transistor
+sines of that run at fs x 11/128 and 29/64 are drawn as squares and named by RUN_LABEL, and a
+figure that the run does not hold is listed under the plot and not drawn.
+
+SFDR stays between 61.7 and 62.4 dB about the ideal codes' 62.1 dB, and SNDR between 49.75 and
+50.25 dB. The circuit-added spur is largest in mid-band, where excess_sfdr_db falls to 63.4 dB
+at 52 MHz at the fast corner, and it rises above 80 dB towards DC and Nyquist.
+
+![Model figures against the output frequency](dynamic_sweep.png)
+
+Figure 6. Model SFDR, SNDR and excess_sfdr_db against the output frequency at the three
+corners, from the committed parameter sets, with the ideal codes' figures dashed. No transistor
+run was drawn.
 
 ## 11. Not Run
 
