@@ -70,12 +70,9 @@ set sine_points 128
 set sine_cycles 11
 set floor_db -110.0
 
-# Bins relative to the tone, with the figures of the same measurement
-proc sine_spectrum {path} {
-    global sine_points sine_cycles floor_db
-    set codes [sequence::sine $sine_points $sine_cycles 0.3]
-    set result [spectrum::measure $path $codes [sequence::sine_lead] $sine_points $sine_cycles]
-    set powers [dict get $result powers]
+# Bins relative to the tone, and the SFDR of the same powers
+proc spectrum_rows {powers} {
+    global sine_cycles floor_db
     set tone [lindex $powers $sine_cycles-1]
     set rows {}
     set bin 0
@@ -87,7 +84,33 @@ proc sine_spectrum {path} {
         }
         lappend rows [list $bin $level]
     }
-    return [list $rows [dict get $result sfdr_db]]
+    set spur [tcl::mathfunc::max {*}[lreplace $powers $sine_cycles-1 $sine_cycles-1]]
+    return [list $rows [expr {10.0 * log10($tone / $spur)}]]
+}
+
+proc sine_spectrum {path} {
+    global sine_points sine_cycles
+    set codes [sequence::sine $sine_points $sine_cycles 0.3]
+    set result [spectrum::measure $path $codes [sequence::sine_lead] $sine_points $sine_cycles]
+    return [spectrum_rows [dict get $result powers]]
+}
+
+# The model's spectrum from the parameters that the run's block runs gave,
+# with the period means of its closed form, or from its waveform in a run
+# that kept no parameters. Empty when the run holds neither.
+proc model_spectrum {folder work} {
+    global sine_points sine_cycles
+    set parameters [file join $folder model.parameters]
+    if {[file exists $parameters]} {
+        set codes [sequence::sine $sine_points $sine_cycles 0.3]
+        set record [model::record [model::read_parameters $parameters] $codes [sequence::sine_lead] \
+            $sine_points $work [file tail [file dirname $folder]]_[file tail $folder]]
+        return [spectrum_rows [spectrum::powers [dict get $record samples]]]
+    }
+    if {[file exists [file join $folder model_wave.txt]]} {
+        return [sine_spectrum [file join $folder model_wave.txt]]
+    }
+    return {}
 }
 
 proc plot_spectrum {run label work png} {
@@ -110,9 +133,9 @@ proc plot_spectrum {run label work png} {
             title [quoted [format "%s, transistors, SFDR %.2f dB" \
                 [dict get $corner_names $corner] $sfdr]]"
 
-        set model [file join $folder model_wave.txt]
-        if {[file exists $model]} {
-            lassign [sine_spectrum $model] rows sfdr
+        set model [model_spectrum $folder [file join $work model]]
+        if {[llength $model] > 0} {
+            lassign $model rows sfdr
             lappend lines {*}[datablock model_$corner $rows]
             lappend plots "\$model_$corner using $x:2 with points pt 6 ps 0.7\
                 lc rgb [quoted [dict get $colours $corner]]\
@@ -125,7 +148,7 @@ proc plot_spectrum {run label work png} {
 
     # room above the tone for one key line per curve
     if {[llength $missing] > 0} {
-        set note "model not shown at [join $missing {, }], no model_wave.txt in this run"
+        set note "model not shown at [join $missing {, }], no model parameters or waveform in this run"
         lappend plots "keyentry with points pt 6 ps 0.7 lc rgb \"#808080\" title [quoted $note]"
     }
     lappend lines \
