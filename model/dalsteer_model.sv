@@ -73,6 +73,14 @@ module dalsteer_model #(
     end
   end
 
+  // Simulation time in seconds. Verilator 5.046 rounds $realtime to an
+  // integer inside a product, so it is read into a real first.
+  function automatic real seconds();
+    real now;
+    now = $realtime;
+    return now * 1.0e-9;
+  endfunction
+
   // Numbers of the last line read by fields()
   real field [0:FIELDS];
 
@@ -169,7 +177,7 @@ module dalsteer_model #(
       depart_charge[k]   = cells[(k - 1) * FIELDS + 9];
     end
     loaded = 1'b1;
-    restart($realtime * 1.0e-9);
+    restart(seconds());
     return 1;
   endfunction
 
@@ -232,7 +240,7 @@ module dalsteer_model #(
   event retimed;
 
   always @(negedge CLK) begin
-    retime($realtime * 1.0e-9);
+    retime(seconds());
     -> retimed;
   end
 
@@ -574,7 +582,7 @@ module dalsteer_model #(
         $fatal(1, "STEP of %g s is below the 1 ps time precision", STEP);
       forever begin
         #(STEP * 1.0e9);
-        refresh($realtime * 1.0e-9);
+        refresh(seconds());
       end
     end
 

@@ -224,15 +224,18 @@ module dalsteer_sine_tb #(
       wave = $fopen(path, "w");
       if (wave == 0)
         $fatal(1, "cannot write %0s", path);
-      $fdisplay(wave, MODEL_STEP > 0.0 ? " time vd clk outp outn" : " time vd clk");
+      if (MODEL_STEP > 0.0)
+        $fdisplay(wave, " time vd clk outp outn");
+      else
+        $fdisplay(wave, " time vd clk");
       #(offset * 1.0e9);
       forever begin
-        dut.advance($realtime * 1.0e-9);
+        dut.advance(dut.seconds());
         if (MODEL_STEP > 0.0)
-          $fdisplay(wave, " %.10e %.10e %.10e %.10e %.10e", $realtime * 1.0e-9,
+          $fdisplay(wave, " %.10e %.10e %.10e %.10e %.10e", dut.seconds(),
                     dut.voltage_n - dut.voltage_p, clock_level($realtime), outp_voltage, outn_voltage);
         else
-          $fdisplay(wave, " %.10e %.10e %.10e", $realtime * 1.0e-9, dut.voltage_n - dut.voltage_p,
+          $fdisplay(wave, " %.10e %.10e %.10e", dut.seconds(), dut.voltage_n - dut.voltage_p,
                     clock_level($realtime));
         #(step * 1.0e9);
       end

@@ -416,32 +416,39 @@ test model_record_as_spectrum {
 
 # With STEP = 10 ps the output ports hold, 5 ps after each refresh, the
 # exact voltages of the refresh, which a run without refresh writes on the
-# grid itself.
+# grid itself. Icarus and Verilator must both hold them from the second
+# edge, since Verilator has no unknown state in which the cells start.
 test model_refreshed_outputs {
     set parameters [model::read_parameters [file join $cases model_classes.par]]
     set codes [file join $model_work refreshed.codes]
     set parameter_file [file join $model_work refreshed.parameters]
     model::write_codes $classes_codes $codes
     model::write_parameters $parameters $parameter_file
-    set ports [file join $model_work refreshed_ports.txt]
     set exact [file join $model_work refreshed_exact.txt]
-    foreach {values wave offset} [list {MODEL_STEP 10e-12} $ports 5e-12 {} $exact 0] {
-        model::run [model::build dalsteer_sine_tb $model_work icarus $values] \
-            +parameters=$parameter_file +codes=$codes +wave=$wave +offset=$offset
-    }
-    set ports [wave::read $ports]
+    model::run [model::build dalsteer_sine_tb $model_work icarus] \
+        +parameters=$parameter_file +codes=$codes +wave=$exact +offset=0
     set exact [wave::read $exact]
-    set count 0
-    foreach t [dict get $ports time] outp [dict get $ports outp] outn [dict get $ports outn] \
-            grid [dict get $exact time] vd [dict get $exact vd] {
-        if {$t eq "" || $grid eq ""} {
-            break
+
+    foreach simulator {icarus verilator} {
+        set ports [file join $model_work refreshed_$simulator.txt]
+        model::run [model::build dalsteer_sine_tb $model_work $simulator {MODEL_STEP 10e-12}] \
+            +parameters=$parameter_file +codes=$codes +wave=$ports +offset=5e-12
+        set ports [wave::read $ports]
+        set count 0
+        foreach t [dict get $ports time] outp [dict get $ports outp] outn [dict get $ports outn] \
+                grid [dict get $exact time] vd [dict get $exact vd] {
+            if {$t eq "" || $grid eq ""} {
+                break
+            }
+            expect {[near $t [expr {$grid + 5e-12}] 1e-16]} $simulator
+            if {$grid < 10e-9} {
+                continue
+            }
+            expect {[near [expr {$outn - $outp}] $vd 1e-9]} "$simulator at $grid"
+            incr count
         }
-        expect {[near $t [expr {$grid + 5e-12}] 1e-16]}
-        expect {[near [expr {$outn - $outp}] $vd 1e-9]} "at $grid"
-        incr count
+        expect {$count > 4000} $simulator
     }
-    expect {$count > 5000}
 }
 
 # -----------------------------------------------------------------------------

@@ -411,6 +411,9 @@ transistors.
 | outp_sink, outn_sink       | Output    | Current drawn from each output by the cells (A)                |
 | outp_current, outn_current | Output    | Static currents summed by the register's state (A)             |
 
+Verilator has no unknown state, so there the cells start steered to OUTN rather than split
+between the outputs, and code[7:0] reads 0 until the first retiming edge.
+
 The parameter STEP (default 10 ps) sets how often the voltage and sink ports are refreshed. They
 are exact at every refresh and at every retiming edge, and STEP = 0 refreshes them at the edges
 only. A testbench that needs the outputs between refreshes or their period means calls the
@@ -457,8 +460,8 @@ On a ten-code sequence with five timing classes, B2 switching at the edge itself
 conductance, capacitance and coupled charge, the closed form agrees with a fine-step integration
 of the same equations within 2 uV on a 50 ps grid, 0.2 uV in every period mean and 0.01 ps in
 the delay. Its record matches tools/spectrum.tcl applied to its own waveform at 1 ps, its
-refreshed ports match its exact outputs within 1 nV, and a Verilator build repeats the Icarus
-record within 0.1 nV after a clean Verilator lint of the model. Short, long and garbled parameter
+refreshed ports match its exact outputs within 1 nV in Icarus and in Verilator, and a Verilator
+build repeats the Icarus record within 0.1 nV after a clean Verilator lint of the model. Short, long and garbled parameter
 files are refused by the model and by tools/model.tcl alike. The self-checking logic testbench
 runs the model with ideal cells around the mapped logic, and the linearity testbench reads its
 static transfer for each mismatch sample.
