@@ -52,9 +52,10 @@ proc cpu_seconds {count output args} {
 # the outputs refreshed every 10 ps, as a system testbench sees them by
 # default.
 proc model_speed {parameters work simulator {refresh 0.0}} {
-    global points lead
+    global points cycles lead
+    set sequence [sequence::sine $points $cycles 0.3]
     set codes [file join $work speed.codes]
-    model::write_codes [sequence::sine $points $::cycles 0.3] $codes
+    model::write_codes $sequence $codes
     set parameter_file [file join $work speed.parameters]
     model::write_parameters $parameters $parameter_file
 
@@ -64,7 +65,10 @@ proc model_speed {parameters work simulator {refresh 0.0}} {
     set seconds [cpu_seconds [expr {$simulator eq "verilator" ? 200 : 1}] $output {*}$command \
         +parameters=$parameter_file +codes=$codes +lead=$lead +points=$points]
     model::read_record [model::without_notes [wave::text $output]] $points
-    set simulated [expr {([llength [sequence::sine $points $::cycles 0.3]] + 2) * $model::period}]
+    if {!($seconds > 0.0)} {
+        error "no CPU time measured"
+    }
+    set simulated [expr {([llength $sequence] + 2) * $model::period}]
     return [list $simulated $seconds]
 }
 
