@@ -40,13 +40,13 @@ model-speed:
 
 .PHONY: sweep
 
-# The model at 16 tones and three corners from the committed sets. RUN adds
-# the transistor sines of a sign-off run folder. Needs gnuplot with the
-# pngcairo terminal.
 # RUN counts only when given, not as the plots' default.
 SWEEP_RUN   = $(if $(filter command line environment,$(origin RUN)),$(RUN))
 SWEEP_LABEL = $(if $(SWEEP_RUN),$(RUN_LABEL))
 
+# The model at 16 tones and three corners from the committed sets. RUN adds
+# the transistor sines of a sign-off run folder. Needs gnuplot with the
+# pngcairo terminal.
 sweep:
 	tclsh model/sweep.tcl -run "$(SWEEP_RUN)" -label "$(SWEEP_LABEL)" -out build/sweep \
 	  -plot doc/dynamic_sweep.png
