@@ -330,7 +330,7 @@ proc plot_midscale {run label work png} {
 # -----------------------------------------------------------------------------
 
 wave::main {
-    set options [wave::options $argv {-label "" -out "" -work ""}]
+    set options [wave::options $argv {-label "" -out "" -work "" -only ""}]
     set run [dict get $options file]
     if {![file isdirectory [file join $run spec]]} {
         error "$run is not a sign-off run folder (no spec folder)"
@@ -349,13 +349,22 @@ wave::main {
     }
     file mkdir $out $work
 
-    plot_spectrum  $run $label $work [file join $out sine_spectrum.png]
-    plot_linearity $run $label $work [file join $out linearity.png]
-    plot_settle    $run $label $work [file join $out fullscale_step.png]
-    plot_midscale  $run $label $work [file join $out midscale_step.png]
+    # -only draws some of the plots, for a run that holds only some benches
+    set plots {sine_spectrum plot_spectrum linearity plot_linearity
+               fullscale_step plot_settle midscale_step plot_midscale}
+    set names [dict keys $plots]
+    if {[dict get $options -only] ne ""} {
+        set names [split [dict get $options -only] ,]
+        foreach name $names {
+            if {![dict exists $plots $name]} {
+                error "no plot '$name' (have [join [dict keys $plots] {, }])"
+            }
+        }
+    }
 
     set figures {}
-    foreach name {sine_spectrum linearity fullscale_step midscale_step} {
+    foreach name $names {
+        [dict get $plots $name] $run $label $work [file join $out $name.png]
         lappend figures ${name}_kb [expr {[file size [file join $out $name.png]] / 1024}]
     }
     set figures
