@@ -114,42 +114,49 @@ the input paths at ss_n40C_1v60, so the testbenches' later code edge also meets 
 
 ### 4.1 Converter
 
-The table holds every row of the specification and the project's own rows midscale_tail and
-model_excess_agreement. The figures were printed by the CI run of commit 0cd214a (`signoff run
-signoff/dalsteer.toml`), whose verdict was SIGNOFF PASS. Every converter testbench simulates the current-source array from its Magic extraction (capacitance
-only) and the bias, switches, latches, clock driver and logic as schematics with estimated wire
-loads. The sign-off tool's own table prints these rows as met "on the schematic", although each
-testbench's netlist in that run holds the extracted array. A dash marks a corner at which the row
-is not judged.
+The table holds every row of the specification and the project's own rows. The transistor and
+model figures were printed by the CI control's runs of `make convergence` on commit c184e89, which
+ran the converter's testbenches through `signoff sim` at the three corners. That is not a
+sign-off, and the CI run of the same testbenches prints the verdict. The linearity, logic and flow
+figures come from the CI run of commit 0cd214a (`signoff run signoff/dalsteer.toml`, SIGNOFF PASS),
+whose circuits, array and logic are unchanged since. Every converter testbench simulates the
+current-source array from its Magic extraction (capacitance only) and the bias, switches,
+latches, clock driver and logic as schematics with estimated wire loads. The sign-off tool's own
+table prints these rows as met "on the schematic", although each testbench's netlist holds the
+extracted array. A dash marks a corner at which the row is not judged.
 
-| Row                | Figure                                                              | Limit         | tt                           | slow                         | fast                         | Source                                       |
-|--------------------|---------------------------------------------------------------------|---------------|------------------------------|------------------------------|------------------------------|----------------------------------------------|
-| linearity_yield    | Share of 40 mismatch samples with INL and DNL within 0.5 LSB        | at least 0.95 | -                            | 1.00                         | -                            | Model's static transfer, extracted array     |
-| ramp_monotonic     | Smallest step of the 256-code ramp (LSB)                            | at least 0    | 0.999                        | -                            | -                            | Transistors, extracted array                 |
-| ramp_dnl           | Worst DNL of the 256-code ramp (LSB)                                | at most 0.5   | 0.001                        | -                            | -                            | Transistors, extracted array                 |
-| sfdr               | SFDR at fs x 11/128, 128 points (dB)                                | at least 50   | 58.99                        | 58.56                        | 58.96                        | Transistors, extracted array                 |
-| midscale_glitch    | Glitch impulse of 127 to 128 over that of 64 to 72                  | at most 2     | 0.377                        | 0.315                        | 0.403                        | Transistors, extracted array                 |
-| settling           | Full-scale step to 0.5 LSB from the clock edge (ns)                 | at most 2.5   | 0.81                         | 1.10                         | 0.75                         | Transistors, extracted array                 |
-| fullscale          | Full-scale error of the worse side, before trim (%)                 | at most 5     | 0.014                        | 0.001                        | 0.051                        | Transistors, extracted array                 |
-| power              | Total power during the sine, 200 MS/s (mW)                          | at most 11    | 4.64                         | -                            | -                            | Transistors, extracted array                 |
-| midscale_tail      | Deviation of the 127 to 128 step 1.0 to 2.5 ns after the edge (LSB) | at most 0.1   | 0.038                        | 0.043                        | 0.040                        | Transistors, extracted array (project's row) |
-| model_agreement    | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3     | 0.20  | 0.59  | 0.29  | Model and transistors, extracted array       |
-| model_excess_agreement | Model excess_sfdr_db against the transistors' at fs x 11/128 (dB) | at most 3   | 0.34  | 0.44  | 1.12  | Model and transistors (project's row)        |
-| model_sndr_nyquist | Model SNDR at fs x 101/256, 256 points (dB), stretch                | at least 47   | 49.79 | 49.77 | 49.80 | Model                                        |
-| model_sfdr_nyquist | Model SFDR at fs x 101/256, 256 points (dB), stretch                | at least 50   | 61.78 | 61.77 | 61.75 | Model                                        |
-| logic_bench        | Failed checks of the self-checking testbench                        | at most 0     | 0     | -     | -     | Mapped logic (kit's functional models) and model, Icarus |
-| logic_reset        | Outputs unknown after reset                                         | at most 0     | 0     | -     | -     | Mapped logic and model, Icarus               |
-| flow_violations    | Routing, DRC and antenna violations of the routed logic             | at most 0     | 0     | -     | -     | Routed logic, OpenROAD and KLayout           |
-| flow_setup_slow    | Setup slack at ss_n40C_1v60, 5 % derate (ns)                        | at least 0    | 0.285 | -     | -     | Routed logic, OpenROAD                       |
-| flow_hold_slow     | Hold slack at ss_n40C_1v60, 5 % derate (ns)                         | at least 0    | 0.454 | -     | -     | Routed logic, OpenROAD                       |
-| flow_setup_fast    | Setup slack at ff_n40C_1v95, 5 % derate (ns)                        | at least 0    | 1.443 | -     | -     | Routed logic, OpenROAD                       |
-| flow_hold_fast     | Hold slack at ff_n40C_1v95, 5 % derate (ns)                         | at least 0    | 0.256 | -     | -     | Routed logic, OpenROAD                       |
+| Row                     | Figure                                                              | Limit          | tt     | slow   | fast   | Source                                       |
+|-------------------------|---------------------------------------------------------------------|----------------|--------|--------|--------|----------------------------------------------|
+| linearity_yield         | Share of 40 mismatch samples with INL and DNL within 0.5 LSB        | at least 0.95  | -      | 1.00   | -      | Model's static transfer, extracted array     |
+| ramp_monotonic          | Smallest step of the 256-code ramp (LSB)                            | at least 0     | 0.999  | -      | -      | Transistors, extracted array                 |
+| ramp_dnl                | Worst DNL of the 256-code ramp (LSB)                                | at most 0.5    | 0.001  | -      | -      | Transistors, extracted array                 |
+| sfdr                    | SFDR at fs x 11/128, 128 points (dB)                                | at least 50    | 58.96  | 59.02  | 58.87  | Transistors, extracted array                 |
+| midscale_glitch         | Glitch impulse of 127 to 128 over that of 64 to 72                  | at most 2      | 0.376  | 0.314  | 0.402  | Transistors, extracted array                 |
+| settling                | Full-scale step to 0.5 LSB from the clock edge (ns)                 | at most 2.5    | 0.81   | 1.10   | 0.75   | Transistors, extracted array                 |
+| fullscale               | Full-scale error of the worse side, before trim (%)                 | at most 5      | 0.013  | 0.005  | 0.048  | Transistors, extracted array                 |
+| power                   | Total power during the sine, 200 MS/s (mW)                          | at most 11     | 4.64   | -      | -      | Transistors, extracted array                 |
+| midscale_tail           | Deviation of the 127 to 128 step 1.0 to 2.5 ns after the edge (LSB) | at most 0.1    | 0.038  | 0.043  | 0.040  | Transistors, extracted array (project's row) |
+| nyquist_sndr            | SNDR at fs x 29/64, 64 points (dB)                                  | at least 48    | 49.79  | 49.85  | 49.65  | Transistors, extracted array (project's row) |
+| start_current           | Full-scale current at 1 ns against the lead-in's end, 11/128 (%)    | within 0.1     | -0.002 | -0.005 | -0.001 | Transistors, extracted array (project's row) |
+| start_current_nyquist   | Full-scale current at 1 ns against the lead-in's end, 29/64 (%)     | within 0.1     | -0.008 | -0.008 | -0.008 | Transistors, extracted array (project's row) |
+| model_agreement         | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3      | 0.23   | 0.13   | 0.38   | Model and transistors, extracted array       |
+| model_excess_agreement  | Model excess_sfdr_db against the transistors' at fs x 11/128 (dB)   | at most 3      | 0.34   | 0.72   | 0.61   | Model and transistors (project's row)        |
+| model_nyquist_agreement | Model SNDR against transistor SNDR at fs x 29/64 (dB)               | at most 1      | 0.16   | 0.26   | 0.01   | Model and transistors (project's row)        |
+| model_sndr_nyquist      | Model SNDR at fs x 101/256, 256 points (dB), stretch                | at least 47    | 49.79  | 49.77  | 49.80  | Model                                        |
+| model_sfdr_nyquist      | Model SFDR at fs x 101/256, 256 points (dB), stretch                | at least 50    | 61.78  | 61.77  | 61.75  | Model                                        |
+| logic_bench             | Failed checks of the self-checking testbench                        | at most 0      | 0      | -      | -      | Mapped logic (kit's functional models) and model, Icarus |
+| logic_reset             | Outputs unknown after reset                                         | at most 0      | 0      | -      | -      | Mapped logic and model, Icarus               |
+| flow_violations         | Routing, DRC and antenna violations of the routed logic             | at most 0      | 0      | -      | -      | Routed logic, OpenROAD and KLayout           |
+| flow_setup_slow         | Setup slack at ss_n40C_1v60, 5 % derate (ns)                        | at least 0     | 0.285  | -      | -      | Routed logic, OpenROAD                       |
+| flow_hold_slow          | Hold slack at ss_n40C_1v60, 5 % derate (ns)                         | at least 0     | 0.454  | -      | -      | Routed logic, OpenROAD                       |
+| flow_setup_fast         | Setup slack at ff_n40C_1v95, 5 % derate (ns)                        | at least 0     | 1.443  | -      | -      | Routed logic, OpenROAD                       |
+| flow_hold_fast          | Hold slack at ff_n40C_1v95, 5 % derate (ns)                         | at least 0     | 0.256  | -      | -      | Routed logic, OpenROAD                       |
 
 The ramp has no mismatch, so its DNL shows only that the array, switches and timing add no
 systematic error. The worst of its four segments is given. The logic and flow rows sit in the tt
 column because no process corner bears on a simulation of the kit's functional models, and the
 flow times its own library corners. The model's stretch rows are printed and gate nothing. The
-same run caught its three planted faults: a decoder slip (logic_bench read 1,250 failures), a
+CI run of commit 0cd214a caught its three planted faults: a decoder slip (logic_bench read 1,250 failures), a
 ninth unit in one thermometer group of the site map (linearity_yield read 0) and a latch gate
 driver taken from the wrong node (fullscale read 100 %).
 
@@ -185,58 +192,152 @@ decoupling capacitors. The sine, ramp and linearity testbenches were not run at 
 
 ## 5. Dynamic Performance
 
+### 5.1 Sine at fs x 11/128
+
 The sine testbench drives 128 codes of a coherent sine at fs x 11/128 (17.19 MHz), with an
 amplitude of 127 LSB around 127.5. Each spectrum sample is the mean of the differential output
 over one clock period, starting at the retiming edge plus the clock-to-output delay of the same
 run, so glitches and incomplete settling count as errors. SFDR and SNDR take the tone and every
-other bin of the unwindowed DFT.
+other bin of the unwindowed DFT. The transient runs at a trtol of 1 with at most 100 ps steps
+(section 5.4).
 
 An ideal 8-bit record of the same sine reads 59.1 dB SFDR and 50.1 dB SNDR, so the sfdr row sits
-on the quantisation floor. The testbench therefore also prints excess_sfdr_db. The samples are
-fitted by least squares to an offset, the ideal code and the previous ideal code, and the figure is
-the tone over the largest bin of what remains. The previous code stands for the output's linear
-memory, which shapes the quantisation spurs and is not distortion, so the residual holds only the
-distortion that the circuit adds. The figure is printed and gates nothing.
+on the quantisation floor. The testbench therefore also fits the samples by least squares to an
+offset, the ideal code and the previous ideal code. The previous code stands for the output's
+linear memory, which shapes the quantisation spurs and is not distortion, so what remains is the
+error that the circuit adds. Its rms value in LSB is circuit_error_lsb, and the tone over its
+largest bin is excess_sfdr_db. The testbench also prints the clock-edge spread, the range over the
+record of the delay from the CLK pin's falling edge to the rise of the clock line's middle tap,
+and start_current_pct (section 5.5).
 
-The table gives the figures of the sine testbench in the CI run of commit 0cd214a, on transistors
-with the extracted array.
+The table gives the figures of the CI control's runs in `make convergence` on commit c184e89, on
+transistors with the extracted array. These are `signoff sim` runs of the same testbenches, not a
+sign-off.
 
-| Figure                              | tt    | slow  | fast  | Unit |
-|-------------------------------------|-------|-------|-------|------|
-| SFDR (row sfdr)                     | 58.99 | 58.56 | 58.96 | dB   |
-| SNDR                                | 50.07 | 49.13 | 49.99 | dB   |
-| Largest spur, bin                   | 23    | 23    | 23    |      |
-| Circuit-added spurs, excess_sfdr_db | 68.90 | 68.66 | 67.05 | dB   |
-| Largest circuit-added spur, bin     | 22    | 50    | 22    |      |
+| Figure                                   | tt     | slow   | fast   | Unit |
+|------------------------------------------|--------|--------|--------|------|
+| SFDR (row sfdr)                          | 58.96  | 59.02  | 58.87  | dB   |
+| SNDR                                     | 50.08  | 50.15  | 50.02  | dB   |
+| Largest spur, bin                        | 23     | 23     | 23     |      |
+| Circuit-added error, circuit_error_lsb   | 0.056  | 0.048  | 0.064  | LSB  |
+| Circuit-added spurs, excess_sfdr_db      | 68.22  | 69.82  | 67.55  | dB   |
+| Largest circuit-added spur, bin          | 22     | 22     | 22     |      |
+| Clock-edge spread                        | 0.88   | 1.10   | 0.98   | ps   |
+| start_current_pct                        | -0.002 | -0.005 | -0.001 | %    |
 
 The model ran in the same testbench at each corner, with the parameters of that corner's block
-runs (section 10), and its spectrum windows start at the retiming edge plus the delay measured
-in its own run. At fs x 101/256 it ran alone, with 256 points. The agreement rows take the
-absolute difference from the transistor figure of the same run.
+runs (section 10.1), and its spectrum windows start at the retiming edge plus the delay measured
+in its own run. The agreement rows take the absolute difference from the transistor figure of the
+same run. That run's model integrated the outputs in 10 ps steps. The closed-form model of
+section 10, run on the same parameters, read every figure below within 0.02 dB and 0.001 LSB.
 
 | Model figure                                 | tt    | slow  | fast  | Unit |
 |----------------------------------------------|-------|-------|-------|------|
-| SFDR at fs x 11/128                          | 59.19 | 59.15 | 59.24 | dB   |
-| SNDR at fs x 11/128                          | 50.14 | 50.17 | 50.14 | dB   |
-| excess_sfdr_db at fs x 11/128                | 68.56 | 69.10 | 68.17 | dB   |
-| Largest circuit-added spur, bin              | 22    | 22    | 22    |      |
-| SFDR agreement (row model_agreement)         | 0.20  | 0.59  | 0.29  | dB   |
-| excess_sfdr_db agreement                     | 0.34  | 0.44  | 1.12  | dB   |
+| SFDR                                         | 59.19 | 59.15 | 59.24 | dB   |
+| SNDR                                         | 50.14 | 50.17 | 50.14 | dB   |
+| circuit_error_lsb                            | 0.036 | 0.034 | 0.038 | LSB  |
+| excess_sfdr_db                               | 68.56 | 69.10 | 68.17 | dB   |
+| SFDR agreement (row model_agreement)         | 0.23  | 0.13  | 0.38  | dB   |
+| excess_sfdr_db agreement (project's row)     | 0.34  | 0.72  | 0.61  | dB   |
+| SNDR agreement                               | 0.06  | 0.03  | 0.13  | dB   |
 | SNDR at fs x 101/256 (stretch row)           | 49.79 | 49.77 | 49.80 | dB   |
 | SFDR at fs x 101/256 (stretch row)           | 61.78 | 61.77 | 61.75 | dB   |
-| excess_sfdr_db at fs x 101/256               | 66.84 | 67.35 | 66.50 | dB   |
-
-The model's SNDR at fs x 11/128 stands 1 dB above the transistors' at the slow corner. The model
-holds each edge as one ramp with its coupled charge, and which part of the transistors' error this
-leaves out was not traced. Both
-records place their largest circuit-added spur at the second harmonic (bin 22) except the slow
-transistor record, whose spur of nearly equal size lies at bin 50.
 
 ![Spectrum of the transistor sine at each corner](sine_spectrum.png)
 
 Figure 1. Spectrum of the transistor sine (bars) and of the model (circles) at the three
-corners, extracted array, CI run of commit 0cd214a. The corners are drawn side by side within
-each bin.
+corners, extracted array, CI control's runs of `make convergence` on commit c184e89. The corners
+are drawn side by side within each bin.
+
+### 5.2 Sine near Nyquist
+
+The testbench sine_nyquist runs in the same way with 64 codes at fs x 29/64 (90.6 MHz), after the
+same five lead-in periods. An ideal record of these codes reads 49.84 dB SNDR and 55.27 dB SFDR.
+The project holds its SNDR to at least 48 dB at every corner (row nyquist_sndr), and the model's
+SNDR to within 1 dB of it (row model_nyquist_agreement). The figures come from the same runs as
+section 5.1.
+
+| Figure                                         | tt     | slow   | fast   | Unit |
+|------------------------------------------------|--------|--------|--------|------|
+| SNDR (row nyquist_sndr)                        | 49.79  | 49.85  | 49.65  | dB   |
+| SFDR                                           | 55.15  | 55.16  | 55.18  | dB   |
+| circuit_error_lsb                              | 0.096  | 0.086  | 0.112  | LSB  |
+| excess_sfdr_db                                 | 69.20  | 67.95  | 67.61  | dB   |
+| Clock-edge spread                              | 1.75   | 2.33   | 1.67   | ps   |
+| start_current_pct                              | -0.008 | -0.008 | -0.008 | %    |
+| Model SNDR                                     | 49.63  | 49.59  | 49.66  | dB   |
+| Model circuit_error_lsb                        | 0.023  | 0.021  | 0.029  | LSB  |
+| SNDR agreement (row model_nyquist_agreement)   | 0.16   | 0.26   | 0.01   | dB   |
+
+SNDR near Nyquist is set almost wholly by quantisation, so the agreement row says little about
+the circuit. The transistors add three to four times the model's error at this tone, and the
+model has no mechanism yet for the difference. A row on the error itself (0.03 LSB) is planned
+and stands open in the pending list.
+
+### 5.3 Across Frequency
+
+Figure 2 shows the model from the committed parameter sets (section 10.1) at 16 coherent tones
+between DC and Nyquist, in 256-point records at fs x k/256 for odd k from 3 to 123, produced by
+`make sweep`. The transistor records at fs x 11/128 and fs x 29/64 of section 5.1 and 5.2 are
+drawn on the same axes. SFDR stays within 0.4 dB of the ideal codes' 62.1 dB at every tone and
+corner, SNDR falls from 50.2 to 49.8 dB towards Nyquist, and the circuit-added spur is largest
+mid-band, 63.4 dB below the tone at 52 MHz at the fast corner.
+
+![Model SFDR, SNDR and circuit-added spur against output frequency](dynamic_sweep.png)
+
+Figure 2. Model at 16 tones and three corners, `make sweep` from the committed parameter sets,
+with the transistor records of the CI control's runs of `make convergence` on commit c184e89.
+
+`make nyquist-transistors` runs the transistor sine at fs x 101/256 (39.5 MHz, 256 points) at
+the three corners, outside CI, with the model from the same run's block runs beside it. Its
+configuration ran as `signoff sim nyquist/dalsteer_nyquist.toml sine_101 --corner tt,slow,fast`
+on commit caf7b33. An ideal record of these codes reads 50.08 dB SNDR and 62.11 dB SFDR.
+
+| Figure                     | tt    | slow  | fast  | Unit |
+|----------------------------|-------|-------|-------|------|
+| SNDR                       | 49.82 | 49.95 | 49.78 | dB   |
+| SFDR                       | 61.39 | 61.84 | 61.46 | dB   |
+| circuit_error_lsb          | 0.073 | 0.072 | 0.083 | LSB  |
+| excess_sfdr_db             | 67.76 | 67.00 | 66.68 | dB   |
+| Clock-edge spread          | 1.77  | 2.11  | 1.87  | ps   |
+| Model SNDR                 | 49.79 | 49.77 | 49.80 | dB   |
+| Model SFDR                 | 61.78 | 61.77 | 61.75 | dB   |
+| Model circuit_error_lsb    | 0.042 | 0.039 | 0.044 | LSB  |
+
+The stretch rows, SNDR at least 47 dB and SFDR at least 50 dB at this tone, are judged on the
+model, and the transistors meet them as well at every corner.
+
+### 5.4 Time-Step Control
+
+A transient's accuracy near Nyquist is set by its time-step control. At ngspice's default trtol
+of 7, the clock driver's edges were crossed in steps of tens of picoseconds, and the retiming
+clock's delay wandered from period to period. At the slow corner the 29/64 record then read
+43.78 dB SNDR with a 42.5 ps clock-edge spread, against 49.85 dB and 2.3 ps at a trtol of 1
+(Dalsteer Design Failures, section 11). The error was the simulation's, not the circuit's, so no
+size changed.
+
+Every converter testbench states its control beside its tran line. The sine records run at a
+trtol of 1 and at most 100 ps, and the full-scale, settling, glitch and ramp testbenches at the
+default trtol with at most 20 ps (settling and glitch) or 100 ps steps. `make convergence` reruns
+every dynamic testbench at every corner with the control tightened, the sine records to a trtol
+of 0.5 with at most 50 ps and the others to a trtol of 1. A spectral record counts as converged
+when the period means of the two runs differ by at most 0.02 LSB rms and 0.05 LSB in any sample
+and the clock-edge spread stays under 3 ps. Every other figure must move by less than a tenth of
+its margin to its limit.
+
+@CONVERGENCE@
+
+### 5.5 Start State
+
+Every converter testbench starts from the reset code. The operating point gets hints for each
+retiming cell's slave latch, switch gates and data, and the nodes M and MB of each master latch
+are set with .ic, without uic. The master holds on its keeper alone while CK is high at time zero,
+and with hints alone the operating point left it at its metastable midpoint, from which some
+slaves follow under mismatch (Dalsteer Design Failures, section 12). The sine records fail when
+their log shows a transient operating point or an .ic on a node that does not exist, since either
+loses the start state without an error. Each prints start_current_pct, the full-scale current 1 ns
+after time zero against its mean over the last lead-in period, which rows hold within 0.1 % at
+every corner. A single B0 cell left off would move it by 0.4 %.
 
 ## 6. Static Linearity
 
@@ -258,12 +359,12 @@ The figures below come from the CI run of commit 0cd214a.
 
 ![INL and DNL of the 40 mismatch samples](linearity.png)
 
-Figure 2. INL and DNL against code of the 40 mismatch samples at the slow corner, from the group
+Figure 3. INL and DNL against code of the 40 mismatch samples at the slow corner, from the group
 currents of the extracted array through the model's static transfer, CI run of commit 0cd214a.
 
 ## 7. Step Response
 
-Figure 3 shows the full-scale step from code 0 to 255 against time from the retiming edge. Its
+Figure 4 shows the full-scale step from code 0 to 255 against time from the retiming edge. Its
 right half shows the distance from the final level, with the 0.5 LSB band. The disturbance about
 2.7 ns after the edge follows the rising CLK edge, where the closing slave latches inject clock
 charge towards the switch gates (Dalsteer Design Failures, section 5, Slave clock injection reached
@@ -271,31 +372,31 @@ the outputs). It stays inside the band at every corner.
 
 ![Full-scale step at the three corners](fullscale_step.png)
 
-Figure 3. Full-scale step, code 0 to 255, at the three corners, extracted array, CI run of commit
-0cd214a. Only the rising step is drawn. The falling step settled within 1 ps of it.
+Figure 4. Full-scale step, code 0 to 255, at the three corners, extracted array, CI control's
+runs of `make convergence` on commit c184e89. Only the rising step is drawn. The falling step settled within 1 ps of it.
 
-Figure 4 shows the midscale transition from code 127 to 128, in LSB taken from the 64 to 72 step
+Figure 5 shows the midscale transition from code 127 to 128, in LSB taken from the 64 to 72 step
 of the same run. The glitch row compares the area of this transition's deviation from a fitted
 single-pole step with that of the 64 to 72 step. The shaded window from 1.0 to 2.5 ns after the
 edge is where the row midscale_tail takes its largest deviation.
 
 ![Midscale transition at the three corners](midscale_step.png)
 
-Figure 4. Midscale transition, code 127 to 128, at the three corners, extracted array, CI run of
-commit 0cd214a.
+Figure 5. Midscale transition, code 127 to 128, at the three corners, extracted array, CI
+control's runs of `make convergence` on commit c184e89.
 
 ## 8. Power
 
 The power row is the mean current of the VDD pin during the 128 samples of the sine, times VDD. It
 includes the current drawn through the 50 ohm loads, which are tied to VDD, and excludes the
-testbench buffers, which run from their own supply. The CI run of commit 0cd214a read the figures
-below.
+testbench buffers, which run from their own supply. The CI control's runs of `make convergence`
+on commit c184e89 read the figures below.
 
 | Corner | Power (mW) | Limit (mW) |
 |--------|------------|------------|
 | tt     | 4.64       | at most 11 |
 | slow   | 4.06       | none       |
-| fast   | 5.38       | none       |
+| fast   | 5.37       | none       |
 
 The loads and array carry 2 mA in all, about 3.6 mW at 1.8 V. The rest is taken by the bias, the
 34 retiming cells with their drivers, the clock driver and the logic.
@@ -307,7 +408,7 @@ only drawn block. The other blocks have no layout yet.
 
 ![Drawn current-source array](array.png)
 
-Figure 5. The drawn current-source array, 263 units with their cascodes and 97 dummies in a ring,
+Figure 6. The drawn current-source array, 263 units with their cascodes and 97 dummies in a ring,
 23,624 um2. The picture was drawn by `make layout-png` at commit dfa3291. The drawing script
 has changed since only in a comment, so it shows the array of commit 0cd214a.
 
@@ -393,7 +494,7 @@ in the logic. Without a parameter file the model has ideal cells (7.84375 uA per
 conductance, capacitance or timing) and the bench's loads. The function load(path) reads one
 corner's set, puts both outputs at rest and returns 1. It returns 0 and changes nothing when the
 file cannot be read or is short, long or garbled. A parameter file holds numbers in SI units and
-may carry blank lines and comment lines starting with #. Its first line gives VDD, load
+may carry blank lines and comment lines starting with . Its first line gives VDD, load
 resistance, load capacitance and V_ref, and each of the next 34 lines one cell (T1 to T31, B0,
 B1, B2) as current, conductance, steered-side capacitance, other-side capacitance, arrival delay,
 departure delay, rise time, fall time, gaining-side charge and losing-side charge.
@@ -470,19 +571,10 @@ static transfer for each mismatch sample.
 
 `make sweep` runs the model from the committed sets at 16 coherent tones from 2.3 to 96.1 MHz
 (256-point records at odd bins 3 to 123) at each corner, writes SFDR, SNDR and excess_sfdr_db to
-build/sweep/sweep.tsv and draws Figure 6. With RUN set to a sign-off run folder, the transistor
-sines of that run at fs x 11/128 and 29/64 are drawn as squares and named by RUN_LABEL, and a
-figure that the run does not hold is listed under the plot and not drawn.
-
-SFDR stays between 61.7 and 62.4 dB about the ideal codes' 62.1 dB, and SNDR between 49.75 and
-50.25 dB. The circuit-added spur is largest in mid-band, where excess_sfdr_db falls to 63.4 dB
-at 52 MHz at the fast corner, and it rises above 80 dB towards DC and Nyquist.
-
-![Model figures against the output frequency](dynamic_sweep.png)
-
-Figure 6. Model SFDR, SNDR and excess_sfdr_db against the output frequency at the three
-corners, from the committed parameter sets, with the ideal codes' figures dashed. No transistor
-run was drawn.
+build/sweep/sweep.tsv and draws Figure 2 (section 5.3). With RUN set to a run folder whose spec
+folder holds the sine and sine_nyquist testbenches, the transistor records of that run at
+fs x 11/128 and 29/64 are drawn as squares and named by RUN_LABEL, and a figure that the run does
+not hold is listed under the plot and not drawn.
 
 ## 11. Not Run
 
@@ -491,11 +583,15 @@ The following checks were not run for the figures in this datasheet.
 - Layout of the bias, switch pairs, latches, clock driver and logic. They are simulated as
   schematics with estimated wire loads. The array's extraction holds capacitance only. The
   logic's routed layout from the stock flow is not put back into the converter's testbenches.
-- Mismatch in any transient. Mismatch enters only the linearity yield, at the slow corner.
+- Mismatch in any transient. Mismatch enters only the linearity yield, at the slow corner. The
+  near-Nyquist record over three mismatch samples at the slow corner and the 128-point record over
+  five are planned and stand open in the pending list.
+- The crossings since the start state gained its .ic lines. `make crossings` last ran on commit
+  19331a2 (section 4.3).
 - The ramp at the slow and fast corners, and the linearity yield at tt and fast. The specification
   asks for them at one corner each.
-- Any update rate other than 200 MS/s and any tone other than fs x 11/128 on transistors. The tone
-  at fs x 101/256 ran on the model only.
+- Any update rate other than 200 MS/s, and any tone on transistors other than fs x 11/128,
+  29/64 and 101/256.
 - The model with mismatch in its timing, and the model at the crossings.
 - The sine, ramp and linearity testbenches at the crossings.
 - DRC density and antenna rules on the array. The sign-off tool runs neither on this cell.
@@ -506,6 +602,8 @@ The following checks were not run for the figures in this datasheet.
 No block has a feedback amplifier or a self-biased loop, so the specification's stability and
 start-up rows do not apply.
 
-The plots in this datasheet are generated files, committed with their generator doc/plots.tcl,
-and redrawn with `make plots RUN=build/signoff/dalsteer RUN_LABEL="CI run of ..."` from a sign-off
-run folder. The array's picture is redrawn with `make layout-png`.
+The plots in this datasheet are generated files, committed with their generators doc/plots.tcl
+and model/sweep.tcl. They are redrawn with `make plots RUN=build/signoff/dalsteer RUN_LABEL="CI
+run of ..."` from a sign-off run folder and with `make sweep`. Figures 1, 4 and 5 were drawn
+from the convergence run's folder with `tclsh doc/plots.tcl FOLDER -only
+sine_spectrum,fullscale_step,midscale_step`, since that run holds no linearity samples. The array's picture is redrawn with `make layout-png`.
