@@ -278,15 +278,18 @@ and stands open in the pending list.
 
 Figure 2 shows the model from the committed parameter sets (section 10.1) at 16 coherent tones
 between DC and Nyquist, in 256-point records at fs x k/256 for odd k from 3 to 123, produced by
-`make sweep`. The transistor records at fs x 11/128 and fs x 29/64 of section 5.1 and 5.2 are
-drawn on the same axes. SFDR stays within 0.4 dB of the ideal codes' 62.1 dB at every tone and
-corner, SNDR falls from 50.2 to 49.8 dB towards Nyquist, and the circuit-added spur is largest
-mid-band, 63.4 dB below the tone at 52 MHz at the fast corner.
+`make sweep`. The transistor records at fs x 11/128 and fs x 29/64 of sections 5.1 and 5.2 are
+drawn on the same axes. They hold 128 and 64 points, whose ideal codes read 59.1 and 55.3 dB
+SFDR, so their SFDR sits below the 256-point records' for that reason alone. The model's SFDR
+stays between 61.7 and 62.4 dB about the ideal codes' 62.1 dB at every tone and corner, SNDR falls
+from 50.2 to 49.8 dB towards Nyquist, and the circuit-added spur is largest mid-band, 63.4 dB
+below the tone at 52 MHz at the fast corner.
 
 ![Model SFDR, SNDR and circuit-added spur against output frequency](dynamic_sweep.png)
 
 Figure 2. Model at 16 tones and three corners, `make sweep` from the committed parameter sets,
-with the transistor records of the CI control's runs of `make convergence` on commit c184e89.
+with the transistor records (squares) of the CI control's runs of `make convergence` on commit
+c184e89.
 
 `make nyquist-transistors` runs the transistor sine at fs x 101/256 (39.5 MHz, 256 points) at
 the three corners, outside CI, with the model from the same run's block runs beside it. Its
