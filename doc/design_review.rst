@@ -255,6 +255,16 @@ that it is still open.
      - Rows nyquist_sndr and model_nyquist_agreement, scratch run of the
        landed control at slow (43.78 dB, 42.5 ps) against the bench
        (49.85 dB, 2.3 ps) in the design failures, item 11
+   * - Model too slow and simulator-bound
+     - The model stepped 34 cells and both outputs every 10 ps, ran tens of
+       times faster than the transistors, called $max, which Verilator
+       refuses, and had no parameter file without a transistor run.
+     - Medium
+     - Closed form between the ramps' break points, exact period means,
+       plain IEEE 1800, and committed parameter sets of tt, slow and fast
+       with their generator.
+     - Model tests in Icarus and Verilator (closed form against fine steps,
+       known answers), make model-parameters, make model-speed
    * - Time step never tested
      - Every dynamic figure rested on a transient whose step control was
        never tightened.
