@@ -23,37 +23,51 @@ estimated wire loads.
 
 ### 1.1 Converter
 
-The figures below were printed by one CI run of commit 0cd214a on a fresh clone, on this project's
-eight-core machine (`signoff run signoff/dalsteer.toml`), which ended SIGNOFF PASS. The transistor
-figures come from benches with the extracted array and the other blocks as schematics, and the
-model's from the model run in the same sine bench with the parameters of that corner's block runs.
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast
-(ff, 1.98 V, 125 C, low ones). The datasheet (doc/datasheet.md) holds every row with its plots.
+The transistor and model figures below were printed by the CI control's runs of `make
+convergence` on commit c184e89, which ran the converter's benches through `signoff sim` at the
+three corners on this project's eight-core machine. The logic and flow figures come from the CI
+run of commit 0cd214a (`signoff run signoff/dalsteer.toml`, SIGNOFF PASS), whose logic is unchanged
+since. The transistor figures come from benches with the extracted array and the other blocks as
+schematics, and the model's from the model run in the same sine bench with the parameters of that
+corner's block runs. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and
+capacitors) and fast (ff, 1.98 V, 125 C, low ones). The datasheet (doc/datasheet.md) holds every
+row with its plots.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| SFDR at fs x 11/128 (dB) | 58.99 | 58.56 | 58.96 | at least 50 |
-| SNDR at fs x 11/128 (dB) | 50.07 | 49.13 | 49.99 | none |
-| Circuit-added spurs, excess_sfdr_db (dB) | 68.9 | 68.7 | 67.1 | none yet |
-| Total power at 200 MS/s (mW) | 4.64 | 4.06 | 5.38 | at most 11, at tt |
-| Midscale glitch ratio | 0.377 | 0.315 | 0.403 | at most 2 |
+| SFDR at fs x 11/128 (dB) | 58.96 | 59.02 | 58.87 | at least 50 |
+| SNDR at fs x 11/128 (dB) | 50.08 | 50.15 | 50.02 | none |
+| Circuit-added error at fs x 11/128, circuit_error_lsb (LSB rms) | 0.056 | 0.048 | 0.064 | none |
+| Circuit-added spurs, excess_sfdr_db (dB) | 68.22 | 69.82 | 67.55 | none |
+| SNDR at fs x 29/64, 64 points (dB) | 49.79 | 49.85 | 49.65 | at least 48 (project's row) |
+| Circuit-added error at fs x 29/64 (LSB rms) | 0.096 | 0.086 | 0.112 | none |
+| Clock-edge spread over the 29/64 record (ps) | 1.75 | 2.33 | 1.67 | under 3 (convergence rule) |
+| Start current at 1 ns against the lead-in's end, both records (%) | -0.002, -0.008 | -0.005, -0.008 | -0.001, -0.008 | within 0.1 (project's rows) |
+| Total power at 200 MS/s (mW) | 4.64 | 4.06 | 5.37 | at most 11, at tt |
+| Midscale glitch ratio | 0.376 | 0.314 | 0.402 | at most 2 |
 | Midscale tail, 1.0 to 2.5 ns after the edge (LSB) | 0.038 | 0.043 | 0.040 | at most 0.1 (project's row) |
 | Full-scale settling (ns) | 0.81 | 1.10 | 0.75 | at most 2.5 |
-| Lowest common source of T16 while settling (V) | 0.95 | 0.75 | 1.16 | at least 0.5 (plan) |
-| Full-scale error, worse side (%) | 0.014 | 0.001 | 0.051 | at most 5 |
+| Full-scale error, worse side (%) | 0.013 | 0.005 | 0.048 | at most 5 |
 | Ramp, smallest step (LSB) | 0.999 | | | at least 0, at tt |
 | Ramp, worst DNL (LSB) | 0.001 | | | at most 0.5, at tt |
 | Model SFDR at fs x 11/128 (dB) | 59.19 | 59.15 | 59.24 | none |
-| Model agreement on SFDR (dB) | 0.20 | 0.59 | 0.29 | at most 3 |
-| Model excess_sfdr_db (dB) | 68.56 | 69.10 | 68.17 | none |
-| Model agreement on excess_sfdr_db (dB) | 0.34 | 0.44 | 1.12 | at most 3 (project's row) |
+| Model agreement on SFDR (dB) | 0.23 | 0.13 | 0.38 | at most 3 |
+| Model agreement on excess_sfdr_db (dB) | 0.34 | 0.72 | 0.61 | at most 3 (project's row) |
+| Model agreement on SNDR at fs x 29/64 (dB) | 0.16 | 0.26 | 0.01 | at most 1 (project's row) |
 | Model SNDR at fs x 101/256, 256 points (dB) | 49.79 | 49.77 | 49.80 | at least 47 (stretch) |
 | Model SFDR at fs x 101/256, 256 points (dB) | 61.78 | 61.77 | 61.75 | at least 50 (stretch) |
+| Transistor SNDR at fs x 101/256, outside CI (dB) | 49.82 | 49.95 | 49.78 | none |
 | Logic bench, failed checks | 0 | | | at most 0 |
 | Logic reset test, unknown outputs | 0 | | | at most 0 |
 | Routed logic, violations | 0 | | | at most 0 |
 | Routed logic, setup and hold slack at ss_n40C_1v60 (ns) | 0.285, 0.454 | | | at least 0 |
 | Routed logic, setup and hold slack at ff_n40C_1v95 (ns) | 1.443, 0.256 | | | at least 0 |
+
+The transistor sine at fs x 101/256 ran outside CI (`make nyquist-transistors`'s configuration on
+commit caf7b33). The sine records run at a trtol of 1. At ngspice's default trtol the slow record
+at fs x 29/64 read 43.78 dB SNDR with a 42.5 ps spread of the retiming clock's edge, an error of
+the simulation and not of the circuit (Dalsteer Design Failures, section 11), and `make convergence` shows
+that tightening the control further leaves every record unchanged.
 
 The ramp has no mismatch, so its DNL says only that the array, switches and timing add no
 systematic error. An ideal 8-bit record of the same sine reads 59.1 dB SFDR, so the sfdr row sits
@@ -64,7 +78,11 @@ is printed and gates nothing, and the model is held to it within 3 dB by a row o
 The model (model/dalsteer_model.sv) retimes the 34 cells on the falling CLK edge and moves each
 cell's current between the outputs as a ramp with its measured delay, transition time and coupled
 charge. Its cells carry their output conductance and capacitance, and the two output nodes, 50 ohm
-to VDD with 2.06 pF, are integrated in 10 ps steps. The sine bench takes the cell parameters from
+to VDD with 2.06 pF, are advanced in closed form from break point to break point, so its period
+means are exact. It is plain IEEE 1800 and runs in Icarus and Verilator. Parameter sets of tt,
+slow and fast are committed in model/ with their generator (`make model-parameters`), and
+`make model-speed` measured 2.3 to 2.6 us of simulated time per CPU second in Icarus and 440 to
+1000 us/s in Verilator on a 10 us sine. The sine bench takes the cell parameters from
 an operating point, an AC run and a transient of the blocks at its own corner, run beside the
 transistor sine, so the agreement compares two results of one run. The logic rows are judged at
 tt only: the logic bench and its reset test simulate the mapped netlist with the kit's functional
@@ -129,11 +147,18 @@ The same run caught every planted fault, each a patch applied to a copy.
 
 ### 1.6 Open Items
 
-Nothing is pending. `signoff/pending` holds no row, and both configurations ended SIGNOFF PASS.
+Every row of the specification is built and met. `signoff/pending` holds the plan's rows on the
+trustworthy sine records that are not built yet: the near-Nyquist record over three mismatch
+samples at the slow corner (nyquist_mismatch_sndr, nyquist_mismatch_error), the model held to the
+transistors' circuit-added error at fs x 29/64 (model_error_agreement, where the model reads
+about a quarter of the transistors' 0.086 to 0.112 LSB), and `make mismatch-sine`.
 
 ### 1.7 Run Time
 
-That CI run took 1,117 s in all. CI prints each phase and each check.
+CI prints each phase and each check. The CI run of commit 0cd214a took 1,117 s in all, with the
+phases below. The sine records now run at a trtol of 1, about 1.7 times the time points, and the
+near-Nyquist record adds three runs of half that length, so the converter's rows take longer by
+about the slow sine's added time.
 
 | Phase | Time (s) |
 |---|---|
@@ -143,7 +168,7 @@ That CI run took 1,117 s in all. CI prints each phase and each check.
 | Array's configuration, beside the converter's | 26 |
 
 The slow sine is the longest bench, and the model's block runs and model runs go beside it. The
-tests take about 90 s, most of it the model's three spectrum runs in Icarus. A whole-converter
+tests took 54 s on a fresh clone, with the model's Verilator build. A whole-converter
 transient has about 3,000 MOSFETs. In the first circuit's CI run (commit c5e1180) it took 5.5 s of
 CPU per clock period at tt on one thread with KLU.
 
