@@ -91,7 +91,7 @@ derate.
 
 ### 1.2 Static Linearity
 
-The same run measured the linearity yield at the slow corner in 40 fixed-seed mismatch samples of
+The CI run of commit 0cd214a measured the linearity yield at the slow corner in 40 fixed-seed mismatch samples of
 the extracted array. Each sample takes the 34 group currents from one operating point of bias,
 array and switch pairs and reads INL and DNL from the model's static transfer over the 256 codes,
 against the end-point line.
@@ -105,7 +105,7 @@ against the end-point line.
 
 ### 1.3 Drawn Array
 
-The array's own configuration (`signoff run signoff/dalsteer_array.toml`, same CI run) passes
+The array's own configuration (`signoff run signoff/dalsteer_array.toml`, CI run of commit 0cd214a) passes
 Magic's and KLayout's DRC and LVS (720 devices), and its bench on the extracted array alone
 compares every group's current with its units times one eighth of the reference group's.
 
@@ -136,7 +136,7 @@ capacitors.
 
 ### 1.5 Planted Faults
 
-The same run caught every planted fault, each a patch applied to a copy.
+The CI run of commit 0cd214a caught every planted fault, each a patch applied to a copy.
 
 | Fault | Slip | Row | Reading |
 |---|---|---|---|
