@@ -81,8 +81,9 @@ charge. Its cells carry their output conductance and capacitance, and the two ou
 to VDD with 2.06 pF, are advanced in closed form from break point to break point, so its period
 means are exact. It is plain IEEE 1800 and runs in Icarus and Verilator. Parameter sets of tt,
 slow and fast are committed in model/ with their generator (`make model-parameters`), and
-`make model-speed` measured 2.3 to 2.6 us of simulated time per CPU second in Icarus and 440 to
-1000 us/s in Verilator on a 10 us sine. The sine bench takes the cell parameters from
+`make model-speed` measured 1.47 us of simulated time per CPU second in Icarus (2,627 times the
+transistor sine at tt) and 436 us/s in Verilator on a 10 us sine, with five simulations sharing
+the machine. The sine bench takes the cell parameters from
 an operating point, an AC run and a transient of the blocks at its own corner, run beside the
 transistor sine, so the agreement compares two results of one run. The logic rows are judged at
 tt only: the logic bench and its reset test simulate the mapped netlist with the kit's functional

@@ -538,18 +538,21 @@ transistor waveform (section 5), and model::waveform writes the same run as a wa
 run in Icarus, or in Verilator when model::simulator is verilator.
 
 `make model-speed` runs the model on a 10 us sine (2,000 samples at fs x 173/2000) at tt from the
-committed set and prints the simulated time per CPU second. The table gives one run on this
-project's eight-core machine while other simulations shared it.
+committed set and prints the simulated time per CPU second, and its ratio to the transistor sine
+of a run folder (SPEED_RUN, by default build/signoff/dalsteer), from the analysis time that
+ngspice logs. The table gives one run on commit a1490a0, with SPEED_RUN set to the folder of
+`make sine` started on commit c416c07, on this project's eight-core machine while five other
+simulations shared it. The transistor sine there simulated 0.675 us in 1,205 s of CPU, or
+0.00056 us/s.
 
-| Simulator   | Output ports refreshed          | Simulated time per CPU second |
-|-------------|---------------------------------|-------------------------------|
-| Icarus 13   | At the retiming edges (STEP = 0) | 2.6 us/s                     |
-| Icarus 13   | Every 10 ps (default STEP)      | 1.2 us/s                      |
-| Verilator 5 | At the retiming edges           | 710 us/s                      |
+| Simulator   | Output ports refreshed           | Simulated time per CPU second | Against the transistors |
+|-------------|----------------------------------|-------------------------------|-------------------------|
+| Icarus 13   | At the retiming edges (STEP = 0) | 1.47 us/s                     | 2,627 times             |
+| Icarus 13   | Every 10 ps (default STEP)       | 0.80 us/s                     | 1,422 times             |
+| Verilator 5 | At the retiming edges            | 436 us/s                      | 778,878 times           |
 
-The Verilator build takes about 30 s. The target also prints the ratio to the transistors, from
-the ngspice CPU time of the tt sine in a sign-off run folder (SPEED_RUN, by default
-build/signoff/dalsteer), and fails when that folder holds none, as it did for this datasheet.
+On a quieter machine an earlier run read 2.6, 1.2 and 710 us/s. The Verilator build takes about
+30 s, outside the figures.
 
 ### 10.3 Verification
 
