@@ -102,15 +102,10 @@ lappend lines "* time step: trtol of $tolerance, at most $largest_step" \
     "wrdata wave.txt vd clk tap" \
     ".endc" \
     ".end"
-set decks [dict create sine [join $lines \n]]
-if {[catch {
-    dict set decks operating_point [cellruns::operating_point $env(SIGNOFF_HEADER) \
-        $env(SIGNOFF_NETLIST) "cell currents -- operating point of bias, array and switch pairs"]
-    dict set decks impedance [cellruns::impedance $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-    dict set decks edges [cellruns::edges $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit]
-} message]} {
-    fail $message
+if {[catch {cellruns::decks $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit} blocks]} {
+    fail $blocks
 }
+set decks [dict merge [dict create sine [join $lines \n]] $blocks]
 
 # -----------------------------------------------------------------------------
 # Runs
@@ -183,10 +178,7 @@ foreach name {operating_point impedance edges} {
     finish $name
 }
 if {[catch {
-    lassign [model::operating_point operating_point.log] currents
-    set impedance [cell::impedance impedance.txt $cellruns::measured]
-    set edges [cell::edges edges.txt $cellruns::measured]
-    set parameters [cellruns::parameters $currents $impedance $edges $vdd]
+    set parameters [cellruns::measure $folder $vdd]
     set model [model_figures $parameters $codes $points $cycles model]
     if {$stretch} {
         set model_101 [model_figures $parameters $codes_101 256 101 model_101]
