@@ -8,22 +8,12 @@
 source [file join [file dirname [info script]] .. tools convergence.tcl]
 
 proc nyquist_table {arguments} {
-    set options [dict create -run "" -out "" -bench "" -corners ""]
-    set folder ""
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments argument]
-        if {[string match -* $argument]} {
-            if {![dict exists $options $argument] || [llength $arguments] == 0} {
-                error "unknown option or missing value: $argument"
-            }
-            set arguments [lassign $arguments value]
-            dict set options $argument $value
-        } elseif {$folder eq ""} {
-            set folder $argument
-        } else {
-            error "more than one run folder given"
-        }
+    lassign [convergence::arguments $arguments \
+        [dict create -run "" -out "" -bench "" -corners ""]] options folders
+    if {[llength $folders] > 1} {
+        error "more than one run folder given"
     }
+    set folder [lindex $folders 0]
     dict for {name value} $options {
         if {$value eq ""} {
             error "option $name is required"

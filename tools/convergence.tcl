@@ -405,11 +405,9 @@ proc convergence::table {rows run scope} {
 # Command line
 # -----------------------------------------------------------------------------
 
-proc convergence::main {arguments} {
-    variable benches
-
-    set options [dict create -run "" -out "" -corners tt,slow,fast -benches [join [dict keys $benches] ,]]
-    set outs {}
+# Options against a dict of defaults, and the other arguments in order
+proc convergence::arguments {arguments options} {
+    set others {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments argument]
         if {[string match -* $argument]} {
@@ -419,9 +417,17 @@ proc convergence::main {arguments} {
             set arguments [lassign $arguments value]
             dict set options $argument $value
         } else {
-            lappend outs $argument
+            lappend others $argument
         }
     }
+    return [list $options $others]
+}
+
+proc convergence::main {arguments} {
+    variable benches
+
+    lassign [arguments $arguments [dict create -run "" -out "" -corners tt,slow,fast \
+        -benches [join [dict keys $benches] ,]]] options outs
     foreach name {-run -out} {
         if {[dict get $options $name] eq ""} {
             error "option $name is required"
