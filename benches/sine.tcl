@@ -2,7 +2,7 @@
 # sine.tcl -- transistor and model sine with the model's block runs
 # =============================================================================
 #
-# Usage: tclsh benches/sine.tcl ?-points N? ?-cycles K? ?-control ci|tight?
+# Usage: tclsh benches/sine.tcl ?-points N? ?-cycles K? ?-trtol T? ?-step S?
 # (from the project root, under signoff, which sets SIGNOFF_DIR,
 # SIGNOFF_HEADER and SIGNOFF_NETLIST)
 
@@ -27,10 +27,10 @@ set root   [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 set vdd    $env(SIGNOFF_VDD)
 
-set options [dict create -points 128 -cycles 11 -control ci]
+set options [dict create -points 128 -cycles 11 -trtol 1 -step 100p]
 foreach {name value} $argv {
     if {![dict exists $options $name] || $value eq ""} {
-        fail "usage: tclsh benches/sine.tcl ?-points N? ?-cycles K? ?-control ci|tight?"
+        fail "usage: tclsh benches/sine.tcl ?-points N? ?-cycles K? ?-trtol T? ?-step S?"
     }
     dict set options $name $value
 }
@@ -44,11 +44,12 @@ if {![string is integer -strict $points] || ![string is integer -strict $cycles]
 # Time-step control. At the default trtol the clock driver's edges were
 # placed in 37 to 90 ps steps and the retiming clock wandered by 42 ps at the
 # slow corner, which read as a sampling error growing with the input
-# frequency. The tight control serves the convergence run.
-switch -- [dict get $options -control] {
-    ci      { set tolerance 1.0 ; set largest_step 100p }
-    tight   { set tolerance 0.5 ; set largest_step 50p }
-    default { fail "unknown control '[dict get $options -control]'" }
+# frequency. The convergence run tightens both figures.
+set tolerance [dict get $options -trtol]
+set largest_step [dict get $options -step]
+if {![string is double -strict $tolerance] || !($tolerance > 0.0 && $tolerance <= 7.0)
+        || ![regexp {^[0-9]+(\.[0-9]+)?p$} $largest_step]} {
+    fail "no time-step control in trtol '$tolerance' and step '$largest_step'"
 }
 
 set codes  [sequence::sine $points $cycles 0.3]

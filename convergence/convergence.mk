@@ -9,10 +9,18 @@ CONVERGENCE_JOBS    := 4
 CONVERGENCE_RAMP_JOBS := 1
 CONVERGENCE_OUT     := build/convergence
 CONVERGENCE_TABLE   := doc/convergence.rst
+CONVERGENCE_RAMP    := yes
 
+# CONVERGENCE_RAMP=no leaves the ramp out, for a rerun of some records alone.
+CONVERGENCE_COMMA   := ,
+CONVERGENCE_EMPTY   :=
+CONVERGENCE_SPACE   := $(CONVERGENCE_EMPTY) $(CONVERGENCE_EMPTY)
+CONVERGENCE_WITH_RAMP = $(filter yes,$(CONVERGENCE_RAMP))
+CONVERGENCE_LISTED  = $(strip $(CONVERGENCE_BENCHES) $(if $(CONVERGENCE_WITH_RAMP),ramp))
 CONVERGENCE_COMPARE = tclsh tools/convergence.tcl -run $(CONVERGENCE_OUT)/run.txt \
   -out $(CONVERGENCE_TABLE) -corners $(CONVERGENCE_CORNERS) \
-  $(CONVERGENCE_OUT)/corners/spec $(CONVERGENCE_OUT)/ramp/spec
+  -benches $(subst $(CONVERGENCE_SPACE),$(CONVERGENCE_COMMA),$(CONVERGENCE_LISTED)) \
+  $(CONVERGENCE_OUT)/corners/spec $(if $(CONVERGENCE_WITH_RAMP),$(CONVERGENCE_OUT)/ramp/spec)
 
 .PHONY: convergence convergence-table
 
@@ -26,14 +34,15 @@ convergence: logic layout
 	  > $(CONVERGENCE_OUT)/run.txt
 	tclsh gen/benches.tcl -control tight -out $(CONVERGENCE_OUT)/decks
 	status=0; \
-	signoff sim $(CONVERGENCE_CONFIG) ramp_tight ramp --corner tt --at segment=0,1,2,3 \
+	$(if $(CONVERGENCE_WITH_RAMP),signoff sim $(CONVERGENCE_CONFIG) ramp_tight ramp --corner tt \
+	  --at segment=0$(CONVERGENCE_COMMA)1$(CONVERGENCE_COMMA)2$(CONVERGENCE_COMMA)3 \
 	  -j $(CONVERGENCE_RAMP_JOBS) --out $(CONVERGENCE_OUT)/ramp > $(CONVERGENCE_OUT)/ramp.log 2>&1 & \
-	ramp=$$!; \
+	ramp=$$!;) \
 	signoff sim $(CONVERGENCE_CONFIG) $(foreach bench,$(CONVERGENCE_BENCHES),$(bench)_tight $(bench)) \
 	  --corner $(CONVERGENCE_CORNERS) -j $(CONVERGENCE_JOBS) --out $(CONVERGENCE_OUT)/corners \
 	  > $(CONVERGENCE_OUT)/corners.log 2>&1 || status=1; \
-	wait $$ramp || status=1; \
-	cat $(CONVERGENCE_OUT)/corners.log $(CONVERGENCE_OUT)/ramp.log; \
+	$(if $(CONVERGENCE_WITH_RAMP),wait $$ramp || status=1;) \
+	cat $(CONVERGENCE_OUT)/corners.log $(if $(CONVERGENCE_WITH_RAMP),$(CONVERGENCE_OUT)/ramp.log); \
 	$(CONVERGENCE_COMPARE) || status=1; \
 	exit $$status
 
