@@ -292,3 +292,25 @@ print start_current_pct, the full-scale current 1 ns after time zero
 against its mean over the last lead-in period. In the sine_nyquist runs at
 tt and slow of the working tree that became commit caf7b33, M and MB of every master sat at the rails in the operating point, and
 start_current_pct read -0.008 % at tt and -0.0075 % at slow.
+
+13. Near-Nyquist record not converged at the slow corner
+========================================================
+
+`make convergence` on commit c184e89 reran every dynamic bench at every corner
+with its time-step control tightened. 37 of its 38 rows converged. At the slow
+corner the 64-point record at fs x 29/64, run at a trtol of 1 with at most
+100 ps steps, moved by 0.0161 LSB rms and by 0.0697 LSB in one sample when the
+control was halved to a trtol of 0.5 and 50 ps, against the allowed 0.02 LSB
+rms and 0.05 LSB. Its SNDR moved from 49.85 to 49.90 dB and its clock-edge
+spread from 2.33 to 1.84 ps. The 128-point record at fs x 11/128 moved by at
+most 0.0069 LSB rms and 0.0218 LSB at any corner.
+
+Cause. The near-Nyquist record has about five times the signal's slope of
+the 11/128 record, so an error in the sampling instant moves its samples
+about five times as much. The clock-edge spread, which fell by 0.5 ps under
+the tightened control, is the likely part of it. This was not traced further.
+
+Fix. The near-Nyquist record runs in CI at a trtol of 0.5 with at most 50 ps
+steps, and `make convergence CONVERGENCE_RAMP=no CONVERGENCE_BENCHES=sine_nyquist`
+compares it with a trtol of 0.25 and 25 ps at every corner.
+@NYQUIST_CONVERGENCE@
