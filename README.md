@@ -121,15 +121,15 @@ compares every group's current with its units times one eighth of the reference 
 ### 1.4 Crossings
 
 `make crossings` ran the fullscale, settle and glitch benches once, outside CI, at four corners
-that the specification's ranges allow, on commit 19331a2 with the extracted array. Every row
+that the specification's ranges allow, on commit 7ccd66b with the extracted array. Every row
 held.
 
 | Corner | Full-scale error (%) | Settling (ns) | Glitch ratio | Tail (LSB) |
 |---|---|---|---|---|
-| ff, 1.62 V, 125 C | 0.019 | 1.14 | 0.335 | 0.031 |
-| ss, 1.62 V, 125 C | 0.013 | 1.45 | 0.285 | 0.076 |
-| ss, 1.62 V, -40 C, low resistors and capacitors | 0.001 | 1.10 | 0.315 | 0.043 |
-| ff, 1.98 V, 125 C, high resistors and capacitors | 0.051 | 0.75 | 0.403 | 0.040 |
+| ff, 1.62 V, 125 C | 0.018 | 1.14 | 0.335 | 0.031 |
+| ss, 1.62 V, 125 C | 0.009 | 1.45 | 0.284 | 0.076 |
+| ss, 1.62 V, -40 C, low resistors and capacitors | 0.005 | 1.10 | 0.314 | 0.043 |
+| ff, 1.98 V, 125 C, high resistors and capacitors | 0.048 | 0.75 | 0.403 | 0.040 |
 
 The slowest settling is at ss, 1.62 V and 125 C, not at the slow corner. The passive corners read
 almost as the slow and fast ones, because the only kit passives are the bias decoupling

@@ -116,7 +116,8 @@ the input paths at ss_n40C_1v60, so the testbenches' later code edge also meets 
 
 The table holds every row of the specification and the project's own rows. The transistor and
 model figures were printed by the CI control's runs of `make convergence` on commit c184e89, which
-ran the converter's testbenches through `signoff sim` at the three corners. That is not a
+ran the converter's testbenches through `signoff sim` at the three corners, and those of the
+near-Nyquist record by its rerun at its tightened CI control on commit e650a5d (section 5.4). That is not a
 sign-off, and the CI run of the same testbenches prints the verdict. The linearity, logic and flow
 figures come from the CI run of commit 0cd214a (`signoff run signoff/dalsteer.toml`, SIGNOFF PASS),
 whose circuits, array and logic are unchanged since. Every converter testbench simulates the
@@ -136,12 +137,12 @@ extracted array. A dash marks a corner at which the row is not judged.
 | fullscale               | Full-scale error of the worse side, before trim (%)                 | at most 5      | 0.013  | 0.005  | 0.048  | Transistors, extracted array                 |
 | power                   | Total power during the sine, 200 MS/s (mW)                          | at most 11     | 4.64   | -      | -      | Transistors, extracted array                 |
 | midscale_tail           | Deviation of the 127 to 128 step 1.0 to 2.5 ns after the edge (LSB) | at most 0.1    | 0.038  | 0.043  | 0.040  | Transistors, extracted array (project's row) |
-| nyquist_sndr            | SNDR at fs x 29/64, 64 points (dB)                                  | at least 48    | 49.79  | 49.85  | 49.65  | Transistors, extracted array (project's row) |
+| nyquist_sndr            | SNDR at fs x 29/64, 64 points (dB)                                  | at least 48    | 49.80  | 49.90  | 49.63  | Transistors, extracted array (project's row) |
 | start_current           | Full-scale current at 1 ns against the lead-in's end, 11/128 (%)    | within 0.1     | -0.002 | -0.005 | -0.001 | Transistors, extracted array (project's row) |
 | start_current_nyquist   | Full-scale current at 1 ns against the lead-in's end, 29/64 (%)     | within 0.1     | -0.008 | -0.008 | -0.008 | Transistors, extracted array (project's row) |
 | model_agreement         | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3      | 0.23   | 0.13   | 0.38   | Model and transistors, extracted array       |
 | model_excess_agreement  | Model excess_sfdr_db against the transistors' at fs x 11/128 (dB)   | at most 3      | 0.34   | 0.72   | 0.61   | Model and transistors (project's row)        |
-| model_nyquist_agreement | Model SNDR against transistor SNDR at fs x 29/64 (dB)               | at most 1      | 0.16   | 0.26   | 0.01   | Model and transistors (project's row)        |
+| model_nyquist_agreement | Model SNDR against transistor SNDR at fs x 29/64 (dB)               | at most 1      | 0.17   | 0.31   | 0.03   | Model and transistors (project's row)        |
 | model_sndr_nyquist      | Model SNDR at fs x 101/256, 256 points (dB), stretch                | at least 47    | 49.79  | 49.77  | 49.80  | Model                                        |
 | model_sfdr_nyquist      | Model SFDR at fs x 101/256, 256 points (dB), stretch                | at least 50    | 61.78  | 61.77  | 61.75  | Model                                        |
 | logic_bench             | Failed checks of the self-checking testbench                        | at most 0      | 0      | -      | -      | Mapped logic (kit's functional models) and model, Icarus |
@@ -176,15 +177,15 @@ resistors.
 ### 4.3 Crossings
 
 The full-scale, settle and glitch testbenches also ran once, outside CI, at four corners that the
-specification's ranges allow (`make crossings` on commit 19331a2, with the extracted array). These
-corners are not part of sign-off. Every row held.
+specification's ranges allow (`make crossings` on commit 7ccd66b, with the extracted array and
+the retiming masters' start state). These corners are not part of sign-off. Every row held.
 
 | Corner                 | Process | VDD (V) | Temperature (C) | Resistors and capacitors | Full-scale error (%) | Settling (ns) | Glitch ratio | Tail (LSB) |
 |------------------------|---------|---------|-----------------|--------------------------|----------------------|---------------|--------------|------------|
-| fast_hot_low_supply    | ff      | 1.62    | 125             | typical                  | 0.019                | 1.14          | 0.335        | 0.031      |
-| slow_hot               | ss      | 1.62    | 125             | typical                  | 0.013                | 1.45          | 0.285        | 0.076      |
-| slow_cold_low_passives | ss      | 1.62    | -40             | low                      | 0.001                | 1.10          | 0.315        | 0.043      |
-| fast_hot_high_passives | ff      | 1.98    | 125             | high                     | 0.051                | 0.75          | 0.403        | 0.040      |
+| fast_hot_low_supply    | ff      | 1.62    | 125             | typical                  | 0.018                | 1.14          | 0.335        | 0.031      |
+| slow_hot               | ss      | 1.62    | 125             | typical                  | 0.009                | 1.45          | 0.284        | 0.076      |
+| slow_cold_low_passives | ss      | 1.62    | -40             | low                      | 0.005                | 1.10          | 0.314        | 0.043      |
+| fast_hot_high_passives | ff      | 1.98    | 125             | high                     | 0.048                | 0.75          | 0.403        | 0.040      |
 
 The slowest settling is at ss, 1.62 V and 125 C, not at the slow corner. The passive corners read
 almost as the slow and fast ones, because the only kit passives in the converter are the bias
@@ -252,22 +253,23 @@ are drawn side by side within each bin.
 ### 5.2 Sine near Nyquist
 
 The testbench sine_nyquist runs in the same way with 64 codes at fs x 29/64 (90.6 MHz), after the
-same five lead-in periods. An ideal record of these codes reads 49.84 dB SNDR and 55.27 dB SFDR.
+same five lead-in periods, at a trtol of 0.5 with at most 50 ps steps (section 5.4). An ideal record of these codes reads 49.84 dB SNDR and 55.27 dB SFDR.
 The project holds its SNDR to at least 48 dB at every corner (row nyquist_sndr), and the model's
-SNDR to within 1 dB of it (row model_nyquist_agreement). The figures come from the same runs as
-section 5.1.
+SNDR to within 1 dB of it (row model_nyquist_agreement). The figures come from the CI control's
+runs of `make convergence CONVERGENCE_RAMP=no CONVERGENCE_BENCHES=sine_nyquist` on commit e650a5d,
+on transistors with the extracted array.
 
 | Figure                                         | tt     | slow   | fast   | Unit |
 |------------------------------------------------|--------|--------|--------|------|
-| SNDR (row nyquist_sndr)                        | 49.79  | 49.85  | 49.65  | dB   |
-| SFDR                                           | 55.15  | 55.16  | 55.18  | dB   |
-| circuit_error_lsb                              | 0.096  | 0.086  | 0.112  | LSB  |
-| excess_sfdr_db                                 | 69.20  | 67.95  | 67.61  | dB   |
-| Clock-edge spread                              | 1.75   | 2.33   | 1.67   | ps   |
+| SNDR (row nyquist_sndr)                        | 49.80  | 49.90  | 49.63  | dB   |
+| SFDR                                           | 55.18  | 55.20  | 55.17  | dB   |
+| circuit_error_lsb                              | 0.097  | 0.086  | 0.113  | LSB  |
+| excess_sfdr_db                                 | 68.95  | 68.20  | 67.47  | dB   |
+| Clock-edge spread                              | 1.64   | 1.84   | 1.56   | ps   |
 | start_current_pct                              | -0.008 | -0.008 | -0.008 | %    |
 | Model SNDR                                     | 49.63  | 49.59  | 49.66  | dB   |
-| Model circuit_error_lsb                        | 0.023  | 0.021  | 0.029  | LSB  |
-| SNDR agreement (row model_nyquist_agreement)   | 0.16   | 0.26   | 0.01   | dB   |
+| Model circuit_error_lsb                        | 0.024  | 0.021  | 0.029  | LSB  |
+| SNDR agreement (row model_nyquist_agreement)   | 0.17   | 0.31   | 0.03   | dB   |
 
 SNDR near Nyquist is set almost wholly by quantisation, so the agreement row says little about
 the circuit. The transistors add three to four times the model's error at this tone, and the
@@ -319,11 +321,12 @@ clock's delay wandered from period to period. At the slow corner the 29/64 recor
 (Dalsteer Design Failures, section 11). The error was the simulation's, not the circuit's, so no
 size changed.
 
-Every converter testbench states its control beside its tran line. The sine records run at a
-trtol of 1 and at most 100 ps, and the full-scale, settling, glitch and ramp testbenches at the
-default trtol with at most 20 ps (settling and glitch) or 100 ps steps. `make convergence` reruns
-every dynamic testbench at every corner with the control tightened, the sine records to a trtol
-of 0.5 with at most 50 ps and the others to a trtol of 1. A spectral record counts as converged
+Every converter testbench states its control beside its tran line. The 128-point sine runs at a
+trtol of 1 with at most 100 ps steps, the near-Nyquist record at a trtol of 0.5 with at most
+50 ps, and the full-scale, settling, glitch and ramp testbenches at the default trtol with at most
+20 ps (settling and glitch) or 100 ps steps. `make convergence` reruns every dynamic testbench at
+every corner with the control tightened, the sine records to half their trtol and step and the
+others to a trtol of 1. A spectral record counts as converged
 when the period means of the two runs differ by at most 0.02 LSB rms and 0.05 LSB in any sample
 and the clock-edge spread stays under 3 ps. Every other figure must move by less than a tenth of
 its margin to its limit.
@@ -592,8 +595,6 @@ The following checks were not run for the figures in this datasheet.
 - Mismatch in any transient. Mismatch enters only the linearity yield, at the slow corner. The
   near-Nyquist record over three mismatch samples at the slow corner and the 128-point record over
   five are planned and stand open in the pending list.
-- The crossings since the start state gained its .ic lines. `make crossings` last ran on commit
-  19331a2 (section 4.3).
 - The ramp at the slow and fast corners, and the linearity yield at tt and fast. The specification
   asks for them at one corner each.
 - Any update rate other than 200 MS/s, and any tone on transistors other than fs x 11/128,
