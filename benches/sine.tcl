@@ -112,17 +112,20 @@ set decks [dict merge [dict create sine [join $lines \n]] $blocks]
 # Runs
 # -----------------------------------------------------------------------------
 
-# The block runs go beside the transistor sine, which is the longest, and the
-# model runs as soon as they are done.
+# One ngspice at a time. The transistor sine holds about 2.1 GB and the edge
+# run 1.5 GB, and six sine benches starting their block runs beside their
+# sines ran a 23 GB machine out of memory.
 cd $folder
+proc start {name} {
+    if {[catch {open "|ngspice -b $name.sp >& $name.log" w} channel]} {
+        fail "cannot start ngspice on $name.sp: $channel"
+    }
+    dict set ::runs $name $channel
+}
 dict for {name text} $decks {
     set channel [open $name.sp w]
     puts $channel $text
     close $channel
-    if {[catch {open "|ngspice -b $name.sp >& $name.log" w} channel]} {
-        fail "cannot start ngspice on $name.sp: $channel"
-    }
-    dict set runs $name $channel
 }
 
 proc finish {name} {
@@ -175,7 +178,10 @@ proc model_figures {parameters codes points bin name} {
     return $figures
 }
 
+start sine
+set text [finish sine]
 foreach name {operating_point impedance edges} {
+    start $name
     finish $name
 }
 if {[catch {
@@ -189,7 +195,6 @@ if {[catch {
     fail "model: $message"
 }
 
-set text [finish sine]
 check_start $text sine.log
 set supply [measured $text supply_a sine.log]
 set start [expr {[measured $text start_p sine.log] + [measured $text start_n sine.log]}]

@@ -39,9 +39,9 @@ row with its plots.
 | SNDR at fs x 11/128 (dB) | 50.08 | 50.15 | 50.02 | none |
 | Circuit-added error at fs x 11/128, circuit_error_lsb (LSB rms) | 0.056 | 0.048 | 0.064 | none |
 | Circuit-added spurs, excess_sfdr_db (dB) | 68.22 | 69.82 | 67.55 | none |
-| SNDR at fs x 29/64, 64 points (dB) | 49.79 | 49.85 | 49.65 | at least 48 (project's row) |
-| Circuit-added error at fs x 29/64 (LSB rms) | 0.096 | 0.086 | 0.112 | none |
-| Clock-edge spread over the 29/64 record (ps) | 1.75 | 2.33 | 1.67 | under 3 (convergence rule) |
+| SNDR at fs x 29/64, 64 points (dB) | 49.80 | 49.90 | 49.63 | at least 48 (project's row) |
+| Circuit-added error at fs x 29/64 (LSB rms) | 0.097 | 0.086 | 0.113 | none |
+| Clock-edge spread over the 29/64 record (ps) | 1.64 | 1.84 | 1.56 | under 3 (convergence rule) |
 | Start current at 1 ns against the lead-in's end, both records (%) | -0.002, -0.008 | -0.005, -0.008 | -0.001, -0.008 | within 0.1 (project's rows) |
 | Total power at 200 MS/s (mW) | 4.64 | 4.06 | 5.37 | at most 11, at tt |
 | Midscale glitch ratio | 0.376 | 0.314 | 0.402 | at most 2 |
@@ -53,7 +53,7 @@ row with its plots.
 | Model SFDR at fs x 11/128 (dB) | 59.19 | 59.15 | 59.24 | none |
 | Model agreement on SFDR (dB) | 0.23 | 0.13 | 0.38 | at most 3 |
 | Model agreement on excess_sfdr_db (dB) | 0.34 | 0.72 | 0.61 | at most 3 (project's row) |
-| Model agreement on SNDR at fs x 29/64 (dB) | 0.16 | 0.26 | 0.01 | at most 1 (project's row) |
+| Model agreement on SNDR at fs x 29/64 (dB) | 0.17 | 0.31 | 0.03 | at most 1 (project's row) |
 | Model SNDR at fs x 101/256, 256 points (dB) | 49.79 | 49.77 | 49.80 | at least 47 (stretch) |
 | Model SFDR at fs x 101/256, 256 points (dB) | 61.78 | 61.77 | 61.75 | at least 50 (stretch) |
 | Transistor SNDR at fs x 101/256, outside CI (dB) | 49.82 | 49.95 | 49.78 | none |
@@ -63,11 +63,14 @@ row with its plots.
 | Routed logic, setup and hold slack at ss_n40C_1v60 (ns) | 0.285, 0.454 | | | at least 0 |
 | Routed logic, setup and hold slack at ff_n40C_1v95 (ns) | 1.443, 0.256 | | | at least 0 |
 
-The transistor sine at fs x 101/256 ran outside CI (`make nyquist-transistors`'s configuration on
-commit caf7b33). The sine records run at a trtol of 1. At ngspice's default trtol the slow record
-at fs x 29/64 read 43.78 dB SNDR with a 42.5 ps spread of the retiming clock's edge, an error of
-the simulation and not of the circuit (Dalsteer Design Failures, section 11), and `make convergence` shows
-that tightening the control further leaves every record unchanged.
+The near-Nyquist figures come from the CI control's runs of the convergence rerun of that record
+on commit e650a5d. The transistor sine at fs x 101/256 ran outside CI (`make nyquist-transistors`'s
+configuration on commit caf7b33). At ngspice's default trtol the slow record at fs x 29/64 read
+43.78 dB SNDR with a 42.5 ps spread of the retiming clock's edge, an error of the simulation and
+not of the circuit (Dalsteer Design Failures, section 11). The 128-point sine now runs at a trtol
+of 1 and the near-Nyquist record at 0.5 with at most 50 ps steps, and `make convergence` shows
+that halving either control leaves its record within 0.02 LSB rms and 0.05 LSB in every sample
+at every corner.
 
 The ramp has no mismatch, so its DNL says only that the array, switches and timing add no
 systematic error. An ideal 8-bit record of the same sine reads 59.1 dB SFDR, so the sfdr row sits
