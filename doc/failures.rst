@@ -314,3 +314,21 @@ Fix. The near-Nyquist record runs in CI at a trtol of 0.5 with at most 50 ps
 steps, and `make convergence CONVERGENCE_RAMP=no CONVERGENCE_BENCHES=sine_nyquist`
 compares it with a trtol of 0.25 and 25 ps at every corner.
 @NYQUIST_CONVERGENCE@
+
+14. Sine benches ran the machine out of memory
+==============================================
+
+The convergence rerun of the near-Nyquist record (`make convergence
+CONVERGENCE_RAMP=no CONVERGENCE_BENCHES=sine_nyquist CONVERGENCE_JOBS=6` on
+commit e650a5d) started six sine benches at once beside a crossings run, and
+the kernel killed the tightened record at the fast corner for want of memory
+three minutes in. That run was repeated alone.
+
+Cause. Each sine bench started its three block runs beside its transistor
+sine. The transistor sine holds about 2.1 GB, the edge run 1.5 GB and the
+operating point 0.6 GB (measured on the block decks of that run), so six
+benches asked for about 29 GB of the machine's 23 GB, and CI starts six sine
+benches together as well.
+
+Fix. The sine bench runs one ngspice at a time, the transistor sine first,
+which adds about two minutes to each record.
