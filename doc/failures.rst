@@ -312,8 +312,11 @@ the tightened control, is the likely part of it. This was not traced further.
 
 Fix. The near-Nyquist record runs in CI at a trtol of 0.5 with at most 50 ps
 steps, and `make convergence CONVERGENCE_RAMP=no CONVERGENCE_BENCHES=sine_nyquist`
-compares it with a trtol of 0.25 and 25 ps at every corner.
-@NYQUIST_CONVERGENCE@
+compares it with a trtol of 0.25 and 25 ps at every corner. On commit
+e650a5d, with the fast corner's tightened run repeated alone (item 14), the
+record moved by at most 0.0092 LSB rms and 0.023 LSB at the slow corner, and
+its clock-edge spread stayed at 1.6 to 1.8 ps, so it converged at every
+corner. Its SNDR at slow reads 49.90 dB.
 
 14. Sine benches ran the machine out of memory
 ==============================================

@@ -160,9 +160,10 @@ about a quarter of the transistors' 0.086 to 0.112 LSB), and `make mismatch-sine
 ### 1.7 Run Time
 
 CI prints each phase and each check. The CI run of commit 0cd214a took 1,117 s in all, with the
-phases below. The sine records now run at a trtol of 1, about 1.7 times the time points, and the
-near-Nyquist record adds three runs of half that length, so the converter's rows take longer by
-about the slow sine's added time.
+phases below. The 128-point sine now runs at a trtol of 1, about 1.7 times the time points, and
+its block runs follow it instead of running beside it. The near-Nyquist record, at a trtol of 0.5,
+adds three runs of about 15 minutes each beside it, so the converter's rows take longer by about
+the slow sine's added time.
 
 | Phase | Time (s) |
 |---|---|
