@@ -140,7 +140,7 @@ capacitors.
 
 ### 1.5 Planted Faults
 
-The CI run of commit 0cd214a caught every planted fault, each a patch applied to a copy.
+The CI runs of commits 0cd214a and 83b4f4d caught every planted fault with the same readings, each a patch applied to a copy.
 
 | Fault | Slip | Row | Reading |
 |---|---|---|---|
@@ -159,18 +159,17 @@ about a quarter of the transistors' 0.086 to 0.112 LSB), and `make mismatch-sine
 
 ### 1.7 Run Time
 
-CI prints each phase and each check. The CI run of commit 0cd214a took 1,117 s in all, with the
-phases below. The 128-point sine now runs at a trtol of 1, about 1.7 times the time points, and
-its block runs follow it instead of running beside it. The near-Nyquist record, at a trtol of 0.5,
-adds three runs of about 15 minutes each beside it, so the converter's rows take longer by about
-the slow sine's added time.
+CI prints each phase and each check. The CI run of commit 83b4f4d on a fresh clone with an empty
+HOME took 1,527 s in all on this project's eight-core machine, and both configurations ended
+SIGNOFF PASS. Its worst figure of every row equalled the one in section 1.1, and the closed-form
+model read the SFDR agreement at fast as 0.38 dB, as in that section.
 
 | Phase | Time (s) |
 |---|---|
-| Build and tests | 102 |
-| Converter's rows (spec check) | 885 |
-| Converter's planted faults | 129 |
-| Array's configuration, beside the converter's | 26 |
+| Build and tests | 55 |
+| Converter's rows (spec check) | 1,333 |
+| Converter's planted faults | 138 |
+| Array's configuration, beside the converter's | 19 |
 
 The slow sine is the longest bench, and the model's block runs and model runs go beside it. The
 tests took 54 s on a fresh clone, with the model's Verilator build. A whole-converter

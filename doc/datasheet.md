@@ -22,7 +22,8 @@ Features:
 - Every cell retimed on the same clock edge
 - Synchronous reset to midscale (code 128)
 - Drawn current-source array of 263 units and 97 dummies, 23,624 um2
-- Real-number SystemVerilog model for system simulation
+- Real-number SystemVerilog model for system simulation, in closed form, for Icarus and Verilator,
+  with parameter sets of three corners
 
 The block diagram shows the signal path from the code to the outputs.
 
@@ -117,7 +118,9 @@ the input paths at ss_n40C_1v60, so the testbenches' later code edge also meets 
 The table holds every row of the specification and the project's own rows. The transistor and
 model figures were printed by the CI control's runs of `make convergence` on commit c184e89, which
 ran the converter's testbenches through `signoff sim` at the three corners, and those of the
-near-Nyquist record by its rerun at its tightened CI control on commit e650a5d (section 5.4). That is not a
+near-Nyquist record by its rerun at its tightened CI control on commit e650a5d (section 5.4). The
+CI run of commit 83b4f4d (`signoff run signoff/dalsteer.toml`, SIGNOFF PASS) printed the same
+worst figure for every row. That is not a
 sign-off, and the CI run of the same testbenches prints the verdict. The linearity, logic and flow
 figures come from the CI run of commit 0cd214a (`signoff run signoff/dalsteer.toml`, SIGNOFF PASS),
 whose circuits, array and logic are unchanged since. Every converter testbench simulates the
@@ -157,7 +160,7 @@ The ramp has no mismatch, so its DNL shows only that the array, switches and tim
 systematic error. The worst of its four segments is given. The logic and flow rows sit in the tt
 column because no process corner bears on a simulation of the kit's functional models, and the
 flow times its own library corners. The model's stretch rows are printed and gate nothing. The
-CI run of commit 0cd214a caught its three planted faults: a decoder slip (logic_bench read 1,250 failures), a
+CI runs of commits 0cd214a and 83b4f4d caught its three planted faults with the same readings: a decoder slip (logic_bench read 1,250 failures), a
 ninth unit in one thermometer group of the site map (linearity_yield read 0) and a latch gate
 driver taken from the wrong node (fullscale read 100 %).
 
