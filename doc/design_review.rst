@@ -303,7 +303,8 @@ that it is still open.
      - High
      - Mismatch samples go on the 64-point record. They are not built yet,
        and CI's phase times come from its measured runs.
-     - Open: the mismatch rows stand in the pending list
+     - CI run of 83b4f4d with the near-Nyquist record at three corners:
+       1,527 s. Open: the mismatch rows stand in the pending list
    * - Mismatch rows blind to their fault
      - An SFDR row over the mismatch samples passes the failing start
        state.
