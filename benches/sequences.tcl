@@ -112,14 +112,18 @@ proc sequence::data_sources {codes} {
 }
 
 # Control lines that write the differential output and the clock pin for the
-# measurement procedures
-proc sequence::waveform_lines {} {
-    return [list \
-        "let vd = v(outn) - v(outp)" \
-        "let clk = v(clk)" \
+# measurement procedures, and any further columns given as name expression
+proc sequence::waveform_lines {{extra {}}} {
+    set lines [list "let vd = v(outn) - v(outp)" "let clk = v(clk)"]
+    set names {vd clk}
+    foreach {name expression} $extra {
+        lappend lines "let $name = $expression"
+        lappend names $name
+    }
+    return [list {*}$lines \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata wave.txt vd clk"]
+        "wrdata wave.txt [join $names]"]
 }
 
 proc sequence::stop_time {codes} {

@@ -95,12 +95,7 @@ lappend lines "* time step: trtol of $tolerance, at most $largest_step" \
     "meas tran lead_p avg i(voutp) from=$lead_from to=$lead_to" \
     "meas tran lead_n avg i(voutn) from=$lead_from to=$lead_to" \
     "rusage time tranpoints" \
-    "let vd = v(outn) - v(outp)" \
-    "let clk = v(clk)" \
-    "let tap = v(xdut.ck_mid)" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "wrdata wave.txt vd clk tap" \
+    {*}[sequence::waveform_lines {tap v(xdut.ck_mid)}] \
     ".endc" \
     ".end"
 if {[catch {cellruns::decks $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit} blocks]} {
