@@ -14,6 +14,7 @@ include layout/layout.mk
 include crossings/crossings.mk
 include convergence/convergence.mk
 include nyquist/nyquist.mk
+include mismatch/mismatch.mk
 include doc/plots.mk
 include model/model.mk
 include flow/flow.mk

@@ -63,10 +63,14 @@ proc sequence::sine_codes {points cycles phase} {
 
 # Lead-in: reset, a full-scale step that times the output, then the last two
 # codes of the record so that the first sample follows its true predecessor.
+# The record's first code follows its last, because each period mean ends
+# inside the next code's transition: with the last code held instead, the
+# last sample lacks that transition and read 0.7 LSB off the others.
 proc sequence::sine {{points 128} {cycles 11} {phase 0.3}} {
     variable reset_code
     set record [sequence::sine_codes $points $cycles $phase]
-    return [concat [list $reset_code 0 255] [lrange $record end-1 end] $record]
+    return [concat [list $reset_code 0 255] [lrange $record end-1 end] $record \
+        [lindex $record 0]]
 }
 
 proc sequence::sine_lead {} { return 5 }

@@ -229,8 +229,9 @@ puts [format "start_current_pct = %.4f" [expr {100.0 * ($start - $settled) / $se
 dict for {name value} $model {
     puts "model_$name = $value"
 }
-foreach {figure name} {sfdr_db error_db excess_sfdr_db excess_error_db sndr_db sndr_error_db} {
-    puts [format "model_%s = %.4f" $name \
+foreach {figure name format} {sfdr_db error_db %.4f excess_sfdr_db excess_error_db %.4f
+        sndr_db sndr_error_db %.4f circuit_error_lsb circuit_error_diff_lsb %.5f} {
+    puts [format "model_%s = $format" $name \
         [expr {abs([dict get $model $figure] - [dict get $transistor $figure])}]]
 }
 if {$stretch} {

@@ -39,7 +39,7 @@ set colours {tt "#000000" slow "#1565c0" fast "#c62828"}
 # SFDR and SNDR of the ideal codes, whose excess figure is the ceiling
 proc ideal_figures {bin} {
     global points lead
-    set codes [lrange [sequence::sine $points $bin 0.3] $lead end]
+    set codes [sequence::sine_codes $points $bin 0.3]
     set result [spectrum::analyse $codes $bin]
     return [list [dict get $result sfdr_db] [dict get $result sndr_db] missing]
 }

@@ -36,7 +36,7 @@ test cell_impedance_refuses {
 # CLK falls at 5, 10, 15 and 20 ns, and each move is a linear ramp whose 50 %
 # point lies its delay after its edge. A charge comes as a raised cosine of
 # 40 ps that ends 60 ps before its ramp starts, so it moves no crossing.
-proc edge_run {path initial moves {sides {p n}}} {
+proc edge_run {path initial moves {sides {p n}} {leak 0.0}} {
     set current 60e-6
     set lines [list " time clk [join [lmap side $sides {string cat ${side}_t1}]]"]
     for {set i 0} {$i <= 5000} {incr i} {
@@ -51,8 +51,10 @@ proc edge_run {path initial moves {sides {p n}}} {
             set clk [expr {1.8 * (0.5 + ($phase - 2.5e-9) / 0.1e-9)}]
         }
 
-        set value [dict create p 0.0 n 0.0]
-        dict set value $initial $current
+        # leakage on both sides, which falls to 40 % at 10.5 ns when a leak is given
+        set leaking [expr {$t < 10.5e-9 ? $leak : 0.4 * $leak}]
+        set value [dict create p $leaking n $leaking]
+        dict set value $initial [expr {$current + $leaking}]
         foreach {edge to delay transition charges} $moves {
             set from [expr {$to eq "p" ? "n" : "p"}]
             foreach role {arrive depart} side [list $to $from] sign {1.0 -1.0} {
@@ -110,6 +112,17 @@ test cell_edges_power_up_move {
     set result [dict get [cell::edges $path {T1}] T1]
     expect {[near [dict get $result arrive_delay] 410e-12 1.0e-12]}
     expect {[near [dict get $result rise_time] 42e-12 1.0e-12]}
+}
+
+# Both sides leak 2.5 pA until the leak falls to 1 pA between the edges at
+# 10 and 15 ns, as the off side fell from 2.6 to 1.2 pA in a mismatch sample
+# at slow. A change that small against the cell's 60 uA is no move.
+test cell_edges_leak {
+    set path [file join $work cell_edges_leak.txt]
+    edge_run $path n $edge_moves {p n} 2.5e-12
+    set result [dict get [cell::edges $path {T1}] T1]
+    expect {[near [dict get $result arrive_delay] 410e-12 1.0e-12]}
+    expect {[near [dict get $result depart_delay] 385e-12 1.0e-12]}
 }
 
 test cell_edges_refuses {

@@ -117,7 +117,7 @@ test model_operating_point_refuses {
 source [file join $root benches sequences.tcl]
 
 set sine_codes [sequence::sine 128 11 0.3]
-set sine_record [lrange $sine_codes 5 end]
+set sine_record [lrange $sine_codes 5 end-1]
 
 proc ideal_parameters {} {
     set currents [model::read_currents [file join $::cases model_nominal.cur]]

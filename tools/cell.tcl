@@ -157,13 +157,21 @@ proc cell::edges {path groups} {
             if {![wave::inside $time [lindex $before_window 0] [lindex $after_window 1]]} {
                 continue
             }
+            # A side moves when it changes by more than half the cell's
+            # current, the largest level of either side. Against its own
+            # level, the off side's leakage of a few pA read as a move when
+            # it halved under mismatch.
             set levels [dict create]
-            set moved 0
+            set largest 0.0
             dict for {side values} $sides {
                 set before [wave::mean $time $values {*}$before_window]
                 set after [wave::mean $time $values {*}$after_window]
                 dict set levels $side [list $before $after]
-                set largest [expr {max(abs($before), abs($after))}]
+                set largest [expr {max($largest, abs($before), abs($after))}]
+            }
+            set moved 0
+            dict for {side level} $levels {
+                lassign $level before after
                 if {$largest > 0.0 && abs($after - $before) > 0.5 * $largest} {
                     incr moved
                 }
