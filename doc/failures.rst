@@ -335,3 +335,82 @@ benches together as well.
 
 Fix. The sine bench runs one ngspice at a time, the transistor sine first,
 which adds about two minutes to each record.
+
+15. Last period mean of each sine record read without its next transition
+=========================================================================
+
+The transistors' circuit-added error at fs x 29/64 read 0.097, 0.086 and
+0.113 LSB rms at tt, slow and fast in the CI run of commit aade968, against
+the model's 0.024, 0.021 and 0.029 LSB in the same runs, so the planned row
+on the model's error (at most 0.03 LSB apart) could not be met. The model was
+to be taught what the transistors did that it did not.
+
+The residual of that fit was read sample by sample, with a scratch script,
+from the samples.txt of that CI run at tt, beside the model's period means
+from the closed form run alone on the same run's model.parameters and
+model.codes.
+Against the offset, code and previous-code fit, the first 63 of the 64
+transistor samples left 0.032 LSB rms, beside the model's 0.022 LSB, and the
+last sample alone left 0.73 LSB, which is 0.091 LSB rms over the record. That
+sample is a step from code 226 to 56, and the 43 other steps of more than 120
+codes left 0.084 LSB or less. No feature of the codes (code squared, step
+size, thermometer cells switched, binary bits) correlated with the residual
+by more than 0.17 in magnitude.
+
+Cause. Each period mean starts at the retiming edge plus the output's delay,
+which lies within the output's transition, so it ends within the next code's
+transition as well. The stimulus held the last code after the record, so the
+last sample lacked the start of a transition that every other sample held.
+For a sine the next code is almost a linear mix of the code and the one
+before it, which the fit absorbs everywhere except where the next code is
+not the sine's. The model's last sample missed the same part, but its
+window placed less of the transition there (0.068 LSB). The circuit was not
+the cause, and the model needed no new mechanism.
+
+Fix. The stimulus follows the record with its first code, as the lead-in
+already gave the first sample its true predecessor, so the record is one
+period of a periodic sequence. `signoff sim signoff/dalsteer.toml
+sine_nyquist --corner tt` on the working tree that became commit 54a7822
+then read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stimulus after the record
+     - Transistor circuit_error_lsb
+     - Model circuit_error_lsb
+     - SNDR (dB)
+     - excess_sfdr_db
+   * - last code held (CI of aade968, tt)
+     - 0.0965
+     - 0.0235
+     - 49.80
+     - 68.95
+   * - record's first code (tt)
+     - 0.0257
+     - 0.0222
+     - 49.86
+     - 73.97
+
+The row model_error_agreement now holds the two within 0.03 LSB at every
+corner.
+
+16. Edge timing read the off side's leakage as a move
+=====================================================
+
+The first run of the near-Nyquist record with three mismatch samples at the
+slow corner (`signoff sim signoff/dalsteer.toml sine_nyquist --corner slow
+--samples 3` on commit aade968) failed in sample 1: the model's edge run
+stopped with "only one side of T1 moves" at the clock edge at 10.2 ns. No
+cell moved there. T1's off side carried 2.6 pA before that edge and 1.2 pA
+after it.
+
+Cause. The edge measurement counted a side as moved when it changed by more
+than half of its own larger level, so a leakage current that fell by more
+than half read as a move of that side alone.
+
+Fix. A side moves when it changes by more than half of the cell's current,
+the largest level of either side. A test with 2.5 pA of leakage on both
+sides, which falls to 1 pA between two edges, holds the figures of the
+leak-free run. The same edges.txt then gives T1 an arriving delay of 567 ps
+and a departing delay of 568 ps.
