@@ -278,7 +278,31 @@ holds on its keeper alone while CK is high at time zero. In the design
 review's mismatch runs at the slow corner (finding 26), 5 to 7 of the 34
 slaves followed their master to its midpoint, and the record started with
 the full-scale current at 1.62 to 1.77 mA and read SNDR of 41.9 to 44.5 dB.
-Those mismatch runs were not repeated here.
+Those runs were not repeated here. One sample was run again before and after
+the fix, both on commit 54a7822: the deck of sample 1 (seed 1) of `make
+mismatch-sine` at the slow corner, rerun in ngspice as a scratch copy with
+the masters' .ic lines taken out of its reset state, against that sample of
+the same run. The scratch copy's figures were read by tools/sine.tcl from its
+waveform and by the deck's own measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start state
+     - start_current_pct
+     - SFDR (dB)
+     - SNDR (dB)
+     - circuit_error_lsb
+   * - slaves hinted, masters free (scratch copy)
+     - -9.39
+     - 57.19
+     - 47.80
+     - 0.232
+   * - masters set by .ic (make mismatch-sine, sample 1)
+     - 0.0066
+     - 59.15
+     - 49.84
+     - 0.068
 
 Cause. .nodeset on the master's nodes does not move the operating point of
 this converter, and the operating point leaves a held master at its
