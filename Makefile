@@ -53,8 +53,9 @@ blocks: logic-bench
 sine: logic layout
 	signoff sim $(CONFIG) sine --corner tt
 
+# The nominal record alone, without the mismatch samples of its rows
 sine-nyquist: logic layout
-	signoff sim $(CONFIG) sine_nyquist --corner tt
+	signoff sim $(CONFIG) sine_nyquist --corner tt --samples 0
 
 linearity: logic layout
 	signoff sim $(CONFIG) linearity --corner slow

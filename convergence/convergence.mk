@@ -24,6 +24,8 @@ CONVERGENCE_COMPARE = tclsh tools/convergence.tcl -run $(CONVERGENCE_OUT)/run.tx
 
 .PHONY: convergence convergence-table
 
+# Nominal devices only: without --samples 0, signoff sim would also run the
+# mismatch samples of the near-Nyquist rows, at every corner given.
 # The ramp sweeps its segments at tt alone, so it runs in its own signoff
 # sim beside the corners. signoff empties each output folder first, so the
 # logs are kept beside them. A failed simulation still leaves the table to be
@@ -39,7 +41,7 @@ convergence: logic layout
 	  -j $(CONVERGENCE_RAMP_JOBS) --out $(CONVERGENCE_OUT)/ramp > $(CONVERGENCE_OUT)/ramp.log 2>&1 & \
 	ramp=$$!;) \
 	signoff sim $(CONVERGENCE_CONFIG) $(foreach bench,$(CONVERGENCE_BENCHES),$(bench)_tight $(bench)) \
-	  --corner $(CONVERGENCE_CORNERS) -j $(CONVERGENCE_JOBS) --out $(CONVERGENCE_OUT)/corners \
+	  --corner $(CONVERGENCE_CORNERS) --samples 0 -j $(CONVERGENCE_JOBS) --out $(CONVERGENCE_OUT)/corners \
 	  > $(CONVERGENCE_OUT)/corners.log 2>&1 || status=1; \
 	$(if $(CONVERGENCE_WITH_RAMP),wait $$ramp || status=1;) \
 	cat $(CONVERGENCE_OUT)/corners.log $(if $(CONVERGENCE_WITH_RAMP),$(CONVERGENCE_OUT)/ramp.log); \
