@@ -232,8 +232,9 @@ the logic's flow were built.
 
 The signed-off converter was run again at tones, seeds and time steps that
 its CI did not use, and the changed verification was then read once more.
-Each row below names the run or test that covers the finding now, or says
-that it is still open.
+Each row below names the run or test that covers the finding now. The last
+two rows are cases found while the mismatch rows and the model's error row
+were built.
 
 .. list-table::
    :header-rows: 1
@@ -280,8 +281,9 @@ that it is still open.
      - High
      - The generated reset state sets M and MB of every master with .ic,
        without uic.
-     - Operating points of the sine records (masters at the rails), row
-       start_current
+     - Operating points of the sine records (masters at the rails), rows
+       start_current and start_current_mismatch, one mismatch sample before
+       and after the fix in the design failures, item 12
    * - Start state lost silently
      - .ic is dropped without an error when the operating point falls back
        to a transient one or names a node that does not exist.
@@ -301,21 +303,47 @@ that it is still open.
      - Three 128-point mismatch sines at slow and the near-Nyquist record
        would take CI near 40 minutes.
      - High
-     - Mismatch samples go on the 64-point record. They are not built yet,
-       and CI's phase times come from its measured runs.
-     - CI run of 83b4f4d with the near-Nyquist record at three corners:
-       1,527 s. Open: the mismatch rows stand in the pending list
+     - Three mismatch samples go on the 64-point record at slow, in CI. The
+       128-point record over five samples runs outside CI (`make
+       mismatch-sine`). CI's phase times come from its measured runs.
+     - CI run of 1da0325 with the three samples: 2,738 s in all and 2,680 s
+       of sign-off, with a convergence run sharing the machine for its last
+       14 minutes
    * - Mismatch rows blind to their fault
      - An SFDR row over the mismatch samples passes the failing start
        state.
      - Medium
-     - Each sample is to be held on its circuit-added error beside SNDR.
-     - Open: the mismatch rows stand in the pending list
+     - Each sample is held on its circuit-added error (at most 0.15 LSB
+       rms) beside SNDR, and on its start current. No SFDR row is kept over
+       the samples.
+     - Rows nyquist_mismatch_sndr, nyquist_mismatch_error and
+       start_current_mismatch in the CI run of 1da0325. The start fault in one
+       sample before and after its fix, in the design failures, item 12
    * - Model agreement on SNDR alone
      - An ideal-code model agrees within 0.2 dB of SNDR at fs x 29/64,
        while the transistors' circuit-added error is four times the
        model's.
      - Medium
-     - The model is to be held on the circuit-added error itself. Both
-       sine records print circuit_error_lsb beside the model's.
-     - Open: model_error_agreement stands in the pending list
+     - The model is held on the circuit-added error itself. Most of the
+       transistors' excess was the record's last sample, which lacked its
+       next transition (next row), not a mechanism missing from the model.
+     - Row model_error_agreement at every corner in the CI run of 1da0325,
+       design failures, item 15
+   * - Last sample without its next transition
+     - The stimulus held the last code after the record, so the last period
+       mean lacked the start of the next transition that every other sample
+       held, and read 0.73 LSB off at fs x 29/64 at tt.
+     - Medium
+     - The record's first code follows its last, so the record is one
+       period of a periodic sequence.
+     - Scratch analysis and rerun at tt in the design failures, item 15;
+       rows model_error_agreement and nyquist_mismatch_error
+   * - Leakage read as a move
+     - Under mismatch at slow, the edge run's off side fell from 2.6 to
+       1.2 pA, which the edge measurement read as a move of one side, and
+       the sine bench failed.
+     - Medium
+     - A side moves when it changes by more than half of the cell's
+       current.
+     - Cell edge test with leakage (cell_edges_leak), design failures,
+       item 16

@@ -23,26 +23,27 @@ estimated wire loads.
 
 ### 1.1 Converter
 
-The transistor and model figures below were printed by the CI control's runs of `make
-convergence` on commit c184e89, which ran the converter's benches through `signoff sim` at the
-three corners on this project's eight-core machine. The logic and flow figures come from the CI
-run of commit 0cd214a (`signoff run signoff/dalsteer.toml`, SIGNOFF PASS), whose logic is unchanged
-since. The transistor figures come from benches with the extracted array and the other blocks as
-schematics, and the model's from the model run in the same sine bench with the parameters of that
-corner's block runs. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and
-capacitors) and fast (ff, 1.98 V, 125 C, low ones). The datasheet (doc/datasheet.md) holds every
-row with its plots.
+The figures below were printed by the CI run of commit 1da0325 on a fresh clone (`signoff run
+signoff/dalsteer.toml`, SIGNOFF PASS) on this project's eight-core machine. The transistor figures
+come from benches with the extracted array and the other blocks as schematics, and the model's from
+the model run in the same sine bench with the parameters of that corner's block runs. The corners
+are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V,
+125 C, low ones). The mismatch rows take three fixed-seed samples at slow, and their column gives
+the worst sample. The datasheet (doc/datasheet.md) holds every row with its plots.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| SFDR at fs x 11/128 (dB) | 58.96 | 59.02 | 58.87 | at least 50 |
-| SNDR at fs x 11/128 (dB) | 50.08 | 50.15 | 50.02 | none |
-| Circuit-added error at fs x 11/128, circuit_error_lsb (LSB rms) | 0.056 | 0.048 | 0.064 | none |
-| Circuit-added spurs, excess_sfdr_db (dB) | 68.22 | 69.82 | 67.55 | none |
-| SNDR at fs x 29/64, 64 points (dB) | 49.80 | 49.90 | 49.63 | at least 48 (project's row) |
-| Circuit-added error at fs x 29/64 (LSB rms) | 0.097 | 0.086 | 0.113 | none |
+| SFDR at fs x 11/128 (dB) | 59.18 | 59.13 | 59.14 | at least 50 |
+| SNDR at fs x 11/128 (dB) | 50.07 | 50.12 | 50.03 | none |
+| Circuit-added error at fs x 11/128, circuit_error_lsb (LSB rms) | 0.033 | 0.028 | 0.036 | none |
+| Circuit-added spurs, excess_sfdr_db (dB) | 69.44 | 71.12 | 68.90 | none |
+| SNDR at fs x 29/64, 64 points (dB) | 49.86 | 49.89 | 49.81 | at least 48 (project's row) |
+| Circuit-added error at fs x 29/64 (LSB rms) | 0.026 | 0.030 | 0.024 | none |
+| SNDR at fs x 29/64, worst of three mismatch samples (dB) | | 49.49 | | at least 48 (project's row) |
+| Circuit-added error at fs x 29/64, worst of three mismatch samples (LSB rms) | | 0.050 | | at most 0.15 (project's row) |
 | Clock-edge spread over the 29/64 record (ps) | 1.64 | 1.84 | 1.56 | under 3 (convergence rule) |
-| Start current at 1 ns against the lead-in's end, both records (%) | -0.002, -0.008 | -0.005, -0.008 | -0.001, -0.008 | within 0.1 (project's rows) |
+| Start current at 1 ns against the lead-in's end, both records (%) | -0.002, -0.008 | -0.005, -0.0075 | -0.001, -0.008 | within 0.1 (project's rows) |
+| Start current at 29/64, worst of three mismatch samples (%) | | -0.0073 | | within 0.1 (project's row) |
 | Total power at 200 MS/s (mW) | 4.64 | 4.06 | 5.37 | at most 11, at tt |
 | Midscale glitch ratio | 0.376 | 0.314 | 0.402 | at most 2 |
 | Midscale tail, 1.0 to 2.5 ns after the edge (LSB) | 0.038 | 0.043 | 0.040 | at most 0.1 (project's row) |
@@ -50,12 +51,13 @@ row with its plots.
 | Full-scale error, worse side (%) | 0.013 | 0.005 | 0.048 | at most 5 |
 | Ramp, smallest step (LSB) | 0.999 | | | at least 0, at tt |
 | Ramp, worst DNL (LSB) | 0.001 | | | at most 0.5, at tt |
-| Model SFDR at fs x 11/128 (dB) | 59.19 | 59.15 | 59.24 | none |
-| Model agreement on SFDR (dB) | 0.23 | 0.13 | 0.38 | at most 3 |
-| Model agreement on excess_sfdr_db (dB) | 0.34 | 0.72 | 0.61 | at most 3 (project's row) |
-| Model agreement on SNDR at fs x 29/64 (dB) | 0.17 | 0.31 | 0.03 | at most 1 (project's row) |
-| Model SNDR at fs x 101/256, 256 points (dB) | 49.79 | 49.77 | 49.80 | at least 47 (stretch) |
-| Model SFDR at fs x 101/256, 256 points (dB) | 61.78 | 61.77 | 61.75 | at least 50 (stretch) |
+| Model SFDR at fs x 11/128 (dB) | 59.17 | 59.17 | 59.17 | none |
+| Model agreement on SFDR (dB) | 0.01 | 0.04 | 0.03 | at most 3 |
+| Model agreement on excess_sfdr_db (dB) | 0.83 | 2.06 | 0.55 | at most 3 (project's row) |
+| Model agreement on SNDR at fs x 29/64 (dB) | 0.25 | 0.29 | 0.20 | at most 1 (project's row) |
+| Model agreement on circuit_error_lsb at fs x 29/64 (LSB rms) | 0.004 | 0.009 | 0.001 | at most 0.03 (project's row) |
+| Model SNDR at fs x 101/256, 256 points (dB) | 49.78 | 49.78 | 49.79 | at least 47 (stretch) |
+| Model SFDR at fs x 101/256, 256 points (dB) | 61.80 | 61.76 | 61.82 | at least 50 (stretch) |
 | Transistor SNDR at fs x 101/256, outside CI (dB) | 49.82 | 49.95 | 49.78 | none |
 | Logic bench, failed checks | 0 | | | at most 0 |
 | Logic reset test, unknown outputs | 0 | | | at most 0 |
@@ -63,14 +65,18 @@ row with its plots.
 | Routed logic, setup and hold slack at ss_n40C_1v60 (ns) | 0.285, 0.454 | | | at least 0 |
 | Routed logic, setup and hold slack at ff_n40C_1v95 (ns) | 1.443, 0.256 | | | at least 0 |
 
-The near-Nyquist figures come from the CI control's runs of the convergence rerun of that record
-on commit e650a5d. The transistor sine at fs x 101/256 ran outside CI (`make nyquist-transistors`'s
-configuration on commit caf7b33). At ngspice's default trtol the slow record at fs x 29/64 read
-43.78 dB SNDR with a 42.5 ps spread of the retiming clock's edge, an error of the simulation and
-not of the circuit (Dalsteer Design Failures, section 11). The 128-point sine now runs at a trtol
-of 1 and the near-Nyquist record at 0.5 with at most 50 ps steps, and `make convergence` shows
-that halving either control leaves its record within 0.02 LSB rms and 0.05 LSB in every sample
-at every corner.
+The transistor sine at fs x 101/256 ran outside CI (`make nyquist-transistors`'s configuration on
+commit caf7b33). At ngspice's default trtol the slow record at fs x 29/64 read 43.78 dB SNDR with a
+42.5 ps spread of the retiming clock's edge, an error of the simulation and not of the circuit
+(Dalsteer Design Failures, section 11). The 128-point sine now runs at a trtol of 1 and the
+near-Nyquist record at 0.5 with at most 50 ps steps, and `make convergence` shows that halving
+either control leaves its record within 0.02 LSB rms and 0.05 LSB in every sample at every corner.
+Each record ends with its own first code, so that its last period mean holds the start of the next
+transition as every other one does. Before that, the last sample alone read 0.73 LSB off at
+fs x 29/64, which was most of the circuit-added error that the transistors then showed (Dalsteer
+Design Failures, section 15). `make mismatch-sine` ran the 128-point record over five mismatch
+samples at slow on commit 54a7822: SFDR 58.99 to 59.28 dB, SNDR 49.54 to 50.05 dB and circuit-added
+error 0.045 to 0.101 LSB rms (doc/mismatch_sine.md).
 
 The ramp has no mismatch, so its DNL says only that the array, switches and timing add no
 systematic error. An ideal 8-bit record of the same sine reads 59.1 dB SFDR, so the sfdr row sits
@@ -140,7 +146,8 @@ capacitors.
 
 ### 1.5 Planted Faults
 
-The CI runs of commits 0cd214a and 83b4f4d caught every planted fault with the same readings, each a patch applied to a copy.
+The CI runs of commits 0cd214a, 83b4f4d and 1da0325 caught every planted fault with the same readings, each a patch
+applied to a copy.
 
 | Fault | Slip | Row | Reading |
 |---|---|---|---|
@@ -151,25 +158,26 @@ The CI runs of commits 0cd214a and 83b4f4d caught every planted fault with the s
 
 ### 1.6 Open Items
 
-Every row of the specification is built and met. `signoff/pending` holds the plan's rows on the
-trustworthy sine records that are not built yet: the near-Nyquist record over three mismatch
-samples at the slow corner (nyquist_mismatch_sndr, nyquist_mismatch_error), the model held to the
-transistors' circuit-added error at fs x 29/64 (model_error_agreement, where the model reads
-about a quarter of the transistors' 0.086 to 0.112 LSB), and `make mismatch-sine`.
+Every row of the specification is built and met, and so is every row of the plan's trustworthy
+sine records. `signoff/pending` names the plan's parts that are not built yet: the modes (gain,
+sleep, signed input) and the drawn steering row and bias, each with its rows and planted fault.
+Nothing in it stands for a row that fails.
 
 ### 1.7 Run Time
 
-CI prints each phase and each check. The CI run of commit 83b4f4d on a fresh clone with an empty
-HOME took 1,527 s in all on this project's eight-core machine, and both configurations ended
-SIGNOFF PASS. Its worst figure of every row equalled the one in section 1.1, and the closed-form
-model read the SFDR agreement at fast as 0.38 dB, as in that section.
+CI prints each phase and each check. The CI run of commit 1da0325 on a fresh clone with an empty
+HOME took 2,738 s in all on this project's eight-core machine, and both configurations ended
+SIGNOFF PASS. A convergence run shared the machine for its last 14 minutes, so its phase times are
+upper bounds. The three mismatch samples of the near-Nyquist record add three transistor sines of
+982 to 1,014 s of analysis time each (their ngspice logs) to the CI run of commit 83b4f4d, which
+took 1,527 s in all.
 
 | Phase | Time (s) |
 |---|---|
-| Build and tests | 55 |
-| Converter's rows (spec check) | 1,333 |
-| Converter's planted faults | 138 |
-| Array's configuration, beside the converter's | 19 |
+| Build and tests | 58 |
+| Converter's rows (spec check) | 2,490 |
+| Converter's planted faults | 189 |
+| Array's configuration, beside the converter's | 20 |
 
 The slow sine is the longest bench, and the model's block runs and model runs go beside it. The
 tests took 54 s on a fresh clone, with the model's Verilator build. A whole-converter
@@ -195,9 +203,11 @@ signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pendin
 prints. `make layout` draws the array into build/layout, `make layout-png` redraws its picture,
 `make layout-caps` prints each group's wiring capacitance, and `make crossings` runs the
 crossings. `make convergence` reruns every dynamic bench at every corner with its time-step
-control tightened and writes the convergence table, and `make nyquist-transistors` runs the
-256-point transistor sine at fs x 101/256 at the three corners. Both run outside CI for one to
-two hours. The block benches of the logic, the retiming latch and the clock driver run with
+control tightened and writes the convergence table, `make nyquist-transistors` runs the
+256-point transistor sine at fs x 101/256 at the three corners, and `make mismatch-sine` runs the
+128-point sine at fs x 11/128 over five mismatch samples at the slow corner and writes their table
+(doc/mismatch_sine.md is its copy). They run outside CI, for under an hour to about two hours
+each. The block benches of the logic, the retiming latch and the clock driver run with
 `make blocks`. `make plots RUN=build/signoff/dalsteer RUN_LABEL="..."` redraws the datasheet's
 plots from a sign-off run folder, with gnuplot (Debian's gnuplot-nox, which CI does not need).
 
@@ -214,7 +224,7 @@ tcllib and the SKY130 PDK under `$PDK_ROOT`.
 | rtl, logic | Decoder and register in SystemVerilog, synthesis and SPICE netlisting |
 | model | Real-number SystemVerilog model of the converter, its transfer and sine testbenches |
 | benches | Transistor benches of the specification's rows, the model's block runs, the logic benches, the flow bench, the array's bench, and block benches under `blocks` |
-| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array, cell impedance and edges, logic and flow reports) |
+| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array, cell impedance and edges, logic and flow reports, convergence and the mismatch samples' table) |
 | flow | Configuration, constraints and script of the logic's run through the stock OpenROAD flow |
 | gen | Generators of the site map, the array netlist, the top level and the converter decks |
 | tests | Tests of the measurements, the model and the logic, test cases and planted faults |
@@ -222,4 +232,5 @@ tcllib and the SKY130 PDK under `$PDK_ROOT`.
 | crossings | Configuration and make fragment of the corner crossings, outside CI |
 | convergence | Configuration and make fragment of the time-step convergence run, outside CI |
 | nyquist | Configuration, make fragment and table script of the transistor sine at fs x 101/256, outside CI |
+| mismatch | Make fragment of the 128-point transistor sine over five mismatch samples at slow, outside CI |
 | doc | Datasheet with its plots and their script, design review record, design failures |

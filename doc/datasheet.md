@@ -115,39 +115,39 @@ the input paths at ss_n40C_1v60, so the testbenches' later code edge also meets 
 
 ### 4.1 Converter
 
-The table holds every row of the specification and the project's own rows. The transistor and
-model figures were printed by the CI control's runs of `make convergence` on commit c184e89, which
-ran the converter's testbenches through `signoff sim` at the three corners, and those of the
-near-Nyquist record by its rerun at its tightened CI control on commit e650a5d (section 5.4). The
-CI run of commit 83b4f4d (`signoff run signoff/dalsteer.toml`, SIGNOFF PASS) printed the same
-worst figure for every row. That is not a
-sign-off, and the CI run of the same testbenches prints the verdict. The linearity, logic and flow
-figures come from the CI run of commit 0cd214a (`signoff run signoff/dalsteer.toml`, SIGNOFF PASS),
-whose circuits, array and logic are unchanged since. Every converter testbench simulates the
-current-source array from its Magic extraction (capacitance only) and the bias, switches,
-latches, clock driver and logic as schematics with estimated wire loads. The sign-off tool's own
-table prints these rows as met "on the schematic", although each testbench's netlist holds the
-extracted array. A dash marks a corner at which the row is not judged.
+The table holds every row of the specification and the project's own rows, with the figures of
+the CI run of commit 1da0325 on a fresh clone (`signoff run signoff/dalsteer.toml`, SIGNOFF PASS),
+which ran the converter's testbenches at the three corners and the near-Nyquist record's three
+mismatch samples at the slow corner. The linearity, logic and flow figures come from the same run.
+Every converter testbench simulates the current-source array from its Magic extraction
+(capacitance only) and the bias, switches, latches, clock driver and logic as schematics with
+estimated wire loads. The sign-off tool's own table prints these rows as met "on the schematic",
+although each testbench's netlist holds the extracted array. A dash marks a corner at which the
+row is not judged.
 
 | Row                     | Figure                                                              | Limit          | tt     | slow   | fast   | Source                                       |
 |-------------------------|---------------------------------------------------------------------|----------------|--------|--------|--------|----------------------------------------------|
 | linearity_yield         | Share of 40 mismatch samples with INL and DNL within 0.5 LSB        | at least 0.95  | -      | 1.00   | -      | Model's static transfer, extracted array     |
 | ramp_monotonic          | Smallest step of the 256-code ramp (LSB)                            | at least 0     | 0.999  | -      | -      | Transistors, extracted array                 |
 | ramp_dnl                | Worst DNL of the 256-code ramp (LSB)                                | at most 0.5    | 0.001  | -      | -      | Transistors, extracted array                 |
-| sfdr                    | SFDR at fs x 11/128, 128 points (dB)                                | at least 50    | 58.96  | 59.02  | 58.87  | Transistors, extracted array                 |
+| sfdr                    | SFDR at fs x 11/128, 128 points (dB)                                | at least 50    | 59.18  | 59.13  | 59.14  | Transistors, extracted array                 |
 | midscale_glitch         | Glitch impulse of 127 to 128 over that of 64 to 72                  | at most 2      | 0.376  | 0.314  | 0.402  | Transistors, extracted array                 |
 | settling                | Full-scale step to 0.5 LSB from the clock edge (ns)                 | at most 2.5    | 0.81   | 1.10   | 0.75   | Transistors, extracted array                 |
 | fullscale               | Full-scale error of the worse side, before trim (%)                 | at most 5      | 0.013  | 0.005  | 0.048  | Transistors, extracted array                 |
 | power                   | Total power during the sine, 200 MS/s (mW)                          | at most 11     | 4.64   | -      | -      | Transistors, extracted array                 |
 | midscale_tail           | Deviation of the 127 to 128 step 1.0 to 2.5 ns after the edge (LSB) | at most 0.1    | 0.038  | 0.043  | 0.040  | Transistors, extracted array (project's row) |
-| nyquist_sndr            | SNDR at fs x 29/64, 64 points (dB)                                  | at least 48    | 49.80  | 49.90  | 49.63  | Transistors, extracted array (project's row) |
+| nyquist_sndr            | SNDR at fs x 29/64, 64 points (dB)                                  | at least 48    | 49.86  | 49.89  | 49.81  | Transistors, extracted array (project's row) |
+| nyquist_mismatch_sndr   | SNDR at fs x 29/64, worst of three mismatch samples (dB)            | at least 48    | -      | 49.49  | -      | Transistors, extracted array (project's row) |
+| nyquist_mismatch_error  | circuit_error_lsb at fs x 29/64, worst of three mismatch samples    | at most 0.15   | -      | 0.050  | -      | Transistors, extracted array (project's row) |
 | start_current           | Full-scale current at 1 ns against the lead-in's end, 11/128 (%)    | within 0.1     | -0.002 | -0.005 | -0.001 | Transistors, extracted array (project's row) |
-| start_current_nyquist   | Full-scale current at 1 ns against the lead-in's end, 29/64 (%)     | within 0.1     | -0.008 | -0.008 | -0.008 | Transistors, extracted array (project's row) |
-| model_agreement         | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3      | 0.23   | 0.13   | 0.38   | Model and transistors, extracted array       |
-| model_excess_agreement  | Model excess_sfdr_db against the transistors' at fs x 11/128 (dB)   | at most 3      | 0.34   | 0.72   | 0.61   | Model and transistors (project's row)        |
-| model_nyquist_agreement | Model SNDR against transistor SNDR at fs x 29/64 (dB)               | at most 1      | 0.17   | 0.31   | 0.03   | Model and transistors (project's row)        |
-| model_sndr_nyquist      | Model SNDR at fs x 101/256, 256 points (dB), stretch                | at least 47    | 49.79  | 49.77  | 49.80  | Model                                        |
-| model_sfdr_nyquist      | Model SFDR at fs x 101/256, 256 points (dB), stretch                | at least 50    | 61.78  | 61.77  | 61.75  | Model                                        |
+| start_current_nyquist   | Full-scale current at 1 ns against the lead-in's end, 29/64 (%)     | within 0.1     | -0.008 | -0.0075 | -0.008 | Transistors, extracted array (project's row) |
+| start_current_mismatch  | The same at 29/64, worst of three mismatch samples (%)              | within 0.1     | -      | -0.0073 | -     | Transistors, extracted array (project's row) |
+| model_agreement         | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3      | 0.01   | 0.04   | 0.03   | Model and transistors, extracted array       |
+| model_excess_agreement  | Model excess_sfdr_db against the transistors' at fs x 11/128 (dB)   | at most 3      | 0.83   | 2.06   | 0.55   | Model and transistors (project's row)        |
+| model_nyquist_agreement | Model SNDR against transistor SNDR at fs x 29/64 (dB)               | at most 1      | 0.25   | 0.29   | 0.20   | Model and transistors (project's row)        |
+| model_error_agreement   | Model circuit_error_lsb against the transistors' at fs x 29/64 (LSB)| at most 0.03   | 0.004  | 0.009  | 0.001  | Model and transistors (project's row)        |
+| model_sndr_nyquist      | Model SNDR at fs x 101/256, 256 points (dB), stretch                | at least 47    | 49.78  | 49.78  | 49.79  | Model                                        |
+| model_sfdr_nyquist      | Model SFDR at fs x 101/256, 256 points (dB), stretch                | at least 50    | 61.80  | 61.76  | 61.82  | Model                                        |
 | logic_bench             | Failed checks of the self-checking testbench                        | at most 0      | 0      | -      | -      | Mapped logic (kit's functional models) and model, Icarus |
 | logic_reset             | Outputs unknown after reset                                         | at most 0      | 0      | -      | -      | Mapped logic and model, Icarus               |
 | flow_violations         | Routing, DRC and antenna violations of the routed logic             | at most 0      | 0      | -      | -      | Routed logic, OpenROAD and KLayout           |
@@ -160,7 +160,7 @@ The ramp has no mismatch, so its DNL shows only that the array, switches and tim
 systematic error. The worst of its four segments is given. The logic and flow rows sit in the tt
 column because no process corner bears on a simulation of the kit's functional models, and the
 flow times its own library corners. The model's stretch rows are printed and gate nothing. The
-CI runs of commits 0cd214a and 83b4f4d caught its three planted faults with the same readings: a decoder slip (logic_bench read 1,250 failures), a
+CI runs of commits 0cd214a, 83b4f4d and 1da0325 caught its three planted faults with the same readings: a decoder slip (logic_bench read 1,250 failures), a
 ninth unit in one thermometer group of the site map (linearity_yield read 0) and a latch gate
 driver taken from the wrong node (fullscale read 100 %).
 
@@ -199,7 +199,10 @@ decoupling capacitors. The sine, ramp and linearity testbenches were not run at 
 ### 5.1 Sine at fs x 11/128
 
 The sine testbench drives 128 codes of a coherent sine at fs x 11/128 (17.19 MHz), with an
-amplitude of 127 LSB around 127.5. Each spectrum sample is the mean of the differential output
+amplitude of 127 LSB around 127.5. Five lead-in periods come first: the reset code, a full-scale
+step that times the output, and the record's last two codes, so that the first sample follows its
+true predecessor. The record's first code follows its last, so the record is one period of a
+periodic sequence (Dalsteer Design Failures, section 15). Each spectrum sample is the mean of the differential output
 over one clock period, starting at the retiming edge plus the clock-to-output delay of the same
 run, so glitches and incomplete settling count as errors. SFDR and SNDR take the tone and every
 other bin of the unwindowed DFT. The transient runs at a trtol of 1 with at most 100 ps steps
@@ -214,17 +217,16 @@ largest bin is excess_sfdr_db. The testbench also prints the clock-edge spread, 
 record of the delay from the CLK pin's falling edge to the rise of the clock line's middle tap,
 and start_current_pct (section 5.5).
 
-The table gives the figures of the CI control's runs in `make convergence` on commit c184e89, on
-transistors with the extracted array. These are `signoff sim` runs of the same testbenches, not a
-sign-off.
+The table gives the figures of the CI run of commit 1da0325, on transistors with the extracted
+array.
 
 | Figure                                   | tt     | slow   | fast   | Unit |
 |------------------------------------------|--------|--------|--------|------|
-| SFDR (row sfdr)                          | 58.96  | 59.02  | 58.87  | dB   |
-| SNDR                                     | 50.08  | 50.15  | 50.02  | dB   |
-| Largest spur, bin                        | 23     | 23     | 23     |      |
-| Circuit-added error, circuit_error_lsb   | 0.056  | 0.048  | 0.064  | LSB  |
-| Circuit-added spurs, excess_sfdr_db      | 68.22  | 69.82  | 67.55  | dB   |
+| SFDR (row sfdr)                          | 59.18  | 59.13  | 59.14  | dB   |
+| SNDR                                     | 50.07  | 50.12  | 50.03  | dB   |
+| Largest spur, bin                        | 19     | 19     | 19     |      |
+| Circuit-added error, circuit_error_lsb   | 0.033  | 0.028  | 0.036  | LSB  |
+| Circuit-added spurs, excess_sfdr_db      | 69.44  | 71.12  | 68.90  | dB   |
 | Largest circuit-added spur, bin          | 22     | 22     | 22     |      |
 | Clock-edge spread                        | 0.88   | 1.10   | 0.98   | ps   |
 | start_current_pct                        | -0.002 | -0.005 | -0.001 | %    |
@@ -232,52 +234,62 @@ sign-off.
 The model ran in the same testbench at each corner, with the parameters of that corner's block
 runs (section 10.1), and its spectrum windows start at the retiming edge plus the delay measured
 in its own run. The agreement rows take the absolute difference from the transistor figure of the
-same run. That run's model integrated the outputs in 10 ps steps. The closed-form model of
-section 10, run on the same parameters, read every figure below within 0.02 dB and 0.001 LSB.
+same run.
 
 | Model figure                                 | tt    | slow  | fast  | Unit |
 |----------------------------------------------|-------|-------|-------|------|
-| SFDR                                         | 59.19 | 59.15 | 59.24 | dB   |
-| SNDR                                         | 50.14 | 50.17 | 50.14 | dB   |
-| circuit_error_lsb                            | 0.036 | 0.034 | 0.038 | LSB  |
-| excess_sfdr_db                               | 68.56 | 69.10 | 68.17 | dB   |
-| SFDR agreement (row model_agreement)         | 0.23  | 0.13  | 0.38  | dB   |
-| excess_sfdr_db agreement (project's row)     | 0.34  | 0.72  | 0.61  | dB   |
-| SNDR agreement                               | 0.06  | 0.03  | 0.13  | dB   |
-| SNDR at fs x 101/256 (stretch row)           | 49.79 | 49.77 | 49.80 | dB   |
-| SFDR at fs x 101/256 (stretch row)           | 61.78 | 61.77 | 61.75 | dB   |
+| SFDR                                         | 59.17 | 59.17 | 59.17 | dB   |
+| SNDR                                         | 50.14 | 50.18 | 50.13 | dB   |
+| circuit_error_lsb                            | 0.036 | 0.034 | 0.037 | LSB  |
+| excess_sfdr_db                               | 68.61 | 69.06 | 68.35 | dB   |
+| SFDR agreement (row model_agreement)         | 0.01  | 0.04  | 0.03  | dB   |
+| excess_sfdr_db agreement (project's row)     | 0.83  | 2.06  | 0.55  | dB   |
+| SNDR agreement                               | 0.07  | 0.06  | 0.10  | dB   |
+| circuit_error_lsb agreement                  | 0.003 | 0.005 | 0.001 | LSB  |
+| SNDR at fs x 101/256 (stretch row)           | 49.78 | 49.78 | 49.79 | dB   |
+| SFDR at fs x 101/256 (stretch row)           | 61.80 | 61.76 | 61.82 | dB   |
+
+The excess_sfdr_db agreement at slow, 2.06 dB against its 3 dB row, is the closest margin of the
+model's rows. It read 0.72 dB in the convergence run of commit c184e89, before the record's first
+code followed its last: that fix moved the transistors' largest circuit-added spur from 69.82 to
+71.12 dB below the tone and the model's from 69.10 to 69.06 dB.
 
 ![Spectrum of the transistor sine at each corner](sine_spectrum.png)
 
 Figure 1. Spectrum of the transistor sine (bars) and of the model (circles) at the three
-corners, extracted array, CI control's runs of `make convergence` on commit c184e89. The corners
-are drawn side by side within each bin.
+corners, extracted array, CI run of commit 1da0325. The corners are drawn side by side within each
+bin.
 
 ### 5.2 Sine near Nyquist
 
 The testbench sine_nyquist runs in the same way with 64 codes at fs x 29/64 (90.6 MHz), after the
-same five lead-in periods, at a trtol of 0.5 with at most 50 ps steps (section 5.4). An ideal record of these codes reads 49.84 dB SNDR and 55.27 dB SFDR.
-The project holds its SNDR to at least 48 dB at every corner (row nyquist_sndr), and the model's
-SNDR to within 1 dB of it (row model_nyquist_agreement). The figures come from the CI control's
-runs of `make convergence CONVERGENCE_RAMP=no CONVERGENCE_BENCHES=sine_nyquist` on commit e650a5d,
-on transistors with the extracted array.
+same five lead-in periods and with the record's first code after its last, at a trtol of 0.5 with
+at most 50 ps steps (section 5.4). An ideal record of these codes reads 49.84 dB SNDR and 55.27 dB
+SFDR. The project holds its SNDR to at least 48 dB at every corner (row nyquist_sndr), the model's
+SNDR to within 1 dB of it (row model_nyquist_agreement) and the model's circuit-added error to
+within 0.03 LSB rms of the transistors' (row model_error_agreement). The figures come from the CI
+run of commit 1da0325, on transistors with the extracted array.
 
-| Figure                                         | tt     | slow   | fast   | Unit |
-|------------------------------------------------|--------|--------|--------|------|
-| SNDR (row nyquist_sndr)                        | 49.80  | 49.90  | 49.63  | dB   |
-| SFDR                                           | 55.18  | 55.20  | 55.17  | dB   |
-| circuit_error_lsb                              | 0.097  | 0.086  | 0.113  | LSB  |
-| excess_sfdr_db                                 | 68.95  | 68.20  | 67.47  | dB   |
-| Clock-edge spread                              | 1.64   | 1.84   | 1.56   | ps   |
-| start_current_pct                              | -0.008 | -0.008 | -0.008 | %    |
-| Model SNDR                                     | 49.63  | 49.59  | 49.66  | dB   |
-| Model circuit_error_lsb                        | 0.024  | 0.021  | 0.029  | LSB  |
-| SNDR agreement (row model_nyquist_agreement)   | 0.17   | 0.31   | 0.03   | dB   |
+| Figure                                         | tt     | slow    | fast   | Unit |
+|------------------------------------------------|--------|---------|--------|------|
+| SNDR (row nyquist_sndr)                        | 49.86  | 49.89   | 49.81  | dB   |
+| SFDR                                           | 55.18  | 55.18   | 55.18  | dB   |
+| circuit_error_lsb                              | 0.026  | 0.030   | 0.024  | LSB  |
+| excess_sfdr_db                                 | 73.97  | 70.62   | 74.05  | dB   |
+| Clock-edge spread                              | 1.64   | 1.84    | 1.56   | ps   |
+| start_current_pct                              | -0.008 | -0.0075 | -0.008 | %    |
+| Model SNDR                                     | 49.61  | 49.61   | 49.61  | dB   |
+| Model circuit_error_lsb                        | 0.022  | 0.021   | 0.023  | LSB  |
+| SNDR agreement (row model_nyquist_agreement)   | 0.25   | 0.29    | 0.20   | dB   |
+| circuit_error_lsb agreement (row model_error_agreement) | 0.004 | 0.009 | 0.001 | LSB |
 
-SNDR near Nyquist is set almost wholly by quantisation, so the agreement row says little about
-the circuit. The transistors add three to four times the model's error at this tone, and the
-model has no mechanism yet for the difference. A row on the error itself (0.03 LSB) is planned
-and stands open in the pending list.
+SNDR near Nyquist is set almost wholly by quantisation, so the SNDR agreement says little about
+the circuit, and the row on the circuit-added error holds the model to the circuit itself. The CI
+runs of commit aade968 read the transistors' error as 0.097, 0.086 and 0.113 LSB, three to four
+times the model's. All but about 0.03 LSB of it came from the record's last sample, whose period
+mean lacked the start of the next transition while every other sample held one. The record's
+first code now follows its last, and the model needed no new mechanism (Dalsteer Design Failures,
+section 15).
 
 ### 5.3 Across Frequency
 
@@ -287,19 +299,20 @@ between DC and Nyquist, in 256-point records at fs x k/256 for odd k from 3 to 1
 drawn on the same axes. They hold 128 and 64 points, whose ideal codes read 59.1 and 55.3 dB
 SFDR, so their SFDR sits below the 256-point records' for that reason alone. The model's SFDR
 stays between 61.7 and 62.4 dB about the ideal codes' 62.1 dB at every tone and corner, SNDR falls
-from 50.2 to 49.8 dB towards Nyquist, and the circuit-added spur is largest mid-band, 63.4 dB
+from 50.2 to 49.8 dB towards Nyquist, and the circuit-added spur is largest mid-band, 63.2 dB
 below the tone at 52 MHz at the fast corner.
 
 ![Model SFDR, SNDR and circuit-added spur against output frequency](dynamic_sweep.png)
 
-Figure 2. Model at 16 tones and three corners, `make sweep` from the committed parameter sets,
-with the transistor records (squares) of the CI control's runs of `make convergence` on commit
-c184e89.
+Figure 2. Model at 16 tones and three corners, `make sweep` from the committed parameter sets on
+commit 7482a87, with the transistor records (squares) of the CI run of commit 1da0325.
 
 `make nyquist-transistors` runs the transistor sine at fs x 101/256 (39.5 MHz, 256 points) at
 the three corners, outside CI, with the model from the same run's block runs beside it. Its
 configuration ran as `signoff sim nyquist/dalsteer_nyquist.toml sine_101 --corner tt,slow,fast`
-on commit caf7b33. An ideal record of these codes reads 50.08 dB SNDR and 62.11 dB SFDR.
+on commit caf7b33. An ideal record of these codes reads 50.08 dB SNDR and 62.11 dB SFDR. That run
+predates the record's first code following its last (section 5.1), so its last sample lacked the
+next transition and its circuit_error_lsb counts that sample's error. It was not run again.
 
 | Figure                     | tt    | slow  | fast  | Unit |
 |----------------------------|-------|-------|-------|------|
@@ -369,7 +382,66 @@ slaves follow under mismatch (Dalsteer Design Failures, section 12). The sine re
 their log shows a transient operating point or an .ic on a node that does not exist, since either
 loses the start state without an error. Each prints start_current_pct, the full-scale current 1 ns
 after time zero against its mean over the last lead-in period, which rows hold within 0.1 % at
-every corner. A single B0 cell left off would move it by 0.4 %.
+every corner and in every mismatch sample of the near-Nyquist record. A single B0 cell left off
+would move it by 0.4 %.
+
+One mismatch sample shows the fix. Sample 1 (seed 1) of `make mismatch-sine` on commit 54a7822, at
+the slow corner and fs x 11/128, read a start current of +0.0066 %, 59.15 dB SFDR, 49.84 dB SNDR
+and 0.068 LSB of circuit-added error. Its deck, rerun as a scratch copy with the masters' .ic
+lines taken out, started 9.39 % low and read 57.19 dB SFDR, 47.80 dB SNDR and 0.232 LSB (Dalsteer
+Design Failures, section 12).
+
+### 5.6 Over Mismatch
+
+The near-Nyquist record also runs with three fixed-seed mismatch samples at the slow corner, on
+every device of the converter with the extracted array. Each sample must hold SNDR at least 48 dB
+(row nyquist_mismatch_sndr), a circuit-added error of at most 0.15 LSB rms (row
+nyquist_mismatch_error) and its start current within 0.1 % (row start_current_mismatch). A start
+fault in one or two cells leaves SNDR near 48 to 49.6 dB and SFDR within the quantisation floor's
+scatter (Design Review of the Architecture, finding 29), so the error row stands beside the SNDR
+row and no SFDR row is kept over the samples.
+The model in each sample takes its parameters from that sample's own block runs, so its cell
+currents and timing carry the same mismatch.
+
+The table gives the three samples of the CI run of commit 1da0325 beside that run's nominal
+record at slow. The min, mean and max columns cover the samples alone.
+
+| Figure                         | nominal | sample 1 | sample 2 | sample 3 | min    | mean    | max    | Unit |
+|--------------------------------|---------|----------|----------|----------|--------|---------|--------|------|
+| SNDR (row nyquist_mismatch_sndr) | 49.89 | 49.49    | 49.71    | 49.67    | 49.49  | 49.62   | 49.71  | dB   |
+| circuit_error_lsb (row nyquist_mismatch_error) | 0.030 | 0.048 | 0.046 | 0.050 | 0.046 | 0.048 | 0.050 | LSB |
+| start_current_pct (row start_current_mismatch) | -0.0075 | -0.0058 | -0.0073 | -0.0017 | -0.0073 | -0.0049 | -0.0017 | % |
+| SFDR                           | 55.18   | 55.12    | 55.25    | 55.27    | 55.12  | 55.21   | 55.27  | dB   |
+| excess_sfdr_db                 | 70.62   | 70.05    | 69.11    | 70.36    | 69.11  | 69.84   | 70.36  | dB   |
+| Clock-edge spread              | 1.84    | 1.60     | 1.65     | 1.78     | 1.60   | 1.68    | 1.78   | ps   |
+| Model circuit_error_lsb        | 0.021   | 0.039    | 0.042    | 0.045    | 0.039  | 0.042   | 0.045  | LSB  |
+| circuit_error_lsb agreement    | 0.009   | 0.010    | 0.004    | 0.005    | 0.004  | 0.006   | 0.010  | LSB  |
+
+Mismatch raises the circuit-added error from 0.030 to at most 0.050 LSB rms, a third of its row's
+limit, and costs at most 0.40 dB of SNDR against the nominal record.
+
+`make mismatch-sine` runs the 128-point record at fs x 11/128 over five samples at the slow
+corner, outside CI. Its table, doc/mismatch_sine.md, is written by tools/sample_table.tcl from
+the run on commit 54a7822:
+
+| Figure                       | nominal | sample 1 | sample 2 | sample 3 | sample 4 | sample 5 | min    | mean    | max   | Unit |
+|------------------------------|---------|----------|----------|----------|----------|----------|--------|---------|-------|------|
+| SFDR                         | 59.13   | 59.15    | 59.28    | 59.09    | 59.11    | 58.99    | 58.99  | 59.12   | 59.28 | dB   |
+| SNDR                         | 50.12   | 49.84    | 50.05    | 50.01    | 49.92    | 49.54    | 49.54  | 49.87   | 50.05 | dB   |
+| excess_sfdr_db               | 71.12   | 65.95    | 67.22    | 69.59    | 72.59    | 59.97    | 59.97  | 67.06   | 72.59 | dB   |
+| circuit_error_lsb            | 0.028   | 0.068    | 0.049    | 0.050    | 0.045    | 0.101    | 0.045  | 0.063   | 0.101 | LSB  |
+| Clock-edge spread            | 1.10    | 1.06     | 1.08     | 1.13     | 0.91     | 1.13     | 0.91   | 1.06    | 1.13  | ps   |
+| start_current_pct            | -0.005  | 0.0066   | -0.011   | 0.0097   | -0.024   | 0.011    | -0.024 | -0.0015 | 0.011 | %    |
+| Power                        | 4.06    | 4.07     | 4.05     | 4.05     | 4.08     | 4.05     | 4.05   | 4.06    | 4.08  | mW   |
+| Model SNDR                   | 50.18   | 50.12    | 50.12    | 50.11    | 50.08    | 49.89    | 49.89  | 50.06   | 50.12 | dB   |
+| Model circuit_error_lsb      | 0.034   | 0.051    | 0.054    | 0.046    | 0.052    | 0.076    | 0.046  | 0.056   | 0.076 | LSB  |
+| Model against transistors, circuit_error_lsb | 0.005 | 0.016 | 0.005 | 0.003 | 0.007 | 0.026 | 0.003 | 0.011 | 0.026 | LSB |
+
+The min, mean and max columns cover the five samples and leave the nominal run out. Mismatch
+raises the circuit-added error from 0.028 to 0.045 to 0.101 LSB rms and costs up to 0.58 dB of
+SNDR, and every sample's SFDR lies within 0.15 dB of the nominal one. Sample 5 has the largest
+circuit-added spur, 59.97 dB below the tone, and the model of that sample, with the currents and
+timing of its own block runs, reads 0.076 LSB against the transistors' 0.101 LSB.
 
 ## 6. Static Linearity
 
@@ -379,7 +451,8 @@ pairs, with every pair steered to OUTP and both outputs at their full-scale leve
 feed the model's static transfer over the 256 codes, and INL and DNL are taken against the
 end-point line. A sample passes when both stay within 0.5 LSB.
 
-The figures below come from the CI run of commit 0cd214a.
+The figures below come from the CI run of commit 0cd214a, and the CI run of commit 1da0325 read
+the same figures.
 
 | Figure                                | Value    | Limit             |
 |---------------------------------------|----------|-------------------|
@@ -392,7 +465,8 @@ The figures below come from the CI run of commit 0cd214a.
 ![INL and DNL of the 40 mismatch samples](linearity.png)
 
 Figure 3. INL and DNL against code of the 40 mismatch samples at the slow corner, from the group
-currents of the extracted array through the model's static transfer, CI run of commit 0cd214a.
+currents of the extracted array through the model's static transfer, CI run of commit 1da0325,
+whose 40 samples read the figures of the table above.
 
 ## 7. Step Response
 
@@ -404,8 +478,8 @@ the outputs). It stays inside the band at every corner.
 
 ![Full-scale step at the three corners](fullscale_step.png)
 
-Figure 4. Full-scale step, code 0 to 255, at the three corners, extracted array, CI control's
-runs of `make convergence` on commit c184e89. Only the rising step is drawn. The falling step settled within 1 ps of it.
+Figure 4. Full-scale step, code 0 to 255, at the three corners, extracted array, CI run of commit
+1da0325. Only the rising step is drawn. The falling step settled within 1 ps of it.
 
 Figure 5 shows the midscale transition from code 127 to 128, in LSB taken from the 64 to 72 step
 of the same run. The glitch row compares the area of this transition's deviation from a fitted
@@ -414,15 +488,16 @@ edge is where the row midscale_tail takes its largest deviation.
 
 ![Midscale transition at the three corners](midscale_step.png)
 
-Figure 5. Midscale transition, code 127 to 128, at the three corners, extracted array, CI
-control's runs of `make convergence` on commit c184e89.
+Figure 5. Midscale transition, code 127 to 128, at the three corners, extracted array, CI run of
+commit 1da0325.
 
 ## 8. Power
 
 The power row is the mean current of the VDD pin during the 128 samples of the sine, times VDD. It
 includes the current drawn through the 50 ohm loads, which are tied to VDD, and excludes the
-testbench buffers, which run from their own supply. The CI control's runs of `make convergence`
-on commit c184e89 read the figures below.
+testbench buffers, which run from their own supply. The CI run of commit 1da0325 read the
+figures below. The mismatch samples of `make mismatch-sine` (section 5.6) read 4.05 to 4.08 mW at
+the slow corner.
 
 | Corner | Power (mW) | Limit (mW) |
 |--------|------------|------------|
@@ -618,14 +693,15 @@ The following checks were not run for the figures in this datasheet.
 - Layout of the bias, switch pairs, latches, clock driver and logic. They are simulated as
   schematics with estimated wire loads. The array's extraction holds capacitance only. The
   logic's routed layout from the stock flow is not put back into the converter's testbenches.
-- Mismatch in any transient. Mismatch enters only the linearity yield, at the slow corner. The
-  near-Nyquist record over three mismatch samples at the slow corner and the 128-point record over
-  five are planned and stand open in the pending list.
+- Mismatch in the transients other than the sine records. Mismatch enters the linearity yield,
+  the near-Nyquist record (three samples) and, outside CI, the 128-point record (five samples), all
+  at the slow corner only. The settling, glitch, full-scale and ramp testbenches run nominal devices.
 - The ramp at the slow and fast corners, and the linearity yield at tt and fast. The specification
   asks for them at one corner each.
 - Any update rate other than 200 MS/s, and any tone on transistors other than fs x 11/128,
   29/64 and 101/256.
-- The model with mismatch in its timing, and the model at the crossings.
+- The model at the crossings. The model takes mismatch in its currents and timing only through the
+  block runs of a mismatch sample in the sine testbenches.
 - The sine, ramp and linearity testbenches at the crossings.
 - DRC density and antenna rules on the array. The sign-off tool runs neither on this cell.
 - The flow's LVS of the routed logic, which fails as installed on this machine.
@@ -637,6 +713,6 @@ start-up rows do not apply.
 
 The plots in this datasheet are generated files, committed with their generators doc/plots.tcl
 and model/sweep.tcl. They are redrawn with `make plots RUN=build/signoff/dalsteer RUN_LABEL="CI
-run of ..."` from a sign-off run folder and with `make sweep`. Figures 1, 4 and 5 were drawn
-from the convergence run's folder with `tclsh doc/plots.tcl FOLDER -only
-sine_spectrum,fullscale_step,midscale_step`, since that run holds no linearity samples. The array's picture is redrawn with `make layout-png`.
+run of ..."` from a sign-off run folder and with `make sweep`. Figures 1, 3, 4 and 5 were drawn
+with `make plots` from the folder of the CI run of commit 1da0325, and Figure 2 with `make sweep`
+and that run's folder as RUN. The array's picture is redrawn with `make layout-png`.
