@@ -406,6 +406,24 @@ proc convergence::table {rows run scope} {
 # -----------------------------------------------------------------------------
 
 # Options against a dict of defaults, and the other arguments in order
+# The one line of a run label file, which names the run behind a table
+proc convergence::run_label {path} {
+    set run [split [string trim [wave::text $path]] \n]
+    if {[llength $run] != 1 || [lindex $run 0] eq ""} {
+        error "$path must hold one line naming the run"
+    }
+    return [lindex $run 0]
+}
+
+# Writes text to path through a new file, so that a failed run leaves no
+# half-written table behind.
+proc convergence::write_file {path text} {
+    set channel [open $path.new w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.new $path
+}
+
 proc convergence::arguments {arguments options} {
     set others {}
     while {[llength $arguments] > 0} {
@@ -442,10 +460,7 @@ proc convergence::main {arguments} {
         }
     }
 
-    set run [split [string trim [wave::text [dict get $options -run]]] \n]
-    if {[llength $run] != 1 || [lindex $run 0] eq ""} {
-        error "[dict get $options -run] must hold one line naming the run"
-    }
+    set run [run_label [dict get $options -run]]
     set corners [split [dict get $options -corners] ,]
     set chosen {}
     foreach bench [split [dict get $options -benches] ,] {
@@ -482,10 +497,7 @@ proc convergence::main {arguments} {
     }
 
     set path [dict get $options -out]
-    set channel [open $path.new w]
-    puts -nonewline $channel [table $rows [lindex $run 0] [scope $chosen $corners]]
-    close $channel
-    file rename -force $path.new $path
+    write_file $path [table $rows $run [scope $chosen $corners]]
 
     set failed 0
     foreach row $rows {
