@@ -32,7 +32,7 @@ CONVERGENCE_COMPARE = tclsh tools/convergence.tcl -run $(CONVERGENCE_OUT)/run.tx
 # written, and the comparison then names every run that is missing.
 convergence: logic layout
 	mkdir -p $(CONVERGENCE_OUT)
-	echo "make convergence, commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC')" \
+	echo "make convergence CONVERGENCE_RAMP=$(CONVERGENCE_RAMP) CONVERGENCE_BENCHES=\"$(CONVERGENCE_BENCHES)\", commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC')" \
 	  > $(CONVERGENCE_OUT)/run.txt
 	tclsh gen/benches.tcl -control tight -out $(CONVERGENCE_OUT)/decks
 	status=0; \

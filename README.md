@@ -233,4 +233,4 @@ tcllib and the SKY130 PDK under `$PDK_ROOT`.
 | convergence | Configuration and make fragment of the time-step convergence run, outside CI |
 | nyquist | Configuration, make fragment and table script of the transistor sine at fs x 101/256, outside CI |
 | mismatch | Make fragment of the 128-point transistor sine over five mismatch samples at slow, outside CI |
-| doc | Datasheet with its plots and their script, design review record, design failures |
+| doc | Datasheet with its plots and their script, design review record, design failures, the convergence tables and the 128-point mismatch sine's table |

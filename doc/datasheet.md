@@ -353,24 +353,30 @@ a trtol of 1, moved by 0.016 LSB rms and by 0.070 LSB in one sample, so its CI c
 (Dalsteer Design Failures, section 13). The rerun of that record alone at every corner (`make
 convergence CONVERGENCE_RAMP=no CONVERGENCE_BENCHES=sine_nyquist` on commit e650a5d, in Dalsteer
 Time-Step Convergence of that run, its tightened run at fast repeated alone after the kernel
-stopped it for want of memory) compared the new control with a trtol of 0.25 and 25 ps. The
-table gives the largest move of each testbench over its corners.
+stopped it for want of memory) compared the new control with a trtol of 0.25 and 25 ps. Both
+records were run again after the record's first code came to follow its last (`make convergence
+CONVERGENCE_RAMP=no CONVERGENCE_BENCHES="sine sine_nyquist"` on commit 7482a87, in Dalsteer
+Time-Step Convergence of that run), and all 15 of its rows converged. The table gives the largest
+move of each testbench over its corners, from the latest run that covered it.
 
-| Testbench            | CI control            | Largest move                            | Allowed                  | Verdict   |
-|----------------------|-----------------------|-----------------------------------------|--------------------------|-----------|
-| sine, 11/128         | trtol 1, 100 ps       | 0.0069 LSB rms, 0.022 LSB (slow)        | 0.02 LSB rms, 0.05 LSB   | converged |
-| sine, clock spread   | trtol 1, 100 ps       | 1.10 ps in CI, 0.90 ps tightened (slow) | under 3 ps               | converged |
-| sine, power          | trtol 1, 100 ps       | 0.003 mW (fast)                         | 0.56 mW                  | converged |
-| sine_nyquist, 29/64  | trtol 1, 100 ps       | 0.016 LSB rms, 0.070 LSB (slow)         | 0.02 LSB rms, 0.05 LSB   | not converged, control halved |
-| sine_nyquist, 29/64  | trtol 0.5, 50 ps      | 0.0092 LSB rms, 0.023 LSB (slow)       | 0.02 LSB rms, 0.05 LSB   | converged |
-| sine_nyquist, spread | trtol 0.5, 50 ps      | 1.84 ps in CI, 1.63 ps tightened (slow) | under 3 ps               | converged |
-| fullscale            | trtol 7, 100 ps       | 0.0004 % (tt)                           | 0.50 %                   | converged |
-| settle, time         | trtol 7, 20 ps        | 0.0043 ns (tt)                          | 0.17 ns                  | converged |
-| settle, s_min_v      | trtol 7, 20 ps        | 0.0007 V (tt)                           | 0.045 V                  | converged |
-| glitch, ratio        | trtol 7, 20 ps        | 0.0088 (slow)                           | 0.17                     | converged |
-| glitch, tail         | trtol 7, 20 ps        | 0.0008 LSB (fast)                       | 0.0060 LSB               | converged |
-| ramp, smallest step  | trtol 7, 100 ps       | 0.00017 LSB (segment 3)                 | 0.10 LSB                 | converged |
-| ramp, DNL            | trtol 7, 100 ps       | 0.00022 LSB (segment 0)                 | 0.050 LSB                | converged |
+| Testbench            | CI control            | Largest move                            | Allowed                  | Verdict   | Run     |
+|----------------------|-----------------------|-----------------------------------------|--------------------------|-----------|---------|
+| sine, 11/128         | trtol 1, 100 ps       | 0.0069 LSB rms, 0.022 LSB (slow)        | 0.02 LSB rms, 0.05 LSB   | converged | 7482a87 |
+| sine, clock spread   | trtol 1, 100 ps       | 1.10 ps in CI, 0.90 ps tightened (slow) | under 3 ps               | converged | 7482a87 |
+| sine, power          | trtol 1, 100 ps       | 0.003 mW (fast)                         | 0.56 mW                  | converged | 7482a87 |
+| sine_nyquist, 29/64  | trtol 1, 100 ps       | 0.016 LSB rms, 0.070 LSB (slow)         | 0.02 LSB rms, 0.05 LSB   | not converged, control halved | c184e89 |
+| sine_nyquist, 29/64  | trtol 0.5, 50 ps      | 0.0091 LSB rms, 0.023 LSB (slow)        | 0.02 LSB rms, 0.05 LSB   | converged | 7482a87 |
+| sine_nyquist, spread | trtol 0.5, 50 ps      | 1.84 ps in CI, 1.63 ps tightened (slow) | under 3 ps               | converged | 7482a87 |
+| fullscale            | trtol 7, 100 ps       | 0.0004 % (tt)                           | 0.50 %                   | converged | c184e89 |
+| settle, time         | trtol 7, 20 ps        | 0.0043 ns (tt)                          | 0.17 ns                  | converged | c184e89 |
+| settle, s_min_v      | trtol 7, 20 ps        | 0.0007 V (tt)                           | 0.045 V                  | converged | c184e89 |
+| glitch, ratio        | trtol 7, 20 ps        | 0.0088 (slow)                           | 0.17                     | converged | c184e89 |
+| glitch, tail         | trtol 7, 20 ps        | 0.0008 LSB (fast)                       | 0.0060 LSB               | converged | c184e89 |
+| ramp, smallest step  | trtol 7, 100 ps       | 0.00017 LSB (segment 3)                 | 0.10 LSB                 | converged | c184e89 |
+| ramp, DNL            | trtol 7, 100 ps       | 0.00022 LSB (segment 0)                 | 0.050 LSB                | converged | c184e89 |
+
+The full-scale, settling, glitch and ramp testbenches did not change with the sine stimulus, and
+their convergence was not run again.
 
 ### 5.5 Start State
 
