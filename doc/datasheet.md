@@ -405,9 +405,10 @@ every device of the converter with the extracted array. Each sample must hold SN
 nyquist_mismatch_error) and its start current within 0.1 % (row start_current_mismatch). A start
 fault in one or two cells leaves SNDR near 48 to 49.6 dB and SFDR within the quantisation floor's
 scatter (Design Review of the Architecture, finding 29), so the error row stands beside the SNDR
-row and no SFDR row is kept over the samples.
-The model in each sample takes its parameters from that sample's own block runs, so its cell
-currents and timing carry the same mismatch.
+row and no SFDR row is kept over the samples. The model in each sample takes its parameters from
+that sample's own block runs, which run under the same seed but in decks of their own, so its cells
+carry mismatch of the same spread. Whether each device draws the same value in the block runs as in
+the converter's transient was not checked.
 
 The table gives the three samples of the CI run of commit 1da0325 beside that run's nominal
 record at slow. The min, mean and max columns cover the samples alone.
