@@ -306,9 +306,8 @@ were built.
      - Three mismatch samples go on the 64-point record at slow, in CI. The
        128-point record over five samples runs outside CI (`make
        mismatch-sine`). CI's phase times come from its measured runs.
-     - CI run of 1da0325 with the three samples: 2,738 s in all and 2,680 s
-       of sign-off, with a convergence run sharing the machine for its last
-       14 minutes
+     - CI run of 36f08c2 with the three samples: 2,750 s in all and 2,677 s
+       of sign-off, over the 40 minutes that this finding expected
    * - Mismatch rows blind to their fault
      - An SFDR row over the mismatch samples passes the failing start
        state.

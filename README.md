@@ -165,19 +165,22 @@ Nothing in it stands for a row that fails.
 
 ### 1.7 Run Time
 
-CI prints each phase and each check. The CI run of commit 1da0325 on a fresh clone with an empty
-HOME took 2,738 s in all on this project's eight-core machine, and both configurations ended
-SIGNOFF PASS. A convergence run shared the machine for its last 14 minutes, so its phase times are
-upper bounds. The three mismatch samples of the near-Nyquist record add three transistor sines of
-982 to 1,014 s of analysis time each (their ngspice logs) to the CI run of commit 83b4f4d, which
-took 1,527 s in all.
+CI prints each phase and each check. The CI run of commit 36f08c2 on a fresh clone with an empty
+HOME took 2,750 s in all on this project's eight-core machine, with nothing else running, and both
+configurations ended SIGNOFF PASS. Every row figure equalled that of the CI run of commit 1da0325
+in section 1.1, whose circuits and benches it shares. The three mismatch samples of the near-Nyquist
+record add three transistor sines of 982 to 1,014 s of analysis time each (their ngspice logs) to
+the CI run of commit 83b4f4d, which took 1,527 s in all. signoff starts the benches in the order of
+their rows, so these samples start after the locked rows' benches, and the last of them waits for a
+free slot behind the three 128-point sines (in the CI run of commit 1da0325 it started after 1,348 s
+and ended the spec check at 2,483 s).
 
 | Phase | Time (s) |
 |---|---|
-| Build and tests | 58 |
-| Converter's rows (spec check) | 2,490 |
-| Converter's planted faults | 189 |
-| Array's configuration, beside the converter's | 20 |
+| Build and tests | 73 |
+| Converter's rows (spec check) | 2,526 |
+| Converter's planted faults | 149 |
+| Array's configuration, beside the converter's | 25 |
 
 The slow sine is the longest bench, and the model's block runs and model runs go beside it. The
 tests took 54 s on a fresh clone, with the model's Verilator build. A whole-converter
