@@ -12,7 +12,8 @@ DALSTEER_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME        = dalsteer_logic
 export DESIGN_NICKNAME    = dalsteer_logic
 export PLATFORM           = sky130hd
-export VERILOG_FILES      = $(DALSTEER_ROOT)/rtl/dalsteer_logic.sv
+export VERILOG_FILES      = $(DALSTEER_ROOT)/rtl/dalsteer_logic.sv \
+                            $(DALSTEER_ROOT)/rtl/dalsteer_clock_gate_kit.sv
 export SDC_FILE           = $(DALSTEER_ROOT)/flow/dalsteer_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -10,8 +10,10 @@ LOGIC_CELL_DIR   := $(LOGIC_PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LOGIC_LIBERTY    := $(LOGIC_CELL_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_KIT_SPICE  := $(LOGIC_CELL_DIR)/spice/sky130_fd_sc_hd.spice
 
-LOGIC_RTL        := rtl/dalsteer_logic.sv
-LOGIC_PINS       := CLK RST_N D T B
+# Simulations take the clock gate's behaviour, synthesis the kit's cell.
+LOGIC_RTL        := rtl/dalsteer_logic.sv rtl/dalsteer_clock_gate.sv
+LOGIC_SYNTH_RTL  := rtl/dalsteer_logic.sv rtl/dalsteer_clock_gate_kit.sv
+LOGIC_PINS       := CLK RST_N D SIGNED SLEEP T B SLEEP_Q
 LOGIC_OUT        := build/logic
 LOGIC_WORK       := build/work_logic
 LOGIC_JSON       := $(LOGIC_OUT)/dalsteer_logic.json
@@ -31,9 +33,9 @@ LOGIC_YOSYS_ENV  := TMPDIR=/tmp TERM=$${TERM:-dumb}
 logic: $(LOGIC_NETLIST)
 
 # ABC hangs when TMPDIR is a long path, so Yosys always gets /tmp.
-$(LOGIC_JSON): $(LOGIC_RTL) logic/synth.tcl
+$(LOGIC_JSON): $(LOGIC_SYNTH_RTL) logic/synth.tcl
 	mkdir -p $(LOGIC_OUT)
-	$(LOGIC_YOSYS_ENV) LOGIC_RTL=$(LOGIC_RTL) LOGIC_LIBERTY=$(LOGIC_LIBERTY) \
+	$(LOGIC_YOSYS_ENV) LOGIC_RTL="$(LOGIC_SYNTH_RTL)" LOGIC_LIBERTY=$(LOGIC_LIBERTY) \
 	  LOGIC_OUT=$(LOGIC_OUT) yosys -q -l $(LOGIC_OUT)/synth.log -c logic/synth.tcl
 
 $(LOGIC_NETLIST): $(LOGIC_JSON) logic/netlist.tcl

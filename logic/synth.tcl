@@ -14,7 +14,7 @@ set top     dalsteer_logic
 # -----------------------------------------------------------------------------
 
 read_liberty -lib $liberty
-read_slang --top $top $rtl
+read_slang --top $top {*}$rtl
 hierarchy -check -top $top
 synth -flatten -top $top
 
