@@ -46,29 +46,45 @@ proc cellruns::array_nodes {netlist} {
     }]
 }
 
-proc cellruns::bias_lines {netlist} {
-    return [list \
+# The gain pins are held by sources at the code gain. With sources = 0 the
+# bench drives node sleep itself.
+proc cellruns::bias_lines {netlist {gain 7} {sources 1}} {
+    if {![string is integer -strict $gain] || $gain < 0 || $gain > 7} {
+        error "gain '$gain' is not a code from 0 to 7"
+    }
+    set lines [list \
         "* supply and reference" \
         "VDD    vdd       0         {vdd}" \
         "IREF   vdd       iref_src  62.75u" \
         "RREF   vdd       iref_src  1meg" \
-        "VIREF  iref_src  vbn       0" \
+        "VIREF  iref_src  iref      0" \
+        "" \
+        "* gain $gain, awake"]
+    foreach bit {2 1 0} {
+        set level [expr {($gain >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines [format "VGAIN%d gain%d    0         %s" $bit $bit $level]
+    }
+    if {$sources} {
+        lappend lines "VSLEEP sleep     0         0"
+    }
+    lappend lines \
         "" \
         "* bias and array, joined as at the top level" \
-        "XBIAS  vdd 0 vbn vcn dalsteer_bias" \
+        "XBIAS  vdd 0 iref vbn vcn gain2 gain1 gain0 sleep dalsteer_bias" \
         "XARRAY [array_nodes $netlist]" \
         "+      dalsteer_array" \
-        ""]
+        ""
+    return $lines
 }
 
 # Models, cells, bias and array, with every switch on towards OUTP and both
 # outputs at their full-scale levels
-proc cellruns::static_lines {header netlist} {
+proc cellruns::static_lines {header netlist {gain 7}} {
     return [list \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         "" \
-        {*}[bias_lines $netlist] \
+        {*}[bias_lines $netlist $gain] \
         "* switch gates and outputs" \
         "VGP    gp        0         {vdd}" \
         "VGN    gn        0         0" \
@@ -89,9 +105,9 @@ proc cellruns::switch_of {group} {
 
 # Every pair is steered to OUTP, and both outputs sit at their full-scale
 # levels, so each group's current is taken at its switch in the on state.
-proc cellruns::operating_point {header netlist title} {
+proc cellruns::operating_point {header netlist title {gain 7}} {
     set lines [list "* $title" \
-        {*}[static_lines $header $netlist] \
+        {*}[static_lines $header $netlist $gain] \
         "* group current sources and switch pairs"]
     foreach group $model::groups {
         set name [string tolower $group]
@@ -182,7 +198,7 @@ proc cellruns::edges {header netlist kit} {
         "XBUFCLK clk_src  0  0  vddb  vddb  clk    sky130_fd_sc_hd__clkbuf_8" \
         "" \
         "* clock driver and line, as at the top level" \
-        "XCLOCK vdd 0 clk ck_drv ckb_drv dalsteer_clock" \
+        "XCLOCK vdd 0 clk 0 ck_drv ckb_drv dalsteer_clock" \
         "RCK1   ck_drv  ck_mid  90" \
         "RCK2   ck_mid  ck_far  90" \
         "RCKB1  ckb_drv ckb_mid 90" \

@@ -41,9 +41,13 @@ module dalsteer_logic (
   // ---------------------------------------------------------------------------
 
   // The only flip-flop that keeps its clock while asleep. Reset wakes the
-  // converter, so a reset with SLEEP high still loads the code register.
-  always_ff @(posedge CLK)
-    SLEEP_Q <= RST_N & SLEEP;
+  // converter at once, so a reset with SLEEP high still loads the code
+  // register, and a simulation that starts in reset starts awake.
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N)
+      SLEEP_Q <= 1'b0;
+    else
+      SLEEP_Q <= SLEEP;
 
   // ---------------------------------------------------------------------------
   // Register

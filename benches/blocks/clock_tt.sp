@@ -29,7 +29,7 @@ VCLOCK VCLOCK 0  {vsupply}
 
 VCLK   CLKSRC 0  PWL(0 0 0.95n 0 1.05n {vsupply} 3.45n {vsupply} 3.55n 0 5.95n 0) r=0.95n
 XCBUF  CLKSRC 0 0 VDD VDD CLK sky130_fd_sc_hd__clkbuf_4
-XCLOCK VCLOCK 0 CLK CK0 CKB0 dalsteer_clock
+XCLOCK VCLOCK 0 CLK 0 CK0 CKB0 dalsteer_clock
 
 * -----------------------------------------------------------------------------
 * Clock lines, 180 ohm and 40 fF each

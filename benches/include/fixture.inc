@@ -29,8 +29,17 @@ XBUFCLK  clk_src   0  0  vddb  vddb  clk    sky130_fd_sc_hd__clkbuf_8
 VRST     rst_src   0  PWL(0 0 4.95n 0 5.05n {vdd})
 XBUFRST  rst_src   0  0  vddb  vddb  rst_n  sky130_fd_sc_hd__buf_2
 
+* modes: awake, offset binary, full scale unless a row sets gain
+.param gain = 7
+VSLEEP   sleep     0          0
+VSIGNED  signed    0          0
+VGAIN2   gain2     0          {vdd * bit(gain, 2)}
+VGAIN1   gain1     0          {vdd * bit(gain, 1)}
+VGAIN0   gain0     0          {vdd * bit(gain, 0)}
+
 * converter
-XDUT     vdd 0 clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn  dalsteer
+XDUT     vdd 0 clk rst_n sleep signed gain2 gain1 gain0
++        d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn  dalsteer
 
 .include benches/include/reset_state.inc
 

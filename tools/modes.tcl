@@ -1,0 +1,77 @@
+# =============================================================================
+# modes.tcl -- supply, sleep and wake figures of the mode benches
+# =============================================================================
+
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval modes {}
+
+# -----------------------------------------------------------------------------
+# Supply current
+# -----------------------------------------------------------------------------
+
+# Current drawn from the VDD source of an operating point log, positive
+proc modes::supply {path} {
+    set text [wave::text $path]
+    if {[regexp -all {(?m)^\s*i\(vdd\)\s*=} $text] != 1} {
+        error "$path: no single supply current line"
+    }
+    regexp {(?m)^\s*i\(vdd\)\s*=\s*(\S+)\s*$} $text -> value
+    set current [wave::number $value]
+    if {$current eq ""} {
+        error "$path: supply current is not a number: '$value'"
+    }
+    return [expr {-$current}]
+}
+
+# -----------------------------------------------------------------------------
+# Wake
+# -----------------------------------------------------------------------------
+
+# Time from the one falling edge of sleep to the last entry of current into
+# the band around final. The record must end inside the band.
+proc modes::wake {time sleep current final band} {
+    if {!($band > 0.0)} {
+        error "band $band is not positive"
+    }
+    set sorted [lsort -real $sleep]
+    set low  [lindex $sorted 0]
+    set high [lindex $sorted end]
+    if {!($high - $low > 0.5)} {
+        error "sleep does not swing"
+    }
+    set edges [wave::falling $time $sleep [expr {($low + $high) / 2.0}]]
+    if {[llength $edges] != 1} {
+        error "[llength $edges] falling edges of sleep, not one"
+    }
+    set edge [lindex $edges 0]
+
+    if {abs([lindex $current end] - $final) > $band} {
+        error "current ends outside the band"
+    }
+    set entry $edge
+    set t0 [lindex $time 0]
+    set e0 [expr {abs([lindex $current 0] - $final) - $band}]
+    foreach t1 [lrange $time 1 end] y1 [lrange $current 1 end] {
+        set e1 [expr {abs($y1 - $final) - $band}]
+        if {$e0 > 0.0 && $e1 <= 0.0 && $t1 > $edge} {
+            set entry [expr {max($edge, $t0 + ($t1 - $t0) * $e0 / ($e0 - $e1))}]
+        }
+        set t0 $t1
+        set e0 $e1
+    }
+    return [expr {$entry - $edge}]
+}
+
+# -----------------------------------------------------------------------------
+# Gain code
+# -----------------------------------------------------------------------------
+
+# signoff may pass a swept code as a real number (7.0)
+proc modes::gain_code {text} {
+    set value [wave::number [string trim $text]]
+    if {$value eq "" || $value != round($value) || $value < 0 || $value > 7} {
+        error "gain '$text' is not a code from 0 to 7"
+    }
+    return [expr {int(round($value))}]
+}
