@@ -38,3 +38,17 @@ export CORE_UTILIZATION   = 30
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.55
+
+# -----------------------------------------------------------------------------
+# Clock tree and outputs
+# -----------------------------------------------------------------------------
+
+# The register's clock passes the clock gate, so every buffer ahead of the
+# flip-flops comes out of the half period that T, B and SLEEP_Q have before
+# the falling edge. The tree is built on the gated net alone, since the clock
+# port has only two sinks (the gate and the sleep flip-flop) and a tree there
+# added two buffers. Output ports get no buffer, so each output is a
+# flip-flop's Q, sized by the resizer for the port load.
+export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
+                            -clk_nets register_clk
+export BUFFER_PORTS_ARGS  = -inputs
