@@ -64,7 +64,9 @@ if {[catch {exec {*}$command >>& $log} message]} {
 
 # Each corner gets its own session, so that no delay of the other library
 # leaks into its paths. The committed SDC is read again with clocks
-# propagated, on the final database and its extracted parasitics.
+# propagated, on the final database and its extracted parasitics. The clock
+# gate's enable check is reported on its own as well, because it rarely
+# ranks among the worst paths, and a run whose gate has no such check fails.
 dict for {corner liberty} $corners {
     set report [file join $run timing_$corner.rpt]
     set channel [open $report w]
@@ -82,7 +84,14 @@ dict for {corner liberty} $corners {
         "check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock\
             -no_input_delay -loops -generated_clocks >> $report" \
         "report_checks -path_delay max -group_path_count 5 -digits 4 >> $report" \
-        "report_checks -path_delay min -group_path_count 5 -digits 4 >> $report"] \n]
+        "report_checks -path_delay min -group_path_count 5 -digits 4 >> $report" \
+        {set gates [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*" *]} \
+        {set enables [get_pins -of_objects $gates -filter "lib_pin_name == GATE"]} \
+        {if {[llength $enables] != 1
+             || [llength [find_timing_paths -to $enables -path_delay min_max]] != 2} {
+            error "expected one clock gate with a setup and a hold check on GATE"
+        }} \
+        "report_checks -path_delay min_max -to \$enables -digits 4 >> $report"] \n]
     close $channel
 
     # The session must be silent, since a warning here can mean an SDC line
