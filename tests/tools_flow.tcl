@@ -73,6 +73,21 @@ test flow_slack_known_answer {
     expect {[near [dict get $slack hold] 0.0150 1e-9]}
 }
 
+# The clock gate's enable check follows the worst paths in the report, and
+# its slack counts like any other.
+test flow_slack_gate_check {
+    set slack [flow::slack [file join $cases flow_timing_gate.rpt] slow]
+    expect {[near [dict get $slack setup] 0.0796 1e-9]}
+    expect {[near [dict get $slack hold] 0.1829 1e-9]}
+
+    set path [flow_case timing_gate_worst.rpt flow_timing_gate.rpt {
+        "1.5650   slack (MET)" "0.0125   slack (MET)"
+        "1.0255   slack (MET)" "-0.0310   slack (VIOLATED)"}]
+    set slack [flow::slack $path slow]
+    expect {[near [dict get $slack setup] 0.0125 1e-9]}
+    expect {[near [dict get $slack hold] -0.0310 1e-9]}
+}
+
 # A report read at the other corner must not pass as that corner's.
 test flow_slack_corner_checked {
     expect {[catch {flow::slack [file join $cases flow_timing_slow.rpt] fast} message]}
