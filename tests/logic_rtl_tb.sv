@@ -128,13 +128,12 @@ module logic_rtl_tb;
   // Sequence
   // ---------------------------------------------------------------------------
 
-  int seed = 20261;
-  int run_left = 0;
+  int   seed     = 20261;
+  int   run_left = 0;
   logic random_format;
   logic random_sleep;
 
   initial begin
-
     // power-up reset with the code unknown
     data = 8'bx;
     #1;
