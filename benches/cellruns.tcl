@@ -5,6 +5,7 @@
 source [file join [file dirname [info script]] .. tools model.tcl]
 source [file join [file dirname [info script]] .. tools cell.tcl]
 source [file join [file dirname [info script]] sequences.tcl]
+source [file join [file dirname [info script]] .. tools modes.tcl]
 
 namespace eval cellruns {
     variable switches [dict create 8 dalsteer_switch8 4 dalsteer_switch4 \
@@ -267,6 +268,89 @@ proc cellruns::edges {header netlist kit} {
 }
 
 # -----------------------------------------------------------------------------
+# Wake
+# -----------------------------------------------------------------------------
+
+# Code 255 from bench sources, both outputs on their 50 ohm loads, SLEEP
+# through a kit buffer. The operating point deck is the same circuit awake
+# and gives the final level. SLEEP falls at 0.1 us, and the record runs
+# 2.5 us past it.
+proc cellruns::wake_deck {header netlist kit gain title sleep_source} {
+    set lines [list "* $title" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".include \"$kit\"" \
+        "" \
+        {*}[bias_lines $netlist $gain 0] \
+        "* SLEEP through a kit buffer" \
+        "VSLEEP sleep_src 0 $sleep_source" \
+        "XBUFS  sleep_src 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2" \
+        "" \
+        "* switch gates and output loads" \
+        "VGP    gp        0         {vdd}" \
+        "VGN    gn        0         0" \
+        "ROUTP  vdd       outp_sense 50" \
+        "VOUTP  outp_sense outp     0" \
+        "COUTP  outp      0         2p" \
+        "ROUTN  vdd       outn_sense 50" \
+        "VOUTN  outn_sense outn     0" \
+        "COUTN  outn      0         2p" \
+        "" \
+        "* group current sources and switch pairs"]
+    foreach group $model::groups {
+        set name [string tolower $group]
+        lappend lines \
+            [format "%-8s %-8s %-8s 0" V$name s_$name d_$name] \
+            [format "%-8s 0 gp gn s_%s outp outn %s" XSW_$name $name [switch_of $group]]
+    }
+    return $lines
+}
+
+# The awake and wake decks of one gain. The wake deck writes TABLE.
+proc cellruns::wake_decks {header netlist kit gain {table wake.txt}} {
+    set fall 100e-9
+    set stop 2.6e-6
+    set awake [wake_deck $header $netlist $kit $gain \
+        "wake -- awake operating point at gain $gain" 0]
+    lappend awake "" ".control" "op" "print i(voutp)" ".endc" ".end"
+    set wake [wake_deck $header $netlist $kit $gain \
+        "wake -- full scale from SLEEP's fall at gain $gain" \
+        [format "PWL(0 {vdd} %s {vdd} %s 0)" [sequence::seconds $fall] \
+            [sequence::seconds [expr {$fall + 100e-12}]]]]
+    lappend wake "" ".control" \
+        "save v(sleep) i(voutp)" \
+        "tran 1n [sequence::seconds $stop] 0 2n" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "let sleep = v(sleep)" \
+        "let outp = i(voutp)" \
+        "wrdata $table sleep outp" \
+        ".endc" ".end"
+    return [list [join $awake \n] [join $wake \n]]
+}
+
+# Final full scale, wake time, and the delay and time constant of the
+# envelope fitted to it, from the logs of the two decks
+proc cellruns::wake_figures {awake_log table} {
+    set text [wave::text $awake_log]
+    if {![regexp {(?m)^\s*i\(voutp\)\s*=\s*(\S+)\s*$} $text -> value]
+        || [set final [wave::number $value]] eq ""} {
+        error "$awake_log: no full-scale current"
+    }
+    if {!($final > 0.0)} {
+        error "$awake_log: full-scale current $final is not positive"
+    }
+    set record [wave::read $table]
+    set time [wave::column $record time]
+    set sleep [wave::column $record sleep]
+    set current [wave::column $record outp]
+    set band [expr {0.5 * $final / 255.0}]
+    set wake [modes::wake $time $sleep $current $final $band]
+    lassign [modes::wake_fit $time $sleep $current $final $band] delay tau
+    return [list $final $wake $delay $tau]
+}
+
+# -----------------------------------------------------------------------------
 # Model parameters
 # -----------------------------------------------------------------------------
 
@@ -303,20 +387,56 @@ proc cellruns::parameters {currents impedance edges vdd} {
 # Runs
 # -----------------------------------------------------------------------------
 
-# The three decks of one corner by name, each to be run in the same folder
+# The decks of one corner by name, each to be run in the same folder: the
+# cells' three, full scale at every gain, and the wake at GAIN = 0 and 7
 proc cellruns::decks {header netlist kit} {
-    return [dict create \
+    set decks [dict create \
         operating_point [operating_point $header $netlist \
             "cell currents -- operating point of bias, array and switch pairs"] \
         impedance       [impedance $header $netlist] \
         edges           [edges $header $netlist $kit]]
+    for {set gain 0} {$gain <= 7} {incr gain} {
+        dict set decks gain_$gain [operating_point $header $netlist \
+            "gain $gain -- full scale of bias, array and switch pairs" $gain]
+    }
+    foreach gain {0 7} {
+        lassign [wake_decks $header $netlist $kit $gain wake_$gain.txt] awake wake
+        dict set decks awake_$gain $awake
+        dict set decks wake_$gain $wake
+    }
+    return $decks
 }
 
-# Model parameters from what the three decks left in folder
+# Model parameters from what the decks left in folder
 proc cellruns::measure {folder vdd} {
     variable measured
     lassign [model::operating_point [file join $folder operating_point.log]] currents
     set impedance [cell::impedance [file join $folder impedance.txt] $measured]
     set edges [cell::edges [file join $folder edges.txt] $measured]
-    return [parameters $currents $impedance $edges $vdd]
+    set parameters [parameters $currents $impedance $edges $vdd]
+    dict set parameters modes [modes $folder]
+    return $parameters
+}
+
+# Full scale at each gain over that at GAIN = 7, and the wake envelope's
+# delay and time constant at GAIN = 0 and 7
+proc cellruns::modes {folder} {
+    set fullscale {}
+    for {set gain 0} {$gain <= 7} {incr gain} {
+        lassign [model::operating_point [file join $folder gain_$gain.log]] currents
+        set sum 0.0
+        dict for {group current} $currents {
+            set sum [expr {$sum + $current}]
+        }
+        lappend fullscale $sum
+    }
+    set top [lindex $fullscale end]
+    set ratios [lmap value $fullscale { expr {$value / $top} }]
+    set wakes {}
+    foreach gain {0 7} {
+        lassign [wake_figures [file join $folder awake_$gain.log] \
+            [file join $folder wake_$gain.txt]] final wake delay tau
+        lappend wakes [list $delay $tau]
+    }
+    return [dict create ratio $ratios wake $wakes]
 }

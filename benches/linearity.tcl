@@ -6,6 +6,7 @@
 # which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST)
 
 source [file join [file dirname [info script]] cellruns.tcl]
+source [file join [file dirname [info script]] .. tools modes.tcl]
 
 proc fail {message} {
     puts stderr "linearity: $message"
@@ -21,8 +22,13 @@ set folder $env(SIGNOFF_DIR)
 # Operating point
 # -----------------------------------------------------------------------------
 
+# Full scale unless a row sets the gain
+set gain 7
+if {[info exists env(SIGNOFF_GAIN)] && [catch {modes::gain_code $env(SIGNOFF_GAIN)} gain]} {
+    fail $gain
+}
 if {[catch {cellruns::operating_point $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-        "linearity -- operating point of bias, array and switch pairs"} text]} {
+        "linearity -- operating point of bias, array and switch pairs at gain $gain" $gain} text]} {
     fail $text
 }
 

@@ -438,3 +438,90 @@ the largest level of either side. A test with 2.5 pA of leakage on both
 sides, which falls to 1 pA between two edges, holds the figures of the
 leak-free run. The same edges.txt then gives T1 an arriving delay of 567 ps
 and a departing delay of 568 ps.
+
+17. The gain mirror's output lost its accuracy at low gain
+==========================================================
+
+The first gain mirror switched NMOS units by GAIN0 to GAIN2 into one PMOS
+diode and turned the scaled current up into VBN through a 1:1 PMOS pair
+(`signoff sim signoff/dalsteer.toml gain --at gain=0,7`, schematic of the
+working tree, runs in build/dev/gain1 and build/dev/gain2).
+
+Cause. The PMOS pair ran at (GAIN + 1)/8 of the reference current, so at
+GAIN = 0 its overdrive was small and the 0.6 V between the diode's drain and
+VBN moved the output by several per cent. Unit devices of different widths
+also differed by up to 4.5 %, because the kit's threshold shift follows a
+device's whole width and not its finger width. Cutting unused PMOS units at
+their sources left 20 to 130 nA of switch leakage per unit at the fast
+corner, which the units passed on into VBN.
+
+Fix. Every mirror unit is its own device. The PMOS diode carries the whole
+reference current at every gain, so its error no longer follows the gain,
+and the gain selects PMOS units of an eighth of it, switched at their gates,
+which are held at VDD when off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - GAIN = 0, tt / slow / fast (%)
+     - GAIN = 7, tt / slow / fast (%)
+   * - NMOS units switched, PMOS pair W=20 L=1 (tt only)
+     - +6.69
+     - -0.79
+   * - same, PMOS pair W=40 L=4, NMOS drain switch
+     - +2.09 / -0.01 / +4.18
+     - -0.20 / -54.67 / +1.34
+   * - same, PMOS W=80 L=4 with source switches
+     - +2.80 / +0.39 / +5.31
+     - +0.26 / -1.53 / +1.82
+   * - PMOS units of an eighth, cut at their sources, L=6
+     - -0.33 / -2.38 / +16.20
+     - -0.29 / -2.10 / +2.73
+   * - PMOS units of an eighth, switched at their gates, L=6
+     - +0.13 / -1.52 / +4.19
+     - -0.09 / -1.75 / +1.19
+
+The last row is the circuit. At the fast corner the off units still leak
+about 0.2 uA into VBN at GAIN = 0, which is the 3 % between its two gains
+there.
+
+18. The first recharge aid left VBN away from its level
+=======================================================
+
+The aid runs the gain units seven times over into seven times the reference
+group's W/L, so VBN heads for its own level eight times faster. The first aid
+drew its extra current through the PMOS diode, and the aid diode was one wide
+device (`signoff sim signoff/dalsteer.toml wake --at gain=0,7`, runs in
+build/dev/wake1).
+
+Cause. When the aid stopped, the PMOS diode's current fell eightfold and its
+gate, about 10 pF, took 100 ns to rise, so the output units poured their
+excess into VBN and full scale overshot by 72 % at GAIN = 0. With the aid
+taken from units of its own, a wide aid diode and aid units of L=2 still set
+full scale 10 % low while the aid ran.
+
+Fix. The aid's units share the diode's gate and are switched at their gates,
+so the diode's current and gate do not move. The aid diode is 56 array
+source units (m=56), the copy and cascode aids whole copies, and the aid
+units take L=4, which set the aided full scale within 0.5 % at tt in an
+operating point with the aid held on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Wake at GAIN = 0, tt (us)
+     - Wake at GAIN = 7, tt (us)
+   * - aid through the PMOS diode, 0.62 us timer
+     - 1.41
+     - 0.89
+   * - aid units of their own, L=2, wide aid diode
+     - 1.21
+     - 0.60
+   * - aid units L=4, unit aid diodes, 0.38 us timer
+     - 0.80
+     - 0.60
+
+The last row is the circuit. At the slow corner it reads 0.89 us at GAIN = 0
+and 0.65 us at GAIN = 7, and at the fast corner 0.82 and 0.57 us.

@@ -38,7 +38,9 @@ module logic_rtl_tb;
   // ---------------------------------------------------------------------------
 
   // One copy for each setting of SLEEP and SIGNED, held from time zero, so
-  // that each one leaves an unknown state through its first reset.
+  // that each one leaves an unknown state through its first reset. The sleep
+  // register's reset is asynchronous, so only the code register is sure to
+  // read unknown before the first edge.
   logic [31:1] power_up_thermometer [4];
   logic [2:0]  power_up_binary      [4];
   logic        power_up_sleep_q     [4];
@@ -106,6 +108,9 @@ module logic_rtl_tb;
     signed_format = format;
     sleep         = asleep;
     rst_n         = ~reset;
+    // reset clears the sleep register at once, the code register at the edge
+    if (reset)
+      held_sleep = 1'b0;
     #1;
     if (held_known)
       expect_outputs("ahead of the edge", held_code, held_sleep);
@@ -139,8 +144,7 @@ module logic_rtl_tb;
     #1;
     for (int setting = 0; setting < 4; setting++) begin
       checks++;
-      if (!$isunknown(power_up_thermometer[setting]) || !$isunknown(power_up_binary[setting])
-          || !$isunknown(power_up_sleep_q[setting])) begin
+      if (!$isunknown(power_up_thermometer[setting]) || !$isunknown(power_up_binary[setting])) begin
         errors++;
         $display("power-up copy %0d reads known before reset, so it cannot show an unknown after",
                  setting);

@@ -75,3 +75,37 @@ proc modes::gain_code {text} {
     }
     return [expr {int(round($value))}]
 }
+
+# -----------------------------------------------------------------------------
+# Wake envelope
+# -----------------------------------------------------------------------------
+
+# Delay and time constant of 1 - exp(-(t - delay)/tau) after the edge that
+# passes half of final where the record does and enters the band where the
+# record last does, so a model with them wakes in the same time.
+proc modes::wake_fit {time sleep current final band} {
+    set wake [wake $time $sleep $current $final $band]
+    set sorted [lsort -real $sleep]
+    set edge [lindex [wave::falling $time $sleep \
+        [expr {([lindex $sorted 0] + [lindex $sorted end]) / 2.0}]] 0]
+    set half {}
+    set t0 [lindex $time 0]
+    set y0 [lindex $current 0]
+    foreach t1 [lrange $time 1 end] y1 [lrange $current 1 end] {
+        if {$t1 > $edge && $y0 < 0.5 * $final && $y1 >= 0.5 * $final} {
+            set half [expr {$t0 + ($t1 - $t0) * (0.5 * $final - $y0) / ($y1 - $y0) - $edge}]
+            break
+        }
+        set t0 $t1
+        set y0 $y1
+    }
+    if {$half eq ""} {
+        error "current never passes half of its final level"
+    }
+    set span [expr {log($final / $band) - log(2.0)}]
+    if {!($span > 0.0) || !($wake > $half)} {
+        error "band $band and wake $wake leave no time constant"
+    }
+    set tau [expr {($wake - $half) / $span}]
+    return [list [expr {max(0.0, $half - $tau * log(2.0))}] $tau]
+}
