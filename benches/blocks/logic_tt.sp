@@ -322,8 +322,18 @@ while edge < 17
       end
     end
 
-    * clock to output on every line that toggles
+    * Clock to output on every line that toggles. SLEEP_Q falls with reset
+    * itself, ahead of the edge, so its fall is not timed.
+    let timed = 0
     if want ne want_last
+      let timed = 1
+    end
+    if slot > 33
+      if want eq 0
+        let timed = 0
+      end
+    end
+    if timed
       let tout = -1
       let tend = -1
       meas tran tout when v($node)=$&half cross=1 from=$&tclk to=$&tnext
