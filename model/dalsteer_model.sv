@@ -10,6 +10,9 @@ module dalsteer_model #(
     input  logic       CLK,
     input  logic       RST_N,
     input  logic [7:0] D,
+    input  logic [2:0] GAIN,
+    input  logic       SLEEP,
+    input  logic       SIGNED,
     output logic [7:0] code,
     output real        outp_current,
     output real        outn_current,
@@ -50,8 +53,20 @@ module dalsteer_model #(
   real arrive_charge   [1:CELLS];
   real depart_charge   [1:CELLS];
 
+  // full scale at each GAIN over full scale at gain 7, and the wake's delay
+  // and time constant at gain 0 (index 0) and gain 7 (index 1)
+  real gain_ratio [0:7];
+  real wake_delay [0:1];
+  real wake_tau   [0:1];
+
   // The defaults must not overwrite a file that a testbench loads at time 0.
   bit  loaded = 1'b0;
+
+  // multiplier of every cell's current at present, the wake envelope's
+  // part of it, and SLEEP_Q seen high
+  real scale  = 1.0;
+  real wake   = 1.0;
+  bit  asleep = 1'b0;
 
   initial begin
     for (int k = 1; k <= CELLS; k++)
@@ -68,6 +83,12 @@ module dalsteer_model #(
         fall_time[k]       = 0.0;
         arrive_charge[k]   = 0.0;
         depart_charge[k]   = 0.0;
+      end
+      for (int g = 0; g <= 7; g++)
+        gain_ratio[g] = (g + 1) / 8.0;
+      for (int i = 0; i <= 1; i++) begin
+        wake_delay[i] = 0.0;
+        wake_tau[i]   = 0.0;
       end
       restart(0.0);
     end
@@ -129,7 +150,20 @@ module dalsteer_model #(
   // load resistance, load capacitance and the output level at which the cell
   // currents were taken, then one line for each of the 34 cells (T1 to T31,
   // B0, B1, B2) the ten arrays above, current to depart_charge, in their
-  // order. A short, long or garbled file is refused and changes nothing.
+  // order. The cell currents are those at gain 7. Two mode lines follow: the
+  // eight gain ratios from gain 0 to 7, of which the last must be 1, and the
+  // wake's delay and time constant at gain 0, then at gain 7. A short, long
+  // or garbled file is refused and changes nothing.
+  localparam int ROWS = CELLS + 3;
+
+  function automatic int row_fields(input int row);
+    if (row == 0)
+      return 4;
+    if (row <= CELLS)
+      return FIELDS;
+    return row == CELLS + 1 ? 8 : 4;
+  endfunction
+
   function automatic int load(input string path);
     int    file;
     int    row;
@@ -137,6 +171,8 @@ module dalsteer_model #(
     string line;
     real   loads [0:3];
     real   cells [0:CELLS * FIELDS - 1];
+    real   modes [0:11];
+    bit    valid;
     file = $fopen(path, "r");
     if (file == 0)
       return 0;
@@ -145,19 +181,30 @@ module dalsteer_model #(
       count = fields(line);
       if (count == 0)
         continue;
-      if (count != (row == 0 ? 4 : FIELDS) || row > CELLS) begin
+      if (row >= ROWS || count != row_fields(row)) begin
         $fclose(file);
         return 0;
       end
       for (int i = 0; i < count; i++)
         if (row == 0)
           loads[i] = field[i];
-        else
+        else if (row <= CELLS)
           cells[(row - 1) * FIELDS + i] = field[i];
+        else
+          modes[(row - CELLS - 1) * 8 + i] = field[i];
       row++;
     end
     $fclose(file);
-    if (row != CELLS + 1 || !(loads[0] > 0.0 && loads[1] > 0.0 && loads[2] > 0.0))
+    if (row != ROWS || !(loads[0] > 0.0 && loads[1] > 0.0 && loads[2] > 0.0))
+      return 0;
+
+    // ratios positive with gain 7 at 1, wake times not negative
+    valid = modes[7] > 1.0 - 1.0e-9 && modes[7] < 1.0 + 1.0e-9;
+    for (int g = 0; g <= 7; g++)
+      valid &= modes[g] > 0.0;
+    for (int i = 8; i <= 11; i++)
+      valid &= modes[i] >= 0.0;
+    if (!valid)
       return 0;
 
     vdd              = loads[0];
@@ -176,6 +223,12 @@ module dalsteer_model #(
       arrive_charge[k]   = cells[(k - 1) * FIELDS + 8];
       depart_charge[k]   = cells[(k - 1) * FIELDS + 9];
     end
+    for (int g = 0; g <= 7; g++)
+      gain_ratio[g] = modes[g];
+    for (int i = 0; i <= 1; i++) begin
+      wake_delay[i] = modes[8 + 2 * i];
+      wake_tau[i]   = modes[9 + 2 * i];
+    end
     loaded = 1'b1;
     restart(seconds());
     return 1;
@@ -187,13 +240,17 @@ module dalsteer_model #(
 
   logic [31:1] T;
   logic [2:0]  B;
+  logic        sleep_q;
 
   dalsteer_logic logic_block (
       .CLK(CLK),
       .RST_N(RST_N),
       .D(D),
+      .SIGNED(SIGNED),
+      .SLEEP(SLEEP),
       .T(T),
-      .B(B)
+      .B(B),
+      .SLEEP_Q(sleep_q)
   );
 
   // Cell k: T[k] at k = 1..31, then B0, B1 and B2 at 32, 33 and 34
@@ -217,8 +274,8 @@ module dalsteer_model #(
         to_outp += current[k];
       else
         to_outn += current[k];
-    outp_current = to_outp;
-    outn_current = to_outn;
+    outp_current = scale * to_outp;
+    outn_current = scale * to_outn;
   end
 
   // ---------------------------------------------------------------------------
@@ -239,10 +296,13 @@ module dalsteer_model #(
   real  last_edge = -1.0;
   event retimed;
 
-  always @(negedge CLK) begin
-    retime(seconds());
-    -> retimed;
-  end
+  // The clock driver holds its CLK-high state while asleep, so the cells
+  // keep their code.
+  always @(negedge CLK)
+    if (!asleep) begin
+      retime(seconds());
+      -> retimed;
+    end
 
   task automatic retime(input real now);
     advance(now);
@@ -351,17 +411,17 @@ module dalsteer_model #(
   // coupled current and the share of its conductance on that node
   function automatic void add_change(input int i, input int j, input int k, input real slope,
                                      input real pulse, input real on);
-    segment_conductance[j][i] += on * conductance[k];
+    segment_conductance[j][i] += on * scale * conductance[k];
     segment_capacitance[j][i] += on * (capacitance[k] - off_capacitance[k]);
-    segment_source[j][i]      += on * conductance[k] * reference - pulse;
-    segment_slope[j][i]       -= slope * current[k];
+    segment_source[j][i]      += on * scale * conductance[k] * reference - pulse;
+    segment_slope[j][i]       -= slope * scale * current[k];
   endfunction
 
   // Cell k on node j of segment 0, with its share at the segment's start
   function automatic void add_cell(input int j, input int k, input real share, input real slope,
                                    input real pulse, input real on);
     segment_capacitance[j][0] += off_capacitance[k];
-    segment_source[j][0]      -= share * current[k];
+    segment_source[j][0]      -= share * scale * current[k];
     add_change(0, j, k, slope, pulse, on);
   endfunction
 
@@ -412,9 +472,9 @@ module dalsteer_model #(
       return;
     end
     gaining = side[k] ? OUTP : OUTN;
-    segment_conductance[gaining][0]     += conductance[k];
+    segment_conductance[gaining][0]     += scale * conductance[k];
     segment_capacitance[gaining][0]     += capacitance[k];
-    segment_source[gaining][0]          -= current[k] - conductance[k] * reference;
+    segment_source[gaining][0]          -= scale * (current[k] - conductance[k] * reference);
     segment_capacitance[1 - gaining][0] += off_capacitance[k];
   endfunction
 
@@ -524,6 +584,7 @@ module dalsteer_model #(
   // Puts both nodes at rest on the segments laid out from now, as at time 0
   // and after load().
   function automatic void restart(input real now);
+    scale = present_scale();
     for (int k = 1; k <= CELLS; k++) begin
       arrive_width[k] = ramp_width(rise_time[k]);
       depart_width[k] = ramp_width(fall_time[k]);
@@ -587,11 +648,107 @@ module dalsteer_model #(
     end
 
   // ---------------------------------------------------------------------------
+  // Modes
+  // ---------------------------------------------------------------------------
+
+  // The gain mirror and the wake envelope scale the cell's whole current law,
+  // its output conductance with its current, so that a sleeping cell sinks
+  // nothing at any output level. Capacitances and coupled charges keep their
+  // gain 7 values. An unknown GAIN carries no current, so a floating pin
+  // shows on the outputs.
+  function automatic real present_scale();
+    if (asleep || $isunknown(GAIN))
+      return 0.0;
+    return gain_ratio[GAIN] * wake;
+  endfunction
+
+  // Lays the segments out again from now with the present scale and keeps
+  // the node voltages. At time 0 the nodes start at rest instead, whatever
+  // the order in which the ports and the parameter file settle.
+  task automatic rescale(input real now);
+    if (now <= 0.0) begin
+      restart(0.0);
+      return;
+    end
+    advance(now);
+    scale = present_scale();
+    lay_out(now);
+    state_segment = 0;
+    refresh(now);
+  endtask
+
+  // A GAIN change acts at once, because the bias's settling after it is not
+  // modelled.
+  always @(GAIN)
+    rescale(seconds());
+
+  // Sleep and wake
+  int wakes = 0;
+
+  always @(sleep_q)
+    if (sleep_q === 1'b1 && !asleep) begin
+      asleep = 1'b1;
+      wakes++;
+      rescale(seconds());
+    end else if (sleep_q !== 1'b1 && asleep) begin
+      asleep = 1'b0;
+      wakes++;
+      wake_up(wakes, seconds());
+    end
+
+  // The wake's delay and time constant at the present GAIN, interpolated
+  // linearly between gain 0 and gain 7
+  task automatic wake_up(input int count, input real now);
+    real position, delay, tau;
+    position = GAIN / 7.0;
+    delay    = wake_delay[0] + position * (wake_delay[1] - wake_delay[0]);
+    tau      = wake_tau[0] + position * (wake_tau[1] - wake_tau[0]);
+    wake     = delay > 0.0 || tau > 0.0 ? 0.0 : 1.0;
+    rescale(now);
+    if (wake < 1.0)
+      fork
+        envelope(count, now + delay, tau);
+      join_none
+  endtask
+
+  // The envelope 1 - exp(-x / tau) is approximated by a staircase of steps of
+  // tau / 16, rounded to whole picoseconds (1 ps at least), each holding the
+  // envelope's mean over the step so that the step delivers the envelope's
+  // own charge. The last step ends at 1 after 10 tau, 45 ppm of full scale
+  // above the curve. A new sleep or wake ends the envelope at its next step.
+  // Every wait lasts 1 ps or more, as the Verilator builds assume.
+  task automatic envelope(input int count, input real start, input real tau);
+    real step;
+    real ticks;
+    int  steps;
+    ticks = $floor((start - seconds()) * 1.0e12 + 0.5);
+    if (ticks >= 1.0)
+      #(ticks * 1.0e-3);
+    if (count != wakes)
+      return;
+    if (tau > 0.0) begin
+      step  = $floor(tau / 16.0 * 1.0e12 + 0.5) * 1.0e-12;
+      step  = step < 1.0e-12 ? 1.0e-12 : step;
+      steps = int'($ceil(10.0 * tau / step));
+      for (int n = 0; n < steps; n++) begin
+        wake = 1.0 - tau / step * $exp(-n * step / tau) * (1.0 - $exp(-step / tau));
+        rescale(seconds());
+        #(step * 1.0e9);
+        if (count != wakes)
+          return;
+      end
+    end
+    wake = 1.0;
+    rescale(seconds());
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Look-ahead
   // ---------------------------------------------------------------------------
 
   // Both tasks look at the outputs from the present state up to the next
-  // retiming edge, which the caller must not pass, and change nothing.
+  // retiming edge or change of GAIN, SLEEP_Q or the wake envelope, which the
+  // caller must not pass, and change nothing.
 
   // Integral of v(outn) - v(outp) over [from, to]
   task automatic integral(input real from, input real to, output real area);

@@ -478,11 +478,230 @@ test model_parameter_comments {
 test model_parameter_refusals {
     foreach name {model_parameters_short.par model_parameters_garbled.par
                   model_parameters_long_line.par model_parameters_extra_cell.par
-                  model_parameters_no_load.par model_parameters_nan.par absent.par} {
+                  model_parameters_no_load.par model_parameters_nan.par absent.par
+                  model_modes_none.par model_modes_no_ratio.par model_modes_no_wake.par
+                  model_modes_garbled_ratio.par model_modes_seven_ratios.par
+                  model_modes_ratio_not_one.par model_modes_zero_ratio.par
+                  model_modes_negative_tau.par model_modes_short_wake.par
+                  model_modes_nan_wake.par model_modes_extra_line.par} {
         expect {[catch {model::read_parameters [file join $cases $name]}]} "reader, $name"
         expect {[catch {load_run $name} message] && [string match "*not a parameter file*" $message]} \
             "model, $name"
     }
+}
+
+# The mode lines of the brute-force case, read and written back unchanged
+test model_parameter_modes {
+    set parameters [model::read_parameters [file join $cases model_classes.par]]
+    set modes [dict get $parameters modes]
+    expect {[llength [dict get $modes ratio]] == 8}
+    expect {[lindex [dict get $modes ratio] 0] == 0.126 && [lindex [dict get $modes ratio] 4] == 0.626}
+    expect {[lindex [dict get $modes ratio] 7] == 1.0}
+    foreach value [concat {*}[dict get $modes wake]] hand {200e-9 50e-9 100e-9 25e-9} {
+        expect {[near $value $hand 1e-21]}
+    }
+    set path [file join $model_work modes_written.par]
+    model::write_parameters $parameters $path
+    expect {[model::read_parameters $path] eq $parameters}
+}
+
+# The writer refuses what the model's load() would refuse.
+test model_parameter_modes_refused {
+    set parameters [model::read_parameters [file join $cases model_classes.par]]
+    set path [file join $model_work modes_refused.par]
+    set bad [dict remove $parameters modes]
+    expect {[catch {model::write_parameters $bad $path}]} "no modes"
+    foreach {key value note} {
+        ratio {0.126 0.251 0.376 0.501 0.626 0.751 1.0}       "seven ratios"
+        ratio {0.126 0.251 0.376 0.501 0.626 0.751 0.876 0.9} "gain 7 not 1"
+        ratio {0.126 0.251 0.376 -0.501 0.626 0.751 0.876 1} "negative ratio"
+        ratio {0.126 0.251 0.376 x 0.626 0.751 0.876 1}       "garbled ratio"
+        wake  {{2e-7 5e-8} {1e-7 -2.5e-8}}                    "negative tau"
+        wake  {{2e-7 5e-8} {1e-7}}                            "short wake"
+        wake  {2e-7 5e-8 1e-7 2.5e-8}                         "flat wake"
+    } {
+        set bad $parameters
+        dict set bad modes $key $value
+        expect {[catch {model::write_parameters $bad $path}]} $note
+    }
+    set bad $parameters
+    dict unset bad modes wake
+    expect {[catch {model::write_parameters $bad $path}]} "no wake"
+}
+
+# -----------------------------------------------------------------------------
+# Modes
+# -----------------------------------------------------------------------------
+
+# Ideal cells behind a gain mirror up to 2 % off its ideal ratios, and a wake
+# of 100 ns delay and 40 ns time constant at gain 0 and of 30 ns and 12 ns at
+# gain 7, so 70 ns and 28 ns at gain 3
+set mode_ratios {0.13 0.245 0.38 0.49 0.63 0.74 0.88 1.0}
+
+proc mode_parameters {} {
+    set parameters [ideal_parameters]
+    dict set parameters modes [dict create ratio $::mode_ratios wake {{100e-9 40e-9} {30e-9 12e-9}}]
+    return $parameters
+}
+
+# Entry k (D, SIGNED, SLEEP, GAIN) is on the inputs from k x 5 ns, is
+# registered at 2.5 ns after that and retimed at (k + 1) x 5 ns. Entry 0 is
+# registered under reset.
+proc mode_run {parameters entries times name} {
+    return [model::probe $parameters $entries $times $::model_work $name]
+}
+
+# times of a list of triples that start with a time
+proc probe_times {expected} {
+    return [lmap {time code scale} $expected {set time}]
+}
+
+# The sinks at a probe hold code x scale units on OUTP and the rest on OUTN,
+# within tolerance (amperes) added to 1 nA.
+proc expect_sinks {probe code scale {tolerance 0.0}} {
+    set note "at [dict get $probe time] s"
+    expect {[dict get $probe code] == $code} $note
+    set outp [expr {$scale * $code * $::unit}]
+    set outn [expr {$scale * (255 - $code) * $::unit}]
+    set tolerance [expr {$tolerance + 1e-9}]
+    expect {[near [dict get $probe outp_sink] $outp $tolerance]} $note
+    expect {[near [dict get $probe outn_sink] $outn $tolerance]} $note
+}
+
+# Full scale and 37 at each gain, from the file's ratios and from the
+# model's own (GAIN + 1)/8. Both probes of a gain lie in periods at that gain.
+test model_gain {
+    set entries {{128 0 0 7}}
+    set times {}
+    for {set gain 0} {$gain <= 7} {incr gain} {
+        lappend entries [list 255 0 0 $gain] [list 37 0 0 $gain] [list 37 0 0 $gain]
+        lappend times [expr {(12 + 15 * $gain) * 1e-9}] [expr {(17 + 15 * $gain) * 1e-9}]
+    }
+    foreach {parameters ratios name} [list \
+            [mode_parameters] $mode_ratios gain_file \
+            "" {0.125 0.25 0.375 0.5 0.625 0.75 0.875 1.0} gain_ideal] {
+        set probes [mode_run $parameters $entries $times $name]
+        for {set gain 0} {$gain <= 7} {incr gain} {
+            set ratio [lindex $ratios $gain]
+            expect_sinks [lindex $probes [expr {2 * $gain}]] 255 $ratio
+            expect_sinks [lindex $probes [expr {2 * $gain + 1}]] 37 $ratio
+        }
+    }
+}
+
+# Two's complement: 0 is midscale, -128 zero scale and 127 full scale.
+test model_signed {
+    set entries {{0 1 0 7} {0 1 0 7} {128 1 0 7} {127 1 0 7} {255 1 0 7} {1 1 0 7} {0 0 0 7}
+                 {200 1 0 7} {200 1 0 7}}
+    set times {14e-9 19e-9 24e-9 29e-9 34e-9 39e-9 44e-9}
+    set probes [mode_run [mode_parameters] $entries $times signed]
+    foreach probe $probes code {128 0 255 127 129 0 72} {
+        expect_sinks $probe $code 1.0
+    }
+}
+
+# Sleep from the edge at 17.5 ns to the edge at 42.5 ns at gain 3. The cells
+# keep code 60 and carry nothing, D moves meanwhile, and 150, registered at
+# the waking edge, is retimed at 45 ns. The wake envelope starts 70 ns after
+# the waking edge and rises with 28 ns, in steps of 1.75 ns, each probed at
+# its middle against the exponential itself. Later codes change at 105 ns
+# and 155 ns.
+test model_sleep_and_wake {
+    set entries {{200 0 0 3} {200 0 0 3} {60 0 0 3} {90 0 1 3} {10 0 1 3} {20 0 1 3} {30 0 1 3}
+                 {40 0 1 3}}
+    for {set k 8} {$k < 90} {incr k} {
+        lappend entries [list [expr {$k < 20 ? 150 : $k < 30 ? 220 : 100}] 0 0 3]
+    }
+    set ratio [lindex $mode_ratios 3]
+    set start 112.5e-9
+    set tau 28e-9
+    set step 1.75e-9
+    set expected {
+        16.0e-9  60  1.0
+        17.4e-9  60  1.0
+        17.6e-9  60  0.0
+        20.1e-9  60  0.0
+        41.0e-9  60  0.0
+        42.6e-9  60  0.0
+        45.1e-9  150 0.0
+        112.4e-9 220 0.0
+    }
+    foreach n {0 5 16 40} {
+        set t [expr {$start + ($n + 0.5) * $step}]
+        lappend expected $t [expr {$t < 155e-9 ? 220 : 100}] [expr {1.0 - exp(-($t - $start) / $tau)}]
+    }
+    lappend expected 400e-9 100 1.0 449e-9 100 1.0
+    set probes [mode_run [mode_parameters] $entries [probe_times $expected] sleep]
+    foreach probe $probes {time code envelope} $expected {
+        expect_sinks $probe $code [expr {$ratio * $envelope}] [expr {3e-4 * $ratio * 255 * $unit}]
+    }
+
+    # no retiming edge from 20 ns to 40 ns
+    foreach index {1 3 4 5 6} edge {15e-9 15e-9 15e-9 15e-9 45e-9} {
+        expect {[near [dict get [lindex $probes $index] edge] $edge 1e-15]} "probe $index"
+    }
+}
+
+# Asleep again at 52.5 ns, 5 ns into a wake at gain 7 (30 ns, then 12 ns),
+# and awake at 57.5 ns: the first envelope stops and the second starts over
+# at 87.5 ns from zero.
+test model_sleep_in_wake {
+    set entries {{128 0 0 7} {255 0 0 7} {255 0 1 7} {255 0 0 7}}
+    for {set k 4} {$k < 60} {incr k} {
+        lappend entries [list [expr {$k < 11 ? 255 : 0}] 0 [expr {$k == 10}] 7]
+    }
+    set expected [list \
+        12.4e-9 255 1.0 \
+        12.6e-9 255 0.0 \
+        47.4e-9 255 0.0 \
+        50.125e-9 255 [expr {1.0 - exp(-3.5 / 16.0)}] \
+        55.0e-9 255 0.0 \
+        60.1e-9 0 0.0 \
+        87.4e-9 0 0.0 \
+        99.875e-9 0 [expr {1.0 - exp(-16.5 / 16.0)}] \
+        210e-9 0 1.0]
+    set probes [mode_run [mode_parameters] $entries [probe_times $expected] sleep_in_wake]
+    foreach probe $probes {time code envelope} $expected {
+        expect_sinks $probe $code $envelope [expr {3e-4 * 255 * $unit}]
+    }
+}
+
+# Without a parameter file the cells return at once with the waking edge.
+test model_sleep_ideal {
+    set entries {{128 0 0 5} {40 0 0 5} {40 0 1 5} {90 0 1 5} {90 0 0 5} {90 0 0 5}}
+    set expected {11e-9 40 0.75 13e-9 40 0.0 20.1e-9 40 0.0 22.4e-9 40 0.0 22.6e-9 40 0.75
+                  25.1e-9 90 0.75}
+    set probes [mode_run "" $entries [probe_times $expected] sleep_ideal]
+    foreach probe $probes {time code scale} $expected {
+        expect_sinks $probe $code $scale
+    }
+}
+
+# A parameter file without mode lines or with a bad one stops the bench.
+test model_modes_refused {
+    set entries [file join $model_work refused.entries]
+    set probes [file join $model_work refused.probes]
+    foreach {path text} [list $entries "128 0 0 7\n200 0 0 7" $probes 7e-9] {
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+    }
+    expect {[llength [model::run [model::build dalsteer_modes_tb $model_work icarus] \
+        +parameters=[file join $cases model_classes.par] +entries=$entries +probes=$probes]] > 0}
+    foreach name {model_modes_none.par model_modes_no_wake.par model_modes_garbled_ratio.par
+                  model_modes_negative_tau.par} {
+        set broken [catch {model::run [model::build dalsteer_modes_tb $model_work icarus] \
+            +parameters=[file join $cases $name] +entries=$entries +probes=$probes} message]
+        expect {$broken && [string match "*not a parameter file*" $message]} $name
+    }
+    expect {[catch {mode_run "" {{128 0 0 8}} {4e-9} bad_gain}]}
+    expect {[catch {mode_run "" {{128 0 2 7}} {4e-9} bad_sleep}]}
+    expect {[llength [model::read_probes "probe 0 1e-9 12 0 0 0 0 0\ndone" 1]] == 1}
+    expect {[catch {model::read_probes "probe 0 1e-9 x 0 0 0 0 0\ndone" 1}]}
+    expect {[catch {model::read_probes "probe 0 1e-9 12 0 0 0 0 0" 1}]}
+    expect {[catch {model::read_probes "probe 1 1e-9 12 0 0 0 0 0\ndone" 1}]}
+    expect {[catch {model::read_probes "probe 0 1e-9 12 0 0 0 0\ndone" 1}]}
+    expect {[catch {model::read_probes "probe 0 1e-9 12 0 0 0 0 0\ndone\nprobe 1 1e-9 12 0 0 0 0 0" 1}]}
 }
 
 # -----------------------------------------------------------------------------
@@ -535,7 +754,8 @@ test model_ngspice_speed {
 # The model alone must lint clean, and the same record must come out of a
 # Verilator build as out of Icarus.
 test model_verilator {
-    set files [lmap name {model/dalsteer_model.vlt model/dalsteer_model.sv rtl/dalsteer_logic.sv} {
+    set files [lmap name {model/dalsteer_model.vlt model/dalsteer_model.sv rtl/dalsteer_logic.sv
+                          rtl/dalsteer_clock_gate.sv} {
         file join $root $name
     }]
     if {[catch {exec verilator --lint-only --timing --top-module dalsteer_model {*}$files 2>@1} message]} {

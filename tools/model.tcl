@@ -100,8 +100,15 @@ proc model::write_currents {currents path} {
 # -----------------------------------------------------------------------------
 
 # Parameters are a dict of vdd, reference (the output level at which the cell
-# currents were taken), load_resistance, load_capacitance and cells, a dict of
-# group -> dict of the fields above.
+# currents were taken), load_resistance, load_capacitance, cells, a dict of
+# group -> dict of the fields above, and modes, a dict of
+#
+#   ratio  full scale at gains 0 to 7 over full scale at gain 7, eight
+#          numbers of which the last is 1 (transistor bench gain_fullscale)
+#   wake   {{delay tau} {delay tau}} at gain 0 and at gain 7, in seconds from
+#          the fall of SLEEP_Q (transistor wake bench)
+#
+# The cell currents are those at gain 7.
 proc model::static_parameters {currents vdd} {
     variable groups
     variable fields
@@ -118,7 +125,51 @@ proc model::static_parameters {currents vdd} {
         dict set cells $group $cell
     }
     return [dict create vdd $vdd reference [expr {$vdd - 0.1}] \
-        load_resistance $load_resistance load_capacitance $load_capacitance cells $cells]
+        load_resistance $load_resistance load_capacitance $load_capacitance cells $cells \
+        modes [ideal_modes]]
+}
+
+# Ideal gain mirror, (GAIN + 1)/8, and an instant wake
+proc model::ideal_modes {} {
+    set ratio {}
+    for {set gain 0} {$gain <= 7} {incr gain} {
+        lappend ratio [expr {($gain + 1) / 8.0}]
+    }
+    return [dict create ratio $ratio wake {{0.0 0.0} {0.0 0.0}}]
+}
+
+# The modes as two lines of numbers, the ratios and then delay and tau at
+# gain 0 and at gain 7, after checking them as the model's load() does
+proc model::mode_lines {modes what} {
+    foreach key {ratio wake} {
+        if {![dict exists $modes $key]} {
+            error "$what: no $key in the modes"
+        }
+    }
+    set ratio [dict get $modes ratio]
+    if {[llength $ratio] != 8} {
+        error "$what: [llength $ratio] gain ratios where 8 belong"
+    }
+    foreach value $ratio {
+        if {![wave::finite $value] || !($value > 0.0)} {
+            error "$what: gain ratio is not a positive number: '$value'"
+        }
+    }
+    if {abs([lindex $ratio end] - 1.0) > 1e-9} {
+        error "$what: gain ratio at gain 7 is [lindex $ratio end], not 1"
+    }
+    set wake [dict get $modes wake]
+    if {[llength $wake] != 2 || [llength [lindex $wake 0]] != 2 || [llength [lindex $wake 1]] != 2} {
+        error "$what: wake must be {{delay tau} {delay tau}} at gain 0 and 7: '$wake'"
+    }
+    set times [concat {*}$wake]
+    foreach value $times {
+        if {![wave::finite $value] || $value < 0.0} {
+            error "$what: wake delay or tau is not a time: '$value'"
+        }
+    }
+    return [list [join [lmap value $ratio {format %.12e $value}] " "] \
+        [join [lmap value $times {format %.12e $value}] " "]]
 }
 
 # Numbers only, in the order that the model's load() reads them, after
@@ -156,6 +207,10 @@ proc model::write_parameters {parameters path {comments {}}} {
         }
         lappend lines [join $line " "]
     }
+    if {![dict exists $parameters modes]} {
+        error "model parameters: no modes"
+    }
+    lappend lines {*}[mode_lines [dict get $parameters modes] "model parameters"]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -166,6 +221,8 @@ proc model::write_parameters {parameters path {comments {}}} {
 proc model::read_parameters {path} {
     variable groups
     variable fields
+    set cells [llength $groups]
+    set widths [list 4 {*}[lrepeat $cells [llength $fields]] 8 4]
     set rows {}
     set row 0
     foreach line [split [wave::text $path] \n] {
@@ -182,27 +239,37 @@ proc model::read_parameters {path} {
             }
             lappend numbers $value
         }
-        set expected [expr {[llength $rows] == 0 ? 4 : [llength $fields]}]
+        if {[llength $rows] >= [llength $widths]} {
+            error "$path line $row: a line after the wake line"
+        }
+        set expected [lindex $widths [llength $rows]]
         if {[llength $numbers] != $expected} {
             error "$path line $row: [llength $numbers] numbers where $expected belong"
         }
         lappend rows $numbers
     }
-    if {[llength $rows] != [llength $groups] + 1} {
-        error "$path: [expr {max(0, [llength $rows] - 1)}] cells of [llength $groups]"
+    if {[llength $rows] < $cells + 1} {
+        error "$path: [expr {max(0, [llength $rows] - 1)}] cells of $cells"
+    }
+    if {[llength $rows] < $cells + 3} {
+        error "$path: no [expr {[llength $rows] == $cells + 1 ? "gain ratio" : "wake"}] line"
     }
     lassign [lindex $rows 0] vdd resistance capacitance reference
     if {!($vdd > 0.0 && $resistance > 0.0 && $capacitance > 0.0)} {
         error "$path: VDD and the loads must be positive"
     }
-    set cells [dict create]
-    foreach group $groups numbers [lrange $rows 1 end] {
+    set parameters [dict create vdd $vdd load_resistance $resistance \
+        load_capacitance $capacitance reference $reference]
+    foreach group $groups numbers [lrange $rows 1 $cells] {
         foreach field $fields value $numbers {
-            dict set cells $group $field $value
+            dict set parameters cells $group $field $value
         }
     }
-    return [dict create vdd $vdd load_resistance $resistance load_capacitance $capacitance \
-        reference $reference cells $cells]
+    lassign [lindex $rows end] delay0 tau0 delay7 tau7
+    set modes [dict create ratio [lindex $rows end-1] wake [list [list $delay0 $tau0] [list $delay7 $tau7]]]
+    mode_lines $modes $path
+    dict set parameters modes $modes
+    return $parameters
 }
 
 # -----------------------------------------------------------------------------
@@ -350,7 +417,8 @@ proc model::build {bench work {simulator ""} {values {}}} {
     if {$simulator eq ""} {
         set simulator $model::simulator
     }
-    set files [lmap source [list model/$bench.sv model/dalsteer_model.sv rtl/dalsteer_logic.sv] {
+    set files [lmap source [list model/$bench.sv model/dalsteer_model.sv rtl/dalsteer_logic.sv \
+            rtl/dalsteer_clock_gate.sv] {
         file join $root $source
     }]
     foreach path $files {
@@ -498,6 +566,92 @@ proc model::read_record {output points} {
         error "model: [llength $samples] samples of $points"
     }
     return [dict create samples $samples delay $delay]
+}
+
+# -----------------------------------------------------------------------------
+# Modes
+# -----------------------------------------------------------------------------
+
+# Runs the model through entries, each a list of D, SIGNED, SLEEP and GAIN
+# applied for one period, and returns one dict for each probe time (seconds)
+# of time, code, outp_sink, outn_sink, outp_current, outn_current and edge,
+# the time of the last retiming edge.
+# Parameters "" runs the model without a parameter file.
+proc model::probe {parameters entries times work name} {
+    file mkdir $work
+    set options {}
+    if {$parameters ne ""} {
+        set parameter_file [file join $work $name.parameters]
+        write_parameters $parameters $parameter_file
+        lappend options +parameters=$parameter_file
+    }
+    set lines {}
+    foreach entry $entries {
+        if {[llength $entry] != 4} {
+            error "entry is not D, SIGNED, SLEEP and GAIN: '$entry'"
+        }
+        lassign $entry data format sleep gain
+        check_codes [list $data]
+        foreach value [list $format $sleep] {
+            if {$value ni {0 1}} {
+                error "SIGNED and SLEEP must be 0 or 1: '$entry'"
+            }
+        }
+        if {![string is integer -strict $gain] || $gain < 0 || $gain > 7} {
+            error "not a gain code: '$entry'"
+        }
+        lappend lines $entry
+    }
+    set entry_file [file join $work $name.entries]
+    set channel [open $entry_file w]
+    puts $channel [join $lines \n]
+    close $channel
+    foreach time $times {
+        if {![wave::finite $time]} {
+            error "probe time is not a number: '$time'"
+        }
+    }
+    set probe_file [file join $work $name.probes]
+    set channel [open $probe_file w]
+    puts $channel [join [lmap time $times {format %.6e $time}] \n]
+    close $channel
+
+    set output [run [build dalsteer_modes_tb $work icarus] {*}$options \
+        +entries=$entry_file +probes=$probe_file]
+    return [read_probes $output [llength $times]]
+}
+
+proc model::read_probes {output count} {
+    set probes {}
+    set done 0
+    set names {time code outp_sink outn_sink outp_current outn_current edge}
+    foreach line [split [string trimright $output \n] \n] {
+        if {$done} {
+            error "model: output after the probes: '$line'"
+        }
+        if {$line eq "done"} {
+            set done 1
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne "probe" || [llength $fields] != 9
+                || [lindex $fields 1] ne [llength $probes]} {
+            error "model: unexpected line: '$line'"
+        }
+        set probe [dict create]
+        foreach name $names text [lrange $fields 2 end] {
+            set value [expr {$name eq "code" ? $text : [wave::number $text]}]
+            if {$name eq "code" ? ![string is integer -strict $value] : $value eq ""} {
+                error "model: $name is not a number: '$line'"
+            }
+            dict set probe $name $value
+        }
+        lappend probes $probe
+    }
+    if {!$done || [llength $probes] != $count} {
+        error "model: [llength $probes] probes of $count"
+    }
+    return $probes
 }
 
 # -----------------------------------------------------------------------------
