@@ -51,8 +51,9 @@ foreach bench {logic_tb logic_reset_tb} {
 # Figures
 # -----------------------------------------------------------------------------
 
-# The reset test must read all three probes unknown before reset, or it
-# could not see an unknown after it either.
+# The reset test must read all three probes unknown before reset in every
+# case of SLEEP, SIGNED and GAIN, or it could not see an unknown after it
+# either.
 if {[catch {
     set checks   [logic::count logic_tb.log checks]
     set failures [logic::count logic_tb.log failures]
