@@ -102,7 +102,8 @@ module dalsteer_modes_tb;
   task automatic apply();
     int value;
     for (int k = 0; k < entry_data.size(); k++) begin
-      #(k * PERIOD - $realtime);
+      if (k * PERIOD > $realtime)
+        #(k * PERIOD - $realtime);
       value  = entry_data[k];
       data   = value[7:0];
       format = entry_format[k] != 0;
@@ -118,10 +119,12 @@ module dalsteer_modes_tb;
 
   // Probe times are given in seconds and land on the 1 ps grid. The time
   // of the last retiming edge shows the edges that a sleep skips, which
-  // leave the code as it was.
+  // leave the code as it was. No wait is zero, as the Verilator builds
+  // assume.
   task automatic probe();
     for (int i = 0; i < probes.size(); i++) begin
-      #(probes[i] * 1.0e9 - $realtime);
+      if (probes[i] * 1.0e9 > $realtime + 0.0005)
+        #(probes[i] * 1.0e9 - $realtime);
       dut.refresh(dut.seconds());
       $display("probe %0d %.17e %0d %.17e %.17e %.17e %.17e %.17e", i, dut.seconds(), retimed,
                outp_sink, outn_sink, outp_current, outn_current, dut.last_edge);

@@ -782,6 +782,21 @@ test model_verilator {
     foreach a [dict get $classes samples] b [dict get $icarus samples] {
         expect {[near $a $b 1e-10]}
     }
+
+    # the wake envelope, which forks a process of its own
+    set entries [lrepeat 40 {255 0 0 7}]
+    lset entries 2 {255 0 1 7}
+    set times {12.4e-9 12.6e-9 47.4e-9 50.125e-9 99.875e-9 190e-9}
+    set icarus [mode_run [mode_parameters] $entries $times wake_icarus]
+    set verilator [model::probe [mode_parameters] $entries $times $model_work wake_verilator verilator]
+    foreach a $icarus b $verilator {
+        expect {[dict get $a code] == [dict get $b code]}
+        foreach name {outp_sink outn_sink edge} {
+            expect {[near [dict get $a $name] [dict get $b $name] 1e-15]} "$name at [dict get $a time]"
+        }
+    }
+    expect {[near [dict get [lindex $verilator 3] outp_sink] \
+        [expr {(1.0 - exp(-3.5 / 16.0)) * 255 * $unit}] [expr {3e-4 * 255 * $unit}]]}
 }
 
 # T5 with twice its current moves the static transfer one group up from code

@@ -577,7 +577,7 @@ proc model::read_record {output points} {
 # of time, code, outp_sink, outn_sink, outp_current, outn_current and edge,
 # the time of the last retiming edge.
 # Parameters "" runs the model without a parameter file.
-proc model::probe {parameters entries times work name} {
+proc model::probe {parameters entries times work name {simulator icarus}} {
     file mkdir $work
     set options {}
     if {$parameters ne ""} {
@@ -616,7 +616,7 @@ proc model::probe {parameters entries times work name} {
     puts $channel [join [lmap time $times {format %.6e $time}] \n]
     close $channel
 
-    set output [run [build dalsteer_modes_tb $work icarus] {*}$options \
+    set output [run [build dalsteer_modes_tb $work $simulator] {*}$options \
         +entries=$entry_file +probes=$probe_file]
     return [read_probes $output [llength $times]]
 }
