@@ -387,14 +387,19 @@ proc cellruns::parameters {currents impedance edges vdd} {
 # Runs
 # -----------------------------------------------------------------------------
 
-# The decks of one corner by name, each to be run in the same folder: the
-# cells' three, full scale at every gain, and the wake at GAIN = 0 and 7
+# The three decks of one corner by name, each to be run in the same folder
 proc cellruns::decks {header netlist kit} {
-    set decks [dict create \
+    return [dict create \
         operating_point [operating_point $header $netlist \
             "cell currents -- operating point of bias, array and switch pairs"] \
         impedance       [impedance $header $netlist] \
         edges           [edges $header $netlist $kit]]
+}
+
+# The mode decks of one corner: full scale at every gain, and the wake at
+# GAIN = 0 and 7
+proc cellruns::mode_decks {header netlist kit} {
+    set decks [dict create]
     for {set gain 0} {$gain <= 7} {incr gain} {
         dict set decks gain_$gain [operating_point $header $netlist \
             "gain $gain -- full scale of bias, array and switch pairs" $gain]
@@ -407,14 +412,17 @@ proc cellruns::decks {header netlist kit} {
     return $decks
 }
 
-# Model parameters from what the decks left in folder
-proc cellruns::measure {folder vdd} {
+# Model parameters from what the decks left in folder. Without the mode
+# decks the modes stay ideal, as for a record at full scale, awake.
+proc cellruns::measure {folder vdd {with_modes 0}} {
     variable measured
     lassign [model::operating_point [file join $folder operating_point.log]] currents
     set impedance [cell::impedance [file join $folder impedance.txt] $measured]
     set edges [cell::edges [file join $folder edges.txt] $measured]
     set parameters [parameters $currents $impedance $edges $vdd]
-    dict set parameters modes [modes $folder]
+    if {$with_modes} {
+        dict set parameters modes [modes $folder]
+    }
     return $parameters
 }
 

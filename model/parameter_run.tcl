@@ -25,8 +25,11 @@ set kit    "$env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 # -----------------------------------------------------------------------------
 
 # One deck at a time, so that a corner holds one ngspice.
-if {[catch {cellruns::decks $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit} decks]} {
-    fail $decks
+if {[catch {
+    set decks [dict merge [cellruns::decks $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit] \
+        [cellruns::mode_decks $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit]]
+} message]} {
+    fail $message
 }
 cd $folder
 dict for {name text} $decks {
@@ -49,7 +52,7 @@ dict for {name text} $decks {
 # Parameters
 # -----------------------------------------------------------------------------
 
-if {[catch {cellruns::measure $folder $vdd} parameters]} {
+if {[catch {cellruns::measure $folder $vdd 1} parameters]} {
     fail $parameters
 }
 set corner [format "corner %s: process %s, %s V, %s C" $env(SIGNOFF_CORNER) $env(SIGNOFF_PROCESS) \
@@ -63,3 +66,10 @@ puts [format "t1_arrive_delay_ps = %.2f"  [expr {1e12 * [dict get $cells T1 arri
 puts [format "t18_arrive_delay_ps = %.2f" [expr {1e12 * [dict get $cells T18 arrive_delay]}]]
 puts [format "t1_rise_time_ps = %.2f"     [expr {1e12 * [dict get $cells T1 rise_time]}]]
 puts [format "t1_fall_time_ps = %.2f"     [expr {1e12 * [dict get $cells T1 fall_time]}]]
+set modes [dict get $parameters modes]
+puts [format "gain0_ratio = %.5f"         [lindex [dict get $modes ratio] 0]]
+puts [format "gain3_ratio = %.5f"         [lindex [dict get $modes ratio] 3]]
+foreach gain {0 7} wake [dict get $modes wake] {
+    puts [format "wake%d_delay_us = %.4f" $gain [expr {1e6 * [lindex $wake 0]}]]
+    puts [format "wake%d_tau_us = %.4f"   $gain [expr {1e6 * [lindex $wake 1]}]]
+}
