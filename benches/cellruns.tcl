@@ -176,6 +176,8 @@ proc cellruns::impedance {header netlist} {
 # -----------------------------------------------------------------------------
 
 # The clock driver with the top level's line and all 34 latches as its load.
+# The record runs half a period past the last edge's settled window, which
+# the clock buffer's delay would otherwise push off its end.
 # The measured cells have their switch pairs and groups, each output on its
 # own source, and their latches' D toggles 0, 1, 0 after the rising edges
 # that precede the retiming edges at 15 and 20 ns.
@@ -254,7 +256,7 @@ proc cellruns::edges {header netlist kit} {
     }
     lappend lines "" ".control" \
         "save v(clk) [join $saved]" \
-        "tran 5p [sequence::seconds [expr {5.0 * $period}]] 0 5p" \
+        "tran 5p [sequence::seconds [expr {5.5 * $period}]] 0 5p" \
         "set wr_singlescale" \
         "set wr_vecnames"
     set names {}

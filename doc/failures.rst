@@ -525,3 +525,21 @@ operating point with the aid held on.
 
 The last row is the circuit. At the slow corner it reads 0.89 us at GAIN = 0
 and 0.65 us at GAIN = 7, and at the fast corner 0.82 and 0.57 us.
+
+19. Full-scale settling at GAIN = 0 is over 2.5 ns
+==================================================
+
+The settle deck at GAIN = 0 read 2.87 ns for both steps at tt (`signoff sim
+signoff/dalsteer.toml settle --corner tt --at gain=0`, schematic of the
+working tree that became commit 01b7a0a), against 2.5 ns for the same deck
+at GAIN = 7. The glitch deck at GAIN = 0 read a ratio of 0.13 and a tail of
+0.087 LSB.
+
+Cause. The switch pairs' gate charge and the common sources' swing do not
+scale with the gain, so at GAIN = 0 they are eight times as many LSB, and
+each common source recovers with an eighth of its current. This is the case
+that the plan's review gave for GAIN = 0 (findings on the modes).
+
+The row is a stretch row of the plan, printed and listed as unmet. No
+change to the switch pairs was tried: they are sized for full scale, where
+the specification's settling row holds.
