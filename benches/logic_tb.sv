@@ -82,8 +82,9 @@ module logic_tb;
   endfunction
 
   // Reference of the register, the sleep register and the retiming. The
-  // register loads under reset or while SLEEP is low, reset clears SLEEP_Q,
-  // and the cells skip every falling edge while SLEEP_Q is high.
+  // register loads under reset or while SLEEP is low, reset clears SLEEP_Q
+  // as soon as it is applied, and the cells skip every falling edge while
+  // SLEEP_Q is high.
   function automatic void expect_codes();
     int  held;
     int  cells;
@@ -224,7 +225,9 @@ module logic_tb;
     real outp_target;
     real outn_target;
     expected    = entry_code[entry];
-    scale       = entry_asleep[registered] ? 0.0 : (entry_gain[inputs] + 1) / 8.0;
+    // reset on the inputs clears SLEEP_Q at once, ahead of the edge
+    scale       = entry_asleep[registered] && !entry_reset[inputs] ? 0.0
+                                                                   : (entry_gain[inputs] + 1) / 8.0;
     outp_target = scale * expected * UNIT;
     outn_target = scale * (255 - expected) * UNIT;
     checks++;
