@@ -346,3 +346,46 @@ were built.
        current.
      - Cell edge test with leakage (cell_edges_leak), design failures,
        item 16
+
+5. Findings on the Modes
+========================
+
+The plan's modes were reviewed before they were built. Each row below names
+the run or test that covers the finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 8 26 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Sleep current with CLK running
+     - The logic's 35 flip-flops kept clocking, about 156 uA, and with
+       only VCN pulled down the copy branch drew 155 uA in each leg.
+     - High
+     - The code register's clock goes through the kit's clock gate, the
+       sleep register alone keeps its clock, and the bias pulls VBN and VCN
+       to VSS and cuts every branch.
+     - Row sleep_current (sleep testbench), logic rows with the gate's check
+       in the flow report, logic bench through sleeps and wakes
+   * - Sleep and wake as whole-converter transients
+     - 2 us asleep and a wake record of about 230 periods would each pass
+       signoff's 30-minute limit.
+     - High
+     - Wake on a deck of bias, array and switch pairs with no clocked
+       device, sleep current over eight periods that start asleep, gain
+       steps as operating points.
+     - Rows wake_time, sleep_current and gain_fullscale, planted fault
+       gain_decoder_slip
+   * - GAIN = 0 never run
+     - At GAIN = 0 only 7.8 uA recharges VBN, about 6 us against the 1 us
+       row, and the tails grow about eight times.
+     - High
+     - A recharge aid that follows the gain and leaves VBN at its own
+       level, wake_time at GAIN = 0 and 7, and stretch rows at GAIN = 0.
+     - Row wake_time at GAIN = 0 at every corner (0.80 to 0.89 us in the
+       design failures, item 18), stretch rows settling_gain0,
+       glitch_ratio_gain0, midscale_tail_gain0 and linearity_yield_gain0

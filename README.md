@@ -5,7 +5,9 @@ V2X radio, in SKY130. It runs from one supply of 1.62 to 1.98 V over -40 to 125 
 segmented as five thermometer bits over three binary bits. The 31 thermometer cells steer eight unit
 currents each and the binary cells four, two and one. A differential latch flip-flop retimes every
 cell, so all 34 switch pairs move on the same clock edge. Each output sinks up to 2 mA from a 50 ohm
-load tied to VDD.
+load tied to VDD. GAIN2:GAIN0 set the full scale in eight equal steps of 0.25 mA, SLEEP (registered
+at the rising edge) cuts every current and wakes within 0.9 us, and SIGNED takes two's complement
+codes. Datasheet section 4.4 gives the modes with their figures.
 
 ```
  D[7:0] --> 5-to-31 decoder --> 34-bit register --T[31:1]--+
@@ -155,17 +157,21 @@ applied to a copy.
 | map_ninth_unit | the site map gives T5 a ninth unit | linearity_yield | 0 of 40 samples |
 | latch_gn_from_qb | a latch's gate driver fed from the wrong node | fullscale | 100 % error |
 | vcn_line_on_source | the cascode gate line drawn at the source's height | LVS of the array | mismatch |
+| gain_decoder_slip | the first gain group's NAND reads GAIN1 in place of GAIN0 | gain_fullscale | added with the modes; its reading is in the CI output |
 
 ### 1.6 Open Items
 
 Every row of the specification is built and met, and so is every row of the plan's trustworthy
-sine records. `signoff/pending` names the plan's parts that are not built yet: the modes (gain,
-sleep, signed input) and the drawn steering row and bias, each with its rows and planted fault.
-Nothing in it stands for a row that fails.
+sine records and modes. `signoff/pending` names the plan's parts that are not built yet, the drawn
+steering row and bias, each with its rows and planted fault, and three stretch rows of the modes that
+are printed unmet: full-scale settling (2.87 ns), the linearity yield (0.90) at GAIN = 0, and the
+sleep current at the fast corner (35.6 uA). No row that gates sign-off fails.
 
 ### 1.7 Run Time
 
-CI prints each phase and each check. The CI run of commit 36f08c2 on a fresh clone with an empty
+CI prints each phase and each check. The figures below predate the modes, whose benches (gain at
+eight codes, wake, sleep and four GAIN = 0 stretch rows) add runs that CI prints with their times.
+The CI run of commit 36f08c2 on a fresh clone with an empty
 HOME took 2,750 s in all on this project's eight-core machine, with nothing else running, and both
 configurations ended SIGNOFF PASS. Every row figure equalled that of the CI run of commit 1da0325
 in section 1.1, whose circuits and benches it shares. The three mismatch samples of the near-Nyquist
@@ -224,10 +230,10 @@ tcllib and the SKY130 PDK under `$PDK_ROOT`.
 |---|---|
 | cells | Leaf blocks as SPICE subcircuits, the array's site map, and the top level `dalsteer.spice` |
 | layout | Magic script that draws the array from the site map, its picture and make fragment |
-| rtl, logic | Decoder and register in SystemVerilog, synthesis and SPICE netlisting |
+| rtl, logic | Input format, decoder, register, sleep register and clock gate in SystemVerilog, synthesis and SPICE netlisting |
 | model | Real-number SystemVerilog model of the converter, its transfer and sine testbenches |
-| benches | Transistor benches of the specification's rows, the model's block runs, the logic benches, the flow bench, the array's bench, and block benches under `blocks` |
-| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array, cell impedance and edges, logic and flow reports, convergence and the mismatch samples' table) |
+| benches | Transistor benches of the specification's rows and of the modes (gain, wake, sleep), the model's block runs, the logic benches, the flow bench, the array's bench, and block benches under `blocks` |
+| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array, cell impedance and edges, logic and flow reports, convergence, the mismatch samples' table, and the supply, wake and gain figures of the modes) |
 | flow | Configuration, constraints and script of the logic's run through the stock OpenROAD flow |
 | gen | Generators of the site map, the array netlist, the top level and the converter decks |
 | tests | Tests of the measurements, the model and the logic, test cases and planted faults |

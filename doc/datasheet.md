@@ -37,7 +37,7 @@ The block diagram shows the signal path from the code to the outputs.
 
 ## 2. Pins
 
-The converter has 15 pins. The last column gives what drives or loads each pin in every
+The converter has 20 pins. The last column gives what drives or loads each pin in every
 converter testbench.
 
 | Pin   | Direction    | Level                                    | Testbench drive or load                                                 |
@@ -45,8 +45,11 @@ converter testbench.
 | VDD   | Supply       | 1.62 to 1.98 V                           | Voltage source. The testbench buffers run from their own supply         |
 | VSS   | Ground       | 0 V                                      | Testbench ground                                                        |
 | CLK   | Input        | CMOS, 0 to VDD, 200 MHz, 50 % duty cycle | PWL source with 100 ps edges through sky130_fd_sc_hd__clkbuf_8          |
-| RST_N | Input        | CMOS, active low, synchronous            | PWL source with 100 ps edges through sky130_fd_sc_hd__buf_2             |
-| D7:D0 | Input        | CMOS, offset binary, D7 is the MSB       | PWL source with 100 ps edges through one sky130_fd_sc_hd__buf_2 per bit |
+| RST_N | Input        | CMOS, active low; the code register resets at the rising edge, the sleep register at once | PWL source with 100 ps edges through sky130_fd_sc_hd__buf_2             |
+| SLEEP | Input        | CMOS, active high, registered at the rising CLK edge | 0 V source, except in the sleep testbench                               |
+| SIGNED | Input       | CMOS, static; high: D7:D0 is two's complement | 0 V source                                                              |
+| GAIN2:GAIN0 | Input  | CMOS, static; full scale (GAIN + 1)/8 of 255/8 x I(IREF) | Sources at GAIN = 7 unless a row sets the gain                          |
+| D7:D0 | Input        | CMOS, offset binary or two's complement, D7 is the MSB | PWL source with 100 ps edges through one sky130_fd_sc_hd__buf_2 per bit |
 | IREF  | Input, sink  | 62.75 uA into the pin, pin near 0.8 V    | 62.75 uA current source from VDD with 1 Mohm in parallel                |
 | OUTP  | Output, sink | VDD - 0.10 V (code 255) to VDD (code 0)  | 50 ohm to VDD and 2 pF to VSS                                           |
 | OUTN  | Output, sink | VDD (code 255) to VDD - 0.10 V (code 0)  | 50 ohm to VDD and 2 pF to VSS                                           |
@@ -193,6 +196,59 @@ the retiming masters' start state). These corners are not part of sign-off. Ever
 The slowest settling is at ss, 1.62 V and 125 C, not at the slow corner. The passive corners read
 almost as the slow and fast ones, because the only kit passives in the converter are the bias
 decoupling capacitors. The sine, ramp and linearity testbenches were not run at the crossings.
+
+### 4.4 Modes
+
+The full scale is set by GAIN2:GAIN0 in eight equal steps of 0.25 mA per side. The bias mirrors the
+IREF pin's current at one current density into eight PMOS units, of which GAIN + 1 feed the
+reference group, so the array and its unit matching stay as drawn. SLEEP is registered at the rising
+CLK edge. While it is registered high, the bias pulls VBN and VCN to VSS and cuts every branch, the
+IREF current flows to VSS inside the bias, both outputs rise to VDD, the clock driver holds its
+CLK-high state and only the sleep register keeps its clock. On waking, a recharge aid that follows
+the gain drives VBN and VCN eight and sixteen times faster towards their own levels for about
+0.4 us. SIGNED inverts D7 ahead of the decoder, so code 0 of a signed input and the reset code are
+both midscale.
+
+The table below gives the mode rows. The figures come from `signoff sim signoff/dalsteer.toml`
+runs of the named benches on the working trees that became commits f48e12f (gain at GAIN = 0 and 7,
+wake) and 01b7a0a (sleep, GAIN = 0 dynamics), schematic bias with the extracted array. Every row
+runs again in CI.
+
+| Row                     | Limit            | tt              | slow            | fast            |
+|-------------------------|------------------|-----------------|-----------------|-----------------|
+| gain_fullscale, GAIN = 0 (%) | within 5    | +0.13           | -1.52           | +4.19           |
+| gain_fullscale, GAIN = 7 (%) | within 5    | -0.09           | -1.75           | +1.19           |
+| wake_time, GAIN = 0 (us) | at most 1       | 0.80            | 0.89            | 0.82            |
+| wake_time, GAIN = 7 (us) | at most 1       | 0.60            | 0.65            | 0.57            |
+| sleep_current (uA)      | at most 25 at tt | 3.4             | 2.8 (printed)   | 35.6 (printed)  |
+
+The wake time runs from the bias's SLEEP input. From the SLEEP pin the register adds up to one
+clock period and its clock-to-output delay, 0.73 ns at tt and 1.29 ns at ss in the logic's
+transistor smoke testbench (`make logic-bench`), so the converter wakes within 0.90 us of the edge
+that registers SLEEP low at every corner, inside the 2 us receive-to-transmit turnaround of IEEE
+802.11p. At the fast corner the gain error at GAIN = 0 is 3 % above that at GAIN = 7, from about
+0.2 uA of leakage of the units that are switched off. The sleep current at the fast corner is
+leakage at 125 C. Its row is set at tt.
+
+At GAIN = 0 each array unit carries 0.98 uA. The stretch rows there read, at tt, 2.87 ns of
+full-scale settling (2.5 ns is the specification's limit at full scale), a glitch ratio of 0.13 and
+a midscale tail of 0.087 LSB. The linearity yield at GAIN = 0, from the linearity testbench with 40
+mismatch samples at the slow corner (`signoff sim signoff/dalsteer.toml linearity --corner slow
+--at gain=0 --samples 40` on commit 12bfdb8), is 0.90, against the
+specification's 0.95 at GAIN = 7 (section 6). Both unmet stretch figures stand in the project's
+pending list.
+
+The analog power at tt from the gain testbench's operating point is 0.71 mW at GAIN = 0, 2.15 mW
+at GAIN = 3 and 4.06 mW at GAIN = 7, counting the bias, the reference current and the array. The
+sine at tt with the mode bias (`signoff sim signoff/dalsteer.toml sine --corner tt` on commit
+a978da2) read 4.91 mW in all, so the clock, retiming cells and logic take about 0.85 mW at every
+gain. The same run read 59.17 dB SFDR and 50.08 dB SNDR, and the near-Nyquist record 49.85 dB SNDR.
+The other converter figures in sections 4 to 10 come from the CI run of commit 1da0325, before the
+mode bias, which added about 0.27 mW at tt.
+
+The model takes GAIN, SLEEP and SIGNED. Its cell currents scale by the full-scale ratio measured at
+each gain in the model's block runs, and after SLEEP_Q falls they return after a delay and with the
+time constant fitted to the wake testbench at GAIN = 0 and 7, interpolated between them.
 
 ## 5. Dynamic Performance
 
@@ -712,6 +768,8 @@ The following checks were not run for the figures in this datasheet.
 - The sine, ramp and linearity testbenches at the crossings.
 - DRC density and antenna rules on the array. The sign-off tool runs neither on this cell.
 - The flow's LVS of the routed logic, which fails as installed on this machine.
+- The modes at the crossings, over mismatch, and the gain steps other than 0 and 7 in transients.
+  A GAIN change while running is not characterised.
 - Noise. The converter's devices are silent in a transient, and no estimate from a noise analysis
   was made.
 
