@@ -31,6 +31,10 @@ module dalsteer_model #(
   localparam int  OUTP   = 0;
   localparam int  OUTN   = 1;
 
+  // direction index of the gain step
+  localparam int  DOWN   = 0;
+  localparam int  UP     = 1;
+
   // ---------------------------------------------------------------------------
   // Parameters
   // ---------------------------------------------------------------------------
@@ -53,20 +57,28 @@ module dalsteer_model #(
   real arrive_charge   [1:CELLS];
   real depart_charge   [1:CELLS];
 
-  // full scale at each GAIN over full scale at gain 7, and the wake's delay
-  // and time constant at gain 0 (index 0) and gain 7 (index 1)
+  // full scale at each GAIN over full scale at gain 7, the wake's delay and
+  // time constant at gain 0 (index 0) and gain 7 (index 1), and the gain
+  // step's delay and time constant down from gain 7 to 0 and up from 0 to 7
   real gain_ratio [0:7];
   real wake_delay [0:1];
   real wake_tau   [0:1];
+  real step_delay [DOWN:UP];
+  real step_tau   [DOWN:UP];
 
   // The defaults must not overwrite a file that a testbench loads at time 0.
   bit  loaded = 1'b0;
 
-  // multiplier of every cell's current at present, the wake envelope's
-  // part of it, and SLEEP_Q seen high
+  // multiplier of every cell's current at present, the gain mirror's and
+  // the wake envelope's parts of it, and SLEEP_Q seen high
   real scale  = 1.0;
+  real gain   = 1.0;
   real wake   = 1.0;
   bit  asleep = 1'b0;
+
+  // GAIN changes, sleeps, wakes and loads, each of which ends the gain step
+  // in progress at its next step
+  int  gain_changes = 0;
 
   initial begin
     for (int k = 1; k <= CELLS; k++)
@@ -89,6 +101,8 @@ module dalsteer_model #(
       for (int i = 0; i <= 1; i++) begin
         wake_delay[i] = 0.0;
         wake_tau[i]   = 0.0;
+        step_delay[i] = 0.0;
+        step_tau[i]   = 0.0;
       end
       restart(0.0);
     end
@@ -150,11 +164,12 @@ module dalsteer_model #(
   // load resistance, load capacitance and the output level at which the cell
   // currents were taken, then one line for each of the 34 cells (T1 to T31,
   // B0, B1, B2) the ten arrays above, current to depart_charge, in their
-  // order. The cell currents are those at gain 7. Two mode lines follow: the
-  // eight gain ratios from gain 0 to 7, of which the last must be 1, and the
-  // wake's delay and time constant at gain 0, then at gain 7. A short, long
-  // or garbled file is refused and changes nothing.
-  localparam int ROWS = CELLS + 3;
+  // order. The cell currents are those at gain 7. Three mode lines follow:
+  // the eight gain ratios from gain 0 to 7, of which the last must be 1, the
+  // wake's delay and time constant at gain 0, then at gain 7, and the gain
+  // step's delay and time constant from GAIN 7 to 0, then from 0 to 7. A
+  // short, long or garbled file is refused and changes nothing.
+  localparam int ROWS = CELLS + 4;
 
   function automatic int row_fields(input int row);
     if (row == 0)
@@ -164,6 +179,11 @@ module dalsteer_model #(
     return row == CELLS + 1 ? 8 : 4;
   endfunction
 
+  // first index of a mode line's numbers in modes[]
+  function automatic int mode_index(input int row);
+    return row == CELLS + 1 ? 0 : 4 * (row - CELLS);
+  endfunction
+
   function automatic int load(input string path);
     int    file;
     int    row;
@@ -171,7 +191,7 @@ module dalsteer_model #(
     string line;
     real   loads [0:3];
     real   cells [0:CELLS * FIELDS - 1];
-    real   modes [0:11];
+    real   modes [0:15];
     bit    valid;
     file = $fopen(path, "r");
     if (file == 0)
@@ -191,18 +211,18 @@ module dalsteer_model #(
         else if (row <= CELLS)
           cells[(row - 1) * FIELDS + i] = field[i];
         else
-          modes[(row - CELLS - 1) * 8 + i] = field[i];
+          modes[mode_index(row) + i] = field[i];
       row++;
     end
     $fclose(file);
     if (row != ROWS || !(loads[0] > 0.0 && loads[1] > 0.0 && loads[2] > 0.0))
       return 0;
 
-    // ratios positive with gain 7 at 1, wake times not negative
+    // ratios positive with gain 7 at 1, wake and step times not negative
     valid = modes[7] > 1.0 - 1.0e-9 && modes[7] < 1.0 + 1.0e-9;
     for (int g = 0; g <= 7; g++)
       valid &= modes[g] > 0.0;
-    for (int i = 8; i <= 11; i++)
+    for (int i = 8; i <= 15; i++)
       valid &= modes[i] >= 0.0;
     if (!valid)
       return 0;
@@ -228,8 +248,11 @@ module dalsteer_model #(
     for (int i = 0; i <= 1; i++) begin
       wake_delay[i] = modes[8 + 2 * i];
       wake_tau[i]   = modes[9 + 2 * i];
+      step_delay[i] = modes[12 + 2 * i];
+      step_tau[i]   = modes[13 + 2 * i];
     end
     loaded = 1'b1;
+    gain_changes++;
     restart(seconds());
     return 1;
   endfunction
@@ -581,9 +604,10 @@ module dalsteer_model #(
   // State and outputs
   // ---------------------------------------------------------------------------
 
-  // Puts both nodes at rest on the segments laid out from now, as at time 0
-  // and after load().
+  // Puts the gain at its ratio and both nodes at rest on the segments laid
+  // out from now, as at time 0 and after load().
   function automatic void restart(input real now);
+    gain  = gain_target();
     scale = present_scale();
     for (int k = 1; k <= CELLS; k++) begin
       arrive_width[k] = ramp_width(rise_time[k]);
@@ -659,7 +683,11 @@ module dalsteer_model #(
   function automatic real present_scale();
     if (asleep || $isunknown(GAIN))
       return 0.0;
-    return gain_ratio[GAIN] * wake;
+    return gain * wake;
+  endfunction
+
+  function automatic real gain_target();
+    return $isunknown(GAIN) ? 0.0 : gain_ratio[GAIN];
   endfunction
 
   // Lays the segments out again from now with the present scale and keeps
@@ -677,22 +705,118 @@ module dalsteer_model #(
     refresh(now);
   endtask
 
-  // A GAIN change acts at once, because the bias's settling after it is not
-  // modelled.
-  always @(GAIN)
-    rescale(seconds());
+  // ---------------------------------------------------------------------------
+  // Staircases
+  // ---------------------------------------------------------------------------
 
+  // The wake envelope and the gain step approximate exp(-x / tau) by steps of
+  // tau / 16, rounded to whole picoseconds (1 ps at least), each holding the
+  // curve's mean over the step so that the step delivers the curve's own
+  // charge. The last step ends after 10 tau, 45 ppm of the change away from
+  // the curve. Every wait lasts 1 ps or more, as the Verilator builds assume.
+  function automatic real stair_width(input real tau);
+    real width;
+    width = $floor(tau / 16.0 * 1.0e12 + 0.5) * 1.0e-12;
+    return width < 1.0e-12 ? 1.0e-12 : width;
+  endfunction
+
+  function automatic int stair_count(input real tau, input real width);
+    return int'($ceil(10.0 * tau / width));
+  endfunction
+
+  // mean of exp(-x / tau) over step n
+  function automatic real stair_mean(input int n, input real width, input real tau);
+    return tau / width * $exp(-n * width / tau) * (1.0 - $exp(-width / tau));
+  endfunction
+
+  task automatic wait_until(input real start);
+    real ticks;
+    ticks = $floor((start - seconds()) * 1.0e12 + 0.5);
+    if (ticks >= 1.0)
+      #(ticks * 1.0e-3);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Gain step
+  // ---------------------------------------------------------------------------
+
+  always @(GAIN)
+    change_gain(seconds());
+
+  // Awake and past the wake envelope, a GAIN change holds the present factor
+  // r0 for the step's delay and then moves it to the new ratio r1 as
+  //
+  //   gain(t) = r1 + (r0 - r1) exp(-(t - t0 - delay) / tau)
+  //
+  // with the pair measured from gain 7 to 0 when the ratio falls and the
+  // pair from 0 to 7 when it rises, whatever the two codes. Asleep, during
+  // a wake and at time 0 the factor takes the new ratio at once, as it does
+  // with a delay and tau of 0. An unknown GAIN sets it to 0 at once, so the
+  // next valid code steps up from no current.
+  task automatic change_gain(input real now);
+    real from, to, delay, tau;
+    int  direction, count;
+    bit  settled;
+    gain_changes++;
+    count     = gain_changes;
+    from      = gain;
+    to        = gain_target();
+    direction = to < from ? DOWN : UP;
+    delay     = step_delay[direction];
+    tau       = step_tau[direction];
+    settled   = now > 0.0 && !asleep && wake == 1.0 && !$isunknown(GAIN);
+    if (!settled || (delay == 0.0 && tau == 0.0)) begin
+      gain = to;
+      rescale(now);
+    end else
+      fork
+        step_gain(count, from, to, now + delay, tau);
+      join_none
+  endtask
+
+  task automatic step_gain(input int count, input real from, input real to, input real start,
+                           input real tau);
+    real width;
+    wait_until(start);
+    if (count != gain_changes)
+      return;
+    if (tau > 0.0) begin
+      width = stair_width(tau);
+      for (int n = 0; n < stair_count(tau, width); n++) begin
+        gain = to + (from - to) * stair_mean(n, width, tau);
+        rescale(seconds());
+        #(width * 1.0e9);
+        if (count != gain_changes)
+          return;
+      end
+    end
+    gain = to;
+    rescale(seconds());
+  endtask
+
+  // A sleep or a wake ends a gain step at the new ratio, which the wake
+  // envelope then scales.
+  function automatic void end_gain_step();
+    gain_changes++;
+    gain = gain_target();
+  endfunction
+
+  // ---------------------------------------------------------------------------
   // Sleep and wake
+  // ---------------------------------------------------------------------------
+
   int wakes = 0;
 
   always @(sleep_q)
     if (sleep_q === 1'b1 && !asleep) begin
       asleep = 1'b1;
       wakes++;
+      end_gain_step();
       rescale(seconds());
     end else if (sleep_q !== 1'b1 && asleep) begin
       asleep = 1'b0;
       wakes++;
+      end_gain_step();
       wake_up(wakes, seconds());
     end
 
@@ -711,29 +835,19 @@ module dalsteer_model #(
       join_none
   endtask
 
-  // The envelope 1 - exp(-x / tau) is approximated by a staircase of steps of
-  // tau / 16, rounded to whole picoseconds (1 ps at least), each holding the
-  // envelope's mean over the step so that the step delivers the envelope's
-  // own charge. The last step ends at 1 after 10 tau, 45 ppm of full scale
-  // above the curve. A new sleep or wake ends the envelope at its next step.
-  // Every wait lasts 1 ps or more, as the Verilator builds assume.
+  // The envelope 1 - exp(-x / tau) as a staircase that ends at 1. A new
+  // sleep or wake ends it at its next step.
   task automatic envelope(input int count, input real start, input real tau);
-    real step;
-    real ticks;
-    int  steps;
-    ticks = $floor((start - seconds()) * 1.0e12 + 0.5);
-    if (ticks >= 1.0)
-      #(ticks * 1.0e-3);
+    real width;
+    wait_until(start);
     if (count != wakes)
       return;
     if (tau > 0.0) begin
-      step  = $floor(tau / 16.0 * 1.0e12 + 0.5) * 1.0e-12;
-      step  = step < 1.0e-12 ? 1.0e-12 : step;
-      steps = int'($ceil(10.0 * tau / step));
-      for (int n = 0; n < steps; n++) begin
-        wake = 1.0 - tau / step * $exp(-n * step / tau) * (1.0 - $exp(-step / tau));
+      width = stair_width(tau);
+      for (int n = 0; n < stair_count(tau, width); n++) begin
+        wake = 1.0 - stair_mean(n, width, tau);
         rescale(seconds());
-        #(step * 1.0e9);
+        #(width * 1.0e9);
         if (count != wakes)
           return;
       end
@@ -747,8 +861,8 @@ module dalsteer_model #(
   // ---------------------------------------------------------------------------
 
   // Both tasks look at the outputs from the present state up to the next
-  // retiming edge or change of GAIN, SLEEP_Q or the wake envelope, which the
-  // caller must not pass, and change nothing.
+  // retiming edge or change of GAIN, SLEEP_Q, the gain step or the wake
+  // envelope, which the caller must not pass, and change nothing.
 
   // Integral of v(outn) - v(outp) over [from, to]
   task automatic integral(input real from, input real to, output real area);

@@ -107,6 +107,8 @@ proc model::write_currents {currents path} {
 #          numbers of which the last is 1 (transistor bench gain_fullscale)
 #   wake   {{delay tau} {delay tau}} at gain 0 and at gain 7, in seconds from
 #          the fall of SLEEP_Q (transistor wake bench)
+#   step   {{delay tau} {delay tau}} of the gain step from GAIN 7 to 0 and
+#          from 0 to 7, in seconds from the GAIN change at the bias pins
 #
 # The cell currents are those at gain 7.
 proc model::static_parameters {currents vdd} {
@@ -129,19 +131,20 @@ proc model::static_parameters {currents vdd} {
         modes [ideal_modes]]
 }
 
-# Ideal gain mirror, (GAIN + 1)/8, and an instant wake
+# Ideal gain mirror, (GAIN + 1)/8, an instant wake and an instant gain step
 proc model::ideal_modes {} {
     set ratio {}
     for {set gain 0} {$gain <= 7} {incr gain} {
         lappend ratio [expr {($gain + 1) / 8.0}]
     }
-    return [dict create ratio $ratio wake {{0.0 0.0} {0.0 0.0}}]
+    return [dict create ratio $ratio wake {{0.0 0.0} {0.0 0.0}} step {{0.0 0.0} {0.0 0.0}}]
 }
 
-# The modes as two lines of numbers, the ratios and then delay and tau at
-# gain 0 and at gain 7, after checking them as the model's load() does
+# The modes as three lines of numbers, the ratios, the wake's delay and tau at
+# gain 0 and at gain 7, and the step's down and up, after checking them as
+# the model's load() does
 proc model::mode_lines {modes what} {
-    foreach key {ratio wake} {
+    foreach key {ratio wake step} {
         if {![dict exists $modes $key]} {
             error "$what: no $key in the modes"
         }
@@ -158,18 +161,22 @@ proc model::mode_lines {modes what} {
     if {abs([lindex $ratio end] - 1.0) > 1e-9} {
         error "$what: gain ratio at gain 7 is [lindex $ratio end], not 1"
     }
-    set wake [dict get $modes wake]
-    if {[llength $wake] != 2 || [llength [lindex $wake 0]] != 2 || [llength [lindex $wake 1]] != 2} {
-        error "$what: wake must be {{delay tau} {delay tau}} at gain 0 and 7: '$wake'"
-    }
-    set times [concat {*}$wake]
-    foreach value $times {
-        if {![wave::finite $value] || $value < 0.0} {
-            error "$what: wake delay or tau is not a time: '$value'"
+    set lines [list [join [lmap value $ratio {format %.12e $value}] " "]]
+    foreach key {wake step} ends {"at gain 0 and 7" "down and up"} {
+        set pairs [dict get $modes $key]
+        if {[llength $pairs] != 2 || [llength [lindex $pairs 0]] != 2
+                || [llength [lindex $pairs 1]] != 2} {
+            error "$what: $key must be {{delay tau} {delay tau}} $ends: '$pairs'"
         }
+        set times [concat {*}$pairs]
+        foreach value $times {
+            if {![wave::finite $value] || $value < 0.0} {
+                error "$what: $key delay or tau is not a time: '$value'"
+            }
+        }
+        lappend lines [join [lmap value $times {format %.12e $value}] " "]
     }
-    return [list [join [lmap value $ratio {format %.12e $value}] " "] \
-        [join [lmap value $times {format %.12e $value}] " "]]
+    return $lines
 }
 
 # Numbers only, in the order that the model's load() reads them, after
@@ -222,7 +229,7 @@ proc model::read_parameters {path} {
     variable groups
     variable fields
     set cells [llength $groups]
-    set widths [list 4 {*}[lrepeat $cells [llength $fields]] 8 4]
+    set widths [list 4 {*}[lrepeat $cells [llength $fields]] 8 4 4]
     set rows {}
     set row 0
     foreach line [split [wave::text $path] \n] {
@@ -240,7 +247,7 @@ proc model::read_parameters {path} {
             lappend numbers $value
         }
         if {[llength $rows] >= [llength $widths]} {
-            error "$path line $row: a line after the wake line"
+            error "$path line $row: a line after the step line"
         }
         set expected [lindex $widths [llength $rows]]
         if {[llength $numbers] != $expected} {
@@ -251,8 +258,9 @@ proc model::read_parameters {path} {
     if {[llength $rows] < $cells + 1} {
         error "$path: [expr {max(0, [llength $rows] - 1)}] cells of $cells"
     }
-    if {[llength $rows] < $cells + 3} {
-        error "$path: no [expr {[llength $rows] == $cells + 1 ? "gain ratio" : "wake"}] line"
+    if {[llength $rows] < $cells + 4} {
+        set missing [lindex {"gain ratio" wake step} [expr {[llength $rows] - $cells - 1}]]
+        error "$path: no $missing line"
     }
     lassign [lindex $rows 0] vdd resistance capacitance reference
     if {!($vdd > 0.0 && $resistance > 0.0 && $capacitance > 0.0)} {
@@ -265,8 +273,10 @@ proc model::read_parameters {path} {
             dict set parameters cells $group $field $value
         }
     }
-    lassign [lindex $rows end] delay0 tau0 delay7 tau7
-    set modes [dict create ratio [lindex $rows end-1] wake [list [list $delay0 $tau0] [list $delay7 $tau7]]]
+    set modes [dict create ratio [lindex $rows end-2]]
+    foreach key {wake step} numbers [lrange $rows end-1 end] {
+        dict set modes $key [list [lrange $numbers 0 1] [lrange $numbers 2 3]]
+    }
     mode_lines $modes $path
     dict set parameters modes $modes
     return $parameters
