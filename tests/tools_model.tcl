@@ -483,7 +483,10 @@ test model_parameter_refusals {
                   model_modes_garbled_ratio.par model_modes_seven_ratios.par
                   model_modes_ratio_not_one.par model_modes_zero_ratio.par
                   model_modes_negative_tau.par model_modes_short_wake.par
-                  model_modes_nan_wake.par model_modes_extra_line.par} {
+                  model_modes_nan_wake.par model_modes_extra_line.par
+                  model_modes_no_step.par model_modes_garbled_step.par
+                  model_modes_negative_step_tau.par model_modes_short_step.par
+                  model_modes_step_extra_line.par} {
         expect {[catch {model::read_parameters [file join $cases $name]}]} "reader, $name"
         expect {[catch {load_run $name} message] && [string match "*not a parameter file*" $message]} \
             "model, $name"
@@ -498,6 +501,9 @@ test model_parameter_modes {
     expect {[lindex [dict get $modes ratio] 0] == 0.126 && [lindex [dict get $modes ratio] 4] == 0.626}
     expect {[lindex [dict get $modes ratio] 7] == 1.0}
     foreach value [concat {*}[dict get $modes wake]] hand {200e-9 50e-9 100e-9 25e-9} {
+        expect {[near $value $hand 1e-21]}
+    }
+    foreach value [concat {*}[dict get $modes step]] hand {40e-9 15e-9 10e-9 5e-9} {
         expect {[near $value $hand 1e-21]}
     }
     set path [file join $model_work modes_written.par]
@@ -519,14 +525,22 @@ test model_parameter_modes_refused {
         wake  {{2e-7 5e-8} {1e-7 -2.5e-8}}                    "negative tau"
         wake  {{2e-7 5e-8} {1e-7}}                            "short wake"
         wake  {2e-7 5e-8 1e-7 2.5e-8}                         "flat wake"
+        step  {{4e-8 -1.5e-8} {1e-8 5e-9}}                    "negative step tau"
+        step  {{4e-8 1.5e-8} {1e-8}}                          "short step"
+        step  {4e-8 1.5e-8 1e-8 5e-9}                         "flat step"
+        step  {{4e-8 1.5e-8} {1e-8 5e-9} {1e-8 5e-9}}         "three steps"
+        step  {{4e-8 1.5e-8} {1e-8 5e-9O}}                    "garbled step"
+        step  {{4e-8 1.5e-8} {nan 5e-9}}                      "nan step"
     } {
         set bad $parameters
         dict set bad modes $key $value
         expect {[catch {model::write_parameters $bad $path}]} $note
     }
-    set bad $parameters
-    dict unset bad modes wake
-    expect {[catch {model::write_parameters $bad $path}]} "no wake"
+    foreach key {wake step} {
+        set bad $parameters
+        dict unset bad modes $key
+        expect {[catch {model::write_parameters $bad $path}]} "no $key"
+    }
 }
 
 # -----------------------------------------------------------------------------
@@ -540,7 +554,8 @@ set mode_ratios {0.13 0.245 0.38 0.49 0.63 0.74 0.88 1.0}
 
 proc mode_parameters {} {
     set parameters [ideal_parameters]
-    dict set parameters modes [dict create ratio $::mode_ratios wake {{100e-9 40e-9} {30e-9 12e-9}}]
+    dict set parameters modes [dict create ratio $::mode_ratios wake {{100e-9 40e-9} {30e-9 12e-9}} \
+        step {{0.0 0.0} {0.0 0.0}}]
     return $parameters
 }
 
@@ -677,6 +692,171 @@ test model_sleep_ideal {
     }
 }
 
+# -----------------------------------------------------------------------------
+# Gain step
+# -----------------------------------------------------------------------------
+
+# The mode ratios with an instant wake and unequal steps: down after 8 ns
+# with 20 ns (steps of 1.25 ns), up after 3 ns with 6 ns (steps of 375 ps)
+proc step_parameters {{wake {{0.0 0.0} {0.0 0.0}}}} {
+    set parameters [ideal_parameters]
+    dict set parameters modes [dict create ratio $::mode_ratios wake $wake \
+        step {{8e-9 20e-9} {3e-9 6e-9}}]
+    return $parameters
+}
+
+# Full scale from entry 1 on. Changes are triples of first entry, GAIN and
+# SLEEP, each in force up to the next, from GAIN 7 awake.
+proc step_entries {count changes} {
+    set entries {}
+    set gain 7
+    set sleep 0
+    for {set k 0} {$k < $count} {incr k} {
+        foreach {first code asleep} $changes {
+            if {$k == $first} {
+                set gain $code
+                set sleep $asleep
+            }
+        }
+        lappend entries [list [expr {$k == 0 ? 128 : 255}] 0 $sleep $gain]
+    }
+    return $entries
+}
+
+# r1 + (r0 - r1) exp(-(t - start) / tau), or r0 before start
+proc step_factor {t start tau from to} {
+    if {$t < $start} {
+        return $from
+    }
+    return [expr {$to + ($from - $to) * exp(-($t - $start) / $tau)}]
+}
+
+# mean of exp(-x / tau) over staircase step n, as the model holds it
+proc stair_mean {n width tau} {
+    return [expr {$tau / $width * exp(-$n * $width / $tau) * (1.0 - exp(-$width / $tau))}]
+}
+
+# probe times and factors of the known-answer run, at the middles of
+# staircase steps
+proc step_expected {} {
+    set ratio0 [lindex $::mode_ratios 0]
+    set expected [list 20.1e-9 1.0 27.9e-9 1.0]
+    foreach n {0 4 16 40 100} {
+        set t [expr {28e-9 + ($n + 0.5) * 1.25e-9}]
+        lappend expected $t [step_factor $t 28e-9 20e-9 1.0 $ratio0]
+    }
+    lappend expected 229e-9 $ratio0 252.9e-9 $ratio0
+    foreach n {0 4 16 40} {
+        set t [expr {253e-9 + ($n + 0.5) * 0.375e-9}]
+        lappend expected $t [step_factor $t 253e-9 6e-9 $ratio0 1.0]
+    }
+    lappend expected 314e-9 1.0 340e-9 1.0
+    return $expected
+}
+
+proc step_known_entries {} {
+    return [step_entries 70 {4 0 0 50 7 0}]
+}
+
+# GAIN from 7 to 0 at 20 ns and back to 7 at 250 ns, full scale on OUTP. The
+# down step holds 1 up to 28 ns and reaches the gain 0 ratio at 228 ns, the
+# up step holds it up to 253 ns and reaches 1 at 313 ns. Probes in the
+# middle of a staircase step lie within 1.7e-4 of the exponential's part of
+# the change, so a doubled delay or tau, or the two pairs swapped, fail.
+test model_gain_step {
+    set expected [step_expected]
+    set times [lmap {time factor} $expected {set time}]
+    set probes [mode_run [step_parameters] [step_known_entries] $times gain_step]
+    foreach probe $probes {time factor} $expected {
+        expect_sinks $probe 255 $factor [expr {3e-4 * 255 * $unit}]
+    }
+}
+
+# With a delay and tau of 0, from a file and from the model's own ideal
+# modes, GAIN acts at once in both directions.
+test model_gain_step_instant {
+    set ideal [model::ideal_modes]
+    expect {[dict get $ideal step] eq {{0.0 0.0} {0.0 0.0}}}
+    set entries [step_entries 12 {4 0 0 8 7 0}]
+    set times {19.9e-9 20.001e-9 39.9e-9 40.001e-9}
+    foreach parameters [list [mode_parameters] ""] ratio0 [list [lindex $mode_ratios 0] 0.125] \
+            name {gain_step_file gain_step_ideal} {
+        set probes [mode_run $parameters $entries $times $name]
+        foreach probe $probes factor [list 1.0 $ratio0 $ratio0 1.0] {
+            expect_sinks $probe 255 $factor
+        }
+    }
+}
+
+# Three runs of the known-answer steps in one:
+#   GAIN back to 7 at 40 ns, during step 9 of the down staircase. The up step
+#   starts from that step's factor, held to 43 ns.
+#   GAIN to 0 at 140 ns, asleep from 152.5 ns to 172.5 ns. The wake takes
+#   the gain 0 ratio at once.
+#   GAIN to 5 at 230 ns while asleep from 222.5 ns to 242.5 ns. The wake
+#   takes the gain 5 ratio at once.
+test model_gain_step_cancelled {
+    set ratio0 [lindex $mode_ratios 0]
+    set ratio5 [lindex $mode_ratios 5]
+    set entries [step_entries 56 {4 0 0 8 7 0 28 0 0 30 0 1 34 0 0 44 0 1 46 5 1 48 5 0}]
+    set held [expr {$ratio0 + (1.0 - $ratio0) * [stair_mean 9 1.25e-9 20e-9]}]
+    set expected [list \
+        39.9e-9     $held \
+        42.9e-9     $held \
+        46.1875e-9  [step_factor 46.1875e-9 43e-9 6e-9 $held 1.0] \
+        120e-9      1.0 \
+        151.125e-9  [step_factor 151.125e-9 148e-9 20e-9 1.0 $ratio0] \
+        160e-9      0.0 \
+        173e-9      $ratio0 \
+        200e-9      $ratio0 \
+        242.4e-9    0.0 \
+        243e-9      $ratio5 \
+        260e-9      $ratio5]
+    set times [lmap {time factor} $expected {set time}]
+    set probes [mode_run [step_parameters] $entries $times gain_step_cancelled]
+    foreach probe $probes {time factor} $expected {
+        expect_sinks $probe 255 $factor [expr {3e-4 * 255 * $unit}]
+    }
+}
+
+# Awake at 17.5 ns at gain 7, so the envelope starts at 47.5 ns and rises
+# with 12 ns in steps of 750 ps. GAIN to 0 at 60 ns scales the envelope by
+# the gain 0 ratio at once. Back to 7 at 200 ns, after the envelope, the up
+# step holds to 203 ns.
+test model_gain_step_in_wake {
+    set ratio0 [lindex $mode_ratios 0]
+    set entries [step_entries 56 {2 7 1 3 7 0 12 0 0 40 7 0}]
+    set expected [list \
+        59.875e-9   [step_factor 59.875e-9 47.5e-9 12e-9 0.0 1.0] \
+        60.625e-9   [expr {$ratio0 * [step_factor 60.625e-9 47.5e-9 12e-9 0.0 1.0]}] \
+        170e-9      $ratio0 \
+        202.9e-9    $ratio0 \
+        206.1875e-9 [step_factor 206.1875e-9 203e-9 6e-9 $ratio0 1.0] \
+        270e-9      1.0]
+    set times [lmap {time factor} $expected {set time}]
+    set parameters [step_parameters {{100e-9 40e-9} {30e-9 12e-9}}]
+    set probes [mode_run $parameters $entries $times gain_step_in_wake]
+    foreach probe $probes {time factor} $expected {
+        expect_sinks $probe 255 $factor [expr {3e-4 * 255 * $unit}]
+    }
+}
+
+# The known-answer run in Verilator, against Icarus and the closed form
+test model_gain_step_verilator {
+    set expected [step_expected]
+    set times [lmap {time factor} $expected {set time}]
+    set icarus [mode_run [step_parameters] [step_known_entries] $times gain_step]
+    set verilator [model::probe [step_parameters] [step_known_entries] $times $model_work \
+        gain_step_verilator verilator]
+    foreach a $icarus b $verilator {time factor} $expected {
+        expect {[dict get $a code] == [dict get $b code]}
+        foreach name {outp_sink outn_sink} {
+            expect {[near [dict get $a $name] [dict get $b $name] 1e-15]} "$name at $time"
+        }
+        expect_sinks $b 255 $factor [expr {3e-4 * 255 * $unit}]
+    }
+}
+
 # A parameter file without mode lines or with a bad one stops the bench.
 test model_modes_refused {
     set entries [file join $model_work refused.entries]
@@ -689,7 +869,9 @@ test model_modes_refused {
     expect {[llength [model::run [model::build dalsteer_modes_tb $model_work icarus] \
         +parameters=[file join $cases model_classes.par] +entries=$entries +probes=$probes]] > 0}
     foreach name {model_modes_none.par model_modes_no_wake.par model_modes_garbled_ratio.par
-                  model_modes_negative_tau.par} {
+                  model_modes_negative_tau.par model_modes_no_step.par model_modes_garbled_step.par
+                  model_modes_negative_step_tau.par model_modes_short_step.par
+                  model_modes_step_extra_line.par} {
         set broken [catch {model::run [model::build dalsteer_modes_tb $model_work icarus] \
             +parameters=[file join $cases $name] +entries=$entries +probes=$probes} message]
         expect {$broken && [string match "*not a parameter file*" $message]} $name
