@@ -23,6 +23,12 @@ namespace eval cellruns {
 
     # outputs held halfway through their swing in the edge run
     variable swing 0.1
+
+    # GAIN's fall, its rise and the end of the gain step record (seconds)
+    variable step_times {100e-9 2.6e-6 5.1e-6}
+
+    # the output loads of every converter deck
+    variable loads [file normalize [file join [file dirname [info script]] include loads.inc]]
 }
 
 # The array is connected by port name, because an extracted array need not
@@ -47,9 +53,9 @@ proc cellruns::array_nodes {netlist} {
     }]
 }
 
-# The gain pins are held by sources at the code gain. With sources = 0 the
-# bench drives node sleep itself.
-proc cellruns::bias_lines {netlist {gain 7} {sources 1}} {
+# The pins named in sources (gain, sleep or both) are held by bench sources,
+# the gain pins at the code gain and SLEEP low; the bench drives the others.
+proc cellruns::bias_lines {netlist {gain 7} {sources {gain sleep}}} {
     if {![string is integer -strict $gain] || $gain < 0 || $gain > 7} {
         error "gain '$gain' is not a code from 0 to 7"
     }
@@ -59,14 +65,16 @@ proc cellruns::bias_lines {netlist {gain 7} {sources 1}} {
         "IREF   vdd       iref_src  62.75u" \
         "RREF   vdd       iref_src  1meg" \
         "VIREF  iref_src  iref      0" \
-        "" \
-        "* gain $gain, awake"]
-    foreach bit {2 1 0} {
-        set level [expr {($gain >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines [format "VGAIN%d gain%d    0         %s" $bit $bit $level]
+        ""]
+    if {"gain" in $sources} {
+        lappend lines "* gain $gain"
+        foreach bit {2 1 0} {
+            set level [expr {($gain >> $bit) & 1 ? "{vdd}" : "0"}]
+            lappend lines [format "VGAIN%d gain%d    0         %s" $bit $bit $level]
+        }
     }
-    if {$sources} {
-        lappend lines "VSLEEP sleep     0         0"
+    if {"sleep" in $sources} {
+        lappend lines "* awake" "VSLEEP sleep     0         0"
     }
     lappend lines \
         "" \
@@ -100,6 +108,19 @@ proc cellruns::switch_of {group} {
     return [dict get $switches [dict get $units $group]]
 }
 
+# Each group's current through a zero source into its switch pair, with
+# every pair steered to OUTP by the gate nodes gp and gn
+proc cellruns::switch_pairs {} {
+    set lines [list "* group current sources and switch pairs"]
+    foreach group $model::groups {
+        set name [string tolower $group]
+        lappend lines \
+            [format "%-8s %-8s %-8s 0" V$name s_$name d_$name] \
+            [format "%-8s 0 gp gn s_%s outp outn %s" XSW_$name $name [switch_of $group]]
+    }
+    return $lines
+}
+
 # -----------------------------------------------------------------------------
 # Operating point
 # -----------------------------------------------------------------------------
@@ -109,13 +130,7 @@ proc cellruns::switch_of {group} {
 proc cellruns::operating_point {header netlist title {gain 7}} {
     set lines [list "* $title" \
         {*}[static_lines $header $netlist $gain] \
-        "* group current sources and switch pairs"]
-    foreach group $model::groups {
-        set name [string tolower $group]
-        lappend lines \
-            [format "%-8s %-8s %-8s 0" V$name s_$name d_$name] \
-            [format "%-8s 0 gp gn s_%s outp outn %s" XSW_$name $name [switch_of $group]]
-    }
+        {*}[switch_pairs]]
     lappend lines "" ".control" "op"
     foreach group [list {*}$model::groups iref] {
         lappend lines "print i(v[string tolower $group])"
@@ -278,12 +293,13 @@ proc cellruns::edges {header netlist kit} {
 # and gives the final level. SLEEP falls at 0.1 us, and the record runs
 # 2.5 us past it.
 proc cellruns::wake_deck {header netlist kit gain title sleep_source} {
+    variable loads
     set lines [list "* $title" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         ".include \"$kit\"" \
         "" \
-        {*}[bias_lines $netlist $gain 0] \
+        {*}[bias_lines $netlist $gain gain] \
         "* SLEEP through a kit buffer" \
         "VSLEEP sleep_src 0 $sleep_source" \
         "XBUFS  sleep_src 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2" \
@@ -291,20 +307,9 @@ proc cellruns::wake_deck {header netlist kit gain title sleep_source} {
         "* switch gates and output loads" \
         "VGP    gp        0         {vdd}" \
         "VGN    gn        0         0" \
-        "ROUTP  vdd       outp_sense 50" \
-        "VOUTP  outp_sense outp     0" \
-        "COUTP  outp      0         2p" \
-        "ROUTN  vdd       outn_sense 50" \
-        "VOUTN  outn_sense outn     0" \
-        "COUTN  outn      0         2p" \
+        ".include \"$loads\"" \
         "" \
-        "* group current sources and switch pairs"]
-    foreach group $model::groups {
-        set name [string tolower $group]
-        lappend lines \
-            [format "%-8s %-8s %-8s 0" V$name s_$name d_$name] \
-            [format "%-8s 0 gp gn s_%s outp outn %s" XSW_$name $name [switch_of $group]]
-    }
+        {*}[switch_pairs]]
     return $lines
 }
 
@@ -334,14 +339,7 @@ proc cellruns::wake_decks {header netlist kit gain {table wake.txt}} {
 # Final full scale, wake time, and the delay and time constant of the
 # envelope fitted to it, from the logs of the two decks
 proc cellruns::wake_figures {awake_log table} {
-    set text [wave::text $awake_log]
-    if {![regexp {(?m)^\s*i\(voutp\)\s*=\s*(\S+)\s*$} $text -> value]
-        || [set final [wave::number $value]] eq ""} {
-        error "$awake_log: no full-scale current"
-    }
-    if {!($final > 0.0)} {
-        error "$awake_log: full-scale current $final is not positive"
-    }
+    set final [awake_fullscale $awake_log]
     set record [wave::read $table]
     set time [wave::column $record time]
     set sleep [wave::column $record sleep]
@@ -350,6 +348,100 @@ proc cellruns::wake_figures {awake_log table} {
     set wake [modes::wake $time $sleep $current $final $band]
     lassign [modes::wake_fit $time $sleep $current $final $band] delay tau
     return [list $final $wake $delay $tau]
+}
+
+# -----------------------------------------------------------------------------
+# Gain step
+# -----------------------------------------------------------------------------
+
+# Awake at code 255 with both outputs on their loads, as the wake deck, and
+# the three GAIN pins through kit buffers: 7 to 0 at 0.1 us, 0 to 7 at
+# 2.6 us, and 2.5 us of record after each. The simulation starts from the
+# operating point at GAIN = 7, with the timer run down. It writes TABLE.
+proc cellruns::step_deck {header netlist kit {table gain_step.txt}} {
+    variable loads
+    variable step_times
+    lassign $step_times down up stop
+    set source [format "PWL(0 {vdd} %s {vdd} %s 0 %s 0 %s {vdd})" \
+        [sequence::seconds $down] [sequence::seconds [expr {$down + 100e-12}]] \
+        [sequence::seconds $up] [sequence::seconds [expr {$up + 100e-12}]]]
+    set lines [list "* gain step -- full scale from GAIN 7 to 0 and back, awake" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".include \"$kit\"" \
+        "" \
+        {*}[bias_lines $netlist 7 sleep] \
+        "* GAIN through kit buffers" \
+        "VGAIN  gain_src  0 $source"]
+    foreach bit {2 1 0} {
+        lappend lines "XBUFG$bit gain_src 0 0 vdd vdd gain$bit sky130_fd_sc_hd__buf_2"
+    }
+    lappend lines \
+        "" \
+        "* switch gates and output loads" \
+        "VGP    gp        0         {vdd}" \
+        "VGN    gn        0         0" \
+        ".include \"$loads\"" \
+        "" \
+        {*}[switch_pairs] \
+        "" ".control" \
+        "save v(gain0) i(voutp)" \
+        "tran 1n [sequence::seconds $stop] 0 2n" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "let gain = v(gain0)" \
+        "let outp = i(voutp)" \
+        "wrdata $table gain outp" \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The full scale of an awake operating point log
+proc cellruns::awake_fullscale {log} {
+    set text [wave::text $log]
+    if {![regexp {(?m)^\s*i\(voutp\)\s*=\s*(\S+)\s*$} $text -> value]
+        || [set final [wave::number $value]] eq ""} {
+        error "$log: no full-scale current"
+    }
+    if {!($final > 0.0)} {
+        error "$log: full-scale current $final is not positive"
+    }
+    return $final
+}
+
+# Settling time, delay and time constant of the step down (7 to 0) and up
+# (0 to 7), from the awake logs at GAIN = 0 and 7 and the step record. The
+# bands are 0.5 LSB of the new full scale.
+proc cellruns::step_figures {awake0_log awake7_log table} {
+    variable step_times
+    set low [awake_fullscale $awake0_log]
+    set high [awake_fullscale $awake7_log]
+    set record [wave::read $table]
+    set time [wave::column $record time]
+    set gain [wave::column $record gain]
+    set current [wave::column $record outp]
+    # the step down's record ends 50 ns before GAIN rises
+    set split [expr {[lindex $step_times 1] - 50e-9}]
+    set parts {down {} up {}}
+    foreach t $time g $gain y $current {
+        set part [expr {$t < $split ? "down" : "up"}]
+        dict lappend parts $part [list $t $g $y]
+    }
+    set figures {}
+    foreach part {down up} initial [list $high $low] final [list $low $high] {
+        set rows [dict get $parts $part]
+        if {[llength $rows] < 3} {
+            error "$table: no record of the step $part"
+        }
+        set t [lmap row $rows { lindex $row 0 }]
+        set g [lmap row $rows { lindex $row 1 }]
+        set y [lmap row $rows { lindex $row 2 }]
+        set band [expr {0.5 * $final / 255.0}]
+        set settle [modes::step $t $g $y $initial $final $band]
+        lassign [modes::step_fit $t $g $y $initial $final $band] delay tau
+        lappend figures [list $settle $delay $tau]
+    }
+    return [list $low $high {*}$figures]
 }
 
 # -----------------------------------------------------------------------------
@@ -398,8 +490,8 @@ proc cellruns::decks {header netlist kit} {
         edges           [edges $header $netlist $kit]]
 }
 
-# The mode decks of one corner: full scale at every gain, and the wake at
-# GAIN = 0 and 7
+# The mode decks of one corner: full scale at every gain, the wake at
+# GAIN = 0 and 7, and the gain step from 7 to 0 and back
 proc cellruns::mode_decks {header netlist kit} {
     set decks [dict create]
     for {set gain 0} {$gain <= 7} {incr gain} {
@@ -411,6 +503,7 @@ proc cellruns::mode_decks {header netlist kit} {
         dict set decks awake_$gain $awake
         dict set decks wake_$gain $wake
     }
+    dict set decks gain_step [step_deck $header $netlist $kit gain_step.txt]
     return $decks
 }
 
@@ -428,8 +521,9 @@ proc cellruns::measure {folder vdd {with_modes 0}} {
     return $parameters
 }
 
-# Full scale at each gain over that at GAIN = 7, and the wake envelope's
-# delay and time constant at GAIN = 0 and 7
+# Full scale at each gain over that at GAIN = 7, the wake envelope's delay
+# and time constant at GAIN = 0 and 7, and the gain step's from 7 to 0 and
+# from 0 to 7
 proc cellruns::modes {folder} {
     set fullscale {}
     for {set gain 0} {$gain <= 7} {incr gain} {
@@ -448,5 +542,8 @@ proc cellruns::modes {folder} {
             [file join $folder wake_$gain.txt]] final wake delay tau
         lappend wakes [list $delay $tau]
     }
-    return [dict create ratio $ratios wake $wakes]
+    lassign [step_figures [file join $folder awake_0.log] [file join $folder awake_7.log] \
+        [file join $folder gain_step.txt]] low high down up
+    set steps [list [lrange $down 1 2] [lrange $up 1 2]]
+    return [dict create ratio $ratios wake $wakes step $steps]
 }

@@ -120,16 +120,11 @@ set lines [list "* sleep -- current of the sleeping converter with CLK running" 
     "VDDS     vdd       vdd_dac    0" \
     "VDDB     vddb      0          {vdd}" \
     "" \
-    "* reference and loads, as in the other decks" \
+    "* reference, and the loads of the other decks" \
     "IREF     vdd       iref_src   62.75u" \
     "RREF     vdd       iref_src   1meg" \
     "VIREF    iref_src  iref       0" \
-    "ROUTP    vdd       outp_sense 50" \
-    "VOUTP    outp_sense outp      0" \
-    "COUTP    outp      0          2p" \
-    "ROUTN    vdd       outn_sense 50" \
-    "VOUTN    outn_sense outn      0" \
-    "COUTN    outn      0          2p" \
+    ".include benches/include/loads.inc" \
     "" \
     "* clock: rises at 2.5 ns, falls at 5 ns, 200 MHz" \
     "VCLK     clk_src   0  PWL(0 0 2.45n 0 2.55n {vdd} 4.95n {vdd} 5.05n 0 7.45n 0) r=2.45n" \
@@ -151,7 +146,7 @@ lappend lines \
     "+        d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn  dalsteer" \
     "" \
     "* sleeping levels of the bias" \
-    ".ic v(xdut.sleep_q)={vdd} v(xdut.vbn)=0 v(xdut.vcn)=0 v(xdut.xbias.timer)={vdd}" \
+    ".ic v(xdut.vbn)=0 v(xdut.vcn)=0 v(xdut.xbias.timer)={vdd}" \
     "" \
     ".control" \
     "save i(vdds) i(voutp) i(voutn) v(clk)" \

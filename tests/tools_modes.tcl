@@ -95,3 +95,70 @@ test modes_wake_fit_refuses {
     expect {[catch {modes::wake_fit $time $sleep [lrepeat [llength $time] 0.0] 1e-3 2e-6}]}
     expect {[catch {modes::wake_fit $time $sleep $current 1e-3 0.6e-3}]}
 }
+
+# -----------------------------------------------------------------------------
+# Gain step
+# -----------------------------------------------------------------------------
+
+# GAIN changes at 100 ns, and full scale moves from initial to final as
+# final + (initial - final) exp(-(t - 150 ns)/100 ns). With 1 mA and 125 uA
+# and a band of 0.25 uA it enters the band at 150 + 100 ln(3500) =
+# 966.28 ns, so the step takes 866.28 ns in either direction. A doubled band
+# would read 797 ns, and timing from time zero 966 ns.
+proc step_record {initial final {rising 0}} {
+    set time {}
+    set control {}
+    set current {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend time $t
+        set fall [expr {$t < 100e-9 ? 1.8 : ($t < 101e-9 ? 1.8 * (101e-9 - $t) / 1e-9 : 0.0)}]
+        lappend control [expr {$rising ? 1.8 - $fall : $fall}]
+        if {$t < 150e-9} {
+            lappend current $initial
+        } else {
+            lappend current [expr {$final + ($initial - $final) * exp(-($t - 150e-9) / 100e-9)}]
+        }
+    }
+    return [list $time $control $current]
+}
+
+test modes_step_known {
+    lassign [step_record 1e-3 125e-6] time control current
+    set down [modes::step $time $control $current 1e-3 125e-6 0.25e-6]
+    expect {[near $down 866.28e-9 1.5e-9]} $down
+    lassign [step_record 125e-6 1e-3 1] time control current
+    set up [modes::step $time $control $current 125e-6 1e-3 0.25e-6]
+    expect {[near $up 866.28e-9 1.5e-9]} $up
+}
+
+test modes_step_fit_known {
+    foreach {initial final rising} {1e-3 125e-6 0 125e-6 1e-3 1} {
+        lassign [step_record $initial $final $rising] time control current
+        lassign [modes::step_fit $time $control $current $initial $final 0.25e-6] delay tau
+        expect {[near $delay 50e-9 1.5e-9]} "$initial to $final: delay $delay"
+        expect {[near $tau 100e-9 1.5e-9]} "$initial to $final: tau $tau"
+    }
+}
+
+test modes_step_refuses {
+    lassign [step_record 1e-3 125e-6] time control current
+    # no step, zero band, not settled at the end, a flat pin, two changes
+    expect {[catch {modes::step $time $control $current 125e-6 125e-6 0.25e-6}]}
+    expect {[catch {modes::step $time $control $current 1e-3 125e-6 0.0}]}
+    expect {[catch {modes::step $time $control $current 1e-3 120e-6 0.25e-6}]}
+    expect {[catch {modes::step $time [lrepeat [llength $time] 1.8] $current 1e-3 125e-6 0.25e-6}]}
+    set twice [lreplace $control 1500 1600 {*}[lrepeat 101 1.8]]
+    expect {[catch {modes::step $time $twice $current 1e-3 125e-6 0.25e-6}]}
+    # a record that moves the wrong way never passes halfway
+    expect {[catch {modes::step_fit $time $control [lrepeat [llength $time] 1e-3] \
+        125e-6 1e-3 0.25e-6}]}
+}
+
+test modes_worst {
+    expect {[modes::worst 0.9e-6 0.4e-6] == 0.9e-6}
+    expect {[modes::worst 0.4e-6 0.9e-6] == 0.9e-6}
+    foreach bad {{x 0.4e-6} {0.4e-6 ""} {-1e-9 0.4e-6}} {
+        expect {[catch {modes::worst {*}$bad}]} $bad
+    }
+}

@@ -46,6 +46,13 @@ proc modes::wake {time sleep current final band} {
     }
     set edge [lindex $edges 0]
 
+    return [expr {[last_entry $time $current $final $band $edge] - $edge}]
+}
+
+# Time of the last entry of current into the band around final after the
+# time edge, or edge itself if the current never leaves the band after it.
+# The record must end inside the band.
+proc modes::last_entry {time current final band edge} {
     if {abs([lindex $current end] - $final) > $band} {
         error "current ends outside the band"
     }
@@ -60,7 +67,7 @@ proc modes::wake {time sleep current final band} {
         set t0 $t1
         set e0 $e1
     }
-    return [expr {$entry - $edge}]
+    return $entry
 }
 
 # -----------------------------------------------------------------------------
@@ -108,4 +115,84 @@ proc modes::wake_fit {time sleep current final band} {
     }
     set tau [expr {($wake - $half) / $span}]
     return [list [expr {max(0.0, $half - $tau * log(2.0))}] $tau]
+}
+
+# -----------------------------------------------------------------------------
+# Gain step
+# -----------------------------------------------------------------------------
+
+# The one crossing of control through half of its swing, in either
+# direction: the GAIN change of a step record
+proc modes::change {time control} {
+    set sorted [lsort -real $control]
+    set low  [lindex $sorted 0]
+    set high [lindex $sorted end]
+    if {!($high - $low > 0.5)} {
+        error "the gain pin does not swing"
+    }
+    set level [expr {($low + $high) / 2.0}]
+    set edges [concat [wave::falling $time $control $level] \
+        [wave::falling $time [lmap value $control { expr {-$value} }] [expr {-$level}]]]
+    if {[llength $edges] != 1} {
+        error "[llength $edges] changes of the gain pin, not one"
+    }
+    return [lindex $edges 0]
+}
+
+# Time from the GAIN change to the last entry of current into the band
+# around final, the new full scale. initial is the old full scale, and the
+# step must be larger than the band.
+proc modes::step {time control current initial final band} {
+    if {!($band > 0.0)} {
+        error "band $band is not positive"
+    }
+    if {!(abs($final - $initial) > $band)} {
+        error "full scale steps by [expr {abs($final - $initial)}], not more than the band $band"
+    }
+    set edge [change $time $control]
+    return [expr {[last_entry $time $current $final $band $edge] - $edge}]
+}
+
+# Delay and time constant of
+#
+#   final + (initial - final) exp(-(t - edge - delay) / tau)
+#
+# which passes halfway from initial to final where the record first does and
+# enters the band where the record last does, so the model's gain step
+# settles in the same time.
+proc modes::step_fit {time control current initial final band} {
+    set settle [step $time $control $current $initial $final $band]
+    set edge [change $time $control]
+    set middle [expr {($initial + $final) / 2.0}]
+    set sign [expr {$final > $initial ? 1.0 : -1.0}]
+    set half {}
+    set t0 [lindex $time 0]
+    set y0 [lindex $current 0]
+    foreach t1 [lrange $time 1 end] y1 [lrange $current 1 end] {
+        if {$t1 > $edge && $sign * ($y0 - $middle) < 0.0 && $sign * ($y1 - $middle) >= 0.0} {
+            set half [expr {max(0.0, $t0 + ($t1 - $t0) * ($middle - $y0) / ($y1 - $y0) - $edge)}]
+            break
+        }
+        set t0 $t1
+        set y0 $y1
+    }
+    if {$half eq ""} {
+        error "current never passes halfway to its new level"
+    }
+    set span [expr {log(abs($final - $initial) / $band) - log(2.0)}]
+    if {!($span > 0.0) || !($settle > $half)} {
+        error "band $band and settling time $settle leave no time constant"
+    }
+    set tau [expr {($settle - $half) / $span}]
+    return [list [expr {max(0.0, $half - $tau * log(2.0))}] $tau]
+}
+
+# The longer of the two directions' settling times
+proc modes::worst {down up} {
+    foreach value [list $down $up] {
+        if {[wave::number $value] eq "" || $value < 0.0} {
+            error "settling time '$value' is not a time"
+        }
+    }
+    return [expr {max($down, $up)}]
 }

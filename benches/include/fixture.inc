@@ -14,12 +14,7 @@ RREF     vdd       iref_src   1meg
 VIREF    iref_src  iref       0
 
 * output loads
-ROUTP    vdd       outp_sense 50
-VOUTP    outp_sense outp      0
-COUTP    outp      0          2p
-ROUTN    vdd       outn_sense 50
-VOUTN    outn_sense outn      0
-COUTN    outn      0          2p
+.include benches/include/loads.inc
 
 * clock: rises at 2.5 ns, falls at 5 ns, 200 MHz
 VCLK     clk_src   0  PWL(0 0 2.45n 0 2.55n {vdd} 4.95n {vdd} 5.05n 0 7.45n 0) r=2.45n
