@@ -145,8 +145,12 @@ lappend lines \
     "XDUT     vdd_dac 0 clk rst_n sleep signed gain2 gain1 gain0" \
     "+        d7 d6 d5 d4 d3 d2 d1 d0 iref outp outn  dalsteer" \
     "" \
-    "* sleeping levels of the bias" \
-    ".ic v(xdut.vbn)=0 v(xdut.vcn)=0 v(xdut.xbias.timer)={vdd}" \
+    "* The operating point is taken asleep, with the bias at its sleeping" \
+    "* levels. The .ic on SLEEP_Q does not hold the register's own latch, so" \
+    "* SLEEP_Q falls after time zero until the first rising edge registers" \
+    "* SLEEP, but the bias then starts those 2.5 ns from its sleeping levels:" \
+    "* without it, at tt, the mean read 10.6 uA in place of 4.0 uA." \
+    ".ic v(xdut.sleep_q)={vdd} v(xdut.vbn)=0 v(xdut.vcn)=0 v(xdut.xbias.timer)={vdd}" \
     "" \
     ".control" \
     "save i(vdds) i(voutp) i(voutn) v(clk)" \

@@ -75,6 +75,14 @@ proc nand {name suffix out a b} {
     fet ${name}P2 $out     $b VDD      p 1 0.15
 }
 
+# two-input NOR: out a b; its series node is P and the name's suffix
+proc nor {name suffix out a b} {
+    fet ${name}N1 $out     $a VSS      n 1 0.15
+    fet ${name}N2 $out     $b VSS      n 1 0.15
+    fet ${name}P1 P$suffix $a VDD      p 2 0.15
+    fet ${name}P2 $out     $b P$suffix p 2 0.15
+}
+
 # A gate switch: out follows in through a transmission gate while on is high
 # (off its inverse), and is held at VDD while on is low.
 proc gate_switch {name out in on off width} {
@@ -130,10 +138,10 @@ comment {
     mirror unit, aid copy and aid diode unit has a node of its own between
     its device and its cascode (NIA, NUA, NPC, NOC, NAC, NADM), and those
     nodes must stay apart in the drawing, so that an extraction keeps one
-    device per unit. XMCA1 to XMCA15 and XMDA1 to XMDA15 share all their
-    nodes: the drawing must keep each a device of its own and its extraction
-    must not merge them, because the kit's threshold shift follows a device's
-    whole width.
+    device per unit. XMCOPY1 to XMCOPY4, XMCA1 to XMCA12, XMDIODE1 to
+    XMDIODE4 and XMDA1 to XMDA12 share all their nodes: the drawing must keep
+    each a device of its own and its extraction must not merge them, because
+    the kit's threshold shift follows a device's whole width.
 }
 puts ""
 puts ".subckt dalsteer_bias VDD VSS IREF VBN VCN GAIN2 GAIN1 GAIN0 SLEEP"
@@ -147,35 +155,36 @@ puts ""
 comment {
     Recharge timer. Asleep, TIMER is held at VDD, and a GAIN change pulls it
     up again (below). Awake, a quarter of a gain unit discharges it, and the
-    aid runs until TIMER crosses the NAND's threshold. The 22 x 22 um
-    capacitor sets the aid's length, 0.47 us at tt: at the slow corner
-    the cascode gate comes up last, and an aid that ends before it has
-    settled leaves full scale off its level (wake 1.06 us at slow, GAIN = 0,
-    with 20 x 20 um).
+    aid runs until TIMER crosses the NAND's threshold. The 18 x 18 um
+    capacitor sets the aid's length, 0.31 us at tt. A longer aid leaves full
+    scale off its level longer when it ends at the fast corner (wake at
+    GAIN = 0, fast: 0.70, 0.79 and 0.89 us with 18, 20 and 22 um).
 }
 fet XTP  TIMER  SLEEPB VDD   p 1 0.15
 fet XTS  TIMER  SLEEPB NTS   n 1 0.15
 fet XTI  NTS    IREF   VSS   n 1 4
-mim XCT  TIMER  22
+mim XCT  TIMER  18
 
 puts ""
 comment {
     AIDB = NAND(SLEEPB, TIMER), AID its inverse. AID runs the cascode-gate
-    aid. AIDD follows it through a slow inverter into 10 x 10 um, 68 ns
+    aid. AIDD follows it through a slow inverter into 10 x 10 um, 70 ns
     later at tt, and closes the aid diode's link to VBN; AIDD2 follows AIDD
     through a second slow inverter and runs the aid units. When the aid ends,
     the cascode-gate aid stops first, and the kick that its copies' gates
     give VBN dies away while the aid diode still holds VBN (8 mV of kick and
     12 % of full scale at fast when all three stopped together); then the
-    link opens, and the aid units stop on the cut-off aid diode.
+    link opens, and the aid units stop on the cut-off aid diode. SLEEP
+    ends AIDD and AIDD2 at once, so that no aid runs on into a sleep.
 }
 nand XAN AN AIDB SLEEPB TIMER
 inverter XAI   AID    AIDB   1 2
-inverter XADA  AIDDB  AID    0.42 0.42 4
-mim      XCAD  AIDDB  10
-inverter XADB  AIDD   AIDDB  1 1
-inverter XAD2A AIDD2B AIDD   0.42 0.42 4
-inverter XAD2B AIDD2  AIDD2B 1 1
+inverter XADA  AIDS1  AID    0.42 0.42 4
+mim      XCAD  AIDS1  10
+nor      XADB  ADB    AIDD   AIDS1 SLEEP
+inverter XAD2A AIDS2  AIDD   0.42 0.42 4
+nor      XAD2B AD2B   AIDD2  AIDS2 SLEEP
+inverter XAD2I AIDD2B AIDD2  1 1
 
 # --- gain change -------------------------------------------------------------
 
@@ -355,12 +364,19 @@ fet XSAD2 VBN  AIDD NADS nlvt 8 0.15
 
 section "Reference copy"
 comment {
-    Two unit widths (W=6 L=2.7) copy a quarter of the reference group's
-    current for the cascode bias. While the aid runs, fifteen copies more
-    join through XSCA, and fifteen diodes below take them.
+    Four copies of two unit widths (W=6 L=2.7 each) carry the reference
+    group's whole current into the cascode bias, and four diodes below take
+    it, so that VCN, which holds about 11 pF of cascode gates, settles fast
+    at GAIN = 0 too. With one copy, a quarter of that current, VCN took
+    about 0.4 us to recover from the aid's end at GAIN = 0, and the wake at
+    the slow corner swung from 0.72 to 0.99 us with a few ns of the aid's
+    timing. While the aid runs, twelve copies more join through XSCA, and
+    twelve diodes below take them: four times the current.
 }
-fet XMCOPY NCOPY VBN VSS n 6 2.7
-for {set k 1} {$k <= 15} {incr k} {
+for {set k 1} {$k <= 4} {incr k} {
+    fet XMCOPY$k NCOPY VBN VSS n 6 2.7
+}
+for {set k 1} {$k <= 12} {incr k} {
     fet XMCA$k NCA VBN VSS n 6 2.7
 }
 fet XSCA NCOPY AID NCA n 4 0.15
@@ -379,11 +395,14 @@ puts "XMPO       VCN     NCOPY   NSO     VDD  sky130_fd_pr__pfet_01v8_lvt  W=8.0
 
 section "Cascode gate"
 comment {
-    W/L 0.31 puts the unit drains about 0.28 V above their Vdsat at tt and
-    0.26 V above at ss, cold. The aid's diode is fifteen of it.
+    W/L 0.31 a diode at an eighth of the reference group's current puts the
+    unit drains about 0.28 V above their Vdsat at tt and 0.26 V above at ss,
+    cold. Four take the copy, and the aid's twelve more take its copies.
 }
-fet XMDIODE VCN VCN VSS n 0.5 1.6
-for {set k 1} {$k <= 15} {incr k} {
+for {set k 1} {$k <= 4} {incr k} {
+    fet XMDIODE$k VCN VCN VSS n 0.5 1.6
+}
+for {set k 1} {$k <= 12} {incr k} {
     fet XMDA$k NDA VCN VSS n 0.5 1.6
 }
 fet XSDA VCN AID NDA n 4 0.15

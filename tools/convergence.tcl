@@ -405,7 +405,6 @@ proc convergence::table {rows run scope} {
 # Command line
 # -----------------------------------------------------------------------------
 
-# Options against a dict of defaults, and the other arguments in order
 # The one line of a run label file, which names the run behind a table
 proc convergence::run_label {path} {
     set run [split [string trim [wave::text $path]] \n]
@@ -424,6 +423,7 @@ proc convergence::write_file {path text} {
     file rename -force $path.new $path
 }
 
+# Options against a dict of defaults, and the other arguments in order
 proc convergence::arguments {arguments options} {
     set others {}
     while {[llength $arguments] > 0} {
