@@ -389,3 +389,69 @@ the run or test that covers the finding now.
      - Row wake_time at GAIN = 0 at every corner (0.80 to 0.89 us in the
        design failures, item 18), stretch rows settling_gain0,
        glitch_ratio_gain0, midscale_tail_gain0 and linearity_yield_gain0
+
+6. Findings of the Review of the Modes
+======================================
+
+The landed modes were run again by reviewers with fixed-seed mismatch
+samples and at the crossings, and read by hand against the plan. Each row
+below names the run or test that covers the finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 8 26 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Gain at GAIN = 0 over mismatch, fast
+     - Ten samples at fast read +2.50 to +5.43 % (mean + 3 sigma 6.8 %),
+       mostly the leakage of the idle aid PMOS units into VBN.
+     - High
+     - Every aid branch is cut from VBN while the aid is off: the aid units
+       drain into an aid diode that two stacked lvt links join to VBN only
+       while the aid runs, and the gain groups that are off are cut from
+       VBN by lvt switches.
+     - Row gain_mismatch (ten samples, slow and fast, GAIN = 0 and 7,
+       3 sigma within 5 %), design failures, item 20
+   * - Gain mirror's share of the full-scale budget
+     - At slow, GAIN = 7, ten samples read mean - 3 sigma -4.26 %, from the
+       mirror's different drain levels and small PMOS units.
+     - Medium
+     - Both mirrors cascoded unit by unit with level-shifted cascode
+       gates, so every unit's drain sits at one level; PMOS units of 80 um2.
+     - Rows gain_mismatch and gain_fullscale; stretch row
+       gain_mismatch_fullscale7 (3 sigma within 2 %), unmet and pending,
+       design failures, item 23
+   * - Aid length against VDD and the capacitor corner
+     - Checked, no fault shown: the wake read 0.86 us at ss, 1.98 V, -40 C,
+       high capacitors.
+     - Checked
+     - One aid length in every document (0.31 us at tt, from the bias's
+       timer comment); the crossings run the mode benches at the timer's
+       two extremes.
+     - `make crossings-modes` (gain, wake and gain_step at four crossings
+       and at ss, 1.98 V, -40 C, high passives and ff, 1.62 V, 125 C, low
+       passives), design failures, item 22
+   * - Copies made with m
+     - XMAD (m = 56), XMCA and XMDA (m = 15) drew one mismatch value each,
+       which doubled the aided level's spread.
+     - Medium
+     - Every copy is an instance of its own, no instance carries a
+       multiplier, and the bias's netlist names the units that must stay
+       apart in the drawing.
+     - gen/dalsteer_bias.tcl writes every instance; row wake_mismatch (five
+       samples at slow, GAIN = 0, each at most 1 us)
+   * - A GAIN change while awake
+     - No aid ran on a GAIN change: 7 to 0 settled in 1.03 to 1.23 us.
+     - Medium
+     - Each GAIN bit pulls the aid's timer up for a moment after it changes,
+       so the aid starts on every GAIN change as on waking; the model takes
+       the step's delay and time constant.
+     - Row gain_step_time (gain_step bench, both directions, every corner),
+       step tests (modes_step_known, modes_step_fit_known,
+       modes_step_refuses, modes_worst), model tests model_gain_step,
+       model_gain_step_instant, model_gain_step_cancelled,
+       model_gain_step_in_wake and model_gain_step_verilator

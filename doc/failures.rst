@@ -543,3 +543,214 @@ that the plan's review gave for GAIN = 0 (findings on the modes).
 The row is a stretch row of the plan, printed and listed as unmet. No
 change to the switch pairs was tried: they are sized for full scale, where
 the specification's settling row holds.
+
+20. The gain mirror over mismatch and its idle leakage
+======================================================
+
+Ten fixed-seed samples of the gain bench on the bias of item 17 read a
+full-scale error at GAIN = 0, fast, of mean + 3 sigma 6.8 %, and at GAIN = 7,
+slow, of mean - 3 sigma -4.3 % (design review, findings 32 and 33).
+
+Cause. At fast the eight idle aid PMOS units (lvt, W=35 L=4, drains on VBN)
+leaked about 0.27 uA into VBN against 7.8 uA of reference at GAIN = 0. At
+slow the NMOS input mirror's two halves sat at different drain levels: an
+operating point put the input units' drains at 0.49 V and the output units'
+at 0.83 V, which alone set -1.35 % (the PMOS mirror and array -0.4 %), and
+at fast +0.68 %. The aid's copies were written with m=, so 56 and 15 devices
+drew one mismatch value each.
+
+Attempts, scratch copies of the bias in the decks of `signoff sim
+signoff/dalsteer.toml gain` (operating points, nominal devices) on the
+working tree of commit 45f1986, unless a wake run is named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Reading
+   * - lvt cascodes on both mirrors, switched off at the cascode gates
+     - the off stacks of lvt cascodes leaked 6.1 nA each: GAIN = 0, fast,
+       +4.6 %
+   * - gain groups cut at VBN by nfet_01v8_lvt, narrow
+     - GAIN = 7, slow, -0.56 % (-48 % with a standard nfet)
+   * - lvt pfets in the gate switches
+     - their leakage into the mirror gate: GAIN = 0, fast, +9.3 %
+   * - standard pfet mirror units
+     - the diode needs 1.28 V of Vsg at slow, cold: no headroom
+   * - gates always on, drains cut, a keep-alive current
+     - the mirror gate moved when the aid ended: wake 1.16 to 1.40 us
+   * - one aid device of seven widths a unit
+     - the aided full scale +1.1 % at fast and -0.8 % at tt, off its level
+       when the aid ends
+   * - wide standard transmission gates on the mirror gate
+     - GAIN = 0, fast, -1.7 % from their leakage
+
+Fix. Both mirrors are cascoded unit by unit (NMOS W=24 L=8 with lvt
+cascodes W=24 L=1, PMOS lvt W=20 L=4 with lvt cascodes W=80 L=0.5), each
+cascode gate a resistor's drop from its mirror gate, so every unit's drain
+sits at one level (0.29 V for the NMOS units, 0.42 V below VDD for the
+PMOS units, at tt). The groups that are off are held off at both gates and
+cut from VBN by nfet_01v8_lvt switches (W=10 a unit); the aid runs on
+copies of whole units into an aid diode of 56 array units that two stacked
+lvt links join to VBN only while the aid runs; every copy is its own
+instance. `signoff sim crossings/dalsteer_crossings.toml gain --samples 0`
+on the working tree that became commit 200a506 read at GAIN = 0 and 7: tt
++0.23 and +0.13 %, slow +0.03 and -0.07 %, fast +0.49 and +0.28 % (the fast
+figure at GAIN = 0 is 0.26 % above tt), and `signoff sim
+signoff/dalsteer.toml gain --corner slow --samples 10 --at gain=0,7` on the
+same tree a sigma of 0.97 % at GAIN = 0 and 0.62 % at GAIN = 7. The row gain_mismatch holds
+ten samples at slow and fast within 5 % at 3 sigma; its figures stand in
+datasheet section 4.4.
+
+21. The aid's end moved full scale
+==================================
+
+With the cascoded mirrors of item 20 the wake at GAIN = 0 read 0.77, 1.14
+and 0.84 us at tt, slow and fast (18 x 18 um timer), and 0.94, 0.92 and
+1.03 us with 22 x 22 um.
+
+Cause. Two things. When the aid stopped, the fifteen copies of the cascode
+bias's aid lost their drains' level at once and went from saturation into
+triode, which draws channel charge from their gates on VBN: 8 to 10 mV off
+VBN, 12 % of full scale at fast, GAIN = 0, recovering with the unaided time
+constant. And at slow, VCN only comes up after VBN (its copies take their
+gate from VBN) and the aid diode's cascodes take their gate from VCN, so
+VBN overshot until VCN arrived; an aid that ended before that left full
+scale off its level.
+
+Attempts, scratch copies of the bias in the decks of `signoff sim
+signoff/dalsteer.toml wake --corner C --at gain=0,7` on the working tree
+of commit b2d3fff (wake at GAIN = 0, us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - slow
+     - fast
+   * - aid diode's cascode gates on VDD
+     - 1.11
+     - 1.58
+     - 0.80
+   * - aid diode without cascodes
+     - 0.81
+     - 1.50
+     - 0.80
+   * - idle aid groups cut from the aid diode (aided level at fast from
+       +1.1 % to +0.04 %)
+     - 0.81
+     - 1.26
+     - 1.14
+   * - no aid on the cascode bias
+     - 1.09
+     - 1.41
+     - 1.08
+   * - staged end (cascode-bias aid, then link, then units), short delays
+     - 0.78
+     - 1.14
+     - 0.83
+   * - staged end with 10 x 10 um in the delay
+     - 0.51
+     - 1.15
+     - 0.47
+   * - the same, 22 x 22 um timer
+     - 0.71
+     - 0.72
+     - 0.66
+   * - the same, the aid started without delay
+     - 0.64
+     - 0.98
+     - 0.80
+
+Staged with 22 x 22 um became commit b2d3fff, with the gain step at most
+0.79 us at the three corners. Its crossings (`make crossings-modes`) missed
+gain_step_time at ss, 1.62 V, 125 C (1.003 us) and at ss, 1.62 V, -40 C with
+low passives (1.016 us), and a rerun with SLEEP ending the aid read the slow
+wake at 0.99 us and 0.72 us before it: item 22.
+
+22. The slow corner's wake hung on the cascode gate
+===================================================
+
+On the staged aid of item 21, small changes of the aid's timing moved the
+wake at GAIN = 0, slow, between 0.72 and 0.99 us, and with timers of 22, 24
+and 26 um the gain step from 7 to 0 at ss, 1.62 V, 125 C read 1.01, 1.05
+and 1.15 us (`signoff sim crossings/dalsteer_crossings.toml gain_step wake
+--samples 0 --at gain=0` with scratch copies of the bias).
+
+Cause. When the aid diode's link opened, its 56 cascodes, whose gates are
+on VCN, kicked VCN up by about 14 mV, and VCN, with about 11 pF of cascode
+gates and a quarter of the reference group's current at GAIN = 0 (2 uA),
+recovered with a time constant of about 0.4 us. A cascode gate on a switch
+of its own (VCNA) only moved the fault to the fast corner (wake 1.05 to
+1.27 us).
+
+Fix. The cascode bias carries the reference group's whole current, four
+copies into four diodes of the former size, and the aid adds twelve, four
+times the current. The wake then moves smoothly with the timer (GAIN = 0:
+0.70, 0.79 and 0.89 us at fast with 18, 20 and 22 um), and 18 x 18 um was
+kept. `signoff sim crossings/dalsteer_crossings.toml gain_step wake gain
+--samples 0` at the three corners and six crossings on the working tree
+that became commit 200a506 read
+every wake within 0.47 to 0.78 us, every gain step within 0.62 to 0.80 us
+and every gain error within -0.09 to +0.49 %. The bias draws 96 uA more at
+GAIN = 7 (0.17 mW at 1.8 V).
+
+23. Full scale at GAIN = 7 over mismatch, within 2 %
+====================================================
+
+The stretch row gain_mismatch_fullscale7 (ten samples at slow and fast,
+3 sigma within 2 %) is not met. At GAIN = 7 the eight PMOS output units
+face the eight diode units, and the reference group of eight array units
+faces the array; by hand the PMOS pair gives about 0.6 % sigma, the array's
+reference group 0.33 % and the NMOS input mirror 0.18 %.
+
+Attempts, `signoff sim signoff/dalsteer.toml gain --corner slow --samples
+10 --at gain=0,7` with scratch copies of the bias (sigma at GAIN = 7, and
+the wake at GAIN = 0 from the wake decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS unit
+     - sigma at slow, GAIN = 7 (%)
+     - wake, GAIN = 0 (us)
+   * - W=20 L=4 (80 um2), on commit b2d3fff
+     - 0.774
+     - 0.72 slow
+   * - W=28 L=5.6 (157 um2)
+     - 0.679
+     - 1.21 slow, 1.08 at tt, GAIN = 7
+   * - W=14 L=5.6 (78 um2, more overdrive)
+     - 0.686
+     - 0.998 slow
+
+Doubling the PMOS area takes about an eighth off the sigma, because the
+array's share stays, and doubles the gate charge that the mirror gate must
+move on waking and on every GAIN change. The circuit keeps W=20 L=4; its
+figure at 3 sigma is given in datasheet section 4.4 and in the project's
+pending list.
+
+24. The sleep deck's start state
+================================
+
+The last review of the modes held the sleep deck's .ic on SLEEP_Q needless,
+because it does not hold the sleep register's own latch, and this issue
+asked for it to go. Without it, the sleep bench read 386 uA at tt on the
+staged aid of item 21 (`signoff sim signoff/dalsteer.toml sleep --corner
+tt`, working tree of commit b2d3fff).
+
+Cause. The deck's operating point is taken with the timer held at VDD.
+Without the .ic, SLEEP_Q is low in it, so the operating point has the aid
+running, and after the first rising edge registers SLEEP the delayed stages
+of the aid ran on into the sleep, still driving VBN and NAD at 20 to 40 ns.
+With the .ic, SLEEP_Q does fall within 0.5 ns of time zero, as the review
+said (a scratch copy of the deck with the internal nodes written out), but
+the bias starts those 2.5 ns from its sleeping levels.
+
+Fix. SLEEP ends the aid's delayed stages at once (a NOR with SLEEP in each),
+so that no aid runs into a sleep, and the .ic stays, with a comment that
+says what it does and does not hold. On commit 200a506 the sleep bench read
+4.01 uA at tt (`signoff sim signoff/dalsteer.toml sleep --corner tt`), and
+a scratch copy of the same deck without the .ic 10.64 uA. The repair asked
+for was therefore not made.
