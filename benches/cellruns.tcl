@@ -108,6 +108,19 @@ proc cellruns::switch_of {group} {
     return [dict get $switches [dict get $units $group]]
 }
 
+# Every switch pair steered to OUTP, both outputs on their loads, for the
+# transient decks
+proc cellruns::loaded_pairs {} {
+    variable loads
+    return [list \
+        "* switch gates and output loads" \
+        "VGP    gp        0         {vdd}" \
+        "VGN    gn        0         0" \
+        ".include \"$loads\"" \
+        "" \
+        {*}[switch_pairs]]
+}
+
 # Each group's current through a zero source into its switch pair, with
 # every pair steered to OUTP by the gate nodes gp and gn
 proc cellruns::switch_pairs {} {
@@ -293,7 +306,6 @@ proc cellruns::edges {header netlist kit} {
 # and gives the final level. SLEEP falls at 0.1 us, and the record runs
 # 2.5 us past it.
 proc cellruns::wake_deck {header netlist kit gain title sleep_source} {
-    variable loads
     set lines [list "* $title" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
@@ -304,12 +316,7 @@ proc cellruns::wake_deck {header netlist kit gain title sleep_source} {
         "VSLEEP sleep_src 0 $sleep_source" \
         "XBUFS  sleep_src 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2" \
         "" \
-        "* switch gates and output loads" \
-        "VGP    gp        0         {vdd}" \
-        "VGN    gn        0         0" \
-        ".include \"$loads\"" \
-        "" \
-        {*}[switch_pairs]]
+        {*}[loaded_pairs]]
     return $lines
 }
 
@@ -359,7 +366,6 @@ proc cellruns::wake_figures {awake_log table} {
 # 2.6 us, and 2.5 us of record after each. The simulation starts from the
 # operating point at GAIN = 7, with the timer run down. It writes TABLE.
 proc cellruns::step_deck {header netlist kit {table gain_step.txt}} {
-    variable loads
     variable step_times
     lassign $step_times down up stop
     set source [format "PWL(0 {vdd} %s {vdd} %s 0 %s 0 %s {vdd})" \
@@ -378,12 +384,7 @@ proc cellruns::step_deck {header netlist kit {table gain_step.txt}} {
     }
     lappend lines \
         "" \
-        "* switch gates and output loads" \
-        "VGP    gp        0         {vdd}" \
-        "VGN    gn        0         0" \
-        ".include \"$loads\"" \
-        "" \
-        {*}[switch_pairs] \
+        {*}[loaded_pairs] \
         "" ".control" \
         "save v(gain0) i(voutp)" \
         "tran 1n [sequence::seconds $stop] 0 2n" \

@@ -61,6 +61,14 @@ proc section {title} {
     puts ""
 }
 
+# count equal devices PREFIX1 to PREFIXcount, each an instance of its own
+# with the same drain, gate and source
+proc copies {count prefix drain gate source kind width length} {
+    for {set k 1} {$k <= $count} {incr k} {
+        fet $prefix$k $drain $gate $source $kind $width $length
+    }
+}
+
 # inverter: out in, n and p widths, one length
 proc inverter {name out in wn wp {length 0.15}} {
     fet ${name}N $out $in VSS n $wn $length
@@ -373,12 +381,8 @@ comment {
     timing. While the aid runs, twelve copies more join through XSCA, and
     twelve diodes below take them: four times the current.
 }
-for {set k 1} {$k <= 4} {incr k} {
-    fet XMCOPY$k NCOPY VBN VSS n 6 2.7
-}
-for {set k 1} {$k <= 12} {incr k} {
-    fet XMCA$k NCA VBN VSS n 6 2.7
-}
+copies 4  XMCOPY NCOPY VBN VSS n 6 2.7
+copies 12 XMCA   NCA   VBN VSS n 6 2.7
 fet XSCA NCOPY AID NCA n 4 0.15
 
 puts ""
@@ -399,12 +403,8 @@ comment {
     unit drains about 0.28 V above their Vdsat at tt and 0.26 V above at ss,
     cold. Four take the copy, and the aid's twelve more take its copies.
 }
-for {set k 1} {$k <= 4} {incr k} {
-    fet XMDIODE$k VCN VCN VSS n 0.5 1.6
-}
-for {set k 1} {$k <= 12} {incr k} {
-    fet XMDA$k NDA VCN VSS n 0.5 1.6
-}
+copies 4  XMDIODE VCN VCN VSS n 0.5 1.6
+copies 12 XMDA    NDA VCN VSS n 0.5 1.6
 fet XSDA VCN AID NDA n 4 0.15
 
 # --- sleep -------------------------------------------------------------------
