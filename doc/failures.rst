@@ -727,9 +727,10 @@ the wake at GAIN = 0 from the wake decks):
 
 Doubling the PMOS area takes about an eighth off the sigma, because the
 array's share stays, and doubles the gate charge that the mirror gate must
-move on waking and on every GAIN change. The circuit keeps W=20 L=4; its
-figure at 3 sigma is given in datasheet section 4.4 and in the project's
-pending list.
+move on waking and on every GAIN change. The circuit keeps W=20 L=4, with
+the cascode bias of item 22. The CI run of commit 34e63f6 read the row at
+-2.17 % (mean - 3 sigma) at slow and -1.14 to +1.37 % at fast, against
+2 %; the row stays in the project's pending list with that figure.
 
 24. The sleep deck's start state
 ================================
@@ -754,3 +755,32 @@ says what it does and does not hold. On commit 200a506 the sleep bench read
 4.01 uA at tt (`signoff sim signoff/dalsteer.toml sleep --corner tt`), and
 a scratch copy of the same deck without the .ic 10.64 uA. The repair asked
 for was therefore not made.
+
+25. Linearity yield at GAIN = 0
+===============================
+
+The stretch row linearity_yield_gain0 reads 0.90 of 40 samples at slow
+against 0.95 (CI runs of commits 1da0325 and 34e63f6, with the bias before
+and after this issue).
+
+Cause. At GAIN = 0 each array unit carries 0.98 uA, near weak inversion,
+where the same threshold spread gives about three times the current spread
+of GAIN = 7 (by gm over I). The array is drawn for GAIN = 7, where the
+specification sets the yield, and the row gates nothing.
+
+No fix has been tried: a larger unit would change the drawn array and its
+locked rows. The row stays in the project's pending list.
+
+26. Sleep current at the fast corner
+====================================
+
+The stretch row sleep_current_corners reads 35.6 uA at fast in the CI run of
+commit 1da0325 and 37.35 uA in that of commit 34e63f6, against 25 uA; the
+specification sets the row at tt, where it reads 3.4 and 4.01 uA.
+
+Cause. At ff, 1.98 V and 125 C every off device leaks, and the logic, the
+34 latches and switch pairs and the bias hold about 3,000 MOSFETs. The
+figure was not broken down by block.
+
+No fix has been tried. The row gates nothing and stays in the project's
+pending list.

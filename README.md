@@ -5,9 +5,10 @@ V2X radio, in SKY130. It runs from one supply of 1.62 to 1.98 V over -40 to 125 
 segmented as five thermometer bits over three binary bits. The 31 thermometer cells steer eight unit
 currents each and the binary cells four, two and one. A differential latch flip-flop retimes every
 cell, so all 34 switch pairs move on the same clock edge. Each output sinks up to 2 mA from a 50 ohm
-load tied to VDD. GAIN2:GAIN0 set the full scale in eight equal steps of 0.25 mA, SLEEP (registered
-at the rising edge) cuts every current and wakes within 0.9 us, and SIGNED takes two's complement
-codes. Datasheet section 4.4 gives the modes with their figures.
+load tied to VDD. GAIN2:GAIN0 set the full scale in eight equal steps of 0.25 mA and settle within
+0.75 us of a change, SLEEP (registered at the rising edge) cuts every current and wakes within
+0.79 us, and SIGNED takes two's complement codes (CI run of commit 34e63f6, three corners;
+datasheet section 4.4 gives the modes at the crossings and over mismatch too).
 
 ```
  D[7:0] --> 5-to-31 decoder --> 34-bit register --T[31:1]--+
@@ -25,47 +26,57 @@ estimated wire loads.
 
 ### 1.1 Converter
 
-The figures below were printed by the CI run of commit 1da0325 on a fresh clone (`signoff run
-signoff/dalsteer.toml`, SIGNOFF PASS) on this project's eight-core machine. The transistor figures
+The figures below were printed by the CI run of commit 34e63f6 on a fresh clone (`signoff run
+signoff/dalsteer.toml`; its spec check passed all 32 rows, and its fault check failed on the gain
+decoder's planted patch, which commit 3cc5abb rewrote for the generated bias netlist without a
+change to any circuit, bench or deck) on this project's eight-core machine. The transistor figures
 come from benches with the extracted array and the other blocks as schematics, and the model's from
 the model run in the same sine bench with the parameters of that corner's block runs. The corners
 are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V,
-125 C, low ones). The mismatch rows take three fixed-seed samples at slow, and their column gives
-the worst sample. The datasheet (doc/datasheet.md) holds every row with its plots.
+125 C, low ones). The mismatch rows take fixed-seed samples at slow (and fast for the gain), and
+their column gives the worst sample or the 3 sigma bounds. The datasheet (doc/datasheet.md) holds
+every row with its plots.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| SFDR at fs x 11/128 (dB) | 59.18 | 59.13 | 59.14 | at least 50 |
-| SNDR at fs x 11/128 (dB) | 50.07 | 50.12 | 50.03 | none |
+| SFDR at fs x 11/128 (dB) | 59.18 | 59.11 | 59.14 | at least 50 |
+| SNDR at fs x 11/128 (dB) | 50.07 | 50.12 | 50.02 | none |
 | Circuit-added error at fs x 11/128, circuit_error_lsb (LSB rms) | 0.033 | 0.028 | 0.036 | none |
-| Circuit-added spurs, excess_sfdr_db (dB) | 69.44 | 71.12 | 68.90 | none |
-| SNDR at fs x 29/64, 64 points (dB) | 49.86 | 49.89 | 49.81 | at least 48 (project's row) |
-| Circuit-added error at fs x 29/64 (LSB rms) | 0.026 | 0.030 | 0.024 | none |
+| Circuit-added spurs, excess_sfdr_db (dB) | 69.54 | 71.41 | 68.76 | none |
+| SNDR at fs x 29/64, 64 points (dB) | 49.84 | 49.92 | 49.80 | at least 48 (project's row) |
+| Circuit-added error at fs x 29/64 (LSB rms) | 0.025 | 0.030 | 0.024 | none |
 | SNDR at fs x 29/64, worst of three mismatch samples (dB) | | 49.49 | | at least 48 (project's row) |
-| Circuit-added error at fs x 29/64, worst of three mismatch samples (LSB rms) | | 0.050 | | at most 0.15 (project's row) |
-| Clock-edge spread over the 29/64 record (ps) | 1.64 | 1.84 | 1.56 | under 3 (convergence rule) |
-| Start current at 1 ns against the lead-in's end, both records (%) | -0.002, -0.008 | -0.005, -0.0075 | -0.001, -0.008 | within 0.1 (project's rows) |
-| Start current at 29/64, worst of three mismatch samples (%) | | -0.0073 | | within 0.1 (project's row) |
-| Total power at 200 MS/s (mW) | 4.64 | 4.06 | 5.37 | at most 11, at tt |
-| Midscale glitch ratio | 0.376 | 0.314 | 0.402 | at most 2 |
-| Midscale tail, 1.0 to 2.5 ns after the edge (LSB) | 0.038 | 0.043 | 0.040 | at most 0.1 (project's row) |
-| Full-scale settling (ns) | 0.81 | 1.10 | 0.75 | at most 2.5 |
-| Full-scale error, worse side (%) | 0.013 | 0.005 | 0.048 | at most 5 |
-| Ramp, smallest step (LSB) | 0.999 | | | at least 0, at tt |
-| Ramp, worst DNL (LSB) | 0.001 | | | at most 0.5, at tt |
+| Circuit-added error at fs x 29/64, worst of three mismatch samples (LSB rms) | | 0.062 | | at most 0.15 (project's row) |
+| Clock-edge spread over the 29/64 record (ps) | 1.62 | 1.82 | 1.50 | under 3 (convergence rule) |
+| Start current at 1 ns against the lead-in's end, both records (%) | -0.004, -0.008 | -0.006, -0.008 | -0.002, -0.009 | within 0.1 (project's rows) |
+| Start current at 29/64, worst of three mismatch samples (%) | | -0.020 | | within 0.1 (project's row) |
+| Total power at 200 MS/s (mW) | 5.10 | 4.45 | 5.98 | at most 11, at tt |
+| Midscale glitch ratio | 0.383 | 0.323 | 0.404 | at most 2 |
+| Midscale tail, 1.0 to 2.5 ns after the edge (LSB) | 0.039 | 0.042 | 0.041 | at most 0.1 (project's row) |
+| Full-scale settling (ns) | 0.80 | 1.09 | 0.86 | at most 2.5 |
+| Full-scale error, worse side (%) | 0.130 | 0.072 | 0.281 | at most 5 |
+| Ramp, smallest step (LSB) | 0.9996 | | | at least 0, at tt |
+| Ramp, worst DNL (LSB) | 0.0006 | | | at most 0.5, at tt |
+| Full-scale error at GAIN = 0 and 7 (%) | +0.23, +0.13 | +0.03, -0.07 | +0.49, +0.28 | within 5 |
+| The same, mean - and + 3 sigma of ten mismatch samples, GAIN = 0 (%) | | -3.28, +2.51 | -1.77, +2.15 | within 5 (project's row) |
+| The same at GAIN = 7 (%) | | -2.17, +1.56 | -1.14, +1.37 | within 5; within 2 unmet (stretch) |
+| Wake at GAIN = 0 and 7 (us) | 0.71, 0.67 | 0.78, 0.60 | 0.69, 0.57 | at most 1 |
+| Wake at GAIN = 0, five mismatch samples (us) | | 0.786 to 0.799 | | at most 1 (project's row) |
+| Gain step, 7 to 0 and 0 to 7 (us) | 0.75, 0.72 | 0.73, 0.69 | 0.72, 0.62 | at most 1 (project's row) |
+| Sleep current with CLK running (uA) | 4.01 | 3.39 | 37.35 | at most 25, at tt |
 | Model SFDR at fs x 11/128 (dB) | 59.17 | 59.17 | 59.17 | none |
-| Model agreement on SFDR (dB) | 0.01 | 0.04 | 0.03 | at most 3 |
-| Model agreement on excess_sfdr_db (dB) | 0.83 | 2.06 | 0.55 | at most 3 (project's row) |
-| Model agreement on SNDR at fs x 29/64 (dB) | 0.25 | 0.29 | 0.20 | at most 1 (project's row) |
-| Model agreement on circuit_error_lsb at fs x 29/64 (LSB rms) | 0.004 | 0.009 | 0.001 | at most 0.03 (project's row) |
+| Model agreement on SFDR (dB) | 0.01 | 0.06 | 0.03 | at most 3 |
+| Model agreement on excess_sfdr_db (dB) | 0.91 | 2.37 | 0.41 | at most 3 (project's row) |
+| Model agreement on SNDR at fs x 29/64 (dB) | 0.23 | 0.31 | 0.19 | at most 1 (project's row) |
+| Model agreement on circuit_error_lsb at fs x 29/64 (LSB rms) | 0.003 | 0.009 | 0.001 | at most 0.03 (project's row) |
 | Model SNDR at fs x 101/256, 256 points (dB) | 49.78 | 49.78 | 49.79 | at least 47 (stretch) |
 | Model SFDR at fs x 101/256, 256 points (dB) | 61.80 | 61.76 | 61.82 | at least 50 (stretch) |
-| Transistor SNDR at fs x 101/256, outside CI (dB) | 49.82 | 49.95 | 49.78 | none |
+| Transistor SNDR at fs x 101/256, outside CI, bias before this run's (dB) | 49.82 | 49.95 | 49.78 | none |
 | Logic bench, failed checks | 0 | | | at most 0 |
 | Logic reset test, unknown outputs | 0 | | | at most 0 |
 | Routed logic, violations | 0 | | | at most 0 |
-| Routed logic, setup and hold slack at ss_n40C_1v60 (ns) | 0.285, 0.454 | | | at least 0 |
-| Routed logic, setup and hold slack at ff_n40C_1v95 (ns) | 1.443, 0.256 | | | at least 0 |
+| Routed logic, setup and hold slack at ss_n40C_1v60 (ns) | 0.068, 0.214 | | | at least 0 |
+| Routed logic, setup and hold slack at ff_n40C_1v95 (ns) | 1.378, 0.172 | | | at least 0 |
 
 The transistor sine at fs x 101/256 ran outside CI (`make nyquist-transistors`'s configuration on
 commit caf7b33). At ngspice's default trtol the slow record at fs x 29/64 read 43.78 dB SNDR with a
@@ -103,21 +114,21 @@ derate.
 
 ### 1.2 Static Linearity
 
-The CI run of commit 0cd214a measured the linearity yield at the slow corner in 40 fixed-seed mismatch samples of
-the extracted array. Each sample takes the 34 group currents from one operating point of bias,
+The CI run of commit 34e63f6 measured the linearity yield at the slow corner in 40 fixed-seed
+mismatch samples of the extracted array. Each sample takes the 34 group currents from one operating point of bias,
 array and switch pairs and reads INL and DNL from the model's static transfer over the 256 codes,
 against the end-point line.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Samples within 0.5 LSB of INL and DNL | 40 of 40 | at least 38 of 40 |
-| Worst INL over the samples (LSB) | 0.270 | 0.5 |
-| Worst DNL over the samples (LSB) | 0.157 | 0.5 |
-| Mean of the samples' worst INL and DNL (LSB) | 0.165, 0.096 | none |
+| Worst INL over the samples (LSB) | 0.272 | 0.5 |
+| Worst DNL over the samples (LSB) | 0.123 | 0.5 |
+| Mean of the samples' worst INL and DNL (LSB) | 0.152, 0.084 | none |
 
 ### 1.3 Drawn Array
 
-The array's own configuration (`signoff run signoff/dalsteer_array.toml`, CI run of commit 0cd214a) passes
+The array's own configuration (`signoff run signoff/dalsteer_array.toml`, CI run of commit 34e63f6, SIGNOFF PASS, with the same figures as that of commit 0cd214a) passes
 Magic's and KLayout's DRC and LVS (720 devices), and its bench on the extracted array alone
 compares every group's current with its units times one eighth of the reference group's.
 
@@ -132,8 +143,8 @@ compares every group's current with its units times one eighth of the reference 
 ### 1.4 Crossings
 
 `make crossings` ran the fullscale, settle and glitch benches once, outside CI, at four corners
-that the specification's ranges allow, on commit 7ccd66b with the extracted array. Every row
-held.
+that the specification's ranges allow, on commit 7ccd66b with the extracted array and the bias
+before commit 200a506; they were not run again on the new bias. Every row held.
 
 | Corner | Full-scale error (%) | Settling (ns) | Glitch ratio | Tail (LSB) |
 |---|---|---|---|---|
@@ -145,6 +156,13 @@ held.
 The slowest settling is at ss, 1.62 V and 125 C, not at the slow corner. The passive corners read
 almost as the slow and fast ones, because the only kit passives are the bias decoupling
 capacitors.
+
+The mode benches (gain, wake and gain step) ran at those four crossings and at the aid timer's two
+extremes, ss, 1.98 V, -40 C with high passives and ff, 1.62 V, 125 C with low ones, on the working
+tree that became commit 200a506 (`signoff sim crossings/dalsteer_crossings.toml gain_step wake
+gain --samples 0`; `make crossings-modes` runs the same): every gain error within -0.09 to +0.46 %,
+every wake within 0.46 to 0.75 us and every gain step within 0.50 to 0.80 us (datasheet section
+4.4).
 
 ### 1.5 Planted Faults
 
@@ -162,36 +180,32 @@ applied to a copy.
 ### 1.6 Open Items
 
 Every row of the specification is built and met, and so is every row of the plan's trustworthy
-sine records and modes. `signoff/pending` names the plan's parts that are not built yet, the drawn
-steering row and bias, each with its rows and planted fault, and three stretch rows of the modes that
-are printed unmet: full-scale settling (2.87 ns), the linearity yield (0.90) at GAIN = 0, and the
-sleep current at the fast corner (35.6 uA). No row that gates sign-off fails.
+sine records and modes and of the bias after the review of the modes. `signoff/pending` names the
+plan's parts that are not built yet, the drawn steering row and bias, each with its rows and
+planted fault, and four stretch rows that are printed unmet: full-scale settling (2.87 ns) and the
+linearity yield (0.90) at GAIN = 0, the sleep current at the fast corner (37.35 uA), and the full
+scale at GAIN = 7 over mismatch at slow, -2.17 % at 3 sigma against the bias's own aim of 2 %
+(three recorded attempts, Dalsteer Design Failures, section 23). No row that gates sign-off fails.
 
 ### 1.7 Run Time
 
-CI prints each phase and each check. The figures below predate the modes, whose benches (gain at
-eight codes, wake, sleep and four GAIN = 0 stretch rows) add runs that CI prints with their times.
-The CI run of commit 36f08c2 on a fresh clone with an empty
-HOME took 2,750 s in all on this project's eight-core machine, with nothing else running, and both
-configurations ended SIGNOFF PASS. Every row figure equalled that of the CI run of commit 1da0325
-in section 1.1, whose circuits and benches it shares. The three mismatch samples of the near-Nyquist
-record add three transistor sines of 982 to 1,014 s of analysis time each (their ngspice logs) to
-the CI run of commit 83b4f4d, which took 1,527 s in all. signoff starts the benches in the order of
-their rows, so these samples start after the locked rows' benches, and the last of them waits for a
-free slot behind the three 128-point sines (in the CI run of commit 1da0325 it started after 1,348 s
-and ended the spec check at 2,483 s).
+CI prints each phase and each check. The CI run of commit 34e63f6 on a fresh clone with an empty
+HOME took 3,281 s in all on this project's eight-core machine, with nothing else running. Its
+fault check stopped at the gain decoder's patch, which did not apply (section 1.1), so the fault
+phase below is short by that fault's run.
 
 | Phase | Time (s) |
 |---|---|
-| Build and tests | 73 |
-| Converter's rows (spec check) | 2,526 |
-| Converter's planted faults | 149 |
-| Array's configuration, beside the converter's | 25 |
+| Build and tests | 87 |
+| Converter's rows (spec check) | 3,020 |
+| Converter's planted faults | 173 |
+| Both configurations side by side, in all | 3,194 |
 
-The slow sine is the longest bench, and the model's block runs and model runs go beside it. The
-tests took 54 s on a fresh clone, with the model's Verilator build. A whole-converter
-transient has about 3,000 MOSFETs. In the first circuit's CI run (commit c5e1180) it took 5.5 s of
-CPU per clock period at tt on one thread with KLU.
+The spec check took about 500 s more than in the CI run of commit 36f08c2 (2,526 s), before the
+modes, whose benches, mismatch samples and gain step were added since; this run's time was not
+broken down by bench. The slow sine is the longest bench, and the model's block runs and model runs go
+beside it. A whole-converter transient has about 3,000 MOSFETs. In the first circuit's CI run
+(commit c5e1180) it took 5.5 s of CPU per clock period at tt on one thread with KLU.
 
 ## 2. Use
 
@@ -211,7 +225,7 @@ sign-off of both configurations is `make signoff`. Only a run whose last line is
 signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which CI
 prints. `make layout` draws the array into build/layout, `make layout-png` redraws its picture,
 `make layout-caps` prints each group's wiring capacitance, and `make crossings` runs the
-crossings. `make convergence` reruns every dynamic bench at every corner with its time-step
+crossings (`make crossings-modes` the mode benches alone). `make convergence` reruns every dynamic bench at every corner with its time-step
 control tightened and writes the convergence table, `make nyquist-transistors` runs the
 256-point transistor sine at fs x 101/256 at the three corners, and `make mismatch-sine` runs the
 128-point sine at fs x 11/128 over five mismatch samples at the slow corner and writes their table
@@ -232,10 +246,10 @@ tcllib and the SKY130 PDK under `$PDK_ROOT`.
 | layout | Magic script that draws the array from the site map, its picture and make fragment |
 | rtl, logic | Input format, decoder, register, sleep register and clock gate in SystemVerilog, synthesis and SPICE netlisting |
 | model | Real-number SystemVerilog model of the converter, its transfer and sine testbenches |
-| benches | Transistor benches of the specification's rows and of the modes (gain, wake, sleep), the model's block runs, the logic benches, the flow bench, the array's bench, and block benches under `blocks` |
-| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array, cell impedance and edges, logic and flow reports, convergence, the mismatch samples' table, and the supply, wake and gain figures of the modes) |
+| benches | Transistor benches of the specification's rows and of the modes (gain, wake, gain step, sleep), the model's block runs, the logic benches, the flow bench, the array's bench, and block benches under `blocks` |
+| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array, cell impedance and edges, logic and flow reports, convergence, the mismatch samples' table, and the supply, wake, gain-step and gain figures of the modes) |
 | flow | Configuration, constraints and script of the logic's run through the stock OpenROAD flow |
-| gen | Generators of the site map, the array netlist, the top level and the converter decks |
+| gen | Generators of the site map, the array netlist, the bias netlist, the top level and the converter decks |
 | tests | Tests of the measurements, the model and the logic, test cases and planted faults |
 | signoff | Sign-off configurations of the converter and the array, the copied limits and the pending list |
 | crossings | Configuration and make fragment of the corner crossings, outside CI |

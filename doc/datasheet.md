@@ -119,45 +119,47 @@ the input paths at ss_n40C_1v60, so the testbenches' later code edge also meets 
 ### 4.1 Converter
 
 The table holds every row of the specification and the project's own rows, with the figures of
-the CI run of commit 1da0325 on a fresh clone (`signoff run signoff/dalsteer.toml`, SIGNOFF PASS),
-which ran the converter's testbenches at the three corners and the near-Nyquist record's three
-mismatch samples at the slow corner. The linearity, logic and flow figures come from the same run.
-Every converter testbench simulates the current-source array from its Magic extraction
-(capacitance only) and the bias, switches, latches, clock driver and logic as schematics with
-estimated wire loads. The sign-off tool's own table prints these rows as met "on the schematic",
-although each testbench's netlist holds the extracted array. A dash marks a corner at which the
-row is not judged.
+the CI run of commit 34e63f6 on a fresh clone (`signoff run signoff/dalsteer.toml`), which ran the
+converter's testbenches at the three corners and the near-Nyquist record's three mismatch samples
+at the slow corner; its spec check passed all 32 rows in 3,020 s. That run's fault check failed on
+the gain decoder's planted patch, which no longer applied to the generated bias netlist; commit
+3cc5abb rewrote the patch and changed no circuit, bench or deck. The linearity, logic and flow
+figures come from the same run. Every converter testbench simulates the current-source array from
+its Magic extraction (capacitance only) and the bias, switches, latches, clock driver and logic as
+schematics with estimated wire loads. The sign-off tool's own table prints these rows as met "on
+the schematic", although each testbench's netlist holds the extracted array. A dash marks a corner
+at which the row is not judged. The mode rows are in section 4.4.
 
 | Row                     | Figure                                                              | Limit          | tt     | slow   | fast   | Source                                       |
 |-------------------------|---------------------------------------------------------------------|----------------|--------|--------|--------|----------------------------------------------|
 | linearity_yield         | Share of 40 mismatch samples with INL and DNL within 0.5 LSB        | at least 0.95  | -      | 1.00   | -      | Model's static transfer, extracted array     |
-| ramp_monotonic          | Smallest step of the 256-code ramp (LSB)                            | at least 0     | 0.999  | -      | -      | Transistors, extracted array                 |
-| ramp_dnl                | Worst DNL of the 256-code ramp (LSB)                                | at most 0.5    | 0.001  | -      | -      | Transistors, extracted array                 |
-| sfdr                    | SFDR at fs x 11/128, 128 points (dB)                                | at least 50    | 59.18  | 59.13  | 59.14  | Transistors, extracted array                 |
-| midscale_glitch         | Glitch impulse of 127 to 128 over that of 64 to 72                  | at most 2      | 0.376  | 0.314  | 0.402  | Transistors, extracted array                 |
-| settling                | Full-scale step to 0.5 LSB from the clock edge (ns)                 | at most 2.5    | 0.81   | 1.10   | 0.75   | Transistors, extracted array                 |
-| fullscale               | Full-scale error of the worse side, before trim (%)                 | at most 5      | 0.013  | 0.005  | 0.048  | Transistors, extracted array                 |
-| power                   | Total power during the sine, 200 MS/s (mW)                          | at most 11     | 4.64   | -      | -      | Transistors, extracted array                 |
-| midscale_tail           | Deviation of the 127 to 128 step 1.0 to 2.5 ns after the edge (LSB) | at most 0.1    | 0.038  | 0.043  | 0.040  | Transistors, extracted array (project's row) |
-| nyquist_sndr            | SNDR at fs x 29/64, 64 points (dB)                                  | at least 48    | 49.86  | 49.89  | 49.81  | Transistors, extracted array (project's row) |
+| ramp_monotonic          | Smallest step of the 256-code ramp (LSB)                            | at least 0     | 0.9996 | -      | -      | Transistors, extracted array                 |
+| ramp_dnl                | Worst DNL of the 256-code ramp (LSB)                                | at most 0.5    | 0.0006 | -      | -      | Transistors, extracted array                 |
+| sfdr                    | SFDR at fs x 11/128, 128 points (dB)                                | at least 50    | 59.18  | 59.11  | 59.14  | Transistors, extracted array                 |
+| midscale_glitch         | Glitch impulse of 127 to 128 over that of 64 to 72                  | at most 2      | 0.383  | 0.323  | 0.404  | Transistors, extracted array                 |
+| settling                | Full-scale step to 0.5 LSB from the clock edge (ns)                 | at most 2.5    | 0.80   | 1.09   | 0.86   | Transistors, extracted array                 |
+| fullscale               | Full-scale error of the worse side, before trim (%)                 | at most 5      | 0.130  | 0.072  | 0.281  | Transistors, extracted array                 |
+| power                   | Total power during the sine, 200 MS/s (mW)                          | at most 11     | 5.10   | -      | -      | Transistors, extracted array                 |
+| midscale_tail           | Deviation of the 127 to 128 step 1.0 to 2.5 ns after the edge (LSB) | at most 0.1    | 0.039  | 0.042  | 0.041  | Transistors, extracted array (project's row) |
+| nyquist_sndr            | SNDR at fs x 29/64, 64 points (dB)                                  | at least 48    | 49.84  | 49.92  | 49.80  | Transistors, extracted array (project's row) |
 | nyquist_mismatch_sndr   | SNDR at fs x 29/64, worst of three mismatch samples (dB)            | at least 48    | -      | 49.49  | -      | Transistors, extracted array (project's row) |
-| nyquist_mismatch_error  | circuit_error_lsb at fs x 29/64, worst of three mismatch samples    | at most 0.15   | -      | 0.050  | -      | Transistors, extracted array (project's row) |
-| start_current           | Full-scale current at 1 ns against the lead-in's end, 11/128 (%)    | within 0.1     | -0.002 | -0.005 | -0.001 | Transistors, extracted array (project's row) |
-| start_current_nyquist   | Full-scale current at 1 ns against the lead-in's end, 29/64 (%)     | within 0.1     | -0.008 | -0.0075 | -0.008 | Transistors, extracted array (project's row) |
-| start_current_mismatch  | The same at 29/64, worst of three mismatch samples (%)              | within 0.1     | -      | -0.0073 | -     | Transistors, extracted array (project's row) |
-| model_agreement         | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3      | 0.01   | 0.04   | 0.03   | Model and transistors, extracted array       |
-| model_excess_agreement  | Model excess_sfdr_db against the transistors' at fs x 11/128 (dB)   | at most 3      | 0.83   | 2.06   | 0.55   | Model and transistors (project's row)        |
-| model_nyquist_agreement | Model SNDR against transistor SNDR at fs x 29/64 (dB)               | at most 1      | 0.25   | 0.29   | 0.20   | Model and transistors (project's row)        |
-| model_error_agreement   | Model circuit_error_lsb against the transistors' at fs x 29/64 (LSB)| at most 0.03   | 0.004  | 0.009  | 0.001  | Model and transistors (project's row)        |
+| nyquist_mismatch_error  | circuit_error_lsb at fs x 29/64, worst of three mismatch samples    | at most 0.15   | -      | 0.062  | -      | Transistors, extracted array (project's row) |
+| start_current           | Full-scale current at 1 ns against the lead-in's end, 11/128 (%)    | within 0.1     | -0.004 | -0.006 | -0.002 | Transistors, extracted array (project's row) |
+| start_current_nyquist   | Full-scale current at 1 ns against the lead-in's end, 29/64 (%)     | within 0.1     | -0.008 | -0.008 | -0.009 | Transistors, extracted array (project's row) |
+| start_current_mismatch  | The same at 29/64, worst of three mismatch samples (%)              | within 0.1     | -      | -0.020 | -      | Transistors, extracted array (project's row) |
+| model_agreement         | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3      | 0.01   | 0.06   | 0.03   | Model and transistors, extracted array       |
+| model_excess_agreement  | Model excess_sfdr_db against the transistors' at fs x 11/128 (dB)   | at most 3      | 0.91   | 2.37   | 0.41   | Model and transistors (project's row)        |
+| model_nyquist_agreement | Model SNDR against transistor SNDR at fs x 29/64 (dB)               | at most 1      | 0.23   | 0.31   | 0.19   | Model and transistors (project's row)        |
+| model_error_agreement   | Model circuit_error_lsb against the transistors' at fs x 29/64 (LSB)| at most 0.03   | 0.003  | 0.009  | 0.001  | Model and transistors (project's row)        |
 | model_sndr_nyquist      | Model SNDR at fs x 101/256, 256 points (dB), stretch                | at least 47    | 49.78  | 49.78  | 49.79  | Model                                        |
 | model_sfdr_nyquist      | Model SFDR at fs x 101/256, 256 points (dB), stretch                | at least 50    | 61.80  | 61.76  | 61.82  | Model                                        |
 | logic_bench             | Failed checks of the self-checking testbench                        | at most 0      | 0      | -      | -      | Mapped logic (kit's functional models) and model, Icarus |
 | logic_reset             | Outputs unknown after reset                                         | at most 0      | 0      | -      | -      | Mapped logic and model, Icarus               |
 | flow_violations         | Routing, DRC and antenna violations of the routed logic             | at most 0      | 0      | -      | -      | Routed logic, OpenROAD and KLayout           |
-| flow_setup_slow         | Setup slack at ss_n40C_1v60, 5 % derate (ns)                        | at least 0     | 0.285  | -      | -      | Routed logic, OpenROAD                       |
-| flow_hold_slow          | Hold slack at ss_n40C_1v60, 5 % derate (ns)                         | at least 0     | 0.454  | -      | -      | Routed logic, OpenROAD                       |
-| flow_setup_fast         | Setup slack at ff_n40C_1v95, 5 % derate (ns)                        | at least 0     | 1.443  | -      | -      | Routed logic, OpenROAD                       |
-| flow_hold_fast          | Hold slack at ff_n40C_1v95, 5 % derate (ns)                         | at least 0     | 0.256  | -      | -      | Routed logic, OpenROAD                       |
+| flow_setup_slow         | Setup slack at ss_n40C_1v60, 5 % derate (ns)                        | at least 0     | 0.068  | -      | -      | Routed logic, OpenROAD                       |
+| flow_hold_slow          | Hold slack at ss_n40C_1v60, 5 % derate (ns)                         | at least 0     | 0.214  | -      | -      | Routed logic, OpenROAD                       |
+| flow_setup_fast         | Setup slack at ff_n40C_1v95, 5 % derate (ns)                        | at least 0     | 1.378  | -      | -      | Routed logic, OpenROAD                       |
+| flow_hold_fast          | Hold slack at ff_n40C_1v95, 5 % derate (ns)                         | at least 0     | 0.172  | -      | -      | Routed logic, OpenROAD                       |
 
 The ramp has no mismatch, so its DNL shows only that the array, switches and timing add no
 systematic error. The worst of its four segments is given. The logic and flow rows sit in the tt
@@ -184,7 +186,9 @@ resistors.
 
 The full-scale, settle and glitch testbenches also ran once, outside CI, at four corners that the
 specification's ranges allow (`make crossings` on commit 7ccd66b, with the extracted array and
-the retiming masters' start state). These corners are not part of sign-off. Every row held.
+the retiming masters' start state, and the bias before section 4.4's; they were not run again on
+the new bias). These corners are not part of sign-off. Every row held. The mode testbenches ran at
+the same four crossings and two more on the new bias: section 4.4.
 
 | Corner                 | Process | VDD (V) | Temperature (C) | Resistors and capacitors | Full-scale error (%) | Settling (ns) | Glitch ratio | Tail (LSB) |
 |------------------------|---------|---------|-----------------|--------------------------|----------------------|---------------|--------------|------------|
@@ -199,58 +203,101 @@ decoupling capacitors. The sine, ramp and linearity testbenches were not run at 
 
 ### 4.4 Modes
 
-The full scale is set by GAIN2:GAIN0 in eight equal steps of 0.25 mA per side. The bias mirrors the
-IREF pin's current at one current density into eight PMOS units, of which GAIN + 1 feed the
-reference group, so the array and its unit matching stay as drawn. SLEEP is registered at the rising
-CLK edge. While it is registered high, the bias pulls VBN and VCN to VSS and cuts every branch, the
-IREF current flows to VSS inside the bias, both outputs rise to VDD, the clock driver holds its
-CLK-high state and only the sleep register keeps its clock. On waking, a recharge aid that follows
-the gain drives VBN and VCN eight and sixteen times faster towards their own levels for about
-0.4 us. SIGNED inverts D7 ahead of the decoder, so code 0 of a signed input and the reset code are
-both midscale.
+The full scale is set by GAIN2:GAIN0 in eight equal steps of 0.25 mA per side. The bias turns the
+IREF pin's whole current up into a PMOS diode of eight units at every gain, through an NMOS mirror
+of eight input and eight output units, and GAIN + 1 PMOS output units of an eighth feed the
+reference group, so the array and its unit matching stay as drawn. Every mirror unit has its own
+cascode, whose gate sits a resistor's drop from the mirror's gate, so that the diode and the
+output units see one drain level. Units that are off are held off at both gates and cut from VBN.
+SLEEP is registered at the rising CLK edge. While it is registered high, the bias pulls VBN and VCN
+to VSS and cuts every branch, the IREF current flows to VSS inside the bias, both outputs rise to
+VDD, the clock driver holds its CLK-high state and only the sleep register keeps its clock. On
+waking, and on every change of a GAIN pin, a recharge aid runs for 0.31 us at tt: seven copies of
+every selected unit drive an aid diode of seven reference groups that is joined to VBN only while
+the aid runs, and twelve more copies of the cascode bias's branch drive VCN. When the aid ends,
+the cascode bias's aid stops first, then the aid diode's link opens, 70 ns later, and then the aid
+units stop. SIGNED inverts D7 ahead of the decoder, so code 0 of a signed input and the reset code
+are both midscale.
 
-The table below gives the mode rows. The figures come from `signoff sim signoff/dalsteer.toml`
-runs of the named benches on the working trees that became commits f48e12f (gain at GAIN = 0 and 7,
-wake) and 01b7a0a (sleep, GAIN = 0 dynamics), schematic bias with the extracted array. Every row
-runs again in CI.
+The table gives the mode rows at the three corners. The figures come from the CI run of commit
+34e63f6 (`signoff run signoff/dalsteer.toml`, section 4.1), schematic bias with the extracted
+array.
 
-| Row                     | Limit            | tt              | slow            | fast            |
-|-------------------------|------------------|-----------------|-----------------|-----------------|
-| gain_fullscale, GAIN = 0 (%) | within 5    | +0.13           | -1.52           | +4.19           |
-| gain_fullscale, GAIN = 7 (%) | within 5    | -0.09           | -1.75           | +1.19           |
-| wake_time, GAIN = 0 (us) | at most 1       | 0.80            | 0.89            | 0.82            |
-| wake_time, GAIN = 7 (us) | at most 1       | 0.60            | 0.65            | 0.57            |
-| sleep_current (uA)      | at most 25 at tt | 3.4             | 2.8 (printed)   | 35.6 (printed)  |
+| Row                                        | Limit            | tt     | slow   | fast   |
+|--------------------------------------------|------------------|--------|--------|--------|
+| gain_fullscale, GAIN = 0 (%)               | within 5         | +0.23  | +0.03  | +0.49  |
+| gain_fullscale, GAIN = 1 to 6 (%)          | within 5         | +0.14 to +0.19 | -0.06 to -0.00 | +0.33 to +0.40 |
+| gain_fullscale, GAIN = 7 (%)               | within 5         | +0.13  | -0.07  | +0.28  |
+| wake_time, GAIN = 0 (us)                   | at most 1        | 0.71   | 0.78   | 0.69   |
+| wake_time, GAIN = 7 (us)                   | at most 1        | 0.67   | 0.60   | 0.57   |
+| gain_step_time, 7 to 0 (us)                | at most 1        | 0.75   | 0.73   | 0.72   |
+| gain_step_time, 0 to 7 (us)                | at most 1        | 0.72   | 0.69   | 0.62   |
+| sleep_current (uA)                         | at most 25 at tt | 4.01   | 3.39 (printed) | 37.35 (printed, stretch unmet) |
 
-The wake time runs from the bias's SLEEP input. From the SLEEP pin the register adds up to one
-clock period and its clock-to-output delay, 0.73 ns at tt and 1.29 ns at ss in the logic's
-transistor smoke testbench (`make logic-bench`), so the converter wakes within 0.90 us of the edge
-that registers SLEEP low at every corner, inside the 2 us receive-to-transmit turnaround of IEEE
-802.11p. At the fast corner the gain error at GAIN = 0 is 3 % above that at GAIN = 7, from about
-0.2 uA of leakage of the units that are switched off. The sleep current at the fast corner is
-leakage at 125 C. Its row is set at tt.
+The wake time runs from the bias's SLEEP input and the gain step from the bias's GAIN pins, each
+to the last entry of full scale into the 0.5 LSB band of its new level, with code 255 on the
+switch pairs and both outputs on their loads. From the SLEEP pin the register adds up to one clock
+period and its clock-to-output delay, 0.73 ns at tt and 1.29 ns at ss in the logic's transistor
+smoke testbench (`make logic-bench`), so the converter wakes within 0.79 us of the edge that
+registers SLEEP low at every corner, inside the 2 us receive-to-transmit turnaround of IEEE
+802.11p, and a GAIN change settles within the same time. The gain pins are not registered: a
+change reaches the bias as it arrives.
 
-At GAIN = 0 each array unit carries 0.98 uA. The stretch rows there read, at tt, 2.87 ns of
-full-scale settling (2.5 ns is the specification's limit at full scale), a glitch ratio of 0.13 and
-a midscale tail of 0.087 LSB. The linearity yield at GAIN = 0, from the linearity testbench with 40
-mismatch samples at the slow corner (`signoff sim signoff/dalsteer.toml linearity --corner slow
---at gain=0 --samples 40` on commit 12bfdb8), is 0.90, against the
-specification's 0.95 at GAIN = 7 (section 6). Both unmet stretch figures stand in the project's
-pending list.
+Over mismatch, the gain testbench runs ten fixed-seed samples at slow and fast at GAIN = 0 and 7,
+and the wake testbench five samples at slow, GAIN = 0:
 
-The analog power at tt from the gain testbench's operating point is 0.71 mW at GAIN = 0, 2.15 mW
-at GAIN = 3 and 4.06 mW at GAIN = 7, counting the bias, the reference current and the array. The
-sine at tt with the mode bias (`signoff sim signoff/dalsteer.toml sine --corner tt` on commit
-a978da2) read 4.91 mW in all, so the clock, retiming cells and logic take about 0.85 mW at every
-gain. The same run read 59.17 dB SFDR and 50.08 dB SNDR, and the near-Nyquist record 49.85 dB SNDR.
-The other converter figures in sections 4 to 10 come from the CI run of commit 1da0325, before the
-mode bias, which added about 0.27 mW at tt.
+| Row                       | Statistic                   | Limit       | slow       | fast       |
+|---------------------------|-----------------------------|-------------|------------|------------|
+| gain_mismatch, GAIN = 0 (%)             | mean - and + 3 sigma of 10  | within 5    | -3.28, +2.51 | -1.77, +2.15 |
+| gain_mismatch, GAIN = 7 (%)             | mean - and + 3 sigma of 10  | within 5    | -2.17, +1.56 | -1.14, +1.37 |
+| gain_mismatch_fullscale7 (%), stretch   | mean - and + 3 sigma of 10  | within 2    | -2.17, +1.56 (unmet) | -1.14, +1.37 |
+| wake_mismatch, GAIN = 0 (us)            | each of 5 samples           | at most 1   | 0.786 to 0.799 | -          |
+
+At GAIN = 0 each array unit carries 0.98 uA, and about 1 % sigma of the gain comes from the array's
+reference group against its units, which the bias does not set. The stretch row on the full scale
+at GAIN = 7, 3 sigma within 2 %, is not met (Dalsteer Design Failures, section 23): by hand the PMOS
+output units against the diode take about 0.6 % sigma, and larger PMOS units slow the wake.
+
+The mode testbenches also ran at the six crossings, nominal devices (`signoff sim
+crossings/dalsteer_crossings.toml gain_step wake gain --samples 0` on the working tree that became
+commit 200a506, the bias of this datasheet; `make crossings-modes` runs the same benches). The gain
+error is given at GAIN = 0 and 7; the other gains lie between.
+
+| Corner                                          | Gain error, GAIN = 0 and 7 (%) | Wake, GAIN = 0 and 7 (us) | Gain step, 7 to 0 and 0 to 7 (us) |
+|-------------------------------------------------|--------------------------------|---------------------------|-----------------------------------|
+| ff, 1.62 V, 125 C                               | +0.22, +0.04                   | 0.58, 0.55                | 0.50, 0.63                        |
+| ss, 1.62 V, 125 C                               | +0.11, +0.02                   | 0.74, 0.70                | 0.80, 0.77                        |
+| ss, 1.62 V, -40 C, low resistors and capacitors | +0.03, -0.09                   | 0.75, 0.60                | 0.72, 0.67                        |
+| ff, 1.98 V, 125 C, high resistors and capacitors | +0.46, +0.26                  | 0.64, 0.56                | 0.69, 0.63                        |
+| ss, 1.98 V, -40 C, high resistors and capacitors | +0.20, +0.11                  | 0.65, 0.63                | 0.70, 0.67                        |
+| ff, 1.62 V, 125 C, low resistors and capacitors | +0.22, +0.04                   | 0.46, 0.55                | 0.61, 0.62                        |
+
+The two last crossings are the aid timer's extremes: the longest aid, at the high rail with high
+capacitors and cold, and the shortest. At GAIN = 0 the stretch rows read, at tt, 2.87 ns of
+full-scale settling (2.5 ns is the specification's limit at full scale), a glitch ratio of
+0.130 and a midscale tail of 0.087 LSB. The linearity yield at GAIN = 0, from the
+linearity testbench with 40 mismatch samples at the slow corner, is 0.90, against the
+specification's 0.95 at GAIN = 7 (section 6). These four figures come from the same CI run. The
+unmet stretch figures stand in the project's pending list.
+
+The analog power at tt from the gain testbench's operating point is 0.74 mW at GAIN = 0, 2.25 mW
+at GAIN = 3 and 4.25 mW at GAIN = 7, counting the bias, the reference current and the array
+(`signoff sim crossings/dalsteer_crossings.toml gain --samples 0` as above). The bias draws
+156 uA at GAIN = 0 and 328 uA at GAIN = 7 at tt.
 
 The model takes GAIN, SLEEP and SIGNED. Its cell currents scale by the full-scale ratio measured at
-each gain in the model's block runs, and after SLEEP_Q falls they return after a delay and with the
-time constant fitted to the wake testbench at GAIN = 0 and 7, interpolated between them.
+each gain in the model's block runs. After SLEEP_Q falls they return after a delay and with the
+time constant fitted to the wake testbench at GAIN = 0 and 7, interpolated between them, and after
+a GAIN change while awake the scale moves from its old ratio to the new one after the delay and
+with the time constant fitted to the gain step, from GAIN 7 to 0 for a fall of the ratio and from
+0 to 7 for a rise, whatever the two codes.
 
 ## 5. Dynamic Performance
+
+Sections 5 to 7 give the figures and plots of the CI run of commit 1da0325 and of earlier runs,
+each named, all with the bias before the one of section 4.4. The rows of the CI run of commit
+34e63f6, with this bias, are in section 4.1: they moved by at most 0.02 dB of SFDR, 0.03 dB of
+SNDR near Nyquist, 0.11 ns of settling (at fast) and 0.23 % of full-scale error at any corner.
 
 ### 5.1 Sine at fs x 11/128
 
@@ -558,18 +605,19 @@ commit 1da0325.
 
 The power row is the mean current of the VDD pin during the 128 samples of the sine, times VDD. It
 includes the current drawn through the 50 ohm loads, which are tied to VDD, and excludes the
-testbench buffers, which run from their own supply. The CI run of commit 1da0325 read the
-figures below. The mismatch samples of `make mismatch-sine` (section 5.6) read 4.05 to 4.08 mW at
-the slow corner.
+testbench buffers, which run from their own supply. The CI run of commit 34e63f6 read the
+figures below. The mismatch samples of `make mismatch-sine` (section 5.6), with the bias before
+section 4.4's, read 4.05 to 4.08 mW at the slow corner.
 
 | Corner | Power (mW) | Limit (mW) |
 |--------|------------|------------|
-| tt     | 4.64       | at most 11 |
-| slow   | 4.06       | none       |
-| fast   | 5.37       | none       |
+| tt     | 5.10       | at most 11 |
+| slow   | 4.45       | none       |
+| fast   | 5.98       | none       |
 
-The loads and array carry 2 mA in all, about 3.6 mW at 1.8 V. The rest is taken by the bias, the
-34 retiming cells with their drivers, the clock driver and the logic.
+The loads and array carry 2 mA in all, about 3.6 mW at 1.8 V. The rest is taken by the bias (about
+0.33 mA at GAIN = 7, 0.59 mW at tt), the 34 retiming cells with their drivers, the clock driver and
+the logic.
 
 ## 9. Layout
 
@@ -620,31 +668,39 @@ and netlist:
   from a transient of the clock driver with its line and all 34 latches, of which T1, T18, B2, B1
   and B0 drive their switch pairs and groups into outputs held at VDD - 50 mV.
 
-Cells T2 to T17 take the figures of T1, and T19 to T31 those of T18. `make model-parameters` runs
-the three decks at tt, slow and fast as the cellruns bench of model/dalsteer_model.toml, two
-corners at a time, and writes model/dalsteer_tt.par, dalsteer_slow.par and dalsteer_fast.par. It
-needs `make logic layout` and takes about 4 minutes. The first line of each set names the run
-that made it, and the committed sets come from one run at commit 4134953. The sine testbench
+Cells T2 to T17 take the figures of T1, and T19 to T31 those of T18. The mode lines come from the
+mode testbenches' decks: the full scale at every gain over that at GAIN = 7 (operating points),
+and the delay and time constant fitted to the wake at GAIN = 0 and 7 and to the gain step from 7 to
+0 and from 0 to 7 (section 4.4). `make model-parameters` runs all of these decks at tt, slow and
+fast as the cellruns bench of model/dalsteer_model.toml, two corners at a time, and writes
+model/dalsteer_tt.par, dalsteer_slow.par and dalsteer_fast.par. It needs `make logic layout` and
+took about 23 minutes on commit 200a506 beside other runs. The first line of each set names the run
+that made it, and the committed sets come from one run at commit 200a506. The sine testbench
 makes the same block runs beside the transistor sine, so its model figures (section 5) use the
 parameters of their own run.
 
-The table gives the measured cells of the committed sets.
+The table gives the measured cells and the mode lines of the committed sets.
 
 | Parameter                          | Cell | tt     | slow   | fast   | Unit |
 |------------------------------------|------|--------|--------|--------|------|
-| Current                            | T1   | 63.76  | 63.54  | 64.00  | uA   |
-| Current                            | B0   | 7.970  | 7.942  | 8.000  | uA   |
-| Output resistance                  | T1   | 2.39   | 1.96   | 2.52   | Gohm |
-| Capacitance, steered side          | T1   | 7.45   | 7.83   | 7.13   | fF   |
+| Current                            | T1   | 63.81  | 63.45  | 64.15  | uA   |
+| Current                            | B0   | 7.976  | 7.931  | 8.019  | uA   |
+| Output resistance                  | T1   | 1.78   | 1.57   | 1.73   | Gohm |
+| Capacitance, steered side          | T1   | 7.45   | 7.82   | 7.13   | fF   |
 | Capacitance, other side            | T1   | 5.57   | 6.01   | 5.10   | fF   |
-| Arrival delay from the CLK pin     | T1   | 396    | 564    | 330    | ps   |
-| Arrival delay from the CLK pin     | T18  | 405    | 572    | 340    | ps   |
-| Arrival delay from the CLK pin     | B0   | 398    | 558    | 336    | ps   |
-| Departure delay from the CLK pin   | T1   | 394    | 569    | 325    | ps   |
-| Rise time, 10 to 90 %              | T1   | 43     | 56     | 37     | ps   |
+| Arrival delay from the CLK pin     | T1   | 405    | 586    | 333    | ps   |
+| Arrival delay from the CLK pin     | T18  | 414    | 594    | 343    | ps   |
+| Arrival delay from the CLK pin     | B0   | 407    | 579    | 340    | ps   |
+| Departure delay from the CLK pin   | T1   | 405    | 594    | 328    | ps   |
+| Rise time, 10 to 90 %              | T1   | 43     | 57     | 37     | ps   |
 | Fall time, 10 to 90 %              | T1   | 38     | 87     | 33     | ps   |
-| Coupled charge, gaining side       | T1   | -1.83  | -0.96  | -2.67  | fC   |
-| Coupled charge, losing side        | T1   | 1.93   | 0.60   | 3.01   | fC   |
+| Coupled charge, gaining side       | T1   | -1.88  | -1.07  | -2.64  | fC   |
+| Coupled charge, losing side        | T1   | 1.90   | 0.53   | 3.01   | fC   |
+| Full scale at GAIN = 0 over GAIN = 7 | -  | 0.12512 | 0.12512 | 0.12525 | -  |
+| Wake delay and time constant, GAIN = 0 | - | 13, 112 | 215, 91 | 0, 116 | ns |
+| Wake delay and time constant, GAIN = 7 | - | 186, 78 | 372, 37 | 0, 93  | ns |
+| Gain step delay and time constant, 7 to 0 | - | 0, 97 | 0, 94 | 0, 94 | ns |
+| Gain step delay and time constant, 0 to 7 | - | 214, 83 | 374, 52 | 160, 76 | ns |
 
 A negative charge leaves the output node, so it lowers the current that the output sinks.
 
@@ -768,8 +824,8 @@ The following checks were not run for the figures in this datasheet.
 - The sine, ramp and linearity testbenches at the crossings.
 - DRC density and antenna rules on the array. The sign-off tool runs neither on this cell.
 - The flow's LVS of the routed logic, which fails as installed on this machine.
-- The modes at the crossings, over mismatch, and the gain steps other than 0 and 7 in transients.
-  A GAIN change while running is not characterised.
+- The modes over mismatch other than the gain at slow and fast and the wake at slow (section 4.4),
+  and gain steps other than 7 to 0 and 0 to 7 in transients.
 - Noise. The converter's devices are silent in a transient, and no estimate from a noise analysis
   was made.
 
