@@ -180,7 +180,7 @@ comment {
     later at tt, and closes the aid diode's link to VBN; AIDD2 follows AIDD
     through a second slow inverter and runs the aid units. When the aid ends,
     the cascode-gate aid stops first, and the kick that its copies' gates
-    give VBN dies away while the aid diode still holds VBN (8 mV of kick and
+    give VBN dies away while the aid diode still holds VBN (10 mV of kick and
     12 % of full scale at fast when all three stopped together); then the
     link opens, and the aid units stop on the cut-off aid diode. SLEEP
     ends AIDD and AIDD2 at once, so that no aid runs on into a sleep.
@@ -375,8 +375,8 @@ comment {
     Four copies of two unit widths (W=6 L=2.7 each) carry the reference
     group's whole current into the cascode bias, and four diodes below take
     it, so that VCN, which holds about 11 pF of cascode gates, settles fast
-    at GAIN = 0 too. With one copy, a quarter of that current, VCN took
-    about 0.4 us to recover from the aid's end at GAIN = 0, and the wake at
+    at GAIN = 0 too. With one copy, a quarter of that current, VCN recovered
+    from the aid's end at GAIN = 0 with about 0.4 us (by hand), and the wake at
     the slow corner swung from 0.72 to 0.99 us with a few ns of the aid's
     timing. While the aid runs, twelve copies more join through XSCA, and
     twelve diodes below take them: four times the current.
@@ -399,7 +399,7 @@ puts "XMPO       VCN     NCOPY   NSO     VDD  sky130_fd_pr__pfet_01v8_lvt  W=8.0
 
 section "Cascode gate"
 comment {
-    W/L 0.31 a diode at an eighth of the reference group's current puts the
+    W/L 0.31 a diode at a quarter of the reference group's current puts the
     unit drains about 0.28 V above their Vdsat at tt and 0.26 V above at ss,
     cold. Four take the copy, and the aid's twelve more take its copies.
 }

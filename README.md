@@ -29,7 +29,9 @@ estimated wire loads.
 The figures below were printed by the CI run of commit 34e63f6 on a fresh clone (`signoff run
 signoff/dalsteer.toml`; its spec check passed all 32 rows, and its fault check failed on the gain
 decoder's planted patch, which commit 3cc5abb rewrote for the generated bias netlist without a
-change to any circuit, bench or deck) on this project's eight-core machine. The transistor figures
+change to any circuit, bench or deck) on this project's eight-core machine. The CI run of commit
+6aaabf2 on a fresh clone with an empty HOME ended SIGNOFF PASS for both configurations in 3,225 s,
+with every row figure equal to these. The transistor figures
 come from benches with the extracted array and the other blocks as schematics, and the model's from
 the model run in the same sine bench with the parameters of that corner's block runs. The corners
 are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V,
@@ -167,7 +169,8 @@ every wake within 0.46 to 0.75 us and every gain step within 0.50 to 0.80 us (da
 ### 1.5 Planted Faults
 
 The CI runs of commits 0cd214a, 83b4f4d and 1da0325 caught every planted fault with the same readings, each a patch
-applied to a copy.
+applied to a copy, and the CI run of commit 6aaabf2 caught all five (the gain decoder's patch
+rewritten for the generated bias netlist).
 
 | Fault | Slip | Row | Reading |
 |---|---|---|---|
@@ -175,7 +178,7 @@ applied to a copy.
 | map_ninth_unit | the site map gives T5 a ninth unit | linearity_yield | 0 of 40 samples |
 | latch_gn_from_qb | a latch's gate driver fed from the wrong node | fullscale | 100 % error |
 | vcn_line_on_source | the cascode gate line drawn at the source's height | LVS of the array | mismatch |
-| gain_decoder_slip | the first gain group's NAND reads GAIN1 in place of GAIN0 | gain_fullscale | added with the modes; its reading is in the CI output |
+| gain_decoder_slip | the first gain group's NAND reads GAIN1 in place of GAIN0 | gain_fullscale | -49.99 % at slow, GAIN = 1 (12 of 24 values outside), CI run of commit 6aaabf2 |
 
 ### 1.6 Open Items
 

@@ -123,8 +123,9 @@ the CI run of commit 34e63f6 on a fresh clone (`signoff run signoff/dalsteer.tom
 converter's testbenches at the three corners and the near-Nyquist record's three mismatch samples
 at the slow corner; its spec check passed all 32 rows in 3,020 s. That run's fault check failed on
 the gain decoder's planted patch, which no longer applied to the generated bias netlist; commit
-3cc5abb rewrote the patch and changed no circuit, bench or deck. The linearity, logic and flow
-figures come from the same run. Every converter testbench simulates the current-source array from
+3cc5abb rewrote the patch and changed no circuit, bench or deck. The CI run of commit 6aaabf2 on a
+fresh clone ended SIGNOFF PASS for both configurations, with every row figure equal to these and
+all five planted faults caught. The linearity, logic and flow figures come from the same runs. Every converter testbench simulates the current-source array from
 its Magic extraction (capacitance only) and the bias, switches, latches, clock driver and logic as
 schematics with estimated wire loads. The sign-off tool's own table prints these rows as met "on
 the schematic", although each testbench's netlist holds the extracted array. A dash marks a corner
@@ -240,8 +241,8 @@ switch pairs and both outputs on their loads. From the SLEEP pin the register ad
 period and its clock-to-output delay, 0.73 ns at tt and 1.29 ns at ss in the logic's transistor
 smoke testbench (`make logic-bench`), so the converter wakes within 0.79 us of the edge that
 registers SLEEP low at every corner, inside the 2 us receive-to-transmit turnaround of IEEE
-802.11p, and a GAIN change settles within the same time. The gain pins are not registered: a
-change reaches the bias as it arrives.
+802.11p. A GAIN change settles within 0.75 us at the three corners and 0.80 us at the crossings
+below. The gain pins are not registered: a change reaches the bias as it arrives.
 
 Over mismatch, the gain testbench runs ten fixed-seed samples at slow and fast at GAIN = 0 and 7,
 and the wake testbench five samples at slow, GAIN = 0:
