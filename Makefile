@@ -28,6 +28,7 @@ generate:
 	tclsh gen/dalsteer_array.tcl > cells/dalsteer_array.spice
 	tclsh gen/dalsteer_top.tcl > cells/dalsteer.spice
 	tclsh gen/dalsteer_bias.tcl > cells/dalsteer_bias.spice
+	tclsh gen/dalsteer_row.tcl > cells/dalsteer_row.spice
 	tclsh gen/benches.tcl
 
 # the array netlist alone, from the map as it stands

@@ -141,3 +141,78 @@ proc sitemap::groups {} {
     lappend groups B0 B1 B2
     return $groups
 }
+
+# Column track of each group across an array of the given site pitch, in
+# one bundle of the given step at the centre. Groups whose units reach least
+# far from the centre take the middle of the bundle, each the free position
+# that needs the least row track. Returns a dict of group and x in um.
+proc sitemap::columns {map pitch step} {
+    set ring  [dict get $map ring]
+    set rows  [dict get $map rows]
+    set width [expr {[dict get $map columns] * $pitch}]
+
+    set sites [dict create]
+    for {set row $ring} {$row < $rows - $ring} {incr row} {
+        for {set column 0} {$column < [dict get $map columns]} {incr column} {
+            set group [site $map $column $row]
+            if {$group ne "DUMMY"} {
+                dict lappend sites $group $row [expr {$column * $pitch + $pitch / 2.0}]
+            }
+        }
+    }
+
+    set groups [groups]
+    set positions {}
+    for {set index 0} {$index < [llength $groups]} {incr index} {
+        set x [expr {$width / 2.0 + ($index - ([llength $groups] - 1) / 2.0) * $step}]
+        lappend positions [list $x [expr {abs($x - $width / 2.0)}]]
+    }
+    set positions [lmap entry [lsort -real -index 1 $positions] {lindex $entry 0}]
+
+    set by_reach {}
+    foreach group $groups {
+        set reach 1e9
+        foreach {row site_x} [dict get $sites $group] {
+            set reach [expr {min($reach, abs($site_x - $width / 2.0))}]
+        }
+        lappend by_reach [list $group $reach]
+    }
+
+    set column_x [dict create]
+    foreach entry [lsort -real -index 1 $by_reach] {
+        set group [lindex $entry 0]
+        set best ""
+        foreach x $positions {
+            set length [track_length [dict get $sites $group] $x]
+            if {$best eq "" || $length < $best_length - 1e-6} {
+                set best $x
+                set best_length $length
+            }
+        }
+        dict set column_x $group $best
+        set positions [lsearch -all -inline -not -exact $positions $best]
+    }
+    return $column_x
+}
+
+# Row track length that a group's units need with their column track at x
+proc sitemap::track_length {sites x} {
+    set extents [dict create]
+    foreach {row site_x} $sites {
+        dict lappend extents $row $site_x
+    }
+    set length 0.0
+    dict for {row xs} $extents {
+        set ends [lsort -real [concat $xs $x]]
+        set length [expr {$length + [lindex $ends end] - [lindex $ends 0]}]
+    }
+    return $length
+}
+
+# Groups in the left-to-right order of their column tracks
+proc sitemap::column_order {map pitch step} {
+    set columns [sitemap::columns $map $pitch $step]
+    set order {}
+    dict for {group x} $columns { lappend order [list $group $x] }
+    return [lmap entry [lsort -real -index 1 $order] {lindex $entry 0}]
+}

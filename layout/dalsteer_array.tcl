@@ -197,63 +197,9 @@ for {set column 0} {$column <= $columns} {incr column} {
 # Group wiring
 # -----------------------------------------------------------------------------
 
-# Sites of each group, row by row
-set sites [dict create]
-for {set row $ring} {$row < $rows - $ring} {incr row} {
-    for {set column 0} {$column < $columns} {incr column} {
-        set group [sitemap::site $map $column $row]
-        if {$group ne "DUMMY"} {
-            dict lappend sites $group $row [expr {$column * $pitch_x + $pitch_x / 2.0}]
-        }
-    }
-}
-
-# metal 3 that a group's row tracks need with its column track at x
-proc track_length {group x} {
-    set extents [dict create]
-    foreach {row site_x} [dict get $::sites $group] {
-        dict lappend extents $row $site_x
-    }
-    set length 0.0
-    dict for {row xs} $extents {
-        set ends [lsort -real [concat $xs $x]]
-        set length [expr {$length + [lindex $ends end] - [lindex $ends 0]}]
-    }
-    return $length
-}
-
-# Column tracks in one bundle at the centre. Groups whose units reach least
-# far from the centre take the middle of the bundle, each the free position
-# that needs the least metal 3.
-set groups [sitemap::groups]
-set positions {}
-for {set index 0} {$index < [llength $groups]} {incr index} {
-    set x [expr {$width / 2.0 + ($index - ([llength $groups] - 1) / 2.0) * $column_step}]
-    lappend positions [list $x [expr {abs($x - $width / 2.0)}]]
-}
-set positions [lmap entry [lsort -real -index 1 $positions] {lindex $entry 0}]
-set by_reach {}
-foreach group $groups {
-    set reach 1e9
-    foreach {row site_x} [dict get $sites $group] {
-        set reach [expr {min($reach, abs($site_x - $width / 2.0))}]
-    }
-    lappend by_reach [list $group $reach]
-}
-set column_x [dict create]
-foreach entry [lsort -real -index 1 $by_reach] {
-    set group [lindex $entry 0]
-    set best ""
-    foreach x $positions {
-        set length [track_length $group $x]
-        if {$best eq "" || $length < $best_length - 1e-6} {
-            set best $x
-            set best_length $length
-        }
-    }
-    dict set column_x $group $best
-    set positions [lsearch -all -inline -not -exact $positions $best]
-}
+# Column tracks in one bundle at the centre
+set groups   [sitemap::groups]
+set column_x [sitemap::columns $map $pitch_x $column_step]
 
 # One row track for each group in a row, from its units to its column track.
 # Long and short tracks alternate across the row to keep the coupling

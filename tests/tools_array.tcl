@@ -53,6 +53,19 @@ test array_map_refuses {
     }
 }
 
+# The row's cells follow these tracks, so their order is pinned here.
+test array_column_tracks {
+    set map     [sitemap::read [file join $root cells dalsteer_array.map]]
+    set columns [sitemap::columns $map 6.0 2.6]
+    set xs      [lsort -real [dict values $columns]]
+    expect {[dict size $columns] == 35}
+    expect {abs([lindex $xs 0] - 15.8) < 1e-6 && abs([lindex $xs end] - 104.2) < 1e-6}
+    expect {[llength [lsort -unique $xs]] == 35}
+    set order [sitemap::column_order $map 6.0 2.6]
+    expect {[lrange $order 0 2] eq "T27 T25 T15" && [lrange $order end-2 end] eq "T19 T21 T31"}
+    expect {[dict get $columns [lindex $order 0]] < [dict get $columns [lindex $order end]]}
+}
+
 # The netlist follows the map, so a slip in the map reaches the schematic.
 test array_netlist_from_map {
     set output [exec [info nameofexecutable] [file join $root gen dalsteer_array.tcl] \
