@@ -8,25 +8,25 @@ namespace eval row_cells {
     # Parameters
     # -------------------------------------------------------------------------
 
-    variable site_w      7.7   ;# um, latch: nine gate tracks and eight drain tracks
-    variable pitch       0.42  ;# um, metal2 tracks 0.26 wide, 0.16 apart
-    variable track_w     0.26
-    variable edge        0.45  ;# um, outermost track centre from the cell edge
-    variable core_gap    0.32  ;# um, last gate track to the diffusion edge
-    variable gate_pin_x  1.29  ;# um, GP pin centre from the left edge, GN mirrored
-    variable driver_edge 0.77  ;# um, driver diffusion from the site edge
-    variable slot_gap    0.32  ;# um, diffusion spacing between stacked devices (rule 0.27)
-    variable rail_h      0.48
-    variable pin_size    0.5
-    variable pin_clear   0.3   ;# um, free metal2 around a pin for the row's via2
-    variable jumper_step 0.5
-    variable clock_finger 6.0  ;# um, widest finger of the clock driver
-    variable switch_l    0.5
-    variable switch_x    2.615 ;# um, centre of the left steering device
-    variable switch_top  6.1   ;# um, diffusion top of every switch device, set by switch8
-    variable switch_h    7.0
-    variable dummy_x     0.79  ;# um, centre of the left dummy, 0.35 off the steering device
-    variable drain_depth 0.31  ;# um, OP and ON vias below the diffusion top, inside switch1's finger
+    variable site_w       7.7   ;# um, latch: nine gate tracks and eight drain tracks
+    variable pitch        0.42  ;# um, metal2 tracks 0.26 wide, 0.16 apart
+    variable track_w      0.26
+    variable edge         0.45  ;# um, outermost track centre from the cell edge
+    variable core_gap     0.32  ;# um, last gate track to the diffusion edge
+    variable gate_pin_x   1.29  ;# um, GP pin centre from the left edge, GN mirrored
+    variable driver_edge  0.77  ;# um, driver diffusion from the site edge
+    variable slot_gap     0.32  ;# um, diffusion spacing between stacked devices (rule 0.27)
+    variable rail_h       0.48
+    variable pin_size     0.5
+    variable pin_clear    0.3   ;# um, free metal2 around a pin for the row's via2
+    variable jumper_step  0.5
+    variable clock_finger 6.0   ;# um, widest finger of the clock driver
+    variable switch_l     0.5
+    variable switch_x     2.615 ;# um, centre of the left steering device
+    variable switch_top   6.1   ;# um, diffusion top of every switch device, set by switch8
+    variable switch_h     7.0
+    variable dummy_x      0.79  ;# um, centre of the left dummy, 0.35 off the steering device
+    variable drain_depth  0.31  ;# um, OP and ON vias below the diffusion top, inside switch1's finger
 
     # Offsets of the kit's generator (guard 0, gate contact on one end only):
     # the diffusion centre sits this far from the cell origin along the
@@ -87,13 +87,13 @@ proc row_cells::ntap {x1 x2 y} {
     sky130::mcon_draw
 }
 
-proc row_cells::round {value} {
+proc row_cells::snap {value} {
     expr {double(round($value * 1000.0)) / 1000.0}
 }
 
 proc row_cells::pin {net x1 y1 x2 y2} {
     variable pins
-    foreach name {x1 y1 x2 y2} { set $name [round [set $name]] }
+    foreach name {x1 y1 x2 y2} { set $name [snap [set $name]] }
     rect metal2 $x1 $y1 $x2 $y2
     set_box $x1 $y1 $x2 $y2
     label $net c metal2
@@ -130,12 +130,11 @@ proc row_cells::definition {type w l nf} {
     return [dict get $defs $key]
 }
 
-proc row_cells::place {type w l nf orient x y} {
-    variable count
+proc row_cells::place {name type w l nf orient x y} {
     set def [definition $type $w $l $nf]
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $def $orient child 0 0
-    identify device_[incr count]
+    identify $name
 }
 
 proc row_cells::polarity {type} {
@@ -172,17 +171,17 @@ proc row_cells::track_of {net} {
 proc row_cells::device {spec y} {
     variable centre_offset
     variable contact_offset
-    lassign $spec type w l orient edge gate lower upper
+    lassign $spec name type w l orient edge gate lower upper
     set kind   [polarity $type]
     set centre [dict get $centre_offset $kind]
     set offset [dict get $contact_offset $kind]
     set strip  [expr {$l / 2.0 + 0.145}]
 
     if {$orient == 90} {
-        place $type $w $l 1 90 [expr {$edge - $centre + $w / 2.0}] $y
+        place $name $type $w $l 1 90 [expr {$edge - $centre + $w / 2.0}] $y
         set side -1
     } else {
-        place $type $w $l 1 270 [expr {$edge + $centre - $w / 2.0}] $y
+        place $name $type $w $l 1 270 [expr {$edge + $centre - $w / 2.0}] $y
         set side 1
     }
 
@@ -211,7 +210,7 @@ proc row_cells::stack {slots y} {
     foreach slot $slots {
         set height 0
         foreach spec $slot {
-            set height [expr {max($height, [lindex $spec 2] + 0.58)}]
+            set height [expr {max($height, [lindex $spec 3] + 0.58)}]
         }
         set centre [expr {$y + ($first ? 0 : $slot_gap) + $height / 2.0}]
         foreach spec $slot { device $spec $centre }
@@ -227,6 +226,64 @@ proc row_cells::jumper {net y} {
     rect metal1 [expr {[lindex $xs 0] - 0.18}] [expr {$y - 0.13}] \
                 [expr {[lindex $xs end] + 0.18}] [expr {$y + 0.13}]
     foreach x $xs { via $net $x $y }
+}
+
+# Device table rows {name type w l gate lower upper} as single-device slots
+# with the gate contact on the left and the diffusion from x. A width above
+# finger is split into equal fingers on the 5 nm grid, each total then within
+# 0.1 %.
+proc row_cells::slots {devices x {finger 100.0}} {
+    set slots {}
+    foreach row $devices {
+        lassign $row name type w l gate lower upper
+        set count [expr {int(ceil($w / $finger - 1e-9))}]
+        set part [expr {round($w / $count / 0.005) * 0.005}]
+        for {set i 1} {$i <= $count} {incr i} {
+            set label [expr {$count > 1 ? "${name}_$i" : $name}]
+            lappend slots [list [list $label $type $part $l 90 $x $gate $lower $upper]]
+        }
+    }
+    return $slots
+}
+
+# Standard-cell-like column: VSS rail and N devices from the bottom, then a
+# substrate tie, the jumpers between gate and drain tracks and an n-well tie,
+# then P devices up to the VDD rail. Returns the height.
+proc row_cells::column {w n_slots p_slots jumpers} {
+    variable rail_h
+    variable jumper_step
+
+    # VSS rail and substrate tie
+    rect metal1 0 0 $w $rail_h
+    ptap 0.3 [expr {$w - 0.3}] 0.24
+    via VSS [track_of VSS] 0.24
+
+    # N devices
+    set y [stack $n_slots 0.73]
+
+    # substrate tie, jumpers, n-well tie
+    set y [expr {$y + 0.45}]
+    ptap 0.3 [expr {$w - 0.3}] $y
+    via VSS [track_of VSS] $y
+    foreach net $jumpers {
+        set y [expr {$y + $jumper_step}]
+        jumper $net $y
+    }
+    set y [expr {$y + 0.6}]
+    set well_y [expr {$y - 0.085 - 0.3}]
+    ntap 0.3 [expr {$w - 0.3}] $y
+    via VDD [track_of VDD] $y
+
+    # P devices
+    set y [stack $p_slots [expr {$y + 0.45}]]
+
+    # VDD rail and n-well tie
+    set h [expr {ceil(($y + 0.9) * 100.0 - 1e-6) / 100.0}]
+    rect metal1 0 [expr {$h - $rail_h}] $w $h
+    ntap 0.3 [expr {$w - 0.3}] [expr {$h - 0.3}]
+    via VDD [track_of VDD] [expr {$h - 0.3}]
+    rect nwell 0 $well_y $w $h
+    return $h
 }
 
 # -----------------------------------------------------------------------------
@@ -312,7 +369,7 @@ proc row_cells::finish {cell width height} {
     variable pins
     draw_tracks
     select clear
-    return [list width [round $width] height [round $height] pins $pins]
+    return [list width [snap $width] height [snap $height] pins $pins]
 }
 
 # -----------------------------------------------------------------------------
@@ -326,8 +383,6 @@ proc row_cells::draw_latch {} {
     variable core_gap
     variable gate_pin_x
     variable driver_edge
-    variable rail_h
-    variable jumper_step
     variable tracks
     set cell dalsteer_latch
     begin $cell
@@ -358,90 +413,56 @@ proc row_cells::draw_latch {} {
         error "GP track at [track_of GP], the switch cells expect $gate_pin_x"
     }
 
-    # driver pairs: GP device on the left, GN device mirrored on the right
+    # Driver pairs, GP device on the left and GN device mirrored on the
+    # right. Each P driver is two fingers in two slots.
     set d $driver_edge
-    set n_driver [list \
-        [list nfet_01v8 1.5 0.15 90  $d                QB VSS GP] \
-        [list nfet_01v8 1.5 0.15 270 [expr {$w - $d}]  Q  VSS GN]]
-    set p_driver [list \
-        [list pfet_01v8 1.5 0.15 90  $d                QB VDD GP] \
-        [list pfet_01v8 1.5 0.15 270 [expr {$w - $d}]  Q  VDD GN]]
+    set e [expr {$w - $d}]
+    set n_drivers [list [list \
+        [list XGPN   nfet_01v8 1.5 0.15 90  $d QB VSS GP] \
+        [list XGNN   nfet_01v8 1.5 0.15 270 $e Q  VSS GN]]]
+    set p_drivers {}
+    foreach i {1 2} {
+        lappend p_drivers [list \
+            [list XGPP_$i pfet_01v8 1.5 0.15 90  $d QB VDD GP] \
+            [list XGNP_$i pfet_01v8 1.5 0.15 270 $e Q  VDD GN]]
+    }
 
-    # stacked devices: type w l gate lower upper
+    # name type w l gate lower upper
     set n_devices {
-        {nfet_01v8 0.42 0.3  QB  VSS Q}
-        {nfet_01v8 0.42 0.3  Q   VSS QB}
-        {nfet_01v8 0.5  0.15 CKB Q   Q}
-        {nfet_01v8 0.5  0.15 CKB QB  QB}
-        {nfet_01v8 1.5  0.15 CK  TSB Q}
-        {nfet_01v8 1.5  0.15 MB  VSS TSB}
-        {nfet_01v8 1.5  0.15 CK  TSA QB}
-        {nfet_01v8 1.5  0.15 M   VSS TSA}
-        {nfet_01v8 0.42 0.3  MB  VSS M}
-        {nfet_01v8 0.42 0.3  M   VSS MB}
-        {nfet_01v8 0.5  0.15 CKB VSS TM}
-        {nfet_01v8 0.42 0.15 D   TM  MB}
-        {nfet_01v8 0.42 0.15 DB  TM  M}
-        {nfet_01v8 0.42 0.15 D   VSS DB}
+        {XSKN1 nfet_01v8     0.42 0.3  QB  VSS Q}
+        {XSKN2 nfet_01v8     0.42 0.3  Q   VSS QB}
+        {XSDNB nfet_01v8     0.5  0.15 CKB Q   Q}
+        {XSDNA nfet_01v8     0.5  0.15 CKB QB  QB}
+        {XSNTB nfet_01v8     1.5  0.15 CK  TSB Q}
+        {XSNB  nfet_01v8     1.5  0.15 MB  VSS TSB}
+        {XSNTA nfet_01v8     1.5  0.15 CK  TSA QB}
+        {XSNA  nfet_01v8     1.5  0.15 M   VSS TSA}
+        {XMKN1 nfet_01v8     0.42 0.3  MB  VSS M}
+        {XMKN2 nfet_01v8     0.42 0.3  M   VSS MB}
+        {XMNT  nfet_01v8     0.5  0.15 CKB VSS TM}
+        {XMNA  nfet_01v8     0.42 0.15 D   TM  MB}
+        {XMNB  nfet_01v8     0.42 0.15 DB  TM  M}
+        {XDN   nfet_01v8     0.42 0.15 D   VSS DB}
     }
     set p_devices {
-        {pfet_01v8_hvt 0.42 0.3  QB  VDD Q}
-        {pfet_01v8_hvt 0.42 0.3  Q   VDD QB}
-        {pfet_01v8     0.5  0.15 CK  Q   Q}
-        {pfet_01v8     0.5  0.15 CK  QB  QB}
-        {pfet_01v8     1.5  0.15 CKB HSB Q}
-        {pfet_01v8     1.5  0.15 MB  VDD HSB}
-        {pfet_01v8     1.5  0.15 CKB HSA QB}
-        {pfet_01v8     1.5  0.15 M   VDD HSA}
-        {pfet_01v8_hvt 0.42 0.3  MB  VDD M}
-        {pfet_01v8_hvt 0.42 0.3  M   VDD MB}
-        {pfet_01v8     0.5  0.15 CK  VDD HM}
-        {pfet_01v8     0.5  0.15 D   HM  MB}
-        {pfet_01v8     0.5  0.15 DB  HM  M}
-        {pfet_01v8     0.84 0.15 D   VDD DB}
-    }
-    set n_slots [list $n_driver]
-    foreach spec $n_devices {
-        lassign $spec type dw l gate lower upper
-        lappend n_slots [list [list $type $dw $l 90 $core_x $gate $lower $upper]]
-    }
-    set p_slots [list $p_driver $p_driver]
-    foreach spec $p_devices {
-        lassign $spec type dw l gate lower upper
-        lappend p_slots [list [list $type $dw $l 90 $core_x $gate $lower $upper]]
+        {XSKP1 pfet_01v8_hvt 0.42 0.3  QB  VDD Q}
+        {XSKP2 pfet_01v8_hvt 0.42 0.3  Q   VDD QB}
+        {XSDPB pfet_01v8     0.5  0.15 CK  Q   Q}
+        {XSDPA pfet_01v8     0.5  0.15 CK  QB  QB}
+        {XSPTB pfet_01v8     1.5  0.15 CKB HSB Q}
+        {XSPB  pfet_01v8     1.5  0.15 MB  VDD HSB}
+        {XSPTA pfet_01v8     1.5  0.15 CKB HSA QB}
+        {XSPA  pfet_01v8     1.5  0.15 M   VDD HSA}
+        {XMKP1 pfet_01v8_hvt 0.42 0.3  MB  VDD M}
+        {XMKP2 pfet_01v8_hvt 0.42 0.3  M   VDD MB}
+        {XMPT  pfet_01v8     0.5  0.15 CK  VDD HM}
+        {XMPA  pfet_01v8     0.5  0.15 D   HM  MB}
+        {XMPB  pfet_01v8     0.5  0.15 DB  HM  M}
+        {XDP   pfet_01v8     0.84 0.15 D   VDD DB}
     }
 
-    # VSS rail and substrate tie
-    rect metal1 0 0 $w $rail_h
-    ptap 0.3 [expr {$w - 0.3}] 0.24
-    via VSS [track_of VSS] 0.24
-
-    # N devices
-    set y [stack $n_slots 0.73]
-
-    # second substrate tie, jumpers, n-well tie
-    set y [expr {$y + 0.45}]
-    ptap 0.3 [expr {$w - 0.3}] $y
-    via VSS [track_of VSS] $y
-    foreach net {DB MB M QB Q} {
-        set y [expr {$y + $jumper_step}]
-        jumper $net $y
-    }
-    set y [expr {$y + 0.6}]
-    set well_y [expr {$y - 0.085 - 0.3}]
-    ntap 0.3 [expr {$w - 0.3}] $y
-    via VDD [track_of VDD] $y
-
-    # P devices
-    set y [stack $p_slots [expr {$y + 0.45}]]
-
-    # VDD rail and n-well tie
-    set h [expr {$y + 0.9}]
-    set h [expr {ceil($h * 100.0 - 1e-6) / 100.0}]
-    rect metal1 0 [expr {$h - $rail_h}] $w $h
-    ntap 0.3 [expr {$w - 0.3}] [expr {$h - 0.3}]
-    via VDD [track_of VDD] [expr {$h - 0.3}]
-    rect nwell 0 $well_y $w $h
+    set h [column $w [concat $n_drivers [slots $n_devices $core_x]] \
+                     [concat $p_drivers [slots $p_devices $core_x]] {DB MB M QB Q}]
 
     # ports in the schematic's order
     set top [expr {$h - 0.5}]
@@ -472,7 +493,6 @@ proc row_cells::draw_switch {cell width dummy} {
     variable dummy_x
     variable drain_depth
     variable gate_pin_x
-    variable tracks
     variable contact_offset
     variable centre_offset
     begin $cell
@@ -493,7 +513,8 @@ proc row_cells::draw_switch {cell width dummy} {
 
     foreach side {-1 1} net {OP ON} gate {GP GN} {
         set x [expr {$side < 0 ? $switch_x : $w - $switch_x}]
-        place nfet_01v8_lvt $finger $l 2 180 $x [expr {$switch_top + $centre - $finger / 2.0}]
+        place [expr {$side < 0 ? "XMP" : "XMN"}] nfet_01v8_lvt $finger $l 2 180 \
+            $x [expr {$switch_top + $centre - $finger / 2.0}]
         set gate_x1 [expr {$x - $step / 2.0 - 0.23}]
         set gate_x2 [expr {$x + $step / 2.0 + 0.23}]
 
@@ -507,7 +528,8 @@ proc row_cells::draw_switch {cell width dummy} {
 
         if {$dummy > 0} {
             set dx [expr {$side < 0 ? $dummy_x : $w - $dummy_x}]
-            place nfet_01v8_lvt $dummy $l 1 180 $dx [expr {$switch_top + $centre - $dummy / 2.0}]
+            place [expr {$side < 0 ? "XDP" : "XDN"}] nfet_01v8_lvt $dummy $l 1 180 \
+                $dx [expr {$switch_top + $centre - $dummy / 2.0}]
             foreach strip [list [expr {$dx - $l / 2.0 - 0.145}] [expr {$dx + $l / 2.0 + 0.145}]] {
                 rect metal1 [expr {$strip - 0.13}] 0.2 [expr {$strip + 0.13}] \
                             [expr {$switch_top - $dummy}]
@@ -547,8 +569,6 @@ proc row_cells::draw_switch {cell width dummy} {
 proc row_cells::draw_clock {} {
     variable pitch
     variable edge
-    variable rail_h
-    variable jumper_step
     variable clock_finger
     variable core_gap
     variable tracks
@@ -574,70 +594,32 @@ proc row_cells::draw_clock {} {
         }
     }
 
-    # Devices wider than one finger are split into equal fingers on the
-    # 5 nm grid, which keeps each total within 0.1 %.
-    # type width gate lower upper
+    # name type w l gate lower upper
     set n_devices {
-        {nfet_01v8 0.42 SLEEP VSS A1}
-        {nfet_01v8 1.7  CLK   VSS A1}
-        {nfet_01v8 0.42 SLEEP VSS B1}
-        {nfet_01v8 2.8  CLK   VSS B1}
-        {nfet_01v8 1.2  A2    VSS B1}
-        {nfet_01v8 1.2  B1    VSS A2}
-        {nfet_01v8 4.0  A1    VSS A2}
-        {nfet_01v8 10.0 A2    VSS CK}
-        {nfet_01v8 10.0 B1    VSS CKB}
+        {XA1S nfet_01v8 0.42 0.15 SLEEP VSS A1}
+        {XA1N nfet_01v8 1.7  0.15 CLK   VSS A1}
+        {XB1S nfet_01v8 0.42 0.15 SLEEP VSS B1}
+        {XB1N nfet_01v8 2.8  0.15 CLK   VSS B1}
+        {XX1N nfet_01v8 1.2  0.15 A2    VSS B1}
+        {XX2N nfet_01v8 1.2  0.15 B1    VSS A2}
+        {XA2N nfet_01v8 4.0  0.15 A1    VSS A2}
+        {XA3N nfet_01v8 10.0 0.15 A2    VSS CK}
+        {XB2N nfet_01v8 10.0 0.15 B1    VSS CKB}
     }
     set p_devices {
-        {pfet_01v8 3.0  A2    VDD B1}
-        {pfet_01v8 3.0  B1    VDD A2}
-        {pfet_01v8 8.5  SLEEP VDD NA1}
-        {pfet_01v8 8.5  CLK   NA1 A1}
-        {pfet_01v8 14.0 SLEEP VDD NB1}
-        {pfet_01v8 14.0 CLK   NB1 B1}
-        {pfet_01v8 10.0 A1    VDD A2}
-        {pfet_01v8 24.0 A2    VDD CK}
-        {pfet_01v8 24.0 B1    VDD CKB}
-    }
-    foreach half {n p} {
-        set slots {}
-        foreach spec [set ${half}_devices] {
-            lassign $spec type total gate lower upper
-            set fingers [expr {int(ceil($total / $clock_finger - 1e-9))}]
-            set fw [expr {round($total / $fingers / 0.005) * 0.005}]
-            for {set i 0} {$i < $fingers} {incr i} {
-                lappend slots [list [list $type $fw 0.15 90 $core $gate $lower $upper]]
-            }
-        }
-        set ${half}_slots $slots
+        {XX1P pfet_01v8 3.0  0.15 A2    VDD B1}
+        {XX2P pfet_01v8 3.0  0.15 B1    VDD A2}
+        {XA1Q pfet_01v8 8.5  0.15 SLEEP VDD NA1}
+        {XA1P pfet_01v8 8.5  0.15 CLK   NA1 A1}
+        {XB1Q pfet_01v8 14.0 0.15 SLEEP VDD NB1}
+        {XB1P pfet_01v8 14.0 0.15 CLK   NB1 B1}
+        {XA2P pfet_01v8 10.0 0.15 A1    VDD A2}
+        {XA3P pfet_01v8 24.0 0.15 A2    VDD CK}
+        {XB2P pfet_01v8 24.0 0.15 B1    VDD CKB}
     }
 
-    rect metal1 0 0 $w $rail_h
-    ptap 0.3 [expr {$w - 0.3}] 0.24
-    via VSS [track_of VSS] 0.24
-
-    set y [stack $n_slots 0.73]
-
-    set y [expr {$y + 0.45}]
-    ptap 0.3 [expr {$w - 0.3}] $y
-    via VSS [track_of VSS] $y
-    foreach net {A1 A2 B1} {
-        set y [expr {$y + $jumper_step}]
-        jumper $net $y
-    }
-    set y [expr {$y + 0.6}]
-    set well_y [expr {$y - 0.085 - 0.3}]
-    ntap 0.3 [expr {$w - 0.3}] $y
-    via VDD [track_of VDD] $y
-
-    set y [stack $p_slots [expr {$y + 0.45}]]
-
-    set h [expr {$y + 0.9}]
-    set h [expr {ceil($h * 100.0 - 1e-6) / 100.0}]
-    rect metal1 0 [expr {$h - $rail_h}] $w $h
-    ntap 0.3 [expr {$w - 0.3}] [expr {$h - 0.3}]
-    via VDD [track_of VDD] [expr {$h - 0.3}]
-    rect nwell 0 $well_y $w $h
+    set h [column $w [slots $n_devices $core $clock_finger] \
+                     [slots $p_devices $core $clock_finger] {A1 A2 B1}]
 
     set top [expr {$h - 0.5}]
     pin_at VDD   [track_of VDD]   $top
@@ -663,7 +645,7 @@ proc row_cells::draw_all {} {
     dict set result dalsteer_switch2 [draw_switch dalsteer_switch2 2.5 3.0]
     dict set result dalsteer_switch1 [draw_switch dalsteer_switch1 1.25 3.5]
     dict set result dalsteer_clock   [draw_clock]
-    if {$caller ne "" && $caller ne "(UNNAMED)"} {
+    if {$caller ne ""} {
         load $caller
     }
     return $result
