@@ -391,9 +391,11 @@ proc row_cells::draw_latch {} {
     # Gate tracks from the left edge, drain tracks from the right edge. Both
     # sets mirror each other about the centre line, so GP and GN sit at
     # mirrored places. The local nodes of the series stacks share one column
-    # at different heights, and so do VSS and VDD.
-    set left  {QB D GP CK DB CKB MB M Q}
-    set right {Q QB GN M MB DB local supply}
+    # at different heights, and so do VSS and VDD. GP and GN each run between
+    # M and MB, which swing in opposite directions. With CK beside GP, the
+    # extraction gave GP 1.8 fF to CK and GN none.
+    set left  {QB M GP MB D DB CK Q CKB}
+    set right {Q MB GN M supply DB local QB}
     set core_x [expr {$edge + ([llength $left] - 1) * $pitch + $core_gap}]
     foreach net $left index [lsearch -all $left *] {
         dict lappend tracks $net [expr {$edge + $index * $pitch}]
