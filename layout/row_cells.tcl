@@ -360,6 +360,13 @@ proc row_cells::begin {cell} {
     variable pins
     variable tracks
     load $cell -force
+
+    # a second call redraws from empty
+    box values -1000um -1000um 1000um 1000um
+    select area
+    delete
+    select clear
+
     set vias {}
     set pins [dict create]
     set tracks [dict create]
