@@ -13,10 +13,12 @@ set sites       17   ;# sites in each of the two rows
 set pitch_x     6.0  ;# um, the array's site pitch and column step
 set column_step 2.6
 set tree_w      0.6  ;# um, CK on metal 3 and CKB on metal 4, one above the other
+set leaf_w      0.4  ;# um, tree leaves across the switch and the latch
+set leaf_cross  6.24 ;# um, leaves from the site's left edge, between ON and S
 set tree_step   1.2  ;# um, between the tree's horizontal levels
-set root_band   1.2  ;# um, from the channel's centre line to the first level
+set root_band   1.4  ;# um, from the channel's centre line to the first level
 set drop        1.0  ;# um, S via 4 below the switch row's edge
-set s_w         0.5  ;# um, S lines on metal 4
+set s_w         0.4  ;# um, S lines on metal 4
 set s_offset    3.2  ;# um, upper row's S line right of the lower row's
 set m5_w        1.6  ;# um, metal 5 minimum width and spacing
 set bus_w       1.8  ;# um, OUTP and OUTN on metal 5
@@ -28,11 +30,7 @@ set strap_gap   0.6
 set cell dalsteer_row
 set gds  build/layout/$cell.gds
 
-if {[info exists env(ROW_CELLS)]} {
-    source $env(ROW_CELLS)
-} else {
-    source layout/row_cells.tcl
-}
+source layout/row_cells.tcl
 source gen/sitemap.tcl
 
 # Cells in the order of the array's column tracks, without REF. The lower row
@@ -167,7 +165,7 @@ foreach port {GP GN} {
 }
 
 # site-relative x of each column's lines
-set leaf_x   [pin_x dalsteer_latch CK]
+set ck_x     [pin_x dalsteer_latch CK]
 set ckb_x    [pin_x dalsteer_latch CKB]
 set s_x      [pin_x dalsteer_switch8 S]
 set op_x     [pin_x dalsteer_switch8 OP]
@@ -180,11 +178,14 @@ set vss_x    [pin_x dalsteer_switch8 VSS]
 
 # Distances are taken outwards from the centre line of the clock channel, so
 # that the lower row, drawn upside down, is the mirror image of the upper one.
+# The clock driver lies turned by 90 degrees in the channel, its pins at its
+# left end, half way between CK and CKB on the centre line.
 set tree_top  [expr {$root_band + 6 * $tree_step + $tree_w / 2.0}]
+set clock_w   [size dalsteer_clock width]
 set clock_h   [size dalsteer_clock height]
-set clock_pin [pin_y dalsteer_clock CK]
+set clock_mid [expr {([pin_x dalsteer_clock CK] + [pin_x dalsteer_clock CKB]) / 2.0}]
 set half_channel [expr {max($tree_top + 0.3 + 0.59 + $drop,
-                            $clock_pin + 1.0, $clock_h - $clock_pin + 1.0)}]
+                            $clock_mid + 1.0, $clock_w - $clock_mid + 1.0)}]
 set half_channel [expr {ceil($half_channel * 10) / 10.0}]
 set channel_h [expr {2 * $half_channel}]
 
@@ -225,11 +226,21 @@ foreach side {1 -1} {
     }
 }
 
-# clock driver with its CK pin on the centre line, CK and CKB about the centre site
-set centre_x [expr {($sites - 1) / 2 * $site_w + $leaf_x}]
-set clock_x  [expr {$centre_x - ([pin_x dalsteer_clock CK] + [pin_x dalsteer_clock CKB]) / 2.0}]
-set clock_y  [expr {$centre_y - $clock_pin}]
-place dalsteer_clock XCLOCK $clock_x $clock_y $clock_h 0
+# clock driver right of the centre site's leaf
+set centre_x [expr {($sites - 1) / 2 * $site_w + $leaf_cross}]
+set clock_x  [expr {$centre_x + 2.5}]
+set clock_y  [expr {$centre_y - $clock_mid}]
+box values [um $clock_x] [um $clock_y] [um $clock_x] [um $clock_y]
+getcell dalsteer_clock 270
+identify XCLOCK
+select clear
+
+# driver pin centre after the turn
+proc clock_pin {port} {
+    set x [expr {$::clock_x + $::clock_h - [pin_y dalsteer_clock $port]}]
+    set y [expr {$::clock_y + [pin_x dalsteer_clock $port]}]
+    return [list $x $y]
+}
 
 # -----------------------------------------------------------------------------
 # Clock tree
@@ -281,7 +292,7 @@ foreach side {1 -1} {
     # The centre site's leaf winds back and forth above the first level to
     # the same horizontal length as every other leaf.
     set swing [expr {$tree_length / 10.0}]
-    if {$swing + $tree_w / 2.0 + 0.3 > $site_w - $tree_w / 2.0} {
+    if {$swing + $tree_w / 2.0 + 0.3 > $site_w - $leaf_w / 2.0} {
         error "the centre leaf's swing of $swing um reaches the next leaf"
     }
     set x $centre_x
@@ -297,28 +308,37 @@ foreach side {1 -1} {
     lappend leaf_ends [list $side $centre_x [Y $side $u]]
 }
 
-# Leaves up to the latches: CK straight onto its pin, CKB along to its own.
+# Leaves across the switch and the latch to the latch's far edge. CK turns
+# off first to its pin, CKB goes on to the edge and turns on metal 3.
 set ck_u    [latch_u CK]
-set ckb_dx  [expr {$ckb_x - $leaf_x}]
+set turn_u  [expr {$ck_u - 0.8}]
+set ck_dx   [expr {$ck_x - $leaf_cross}]
+set ckb_dx  [expr {$ckb_x - $leaf_cross}]
 foreach end $leaf_ends {
     lassign $end side x y
-    set pin_y [Y $side $ck_u]
-    tree_wire $x $y $x $pin_y
-    via via2 $x $pin_y 0.28
-    wire metal4 $tree_w $x $pin_y [expr {$x + $ckb_dx}] $pin_y
-    via via3 [expr {$x + $ckb_dx}] $pin_y 0.32
+    set pin_y  [Y $side $ck_u]
+    set turn_y [Y $side $turn_u]
+    wire metal3 $leaf_w $x $y $x $turn_y
+    wire metal3 $leaf_w $x $turn_y [expr {$x + $ck_dx}] $turn_y
+    wire metal3 $leaf_w [expr {$x + $ck_dx}] $turn_y [expr {$x + $ck_dx}] $pin_y
+    via via2 [expr {$x + $ck_dx}] $pin_y 0.28
+    wire metal4 $leaf_w $x $y $x $pin_y
+    via via3 $x $pin_y 0.32
+    wire metal3 $leaf_w $x $pin_y [expr {$x + $ckb_dx}] $pin_y
     via via2 [expr {$x + $ckb_dx}] $pin_y 0.28
 }
 
-# driver to the centre line
-foreach {port layer} {CK metal3 CKB metal4} {
-    set x [expr {$clock_x + [pin_x dalsteer_clock $port]}]
-    set y [expr {$clock_y + [pin_y dalsteer_clock $port]}]
-    via via2 $x $y 0.28
-    if {$layer eq "metal4"} { via via3 $x $y 0.32 }
-    wire $layer $tree_w $x $y $x $centre_y
-    wire $layer $tree_w $x $centre_y $centre_x $centre_y
-}
+# Driver to the centre line. CK steps left first, clear of the CKB via.
+lassign [clock_pin CK] x y
+via via2 $x $y 0.28
+wire metal3 $leaf_w $x $y [expr {$x - 1.0}] $y
+wire metal3 $tree_w [expr {$x - 1.0}] $y [expr {$x - 1.0}] $centre_y
+wire metal3 $tree_w [expr {$x - 1.0}] $centre_y $centre_x $centre_y
+lassign [clock_pin CKB] x y
+via via2 $x $y 0.28
+via via3 $x $y 0.32
+wire metal4 $tree_w $x $y $x $centre_y
+wire metal4 $tree_w $x $centre_y $centre_x $centre_y
 
 # -----------------------------------------------------------------------------
 # Output buses and the switches' VSS
@@ -394,8 +414,9 @@ rect metal4 [expr {[dict get $strap_x VSW] - 0.8}] [lindex $vss_ys 1] \
 
 # The lower row's S runs straight down to the row's bottom edge on metal 4.
 # The upper row's crosses the channel on metal 5, beside the lower row's pin,
-# and then runs down beside it. A metal 5 stub up into the channel gives the
-# lower row's line most of the upper one's length.
+# and then runs down beside it. Its lower via 4 sits a little further right,
+# clear of the clock leaf. A metal 5 stub up into the channel gives the lower
+# row's line most of the upper one's length.
 set s_pin_u  [switch_u S]
 set top_y    [Y 1 [expr {$half_channel - $drop}]]
 set bottom_y [Y -1 [expr {$half_channel - $drop}]]
@@ -408,10 +429,14 @@ for {set site 0} {$site < $sites} {incr site} {
     stack $x $y 4
     wire metal4 $s_w $x $y $x $top_y
     via4_pad $x $top_y
-    wire metal5 $m5_w $x $top_y $xu $top_y
-    wire metal5 $m5_w $xu $top_y $xu $bottom_y
-    via4_pad $xu $bottom_y
-    wire metal4 $s_w $xu $bottom_y $xu 0
+    set xv [expr {$xu + 0.4}]
+    set edge_y [Y -1 [expr {$half_channel - 0.2}]]
+    wire metal5 $m5_w $x $top_y $xv $top_y
+    wire metal5 $m5_w $xv $top_y $xv $bottom_y
+    via4_pad $xv $bottom_y
+    rect metal4 [expr {$xu - $s_w / 2.0}] [expr {$edge_y - $s_w / 2.0}] \
+                [expr {$xv + 0.59}] $bottom_y
+    wire metal4 $s_w $xu $edge_y $xu 0
 
     set y [Y -1 $s_pin_u]
     stack $x $y 4
@@ -425,8 +450,8 @@ for {set site 0} {$site < $sites} {incr site} {
     label_on S_$lower metal4 [expr {$x - $s_w / 2.0}] 0 [expr {$x + $s_w / 2.0}] 0.5 1
     label_on S_$upper metal4 [expr {$xu - $s_w / 2.0}] 0 [expr {$xu + $s_w / 2.0}] 0.5 1
 }
-set s_length(upper) [expr {($s_pin_u - $half_channel + $drop) + $s_offset
-                           + ($top_y - $bottom_y) + $bottom_y}]
+set s_length(upper) [expr {($s_pin_u - $half_channel + $drop) + $s_offset + 0.4
+                           + ($top_y - $bottom_y) + ($bottom_y - $edge_y) + 0.4 + $edge_y}]
 set s_length(lower) [expr {([Y -1 $s_pin_u]) + ($bottom_y - [Y -1 $s_pin_u])
                            + ($stub_top - $bottom_y)}]
 
@@ -454,12 +479,18 @@ foreach net {VDD VSS} {
     rect metal3 [expr {$x - $strap_w / 2.0}] [lindex $ys 0] [expr {$x + $strap_w / 2.0}] [lindex $ys 1]
 }
 
-foreach port {VDD VSS CLK SLEEP} {
-    set y [expr {$clock_y + [pin_y dalsteer_clock $port]}]
-    set x [expr {$clock_x + [pin_x dalsteer_clock $port]}]
-    set end [expr {$port in {VDD VSS} ? [dict get $strap_x $port] : $left_end}]
+# The driver's VSS pin is at its right end, so its line passes below it.
+lassign [clock_pin VSS] x y
+set below [expr {$clock_y - 0.8}]
+wire metal2 0.5 $x $y [expr {$x + 0.8}] $y
+wire metal2 0.5 [expr {$x + 0.8}] $y [expr {$x + 0.8}] $below
+wire metal2 0.5 [expr {$x + 0.8}] $below [dict get $strap_x VSS] $below
+via via2 [dict get $strap_x VSS] $below 0.28
+foreach port {VDD CLK SLEEP} {
+    lassign [clock_pin $port] x y
+    set end [expr {$port eq "VDD" ? [dict get $strap_x VDD] : $left_end}]
     wire metal2 0.5 $end $y $x $y
-    if {$port in {VDD VSS}} {
+    if {$port eq "VDD"} {
         via via2 $end $y 0.28
     } else {
         label_on $port metal2 $end [expr {$y - 0.25}] [expr {$end + 0.5}] [expr {$y + 0.25}] 1
@@ -508,8 +539,9 @@ foreach side {1 -1} {
 
 puts [format "row: %.1f x %.1f um, %d sites in two rows, channel %.1f um" \
           [expr {$outn_x + 0.8 - $left_end}] $height [expr {2 * $sites}] $channel_h]
-puts [format "row: clock leaf %.2f um horizontal, %.2f um from the centre line to every latch" \
-          $tree_length [expr {$tree_length + abs($pin_y - $centre_y)}]]
+puts [format "row: clock tree %.2f um across, CK %.2f um and CKB %.2f um from the split to every latch" \
+          $tree_length [expr {$tree_length + abs($pin_y - $centre_y) + abs($ck_dx)}] \
+          [expr {$tree_length + abs($pin_y - $centre_y) + abs($ckb_dx)}]]
 puts [format "row: S lines %.2f um (upper row), %.2f um (lower row with its stub)" \
           $s_length(upper) $s_length(lower)]
 
