@@ -11,6 +11,7 @@ all: logic layout
 
 include logic/logic.mk
 include layout/layout.mk
+include layout/row.mk
 include crossings/crossings.mk
 include convergence/convergence.mk
 include nyquist/nyquist.mk
@@ -18,6 +19,9 @@ include mismatch/mismatch.mk
 include doc/plots.mk
 include model/model.mk
 include flow/flow.mk
+
+# the steering row is part of the layout
+layout: $(ROW_GDS)
 
 # -----------------------------------------------------------------------------
 # Generated netlists and decks
@@ -66,5 +70,5 @@ signoff: logic layout
 	signoff run $(CONFIG)
 	signoff run $(ARRAY_CONFIG)
 
-clean: logic-clean layout-clean
+clean: logic-clean layout-clean row-clean
 	rm -rf build spec

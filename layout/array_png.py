@@ -1,16 +1,17 @@
 # =============================================================================
-# array_png.py -- picture of the drawn array in the kit's colours
+# array_png.py -- picture of a drawn block in the kit's colours
 # =============================================================================
-# Usage: $PYTHON_EXE layout/array_png.py GDS PNG
+# Usage: $PYTHON_EXE layout/array_png.py GDS PNG [WIDTH HEIGHT]
 
 import os
 import sys
 
 import klayout.lay as lay
 
-if len(sys.argv) != 3:
-    sys.exit("usage: array_png.py GDS PNG")
-gds, png = sys.argv[1:]
+if len(sys.argv) not in (3, 5):
+    sys.exit("usage: array_png.py GDS PNG [WIDTH HEIGHT]")
+gds, png = sys.argv[1:3]
+width, height = (int(value) for value in sys.argv[3:5]) if len(sys.argv) == 5 else (720, 960)
 if not os.path.isfile(gds):
     sys.exit(f"array_png.py: no layout {gds}")
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -26,4 +27,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 720, 960)
+view.save_image(png, width, height)

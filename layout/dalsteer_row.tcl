@@ -88,16 +88,13 @@ proc via {kind x y size} {
     }
 }
 
-# contacts from metal 2 up to the given metal at (x, y)
+# contacts from metal 2 up to metal 3 or 4 at (x, y)
 proc stack {x y top} {
     via via2 $x $y 0.28
     if {$top >= 4} { via via3 $x $y 0.32 }
-    if {$top >= 5} {
-        via via4 $x $y 1.18
-        rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    }
 }
 
+# Via 4 with metal 5 of the minimum width
 proc via4_pad {x y} {
     via via4 $x $y 1.18
     rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
@@ -110,6 +107,7 @@ proc place {def name x y height flip} {
     getcell $def
     identify $name
     if {$flip} {
+        # box values reads in internal units, 200 to the um
         set before [box values]
         upsidedown
         set low  [expr {[lindex $before 1] / 200.0 - $y}]
@@ -308,8 +306,9 @@ foreach side {1 -1} {
     lappend leaf_ends [list $side $centre_x [Y $side $u]]
 }
 
-# Leaves across the switch and the latch to the latch's far edge. CK turns
-# off first to its pin, CKB goes on to the edge and turns on metal 3.
+# Leaves at the tree's width up to the top of the centre leaf's winding,
+# then narrower across the switch and the latch to the latch's far edge. CK
+# turns off first to its pin, CKB goes on to the edge and turns on metal 3.
 set ck_u    [latch_u CK]
 set turn_u  [expr {$ck_u - 0.8}]
 set ck_dx   [expr {$ck_x - $leaf_cross}]
@@ -318,6 +317,9 @@ foreach end $leaf_ends {
     lassign $end side x y
     set pin_y  [Y $side $ck_u]
     set turn_y [Y $side $turn_u]
+    set wide_y [Y $side [expr {$root_band + 6 * $tree_step}]]
+    tree_wire $x $y $x $wide_y
+    set y $wide_y
     wire metal3 $leaf_w $x $y $x $turn_y
     wire metal3 $leaf_w $x $turn_y [expr {$x + $ck_dx}] $turn_y
     wire metal3 $leaf_w [expr {$x + $ck_dx}] $turn_y [expr {$x + $ck_dx}] $pin_y
