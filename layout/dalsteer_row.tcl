@@ -20,6 +20,7 @@ set root_band   1.4  ;# um, from the channel's centre line to the first level
 set drop        1.0  ;# um, S via 4 below the switch row's edge
 set s_w         0.4  ;# um, S lines on metal 4
 set s_offset    3.2  ;# um, upper row's S line right of the lower row's
+set s_latch     4.75 ;# um, the same across the latches, away from the clock leaf
 set m5_w        1.6  ;# um, metal 5 minimum width and spacing
 set bus_w       1.8  ;# um, OUTP and OUTN on metal 5
 set bus_edge    1.4  ;# um, first bus above the switch row's channel edge
@@ -438,7 +439,11 @@ for {set site 0} {$site < $sites} {incr site} {
     via4_pad $xv $bottom_y
     rect metal4 [expr {$xu - $s_w / 2.0}] [expr {$edge_y - $s_w / 2.0}] \
                 [expr {$xv + 0.59}] $bottom_y
-    wire metal4 $s_w $xu $edge_y $xu 0
+    set xl [expr {$x + $s_latch}]
+    set jog_y [Y -1 [expr {$vss_bus_u + 1.1}]]
+    wire metal4 $s_w $xu $edge_y $xu $jog_y
+    wire metal4 $s_w $xu $jog_y $xl $jog_y
+    wire metal4 $s_w $xl $jog_y $xl 0
 
     set y [Y -1 $s_pin_u]
     stack $x $y 4
@@ -450,10 +455,11 @@ for {set site 0} {$site < $sites} {incr site} {
     set upper [dict get $rows 1 $site]
     set lower [dict get $rows -1 $site]
     label_on S_$lower metal4 [expr {$x - $s_w / 2.0}] 0 [expr {$x + $s_w / 2.0}] 0.5 1
-    label_on S_$upper metal4 [expr {$xu - $s_w / 2.0}] 0 [expr {$xu + $s_w / 2.0}] 0.5 1
+    label_on S_$upper metal4 [expr {$xl - $s_w / 2.0}] 0 [expr {$xl + $s_w / 2.0}] 0.5 1
 }
 set s_length(upper) [expr {($s_pin_u - $half_channel + $drop) + $s_offset + 0.4
-                           + ($top_y - $bottom_y) + ($bottom_y - $edge_y) + 0.4 + $edge_y}]
+                           + ($top_y - $bottom_y) + ($bottom_y - $edge_y) + 0.4 + $edge_y
+                           + $s_latch - $s_offset}]
 set s_length(lower) [expr {([Y -1 $s_pin_u]) + ($bottom_y - [Y -1 $s_pin_u])
                            + ($stub_top - $bottom_y)}]
 
