@@ -347,9 +347,9 @@ wire metal4 $tree_w $x $centre_y $centre_x $centre_y
 # Output buses and the switches' VSS
 # -----------------------------------------------------------------------------
 
-# Metal 5 over each switch row: the bus nearer the channel is OUTP above it
-# and OUTN below, so OUTN is OUTP turned about the row's centre. Every drain
-# takes a metal 3 jog of the same length to its bus.
+# Metal 5 over each switch row. The bus nearer the channel is OUTP in the
+# upper row and OUTN in the lower one, so OUTN is OUTP turned about the row's
+# centre. Every drain takes a metal 3 jog of the same length to its bus.
 set drain_u  [switch_u OP]
 set bus_half [expr {($bus_w + $m5_w) / 2.0}]
 set near_u   [expr {$drain_u - $bus_half}]
@@ -452,6 +452,8 @@ for {set site 0} {$site < $sites} {incr site} {
     rect metal5 [expr {$x - $m5_w / 2.0}] [expr {$bottom_y - 0.8}] \
                 [expr {$x + $m5_w / 2.0}] $stub_top
 
+    # The ports lie on the site pitch, not on the array's column step, so the
+    # assembled core fans them out to the column tracks.
     set upper [dict get $rows 1 $site]
     set lower [dict get $rows -1 $site]
     label_on S_$lower metal4 [expr {$x - $s_w / 2.0}] 0 [expr {$x + $s_w / 2.0}] 0.5 1
