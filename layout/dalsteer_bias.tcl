@@ -1,0 +1,702 @@
+# =============================================================================
+# dalsteer_bias.tcl -- draws the gain mirror, sleep and cascode bias in Magic
+# =============================================================================
+# Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#        layout/dalsteer_bias.tcl
+# Run from the project root. Writes build/layout/dalsteer_bias.gds.
+
+# -----------------------------------------------------------------------------
+# Parameters
+# -----------------------------------------------------------------------------
+
+set row_width   225.0 ;# um, a row wraps beyond this width
+set lane        0.6   ;# um, drain and source lanes beside their contact columns
+set lane_w      0.26  ;# um, metal 2 lanes and stubs
+set slot_gap    0.3   ;# um, between the lanes of neighbouring devices
+set tap_h       0.17  ;# um, row tap contact strip
+set device_y    0.8   ;# um, device boxes above the row's base
+set channel_gap 0.8   ;# um, from the highest gate via to the first track
+set track_step  0.8   ;# um, metal 3 tracks 0.4 wide
+set track_w     0.4
+set row_gap     0.6   ;# um, from a channel's last track to the next row
+set spine_step  1.0   ;# um, metal 4 spines 0.4 wide, left of the rows
+set spine_w     0.4
+set cap_gap     3.0   ;# um, between MIM capacitors
+set cap_y       -30.0 ;# um, bottom of the capacitor row
+
+set cell dalsteer_bias
+set gds  build/layout/$cell.gds
+
+# unit sizes of the generator
+set nmos_w   24
+set nmos_l   8
+set ncas_w   24
+set ncas_l   1
+set pmos_w   20
+set pmos_l   4
+set pcas_w   80
+set pcas_l   0.5
+set array_w  3
+set array_l  2.7
+set arcas_w  4
+set arcas_l  1
+set group_units {1 1 2 4}
+set aid_copies  7
+set ref_units   8
+set pass_w      1
+set aid_pass_w  4
+set cut_w       10
+
+# -----------------------------------------------------------------------------
+# Unit tables
+# -----------------------------------------------------------------------------
+
+# Rows in their order from the bottom. Every item is one of
+#   mos NAME KIND W L NF DRAIN GATE SOURCE
+#   pair MOS MOS     two devices whose inner node is joined by a metal 1 strap
+#   res NAME L TOP BOTTOM
+set rows      {}
+set row_items [dict create]
+set row_well  [dict create]
+set caps      {}
+
+proc row {name well} {
+    global rows row_items row_well
+    lappend rows $name
+    dict set row_items $name {}
+    dict set row_well $name $well
+}
+
+proc put {name item} {
+    global row_items
+    dict lappend row_items $name $item
+}
+
+proc mos {name drain gate source kind width length {nf 1}} {
+    list mos $name $kind $width $length $nf $drain $gate $source
+}
+
+proc fet {name drain gate source kind width length} {
+    set well [expr {[string index $kind 0] eq "n" ? "logic_n" : "logic_p"}]
+    put $well [mos $name $drain $gate $source $kind $width $length]
+}
+
+proc inverter {name out in wn wp {length 0.15}} {
+    fet ${name}N $out $in VSS n $wn $length
+    fet ${name}P $out $in VDD p $wp $length
+}
+
+proc nand {name suffix out a b} {
+    fet ${name}N1 $out     $a N$suffix n 1 0.15
+    fet ${name}N2 N$suffix $b VSS      n 1 0.15
+    fet ${name}P1 $out     $a VDD      p 1 0.15
+    fet ${name}P2 $out     $b VDD      p 1 0.15
+}
+
+proc nor {name suffix out a b} {
+    fet ${name}N1 $out     $a VSS      n 1 0.15
+    fet ${name}N2 $out     $b VSS      n 1 0.15
+    fet ${name}P1 P$suffix $a VDD      p 2 0.15
+    fet ${name}P2 $out     $b P$suffix p 2 0.15
+}
+
+proc gate_switch {name out in on off width} {
+    fet ${name}N $out $on  $in n $width 0.15
+    fet ${name}P $out $off $in p $width 0.35
+    fet ${name}U $out $on  VDD p 1 0.15
+}
+
+row copies    n
+row aid_diode n
+row reference n
+row logic_n   n
+row logic_p   p
+row units     p
+
+# mode logic and timer
+inverter XSL SLEEPB SLEEP 1 2
+fet XTP  TIMER  SLEEPB VDD   p 1 0.15
+fet XTS  TIMER  SLEEPB NTS   n 1 0.15
+fet XTI  NTS    IREF   VSS   n 1 4
+lappend caps {XCT TIMER 18}
+
+nand     XAN   AN     AIDB   SLEEPB TIMER
+inverter XAI   AID    AIDB   1 2
+inverter XADA  AIDS1  AID    0.42 0.42 4
+lappend caps {XCAD AIDS1 10}
+nor      XADB  ADB    AIDD   AIDS1 SLEEP
+inverter XAD2A AIDS2  AIDD   0.42 0.42 4
+nor      XAD2B AD2B   AIDD2  AIDS2 SLEEP
+inverter XAD2I AIDD2B AIDD2  1 1
+
+# gain change
+foreach bit {0 1 2} {
+    inverter XCB$bit GB$bit  GAIN$bit 1 1
+    inverter XCS$bit GS$bit  GB$bit   0.42 0.42 8
+    lappend caps [list XCC$bit GS$bit 6]
+    inverter XCD$bit GDB$bit GS$bit   1 1
+    inverter XCE$bit GD$bit  GDB$bit  1 1
+    fet XCF${bit}A NCF$bit GAIN$bit VDD     p 2 0.15
+    fet XCF${bit}B TIMER   GDB$bit  NCF$bit p 2 0.15
+    fet XCR${bit}A NCR$bit GB$bit   VDD     p 2 0.15
+    fet XCR${bit}B TIMER   GD$bit   NCR$bit p 2 0.15
+}
+
+# gain decoder
+foreach group {1 2 3} bit {0 1 2} {
+    nand     XDG$group DG$group OFF$group GAIN$bit SLEEPB
+    inverter XIG$group ON$group OFF$group 1 1
+    nand     XDA$group DA$group AOFF$group GAIN$bit AIDD2
+    inverter XIA$group AON$group AOFF$group 1 1
+}
+
+# reference mirror
+put reference [list res XRIN 1.4 IREF NIN]
+for {set k 1} {$k <= 8} {incr k} {
+    put reference [list pair [mos XMGI$k NIA$k NIN VSS n $nmos_w $nmos_l] \
+                             [mos XMCI$k NIN IREF NIA$k nlvt $ncas_w $ncas_l]]
+}
+for {set k 1} {$k <= 8} {incr k} {
+    put reference [list pair [mos XMGU$k NUA$k NIN VSS n $nmos_w $nmos_l] \
+                             [mos XMCU$k NSUM IREF NUA$k nlvt $ncas_w $ncas_l]]
+}
+put reference [mos XSGS QB SLEEPB NSUM n 8 0.5]
+
+# PMOS gain mirror
+put reference [list res XRP 1.6 NGP QB]
+for {set k 1} {$k <= 8} {incr k} {
+    put units [list pair [mos XMGP$k NPC$k NGP VDD plvt $pmos_w $pmos_l] \
+                         [mos XMPC$k NGP QB NPC$k plvt $pcas_w $pcas_l]]
+}
+
+# gain units
+set unit 0
+foreach units $group_units group {0 1 2 3} {
+    if {$group == 0} {
+        lassign {SLEEPB SLEEP VBN} on off drain
+    } else {
+        lassign [list ON$group OFF$group NMX$group] on off drain
+    }
+    gate_switch XSG$group NGG$group NGP $on $off [expr {$pass_w * $units}]
+    gate_switch XSC$group NCG$group QB  $on $off [expr {$pass_w * $units}]
+    for {set k 0} {$k < $units} {incr k} {
+        put units [list pair [mos XMGO$unit NOC$unit NGG$group VDD plvt $pmos_w $pmos_l] \
+                             [mos XMOC$unit $drain NCG$group NOC$unit plvt $pcas_w $pcas_l]]
+        incr unit
+    }
+    if {$group > 0} {
+        fet XSX$group VBN ON$group NMX$group nlvt [expr {$cut_w * $units}] 0.15
+    }
+}
+
+# recharge aid
+set unit 0
+foreach units $group_units group {0 1 2 3} {
+    if {$group == 0} {
+        lassign {AIDD2 AIDD2B} on off
+    } else {
+        lassign [list AON$group AOFF$group] on off
+    }
+    gate_switch XSA$group  NGA$group NGP $on $off [expr {$aid_pass_w * $units}]
+    gate_switch XSAC$group NCA$group QB  $on $off [expr {$aid_pass_w * $units}]
+    for {set k 0} {$k < $units} {incr k} {
+        for {set copy 1} {$copy <= $aid_copies} {incr copy} {
+            put units [list pair \
+                [mos XMGA${unit}_$copy NAC${unit}_$copy NGA$group VDD plvt $pmos_w $pmos_l] \
+                [mos XMAC${unit}_$copy NAD NCA$group NAC${unit}_$copy plvt $pcas_w $pcas_l]]
+        }
+        incr unit
+    }
+}
+
+# aid diode
+for {set k 1} {$k <= $aid_copies * $ref_units} {incr k} {
+    put aid_diode [list pair [mos XMAD$k NADM$k NAD VSS n $array_w $array_l] \
+                             [mos XMADC$k NAD VCN NADM$k n $arcas_w $arcas_l]]
+}
+fet XSAD1 NADS AIDD NAD  nlvt 8 0.15
+fet XSAD2 VBN  AIDD NADS nlvt 8 0.15
+
+# reference copy and cascode gate
+for {set k 1} {$k <= 4} {incr k} {
+    put copies [mos XMCOPY$k NCOPY VBN VSS n 6 2.7]
+}
+for {set k 1} {$k <= 12} {incr k} {
+    put copies [mos XMCA$k NCA VBN VSS n 6 2.7]
+}
+put copies [mos XSCA NCOPY AID NCA n 4 0.15]
+fet XSPD NSD SLEEP VDD p 4 0.15
+put logic_p [mos XMPD NCOPY NCOPY NSD plvt 8 1 2]
+fet XSPO NSO SLEEP VDD p 4 0.15
+put logic_p [mos XMPO VCN NCOPY NSO plvt 8 1 2]
+
+for {set k 1} {$k <= 4} {incr k} {
+    put copies [mos XMDIODE$k VCN VCN VSS n 0.5 1.6]
+}
+for {set k 1} {$k <= 12} {incr k} {
+    put copies [mos XMDA$k NDA VCN VSS n 0.5 1.6]
+}
+put copies [mos XSDA VCN AID NDA n 4 0.15]
+
+# sleep pull-downs and decoupling
+put copies [mos XPVBN VBN SLEEP VSS n 1 0.5]
+put copies [mos XPVCN VCN SLEEP VSS n 1 0.5]
+lappend caps {XCVBN VBN 22} {XCVCN VCN 22}
+
+set ports {VDD VSS IREF VBN VCN GAIN2 GAIN1 GAIN0 SLEEP}
+
+# -----------------------------------------------------------------------------
+# Drawing procedures
+# -----------------------------------------------------------------------------
+
+proc um {value} { format %.3fum $value }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# via 1 with its metal stretched along y, so that it fits a contact column
+proc via1 {x y} {
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via {kind x y size} {
+    set half [expr {$size / 2.0}]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+               [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::${kind}_draw
+}
+
+# Tap along a row or across it, p+ in the substrate or n+ in the well,
+# drawn as the kit's subconn_draw draws a substrate tap
+proc tap {well x1 y1 x2 y2} {
+    lassign [expr {$well eq "n" ? {psc psd} : {nsc nsd}}] contact implant
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $contact
+    pushbox
+    if {$x2 - $x1 > $y2 - $y1} {
+        lassign {e w} along1 along2
+    } else {
+        lassign {n s} along1 along2
+    }
+    box grow $along1 0.08um
+    box grow $along2 0.08um
+    paint li
+    box grow $along1 0.04um
+    box grow $along2 0.04um
+    box grow [expr {$along1 eq "e" ? "n" : "e"}] 0.12um
+    box grow [expr {$along1 eq "e" ? "s" : "w"}] 0.12um
+    paint $implant
+    popbox
+    if {$x2 - $x1 > $y2 - $y1} {
+        box values [um [expr {$x1 + 0.1}]] [um $y1] [um [expr {$x2 - 0.1}]] [um $y2]
+    } else {
+        box values [um $x1] [um [expr {$y1 + 0.1}]] [um $x2] [um [expr {$y2 - 0.1}]]
+    }
+    sky130::mcon_draw
+}
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+
+load $cell -force
+
+set models [dict create \
+    n    sky130_fd_pr__nfet_01v8 \
+    nlvt sky130_fd_pr__nfet_01v8_lvt \
+    p    sky130_fd_pr__pfet_01v8 \
+    plvt sky130_fd_pr__pfet_01v8_lvt]
+
+# One drawing for each size from the kit's generator, with its box size
+set defs [dict create]
+proc drawing {key generator args} {
+    global defs
+    if {[dict exists $defs $key]} {
+        return [dict get $defs $key]
+    }
+    set name proto[dict size $defs]
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    delete
+    select clear
+    set entry [list $def [magic::i2u [expr {$x2 - $x1}]] [magic::i2u [expr {$y2 - $y1}]] \
+                   [magic::i2u $x1] [magic::i2u $y1]]
+    dict set defs $key $entry
+    return $entry
+}
+
+proc mos_drawing {kind width length nf} {
+    set finger [expr {$width / double($nf)}]
+    drawing [list $kind $width $length $nf] [dict get $::models $kind] \
+        w $finger l $length nf $nf guard 0
+}
+
+# Places a drawing with its box's lower left corner at x, y. Magic puts the
+# drawing a few nm off the box for some generators (the resistor's), and
+# the same offset is seen when it is first generated.
+proc place {entry name x y} {
+    lassign $entry def - - offset_x offset_y
+    set x [expr {$x - $offset_x}]
+    set y [expr {$y - $offset_y}]
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $def
+    identify $name
+}
+
+# width of an item's slot
+proc item_width {item} {
+    global lane slot_gap
+    switch [lindex $item 0] {
+        mos {
+            lassign $item - - - - length nf
+            if {$nf == 1} {
+                return [expr {$length + 0.29 + 2 * ($lane + 0.13) + $slot_gap}]
+            }
+            return [expr {2 * ($length + 0.29) + 2 * ($lane + 0.13) + $slot_gap}]
+        }
+        pair {
+            return [expr {[item_width [lindex $item 1]] + [item_width [lindex $item 2]]}]
+        }
+        res {
+            return 3.0
+        }
+    }
+}
+
+# Draws one device centred on x, its box from y up. Each terminal that is
+# reached from above is returned as {net lane_x from_y}; a terminal named in
+# skip (left or right column) is left for a strap.
+proc draw_mos {item x y {skip ""}} {
+    global lane
+    lassign $item - name kind width length nf drain gate source
+    set entry [mos_drawing $kind $width $length $nf]
+    lassign $entry def box_w box_h
+    place $entry $name [expr {$x - $box_w / 2.0}] $y
+    set yc     [expr {$y + $box_h / 2.0}]
+    set bottom [expr {$yc - $width / double($nf) / 2.0}]
+    set top    [expr {$yc + $width / double($nf) / 2.0}]
+    set via_y  [expr {$bottom + min(0.25, $width / double($nf) / 2.0)}]
+    set stubs {}
+
+    # gate from the top contact
+    if {$nf == 1} {
+        set gate_x $x
+    } else {
+        set gate_x [expr {$x - $length / 2.0 - 0.145}]
+        rect metal1 [expr {$x - $length - 0.125}] [expr {$top + 0.205}] \
+                    [expr {$x + $length + 0.125}] [expr {$top + 0.435}]
+    }
+    rect metal1 [expr {$gate_x - 0.13}] [expr {$top + 0.25}] [expr {$gate_x + 0.13}] [expr {$top + 0.6}]
+
+    # the unused bottom gate contact of a short gate is below metal 1's area
+    if {$nf == 1} {
+        rect metal1 [expr {$x - 0.145}] [expr {$bottom - 0.55}] [expr {$x + 0.145}] [expr {$bottom - 0.2}]
+    }
+    via1 $gate_x [expr {$top + 0.6}]
+    lappend stubs [list $gate $gate_x [expr {$top + 0.6}]]
+
+    if {$nf == 1} {
+        set left  [expr {$x - $length / 2.0 - 0.145}]
+        set right [expr {$x + $length / 2.0 + 0.145}]
+        if {$skip ne "left"} {
+            via1 $left $via_y
+            lappend stubs [list $source [expr {$left - $lane}] $via_y $left]
+        }
+        if {$skip ne "right"} {
+            via1 $right $via_y
+            lappend stubs [list $drain [expr {$right + $lane}] $via_y $right]
+        }
+    } else {
+        # two fingers: source on the outer columns, drain in the middle
+        set left  [expr {$x - $length - 0.29}]
+        set right [expr {$x + $length + 0.29}]
+        via1 $left $via_y
+        via1 $right $via_y
+        rect metal2 $left [expr {$via_y - 0.13}] $right [expr {$via_y + 0.13}]
+        lappend stubs [list $source [expr {$right + $lane}] $via_y $right]
+        via1 $x $yc
+        lappend stubs [list $drain $x $yc]
+    }
+    return [list $stubs $left $right $bottom $top]
+}
+
+proc draw_res {item x y} {
+    global lane
+    lassign $item - name length top_net bottom_net
+    set entry [drawing [list res $length] sky130_fd_pr__res_high_po_0p35 l $length]
+    lassign $entry def box_w box_h
+    place $entry $name [expr {$x - $box_w / 2.0}] $y
+    set yc [expr {$y + $box_h / 2.0}]
+    set upper [expr {$yc + $length / 2.0 + 1.0}]
+    set lower [expr {$yc - $length / 2.0 - 1.0}]
+    via1 $x $upper
+    via1 $x $lower
+    return [list [list $top_net $x $upper] [list $bottom_net [expr {$x + 1.2}] $lower $x]]
+}
+
+# top of an item above its row's device line
+proc item_top {item} {
+    switch [lindex $item 0] {
+        mos {
+            lassign $item - - kind width length nf
+            lassign [mos_drawing $kind $width $length $nf] def box_w box_h
+            return [expr {$box_h / 2.0 + $width / double($nf) / 2.0 + 0.8}]
+        }
+        pair {
+            return [expr {max([item_top [lindex $item 1]], [item_top [lindex $item 2]])}]
+        }
+        res {
+            lassign [drawing [list res [lindex $item 2]] sky130_fd_pr__res_high_po_0p35 \
+                         l [lindex $item 2]] def box_w box_h
+            return $box_h
+        }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
+
+# wrap every row at the row width
+set lines {}
+foreach name $rows {
+    set line {}
+    set used 1.0
+    foreach item [dict get $row_items $name] {
+        set width [item_width $item]
+        if {$used + $width > $row_width && [llength $line] > 0} {
+            lappend lines [list [dict get $row_well $name] $line]
+            set line {}
+            set used 1.0
+        }
+        lappend line $item
+        set used [expr {$used + $width}]
+    }
+    if {[llength $line] > 0} {
+        lappend lines [list [dict get $row_well $name] $line]
+    }
+}
+
+# Draws every line of devices and collects its stubs; tracks come later,
+# once every net's lines are known.
+set line_stubs {}
+set line_base  {}
+set line_right {}
+set base 0.0
+set block_right 0.0
+foreach entry $lines {
+    lassign $entry well items
+    set y [expr {$base + $device_y}]
+    set x 1.0
+    set stubs {}
+    set high 0.0
+    set boundaries {1.0}
+    foreach item $items {
+        set width [item_width $item]
+        set high [expr {max($high, [item_top $item])}]
+        switch [lindex $item 0] {
+            mos {
+                set drawn [draw_mos $item [expr {$x + $width / 2.0}] $y]
+                lappend stubs {*}[lindex $drawn 0]
+            }
+            res {
+                lappend stubs {*}[draw_res $item [expr {$x + $width / 2.0}] $y]
+            }
+            pair {
+                lassign [lrange $item 1 2] first second
+                set first_w [item_width $first]
+                set a [draw_mos $first [expr {$x + $first_w / 2.0}] $y right]
+                set b [draw_mos $second [expr {$x + $first_w + [item_width $second] / 2.0}] $y left]
+                lappend stubs {*}[lindex $a 0] {*}[lindex $b 0]
+                set strap_y [expr {(max([lindex $a 3], [lindex $b 3]) + \
+                                    min([lindex $a 4], [lindex $b 4])) / 2.0}]
+                rect metal1 [expr {[lindex $a 2] - 0.115}] [expr {$strap_y - 0.15}] \
+                            [expr {[lindex $b 1] + 0.115}] [expr {$strap_y + 0.15}]
+            }
+        }
+        set x [expr {$x + $width}]
+        lappend boundaries $x
+    }
+
+    # tap and well
+    set tap_y [expr {$base + 0.35}]
+    tap $well 0.2 [expr {$tap_y - $tap_h / 2.0}] [expr {$x + 0.4}] [expr {$tap_y + $tap_h / 2.0}]
+
+    # Tall devices get a tap between every two slots as well. Each one's
+    # contacts start clear of the row tap's, so that the two cut arrays
+    # never overlap, and plain li and metal 1 join them.
+    if {$high > 8.0} {
+        foreach boundary $boundaries {
+            tap $well [expr {$boundary - $tap_h / 2.0}] [expr {$tap_y + 0.45}] \
+                      [expr {$boundary + $tap_h / 2.0}] [expr {$y + $high - 1.0}]
+            rect [expr {$well eq "n" ? "psd" : "nsd"}] \
+                        [expr {$boundary - 0.205}] [expr {$tap_y + $tap_h / 2.0}] \
+                        [expr {$boundary + 0.205}] [expr {$tap_y + 0.45}]
+            rect li     [expr {$boundary - 0.085}] $tap_y [expr {$boundary + 0.085}] [expr {$tap_y + 0.5}]
+            rect metal1 [expr {$boundary - 0.115}] $tap_y [expr {$boundary + 0.115}] [expr {$tap_y + 0.6}]
+        }
+    }
+    via1 0.55 $tap_y
+    lappend stubs [list [expr {$well eq "n" ? "VSS" : "VDD"}] 0.55 $tap_y]
+    if {$well eq "p"} {
+        rect nwell -0.3 [expr {$base - 0.3}] [expr {$x + 1.0}] [expr {$y + $high - 0.3}]
+    }
+
+    lappend line_stubs $stubs
+    lappend line_base  [expr {$y + $high}]
+    lappend line_right $x
+    set block_right [expr {max($block_right, $x)}]
+
+    # room for this line's tracks
+    set nets [lsort -unique [lmap stub $stubs {lindex $stub 0}]]
+    set base [expr {$y + $high + $channel_gap + [llength $nets] * $track_step + $row_gap}]
+}
+set block_top $base
+
+# -----------------------------------------------------------------------------
+# Capacitors
+# -----------------------------------------------------------------------------
+
+# Each capacitor's top plate and bottom plate contact rise on metal 4 to
+# their nets' tracks in the lowest line that holds them.
+set cap_links {}
+set x 2.0
+foreach entry $caps {
+    lassign $entry name net size
+    set entry [drawing [list cap $size] sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+    lassign $entry def box_w box_h
+    place $entry $name $x $cap_y
+    set xc [expr {$x + $box_w / 2.0}]
+    set yc [expr {$cap_y + $box_h / 2.0}]
+    lappend cap_links [list $net [expr {$xc - 0.73}] $yc 0.8] \
+                      [list VSS [expr {$xc + $size / 2.0 + 0.67}] $yc 0.4]
+    set x [expr {$x + $box_w + $cap_gap}]
+}
+
+# -----------------------------------------------------------------------------
+# Tracks and spines
+# -----------------------------------------------------------------------------
+
+# lines that hold each net
+set net_lines [dict create]
+set index 0
+foreach stubs $line_stubs {
+    foreach stub $stubs {
+        set net [lindex $stub 0]
+        if {![dict exists $net_lines $net] || [lindex [dict get $net_lines $net] end] != $index} {
+            dict lappend net_lines $net $index
+        }
+    }
+    incr index
+}
+
+# a metal 4 spine for every net on several lines and every port
+set spined {}
+dict for {net indices} $net_lines {
+    if {[llength $indices] > 1 || $net in $ports} {
+        lappend spined $net
+    }
+}
+foreach port $ports {
+    if {![dict exists $net_lines $port]} {
+        error "port $port reaches no device"
+    }
+}
+set spine_x [dict create]
+set k 1
+foreach net [lsort $spined] {
+    dict set spine_x $net [expr {-$k * $spine_step}]
+    incr k
+}
+
+# capacitor links land in the lowest line of their net
+set link_x [dict create]
+foreach link $cap_links {
+    lassign $link net x
+    dict lappend link_x [lindex [dict get $net_lines $net] 0],$net $x
+}
+
+set spine_span [dict create]
+set index 0
+foreach stubs $line_stubs top $line_base {
+    set nets [lsort -unique [lmap stub $stubs {lindex $stub 0}]]
+    set slot 0
+    foreach net $nets {
+        set track_y [expr {$top + $channel_gap + $slot * $track_step}]
+        set xs {}
+        foreach stub $stubs {
+            lassign $stub name lane_x from_y column_x
+            if {$name ne $net} {
+                continue
+            }
+            if {$column_x ne ""} {
+                rect metal2 [expr {min($column_x, $lane_x) - 0.13}] [expr {$from_y - 0.13}] \
+                            [expr {max($column_x, $lane_x) + 0.13}] [expr {$from_y + 0.13}]
+            }
+            rect metal2 [expr {$lane_x - 0.13}] [expr {$from_y - 0.13}] \
+                        [expr {$lane_x + 0.13}] [expr {$track_y + 0.19}]
+            via via2 $lane_x $track_y 0.28
+            lappend xs $lane_x
+        }
+        if {[dict exists $link_x $index,$net]} {
+            foreach x [dict get $link_x $index,$net] {
+                via via3 $x $track_y 0.32
+                lappend xs $x
+            }
+            dict set link_y $net $track_y
+        }
+        if {[dict exists $spine_x $net]} {
+            set x [dict get $spine_x $net]
+            via via3 $x $track_y 0.32
+            lappend xs $x
+            dict lappend spine_span $net $track_y
+        }
+        set xs [lsort -real $xs]
+        rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$track_y - $track_w / 2.0}] \
+                    [expr {[lindex $xs end] + 0.3}] [expr {$track_y + $track_w / 2.0}]
+        incr slot
+    }
+    incr index
+}
+
+foreach link $cap_links {
+    lassign $link net x yc wide
+    set y [dict get $link_y $net]
+    rect metal4 [expr {$x - $wide / 2.0}] $yc [expr {$x + $wide / 2.0}] [expr {$y + 0.2}]
+}
+
+dict for {net x} $spine_x {
+    set ys [lsort -real [dict get $spine_span $net]]
+    set low  [expr {[lindex $ys 0] - 0.2}]
+    set high [expr {max([lindex $ys end] + 0.2, $low + 2.0)}]
+    rect metal4 [expr {$x - $spine_w / 2.0}] $low [expr {$x + $spine_w / 2.0}] $high
+}
+
+# -----------------------------------------------------------------------------
+# Ports
+# -----------------------------------------------------------------------------
+
+foreach net $ports {
+    set x [dict get $spine_x $net]
+    set ys [lsort -real [dict get $spine_span $net]]
+    set y [expr {[lindex $ys 0] + 0.5}]
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net c metal4
+    port make
+}
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+
+puts "dalsteer_bias: [llength $lines] lines, [format %.1f $block_right] x [format %.1f $block_top] um above the capacitors"
+file mkdir [file dirname $gds]
+gds write $gds
+quit -noprompt
