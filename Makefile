@@ -11,6 +11,7 @@ all: logic layout
 
 include logic/logic.mk
 include layout/layout.mk
+include layout/bias.mk
 include crossings/crossings.mk
 include convergence/convergence.mk
 include nyquist/nyquist.mk
