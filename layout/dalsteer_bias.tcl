@@ -9,7 +9,7 @@
 # Parameters
 # -----------------------------------------------------------------------------
 
-set row_width   225.0 ;# um, a row wraps beyond this width
+set row_width   240.0 ;# um, a row wraps beyond this width
 set lane        0.6   ;# um, drain and source lanes beside their contact columns
 set lane_w      0.26  ;# um, metal 2 lanes and stubs
 set slot_gap    0.3   ;# um, between the lanes of neighbouring devices
@@ -19,7 +19,7 @@ set channel_gap 0.8   ;# um, from the highest gate via to the first track
 set track_step  0.8   ;# um, metal 3 tracks 0.4 wide
 set track_w     0.4
 set row_gap     0.6   ;# um, from a channel's last track to the next row
-set spine_step  1.0   ;# um, metal 4 spines 0.4 wide, left of the rows
+set spine_step  0.8   ;# um, metal 4 spines 0.4 wide, left of the rows
 set spine_w     0.4
 set cap_gap     3.0   ;# um, between MIM capacitors
 set cap_y       -30.0 ;# um, bottom of the capacitor row
