@@ -11,7 +11,6 @@
 
 set row_width   240.0 ;# um, a row wraps beyond this width
 set lane        0.6   ;# um, drain and source lanes beside their contact columns
-set lane_w      0.26  ;# um, metal 2 lanes and stubs
 set slot_gap    0.3   ;# um, between the lanes of neighbouring devices
 set tap_h       0.17  ;# um, row tap contact strip
 set device_y    0.8   ;# um, device boxes above the row's base
@@ -27,7 +26,7 @@ set cap_y       -30.0 ;# um, bottom of the capacitor row
 set cell dalsteer_bias
 set gds  build/layout/$cell.gds
 
-# unit sizes of the generator
+# unit sizes of gen/dalsteer_bias.tcl, held to it by LVS
 set nmos_w   24
 set nmos_l   8
 set ncas_w   24
@@ -338,9 +337,9 @@ proc mos_drawing {kind width length nf} {
         w $finger l $length nf $nf guard 0
 }
 
-# Places a drawing with its box's lower left corner at x, y. Magic puts the
-# drawing a few nm off the box for some generators (the resistor's), and
-# the same offset is seen when it is first generated.
+# Places a drawing with its box's lower left corner at x, y. Magic puts some
+# drawings (the resistor's) up to 0.3 um off the box, by the offset seen
+# when the drawing was generated.
 proc place {entry name x y} {
     lassign $entry def - - offset_x offset_y
     set x [expr {$x - $offset_x}]
@@ -370,9 +369,13 @@ proc item_width {item} {
     }
 }
 
-# Draws one device centred on x, its box from y up. Each terminal that is
-# reached from above is returned as {net lane_x from_y}; a terminal named in
-# skip (left or right column) is left for a strap.
+# Draws one device centred on x, its box from y up, and returns its stubs
+# with the x of its contact columns and the y of its diffusion's ends. A
+# stub is {net lane_x from_y ?column_x?}: a jog from the column to the lane,
+# and the lane up to the net's track. The column named in skip (left or
+# right) is left for a strap. The kit's generator puts the contact columns
+# L/2 + 0.145 um off the gate's centre and the gate contacts 0.16 to 0.44 um
+# beyond the diffusion.
 proc draw_mos {item x y {skip ""}} {
     global lane
     lassign $item - name kind width length nf drain gate source
@@ -394,13 +397,14 @@ proc draw_mos {item x y {skip ""}} {
                     [expr {$x + $length + 0.125}] [expr {$top + 0.435}]
     }
     rect metal1 [expr {$gate_x - 0.13}] [expr {$top + 0.25}] [expr {$gate_x + 0.13}] [expr {$top + 0.6}]
+    via1 $gate_x [expr {$top + 0.6}]
+    lappend stubs [list $gate $gate_x [expr {$top + 0.6}]]
 
-    # the unused bottom gate contact of a short gate is below metal 1's area
+    # The unused bottom gate contact of a short gate has less than metal 1's
+    # minimum area, so its metal is grown downwards.
     if {$nf == 1} {
         rect metal1 [expr {$x - 0.145}] [expr {$bottom - 0.55}] [expr {$x + 0.145}] [expr {$bottom - 0.2}]
     }
-    via1 $gate_x [expr {$top + 0.6}]
-    lappend stubs [list $gate $gate_x [expr {$top + 0.6}]]
 
     if {$nf == 1} {
         set left  [expr {$x - $length / 2.0 - 0.145}]
@@ -488,7 +492,6 @@ foreach name $rows {
 # once every net's lines are known.
 set line_stubs {}
 set line_base  {}
-set line_right {}
 set base 0.0
 set block_right 0.0
 foreach entry $lines {
@@ -551,7 +554,6 @@ foreach entry $lines {
 
     lappend line_stubs $stubs
     lappend line_base  [expr {$y + $high}]
-    lappend line_right $x
     set block_right [expr {max($block_right, $x)}]
 
     # room for this line's tracks
