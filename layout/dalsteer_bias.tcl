@@ -20,8 +20,7 @@ set track_w     0.4
 set row_gap     0.6   ;# um, from a channel's last track to the next row
 set spine_step  0.8   ;# um, metal 4 spines 0.4 wide, left of the rows
 set spine_w     0.4
-set cap_gap     3.0   ;# um, between MIM capacitors
-set cap_y       -30.0 ;# um, bottom of the capacitor row
+set cap_gap     3.0   ;# um, between MIM capacitors and around their band
 
 set cell dalsteer_bias
 set gds  build/layout/$cell.gds
@@ -54,6 +53,7 @@ set cut_w       10
 #   mos NAME KIND W L NF DRAIN GATE SOURCE
 #   pair MOS MOS     two devices whose inner node is joined by a metal 1 strap
 #   res NAME L TOP BOTTOM
+# Capacitors {NAME NET SIZE ROW} are placed in a band below ROW.
 set rows      {}
 set row_items [dict create]
 set row_well  [dict create]
@@ -117,12 +117,12 @@ inverter XSL SLEEPB SLEEP 1 2
 fet XTP  TIMER  SLEEPB VDD   p 1 0.15
 fet XTS  TIMER  SLEEPB NTS   n 1 0.15
 fet XTI  NTS    IREF   VSS   n 1 4
-lappend caps {XCT TIMER 18}
+lappend caps {XCT TIMER 18 logic_p}
 
 nand     XAN   AN     AIDB   SLEEPB TIMER
 inverter XAI   AID    AIDB   1 2
 inverter XADA  AIDS1  AID    0.42 0.42 4
-lappend caps {XCAD AIDS1 10}
+lappend caps {XCAD AIDS1 10 logic_p}
 nor      XADB  ADB    AIDD   AIDS1 SLEEP
 inverter XAD2A AIDS2  AIDD   0.42 0.42 4
 nor      XAD2B AD2B   AIDD2  AIDS2 SLEEP
@@ -132,7 +132,7 @@ inverter XAD2I AIDD2B AIDD2  1 1
 foreach bit {0 1 2} {
     inverter XCB$bit GB$bit  GAIN$bit 1 1
     inverter XCS$bit GS$bit  GB$bit   0.42 0.42 8
-    lappend caps [list XCC$bit GS$bit 6]
+    lappend caps [list XCC$bit GS$bit 6 logic_p]
     inverter XCD$bit GDB$bit GS$bit   1 1
     inverter XCE$bit GD$bit  GDB$bit  1 1
     fet XCF${bit}A NCF$bit GAIN$bit VDD     p 2 0.15
@@ -184,7 +184,7 @@ foreach units $group_units group {0 1 2 3} {
         incr unit
     }
     if {$group > 0} {
-        fet XSX$group VBN ON$group NMX$group nlvt [expr {$cut_w * $units}] 0.15
+        put reference [mos XSX$group VBN ON$group NMX$group nlvt [expr {$cut_w * $units}] 0.15]
     }
 }
 
@@ -213,8 +213,8 @@ for {set k 1} {$k <= $aid_copies * $ref_units} {incr k} {
     put aid_diode [list pair [mos XMAD$k NADM$k NAD VSS n $array_w $array_l] \
                              [mos XMADC$k NAD VCN NADM$k n $arcas_w $arcas_l]]
 }
-fet XSAD1 NADS AIDD NAD  nlvt 8 0.15
-fet XSAD2 VBN  AIDD NADS nlvt 8 0.15
+put aid_diode [mos XSAD1 NADS AIDD NAD  nlvt 8 0.15]
+put aid_diode [mos XSAD2 VBN  AIDD NADS nlvt 8 0.15]
 
 # reference copy and cascode gate
 for {set k 1} {$k <= 4} {incr k} {
@@ -240,7 +240,7 @@ put copies [mos XSDA VCN AID NDA n 4 0.15]
 # sleep pull-downs and decoupling
 put copies [mos XPVBN VBN SLEEP VSS n 1 0.5]
 put copies [mos XPVCN VCN SLEEP VSS n 1 0.5]
-lappend caps {XCVBN VBN 22} {XCVCN VCN 22}
+lappend caps {XCVBN VBN 22 copies} {XCVCN VCN 22 copies}
 
 set ports {VDD VSS IREF VBN VCN GAIN2 GAIN1 GAIN0 SLEEP}
 
@@ -372,7 +372,8 @@ proc item_width {item} {
 # Draws one device centred on x, its box from y up, and returns its stubs
 # with the x of its contact columns and the y of its diffusion's ends. A
 # stub is {net lane_x from_y ?column_x?}: a jog from the column to the lane,
-# and the lane up to the net's track. The column named in skip (left or
+# and the lane up to the net's track. Contacts are taken at the top of the
+# columns, so that the stubs stay short. The column named in skip (left or
 # right) is left for a strap. The kit's generator puts the contact columns
 # L/2 + 0.145 um off the gate's centre and the gate contacts 0.16 to 0.44 um
 # beyond the diffusion.
@@ -385,7 +386,7 @@ proc draw_mos {item x y {skip ""}} {
     set yc     [expr {$y + $box_h / 2.0}]
     set bottom [expr {$yc - $width / double($nf) / 2.0}]
     set top    [expr {$yc + $width / double($nf) / 2.0}]
-    set via_y  [expr {$bottom + min(0.25, $width / double($nf) / 2.0)}]
+    set via_y  [expr {$top - min(0.25, $width / double($nf) / 2.0)}]
     set stubs {}
 
     # gate from the top contact
@@ -418,7 +419,9 @@ proc draw_mos {item x y {skip ""}} {
             lappend stubs [list $drain [expr {$right + $lane}] $via_y $right]
         }
     } else {
-        # two fingers: source on the outer columns, drain in the middle
+        # Two fingers: source on the outer columns, joined at the bottom
+        # below the drain's contact in the middle.
+        set via_y [expr {$bottom + 0.25}]
         set left  [expr {$x - $length - 0.29}]
         set right [expr {$x + $length + 0.29}]
         via1 $left $via_y
@@ -445,21 +448,18 @@ proc draw_res {item x y} {
     return [list [list $top_net $x $upper] [list $bottom_net [expr {$x + 1.2}] $lower $x]]
 }
 
-# top of an item above its row's device line
-proc item_top {item} {
+proc item_height {item} {
     switch [lindex $item 0] {
         mos {
             lassign $item - - kind width length nf
-            lassign [mos_drawing $kind $width $length $nf] def box_w box_h
-            return [expr {$box_h / 2.0 + $width / double($nf) / 2.0 + 0.8}]
+            return [lindex [mos_drawing $kind $width $length $nf] 2]
         }
         pair {
-            return [expr {max([item_top [lindex $item 1]], [item_top [lindex $item 2]])}]
+            return [expr {max([item_height [lindex $item 1]], [item_height [lindex $item 2]])}]
         }
         res {
-            lassign [drawing [list res [lindex $item 2]] sky130_fd_pr__res_high_po_0p35 \
-                         l [lindex $item 2]] def box_w box_h
-            return $box_h
+            return [lindex [drawing [list res [lindex $item 2]] \
+                                sky130_fd_pr__res_high_po_0p35 l [lindex $item 2]] 2]
         }
     }
 }
@@ -476,7 +476,7 @@ foreach name $rows {
     foreach item [dict get $row_items $name] {
         set width [item_width $item]
         if {$used + $width > $row_width && [llength $line] > 0} {
-            lappend lines [list [dict get $row_well $name] $line]
+            lappend lines [list $name [dict get $row_well $name] $line]
             set line {}
             set used 1.0
         }
@@ -484,39 +484,86 @@ foreach name $rows {
         set used [expr {$used + $width}]
     }
     if {[llength $line] > 0} {
-        lappend lines [list [dict get $row_well $name] $line]
+        lappend lines [list $name [dict get $row_well $name] $line]
     }
 }
 
-# Draws every line of devices and collects its stubs; tracks come later,
-# once every net's lines are known.
+# -----------------------------------------------------------------------------
+# Capacitors
+# -----------------------------------------------------------------------------
+
+# Each capacitor's top plate and bottom plate contact rise on metal 4 to
+# their nets' tracks in the first line above their band.
+proc cap_band {row base} {
+    global caps cap_gap cap_links
+    set x 2.0
+    set high 0.0
+    foreach entry $caps {
+        lassign $entry name net size below
+        if {$below ne $row} {
+            continue
+        }
+        set drawn [drawing [list cap $size] sky130_fd_pr__cap_mim_m3_1 w $size l $size]
+        lassign $drawn def box_w box_h
+        place $drawn $name $x [expr {$base + $cap_gap}]
+        set xc [expr {$x + $box_w / 2.0}]
+        set yc [expr {$base + $cap_gap + $box_h / 2.0}]
+        lappend cap_links [list $net [expr {$xc - 0.73}] $yc 0.8] \
+                          [list VSS [expr {$xc + $size / 2.0 + 0.67}] $yc 0.4]
+        set x [expr {$x + $box_w + $cap_gap}]
+        set high [expr {max($high, $box_h + 2 * $cap_gap)}]
+    }
+    return [expr {$base + $high}]
+}
+
+# -----------------------------------------------------------------------------
+# Lines
+# -----------------------------------------------------------------------------
+
+# Draws every line of devices, top-aligned, and collects its stubs; tracks
+# come later, once every net's lines are known.
 set line_stubs {}
 set line_base  {}
+set cap_lines  [dict create]
+set cap_links  {}
 set base 0.0
 set block_right 0.0
+set previous ""
 foreach entry $lines {
-    lassign $entry well items
+    lassign $entry row well items
+    if {$row ne $previous} {
+        set links [llength $cap_links]
+        set base [cap_band $row $base]
+        foreach link [lrange $cap_links $links end] {
+            dict set cap_lines $link [llength $line_stubs]
+        }
+        set previous $row
+    }
     set y [expr {$base + $device_y}]
     set x 1.0
     set stubs {}
-    set high 0.0
+    set box_high [tcl::mathfunc::max {*}[lmap item $items {item_height $item}]]
+    set high [expr {$box_high + 0.8}]
     set boundaries {1.0}
     foreach item $items {
         set width [item_width $item]
-        set high [expr {max($high, [item_top $item])}]
         switch [lindex $item 0] {
             mos {
-                set drawn [draw_mos $item [expr {$x + $width / 2.0}] $y]
+                set low [expr {$y + $box_high - [item_height $item]}]
+                set drawn [draw_mos $item [expr {$x + $width / 2.0}] $low]
                 lappend stubs {*}[lindex $drawn 0]
             }
             res {
-                lappend stubs {*}[draw_res $item [expr {$x + $width / 2.0}] $y]
+                set low [expr {$y + $box_high - [item_height $item]}]
+                lappend stubs {*}[draw_res $item [expr {$x + $width / 2.0}] $low]
             }
             pair {
                 lassign [lrange $item 1 2] first second
                 set first_w [item_width $first]
-                set a [draw_mos $first [expr {$x + $first_w / 2.0}] $y right]
-                set b [draw_mos $second [expr {$x + $first_w + [item_width $second] / 2.0}] $y left]
+                set a [draw_mos $first [expr {$x + $first_w / 2.0}] \
+                           [expr {$y + $box_high - [item_height $first]}] right]
+                set b [draw_mos $second [expr {$x + $first_w + [item_width $second] / 2.0}] \
+                           [expr {$y + $box_high - [item_height $second]}] left]
                 lappend stubs {*}[lindex $a 0] {*}[lindex $b 0]
                 set strap_y [expr {(max([lindex $a 3], [lindex $b 3]) + \
                                     min([lindex $a 4], [lindex $b 4])) / 2.0}]
@@ -563,26 +610,6 @@ foreach entry $lines {
 set block_top $base
 
 # -----------------------------------------------------------------------------
-# Capacitors
-# -----------------------------------------------------------------------------
-
-# Each capacitor's top plate and bottom plate contact rise on metal 4 to
-# their nets' tracks in the lowest line that holds them.
-set cap_links {}
-set x 2.0
-foreach entry $caps {
-    lassign $entry name net size
-    set entry [drawing [list cap $size] sky130_fd_pr__cap_mim_m3_1 w $size l $size]
-    lassign $entry def box_w box_h
-    place $entry $name $x $cap_y
-    set xc [expr {$x + $box_w / 2.0}]
-    set yc [expr {$cap_y + $box_h / 2.0}]
-    lappend cap_links [list $net [expr {$xc - 0.73}] $yc 0.8] \
-                      [list VSS [expr {$xc + $size / 2.0 + 0.67}] $yc 0.4]
-    set x [expr {$x + $box_w + $cap_gap}]
-}
-
-# -----------------------------------------------------------------------------
 # Tracks and spines
 # -----------------------------------------------------------------------------
 
@@ -599,10 +626,13 @@ foreach stubs $line_stubs {
     incr index
 }
 
-# a metal 4 spine for every net on several lines and every port
+# A metal 4 spine for every net on several lines and every port. A
+# capacitor's net that is no port rises on its link instead, which keeps
+# the timer's and the aid delays' nodes short.
+set linked [lsort -unique [lmap link $cap_links {lindex $link 0}]]
 set spined {}
 dict for {net indices} $net_lines {
-    if {[llength $indices] > 1 || $net in $ports} {
+    if {([llength $indices] > 1 && $net ni $linked) || $net in $ports} {
         lappend spined $net
     }
 }
@@ -618,17 +648,45 @@ foreach net [lsort $spined] {
     incr k
 }
 
-# capacitor links land in the lowest line of their net
+# A capacitor link reaches every line that holds its net, above and below
+# its band, or only the nearest one where the net has a spine. In the lines
+# next to the band, the linked nets take the tracks nearest to it.
 set link_x [dict create]
+set near_band [dict create]
 foreach link $cap_links {
     lassign $link net x
-    dict lappend link_x [lindex [dict get $net_lines $net] 0],$net $x
+    set first [dict get $cap_lines $link]
+    set lines_of_net [dict get $net_lines $net]
+    if {[dict exists $spine_x $net]} {
+        set landings [lindex $lines_of_net end]
+        foreach line $lines_of_net {
+            if {$line >= $first} {
+                set landings $line
+                break
+            }
+        }
+    } else {
+        set landings $lines_of_net
+    }
+    foreach index $landings {
+        dict lappend link_x $index,$net $x
+        dict set near_band $index,$net [expr {$index < $first ? "top" : "bottom"}]
+    }
+    dict set link_lines $link $landings
 }
 
-set spine_span [dict create]
+set spine_span  [dict create]
+set line_nets   {}
+set line_tracks {}
 set index 0
 foreach stubs $line_stubs top $line_base {
-    set nets [lsort -unique [lmap stub $stubs {lindex $stub 0}]]
+    set order [dict create bottom {} middle {} top {}]
+    foreach net [lsort -unique [lmap stub $stubs {lindex $stub 0}]] {
+        set side [expr {[dict exists $near_band $index,$net] ? [dict get $near_band $index,$net] : "middle"}]
+        dict lappend order $side $net
+    }
+    set nets [concat {*}[dict values $order]]
+    set tracks {}
     set slot 0
     foreach net $nets {
         set track_y [expr {$top + $channel_gap + $slot * $track_step}]
@@ -652,7 +710,6 @@ foreach stubs $line_stubs top $line_base {
                 via via3 $x $track_y 0.32
                 lappend xs $x
             }
-            dict set link_y $net $track_y
         }
         if {[dict exists $spine_x $net]} {
             set x [dict get $spine_x $net]
@@ -663,15 +720,24 @@ foreach stubs $line_stubs top $line_base {
         set xs [lsort -real $xs]
         rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$track_y - $track_w / 2.0}] \
                     [expr {[lindex $xs end] + 0.3}] [expr {$track_y + $track_w / 2.0}]
+        lappend tracks $track_y
         incr slot
     }
+    lappend line_nets $nets
+    lappend line_tracks $tracks
     incr index
 }
 
 foreach link $cap_links {
     lassign $link net x yc wide
-    set y [dict get $link_y $net]
-    rect metal4 [expr {$x - $wide / 2.0}] $yc [expr {$x + $wide / 2.0}] [expr {$y + 0.2}]
+    set ys {}
+    foreach index [dict get $link_lines $link] {
+        set track_y [lindex $line_tracks $index [lsearch [lindex $line_nets $index] $net]]
+        lappend ys $track_y
+    }
+    set ys [lsort -real [concat $ys $yc]]
+    rect metal4 [expr {$x - $wide / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
+                [expr {$x + $wide / 2.0}] [expr {[lindex $ys end] + 0.2}]
 }
 
 dict for {net x} $spine_x {
