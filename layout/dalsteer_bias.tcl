@@ -495,7 +495,7 @@ foreach name $rows {
 # Each capacitor's top plate and bottom plate contact rise on metal 4 to
 # their nets' tracks in the first line above their band.
 proc cap_band {row base} {
-    global caps cap_gap cap_links
+    global caps cap_gap cap_links cap_boxes
     set x 2.0
     set high 0.0
     foreach entry $caps {
@@ -510,6 +510,8 @@ proc cap_band {row base} {
         set yc [expr {$base + $cap_gap + $box_h / 2.0}]
         lappend cap_links [list $net [expr {$xc - 0.73}] $yc 0.8] \
                           [list VSS [expr {$xc + $size / 2.0 + 0.67}] $yc 0.4]
+        lappend cap_boxes [list $x [expr {$base + $cap_gap}] \
+                               [expr {$x + $box_w}] [expr {$base + $cap_gap + $box_h}]]
         set x [expr {$x + $box_w + $cap_gap}]
         set high [expr {max($high, $box_h + 2 * $cap_gap)}]
     }
@@ -526,6 +528,7 @@ set line_stubs {}
 set line_base  {}
 set cap_lines  [dict create]
 set cap_links  {}
+set cap_boxes  {}
 set base 0.0
 set block_right 0.0
 set previous ""
@@ -625,8 +628,13 @@ foreach stubs $line_stubs {
     }
     incr index
 }
+foreach port $ports {
+    if {![dict exists $net_lines $port]} {
+        error "port $port reaches no device"
+    }
+}
 
-# A metal 4 spine for every net on several lines and every port. A
+# A metal 4 spine joins the lines of every net on several lines. A
 # capacitor's net that is no port rises on its link instead, which keeps
 # the timer's and the aid delays' nodes short.
 set linked [lsort -unique [lmap link $cap_links {lindex $link 0}]]
@@ -635,17 +643,6 @@ dict for {net indices} $net_lines {
     if {([llength $indices] > 1 && $net ni $linked) || $net in $ports} {
         lappend spined $net
     }
-}
-foreach port $ports {
-    if {![dict exists $net_lines $port]} {
-        error "port $port reaches no device"
-    }
-}
-set spine_x [dict create]
-set k 1
-foreach net [lsort $spined] {
-    dict set spine_x $net [expr {-$k * $spine_step}]
-    incr k
 }
 
 # A capacitor link reaches every line that holds its net, above and below
@@ -657,7 +654,7 @@ foreach link $cap_links {
     lassign $link net x
     set first [dict get $cap_lines $link]
     set lines_of_net [dict get $net_lines $net]
-    if {[dict exists $spine_x $net]} {
+    if {$net in $spined} {
         set landings [lindex $lines_of_net end]
         foreach line $lines_of_net {
             if {$line >= $first} {
@@ -675,9 +672,8 @@ foreach link $cap_links {
     dict set link_lines $link $landings
 }
 
-set spine_span  [dict create]
-set line_nets   {}
-set line_tracks {}
+# track of every net in every line
+set track_y [dict create]
 set index 0
 foreach stubs $line_stubs top $line_base {
     set order [dict create bottom {} middle {} top {}]
@@ -685,11 +681,89 @@ foreach stubs $line_stubs top $line_base {
         set side [expr {[dict exists $near_band $index,$net] ? [dict get $near_band $index,$net] : "middle"}]
         dict lappend order $side $net
     }
-    set nets [concat {*}[dict values $order]]
-    set tracks {}
     set slot 0
-    foreach net $nets {
-        set track_y [expr {$top + $channel_gap + $slot * $track_step}]
+    foreach net [concat {*}[dict values $order]] {
+        dict set track_y $index,$net [expr {$top + $channel_gap + $slot * $track_step}]
+        incr slot
+    }
+    incr index
+}
+
+# metal 4 that a spine must keep clear of: capacitors and their links
+set blocked $cap_boxes
+foreach link $cap_links {
+    lassign $link net x yc wide
+    set ys [list $yc]
+    foreach index [dict get $link_lines $link] {
+        lappend ys [dict get $track_y $index,$net]
+    }
+    set ys [lsort -real $ys]
+    set edges [list [expr {$x - $wide / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
+                    [expr {$x + $wide / 2.0}] [expr {[lindex $ys end] + 0.2}]]
+    rect metal4 {*}$edges
+    lappend blocked $edges
+}
+
+proc clear {x1 y1 x2 y2} {
+    foreach box $::blocked {
+        lassign $box bx1 by1 bx2 by2
+        if {$x1 < $bx2 + 0.3 && $x2 > $bx1 - 0.3 && $y1 < $by2 + 0.3 && $y2 > $by1 - 0.3} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Ports keep their spines left of the lines, where they are labelled.
+# Every other spine stands on one of its own net's lanes, the free one
+# nearest the middle of its stubs, so that its tracks stay short; one
+# that finds no free lane joins the ports.
+set spine_x [dict create]
+set left {}
+foreach net [lsort $spined] {
+    if {$net in $ports} {
+        lappend left $net
+        continue
+    }
+    set ys [lmap index [dict get $net_lines $net] {dict get $track_y $index,$net}]
+    set low  [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    set lanes {}
+    foreach stubs $line_stubs {
+        foreach stub $stubs {
+            if {[lindex $stub 0] eq $net} {
+                lappend lanes [lindex $stub 1]
+            }
+        }
+    }
+    set lanes  [lsort -real $lanes]
+    set middle [lindex $lanes [expr {[llength $lanes] / 2}]]
+    set chosen ""
+    foreach x [lsort -real -index 1 [lmap lane $lanes {list $lane [expr {abs($lane - $middle)}]}]] {
+        set x [lindex $x 0]
+        if {[clear [expr {$x - $spine_w / 2.0}] $low [expr {$x + $spine_w / 2.0}] $high]} {
+            set chosen $x
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        lappend left $net
+        continue
+    }
+    dict set spine_x $net $chosen
+    lappend blocked [list [expr {$chosen - $spine_w / 2.0}] $low [expr {$chosen + $spine_w / 2.0}] $high]
+}
+set k 1
+foreach net $left {
+    dict set spine_x $net [expr {-$k * $spine_step}]
+    incr k
+}
+
+# stubs, tracks and spines
+set index 0
+foreach stubs $line_stubs {
+    foreach net [lsort -unique [lmap stub $stubs {lindex $stub 0}]] {
+        set y [dict get $track_y $index,$net]
         set xs {}
         foreach stub $stubs {
             lassign $stub name lane_x from_y column_x
@@ -701,47 +775,30 @@ foreach stubs $line_stubs top $line_base {
                             [expr {max($column_x, $lane_x) + 0.13}] [expr {$from_y + 0.13}]
             }
             rect metal2 [expr {$lane_x - 0.13}] [expr {$from_y - 0.13}] \
-                        [expr {$lane_x + 0.13}] [expr {$track_y + 0.19}]
-            via via2 $lane_x $track_y 0.28
+                        [expr {$lane_x + 0.13}] [expr {$y + 0.19}]
+            via via2 $lane_x $y 0.28
             lappend xs $lane_x
         }
         if {[dict exists $link_x $index,$net]} {
             foreach x [dict get $link_x $index,$net] {
-                via via3 $x $track_y 0.32
+                via via3 $x $y 0.32
                 lappend xs $x
             }
         }
         if {[dict exists $spine_x $net]} {
             set x [dict get $spine_x $net]
-            via via3 $x $track_y 0.32
+            via via3 $x $y 0.32
             lappend xs $x
-            dict lappend spine_span $net $track_y
         }
         set xs [lsort -real $xs]
-        rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$track_y - $track_w / 2.0}] \
-                    [expr {[lindex $xs end] + 0.3}] [expr {$track_y + $track_w / 2.0}]
-        lappend tracks $track_y
-        incr slot
+        rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $track_w / 2.0}] \
+                    [expr {[lindex $xs end] + 0.3}] [expr {$y + $track_w / 2.0}]
     }
-    lappend line_nets $nets
-    lappend line_tracks $tracks
     incr index
 }
 
-foreach link $cap_links {
-    lassign $link net x yc wide
-    set ys {}
-    foreach index [dict get $link_lines $link] {
-        set track_y [lindex $line_tracks $index [lsearch [lindex $line_nets $index] $net]]
-        lappend ys $track_y
-    }
-    set ys [lsort -real [concat $ys $yc]]
-    rect metal4 [expr {$x - $wide / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
-                [expr {$x + $wide / 2.0}] [expr {[lindex $ys end] + 0.2}]
-}
-
 dict for {net x} $spine_x {
-    set ys [lsort -real [dict get $spine_span $net]]
+    set ys [lsort -real [lmap index [dict get $net_lines $net] {dict get $track_y $index,$net}]]
     set low  [expr {[lindex $ys 0] - 0.2}]
     set high [expr {max([lindex $ys end] + 0.2, $low + 2.0)}]
     rect metal4 [expr {$x - $spine_w / 2.0}] $low [expr {$x + $spine_w / 2.0}] $high
@@ -753,7 +810,7 @@ dict for {net x} $spine_x {
 
 foreach net $ports {
     set x [dict get $spine_x $net]
-    set ys [lsort -real [dict get $spine_span $net]]
+    set ys [lsort -real [lmap index [dict get $net_lines $net] {dict get $track_y $index,$net}]]
     set y [expr {[lindex $ys 0] + 0.5}]
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c metal4
@@ -764,7 +821,8 @@ foreach net $ports {
 # Output
 # -----------------------------------------------------------------------------
 
-puts "dalsteer_bias: [llength $lines] lines, [format %.1f $block_right] x [format %.1f $block_top] um above the capacitors"
+puts "dalsteer_bias: [llength $lines] lines, [format %.1f $block_right] x [format %.1f $block_top] um,\
+      [expr {[dict size $spine_x] - [llength $left]}] spines on lanes, [llength $left] at the left: $left"
 file mkdir [file dirname $gds]
 gds write $gds
 quit -noprompt
