@@ -20,7 +20,7 @@ set track_w     0.4
 set row_gap     0.6   ;# um, from a channel's last track to the next row
 set spine_step  0.8   ;# um, metal 4 spines 0.4 wide, left of the rows
 set spine_w     0.4
-set cap_gap     3.0   ;# um, between MIM capacitors and around their band
+set cap_gap     1.5   ;# um, between MIM capacitors and around their band
 
 set cell dalsteer_bias
 set gds  build/layout/$cell.gds
@@ -119,6 +119,14 @@ fet XTS  TIMER  SLEEPB NTS   n 1 0.15
 fet XTI  NTS    IREF   VSS   n 1 4
 lappend caps {XCT TIMER 18 logic_p}
 
+# The gain change's pull-ups sit beside the timer, which keeps its node short.
+foreach bit {0 1 2} {
+    fet XCF${bit}A NCF$bit GAIN$bit VDD     p 2 0.15
+    fet XCF${bit}B TIMER   GDB$bit  NCF$bit p 2 0.15
+    fet XCR${bit}A NCR$bit GB$bit   VDD     p 2 0.15
+    fet XCR${bit}B TIMER   GD$bit   NCR$bit p 2 0.15
+}
+
 nand     XAN   AN     AIDB   SLEEPB TIMER
 inverter XAI   AID    AIDB   1 2
 inverter XADA  AIDS1  AID    0.42 0.42 4
@@ -135,10 +143,6 @@ foreach bit {0 1 2} {
     lappend caps [list XCC$bit GS$bit 6 logic_p]
     inverter XCD$bit GDB$bit GS$bit   1 1
     inverter XCE$bit GD$bit  GDB$bit  1 1
-    fet XCF${bit}A NCF$bit GAIN$bit VDD     p 2 0.15
-    fet XCF${bit}B TIMER   GDB$bit  NCF$bit p 2 0.15
-    fet XCR${bit}A NCR$bit GB$bit   VDD     p 2 0.15
-    fet XCR${bit}B TIMER   GD$bit   NCR$bit p 2 0.15
 }
 
 # gain decoder
@@ -208,13 +212,13 @@ foreach units $group_units group {0 1 2 3} {
     }
 }
 
-# aid diode
+# aid diode, its links to VBN first, nearest the logic's AIDD
+put aid_diode [mos XSAD1 NADS AIDD NAD  nlvt 8 0.15]
+put aid_diode [mos XSAD2 VBN  AIDD NADS nlvt 8 0.15]
 for {set k 1} {$k <= $aid_copies * $ref_units} {incr k} {
     put aid_diode [list pair [mos XMAD$k NADM$k NAD VSS n $array_w $array_l] \
                              [mos XMADC$k NAD VCN NADM$k n $arcas_w $arcas_l]]
 }
-put aid_diode [mos XSAD1 NADS AIDD NAD  nlvt 8 0.15]
-put aid_diode [mos XSAD2 VBN  AIDD NADS nlvt 8 0.15]
 
 # reference copy and cascode gate
 for {set k 1} {$k <= 4} {incr k} {
@@ -508,7 +512,7 @@ proc cap_band {row base} {
         place $drawn $name $x [expr {$base + $cap_gap}]
         set xc [expr {$x + $box_w / 2.0}]
         set yc [expr {$base + $cap_gap + $box_h / 2.0}]
-        lappend cap_links [list $net [expr {$xc - 0.73}] $yc 0.8] \
+        lappend cap_links [list $net [expr {$xc - 0.73}] $yc 0.4] \
                           [list VSS [expr {$xc + $size / 2.0 + 0.67}] $yc 0.4]
         lappend cap_boxes [list $x [expr {$base + $cap_gap}] \
                                [expr {$x + $box_w}] [expr {$base + $cap_gap + $box_h}]]
