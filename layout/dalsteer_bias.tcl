@@ -75,6 +75,7 @@ proc mos {name drain gate source kind width length {nf 1}} {
     list mos $name $kind $width $length $nf $drain $gate $source
 }
 
+# logic devices, each in the row of its well
 proc fet {name drain gate source kind width length} {
     set well [expr {[string index $kind 0] eq "n" ? "logic_n" : "logic_p"}]
     put $well [mos $name $drain $gate $source $kind $width $length]
