@@ -12,6 +12,7 @@ all: logic layout
 include logic/logic.mk
 include layout/layout.mk
 include layout/row.mk
+include layout/bias.mk
 include crossings/crossings.mk
 include convergence/convergence.mk
 include nyquist/nyquist.mk
@@ -20,7 +21,7 @@ include doc/plots.mk
 include model/model.mk
 include flow/flow.mk
 
-# the steering row is part of the layout
+# the steering row and the bias are part of the layout
 layout: $(ROW_GDS)
 
 # -----------------------------------------------------------------------------
