@@ -70,6 +70,8 @@ linearity: logic layout
 signoff: logic layout
 	signoff run $(CONFIG)
 	signoff run $(ARRAY_CONFIG)
+	signoff run $(ROW_CONFIG)
+	signoff run $(BIAS_CONFIG)
 
 clean: logic-clean layout-clean row-clean
 	rm -rf build spec
