@@ -25,7 +25,8 @@ set m5_w        1.6  ;# um, metal 5 minimum width and spacing
 set bus_w       1.8  ;# um, OUTP and OUTN on metal 5
 set bus_edge    1.4  ;# um, first bus above the switch row's channel edge
 set jog_w       0.4  ;# um, metal 3 from a pin to its bus
-set strap_w     1.0  ;# um, supply straps at the left edge
+set strap_w     1.0  ;# um, supply straps at both edges
+set supply_w    3.0  ;# um, VDD and VSS on metal 5 over each row of latches
 set strap_gap   0.6
 
 set cell dalsteer_row
@@ -469,42 +470,65 @@ set s_length(lower) [expr {([Y -1 $s_pin_u]) + ($bottom_y - [Y -1 $s_pin_u])
 # Supplies
 # -----------------------------------------------------------------------------
 
-# The latches' rails and the driver reach VDD and VSS at the left edge, the
-# switches' VSS its own strap beside them. One link joins the two grounds.
+# The latches' rails reach VDD and VSS straps at both edges, and a metal 5
+# line over each row of latches joins the straps, so every rail is fed from
+# both ends. The driver reaches the left straps, the switches' VSS its own
+# strap beside them. One link joins the two grounds.
+# The right straps sit further out, clear of the last site's upper S line.
+set right_shift 1.5
+set supply_u [dict create VDD [expr {[latch_u VDD] - 3.0}] \
+                          VSS [expr {$vss_bus_u + $m5_w / 2.0 + $m5_w + $supply_w / 2.0}]]
 foreach side {1 -1} {
     foreach net {VDD VSS} {
         lassign [pin dalsteer_latch $net] layer x1 y1 x2 y2 px py
         set y [Y $side [latch_u $net]]
         set h [expr {($y2 - $y1) / 2.0}]
-        set x [dict get $strap_x $net]
-        rect metal1 [expr {$x - 0.2}] [expr {$y - $h}] 0 [expr {$y + $h}]
-        via via1 $x $y 0.26
-        via via2 $x $y 0.28
-        lappend rail_ys($net) $y
+        set left  [dict get $strap_x $net]
+        set right [expr {$width - $left + $right_shift}]
+        rect metal1 [expr {$left - 0.2}] [expr {$y - $h}] 0 [expr {$y + $h}]
+        rect metal1 $width [expr {$y - $h}] [expr {$right + 0.2}] [expr {$y + $h}]
+        set bus_y [Y $side [dict get $supply_u $net]]
+        wire metal5 $supply_w $left $bus_y $right $bus_y
+        foreach x [list $left $right] {
+            via via1 $x $y 0.26
+            via via2 $x $y 0.28
+            via via3 $x $bus_y 0.32
+            via4_pad $x $bus_y
+        }
+        lappend rail_ys($net) $y $bus_y
     }
 }
 foreach net {VDD VSS} {
-    set x [dict get $strap_x $net]
     set ys [lsort -real $rail_ys($net)]
-    rect metal3 [expr {$x - $strap_w / 2.0}] [lindex $ys 0] [expr {$x + $strap_w / 2.0}] [lindex $ys 1]
+    set ys [list [lindex $ys 0] [lindex $ys end]]
+    foreach x [list [dict get $strap_x $net] [expr {$width - [dict get $strap_x $net] + $right_shift}]] {
+        rect metal3 [expr {$x - $strap_w / 2.0}] [lindex $ys 0] [expr {$x + $strap_w / 2.0}] [lindex $ys 1]
+    }
 }
 
-# The driver's VSS pin is at its right end, so its line passes below it.
+# The driver's supplies run on wide metal 2 in the channel, VDD above the
+# centre line and VSS below it. Its VSS pin is at its right end, so that line
+# passes below the driver.
+set drive_w 3.0
 lassign [clock_pin VSS] x y
-set below [expr {$clock_y - 0.8}]
-wire metal2 0.5 $x $y [expr {$x + 0.8}] $y
-wire metal2 0.5 [expr {$x + 0.8}] $y [expr {$x + 0.8}] $below
-wire metal2 0.5 [expr {$x + 0.8}] $below [dict get $strap_x VSS] $below
-via via2 [dict get $strap_x VSS] $below 0.28
-foreach port {VDD CLK SLEEP} {
-    lassign [clock_pin $port] x y
-    set end [expr {$port eq "VDD" ? [dict get $strap_x VDD] : $left_end}]
-    wire metal2 0.5 $end $y $x $y
-    if {$port eq "VDD"} {
-        via via2 $end $y 0.28
-    } else {
-        label_on $port metal2 $end [expr {$y - 0.25}] [expr {$end + 0.5}] [expr {$y + 0.25}] 1
+set below [expr {$clock_y - 0.8 - $drive_w / 2.0}]
+wire metal2 1.0 $x $y [expr {$x + 1.0}] $y
+wire metal2 1.0 [expr {$x + 1.0}] $y [expr {$x + 1.0}] $below
+wire metal2 $drive_w [expr {$x + 1.0}] $below [dict get $strap_x VSS] $below
+lassign [clock_pin VDD] x y
+set above [expr {$clock_y + [pin_x dalsteer_clock VDD] + 1.8 + $drive_w / 2.0}]
+wire metal2 0.5 $x $y [expr {$x - 1.0}] $y
+wire metal2 1.0 [expr {$x - 1.0}] $y [expr {$x - 1.0}] $above
+wire metal2 $drive_w [expr {$x - 1.0}] $above [dict get $strap_x VDD] $above
+foreach {net y} [list VSS $below VDD $above] {
+    foreach dy {-1.0 0.0 1.0} {
+        via via2 [dict get $strap_x $net] [expr {$y + $dy}] 0.28
     }
+}
+foreach port {CLK SLEEP} {
+    lassign [clock_pin $port] x y
+    wire metal2 0.5 $left_end $y $x $y
+    label_on $port metal2 $left_end [expr {$y - 0.25}] [expr {$left_end + 0.5}] [expr {$y + 0.25}] 1
 }
 
 set link_y [Y -1 [expr {$half_channel - 3.0}]]
