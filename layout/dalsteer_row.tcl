@@ -309,27 +309,28 @@ foreach side {1 -1} {
 }
 
 # Leaves at the tree's width up to the top of the centre leaf's winding,
-# then narrower across the switch and the latch to the latch's far edge. CK
-# turns off first to its pin, CKB goes on to the edge and turns on metal 3.
+# then narrower across the switch and the latch to the latch's far edge. Both
+# turn on metal 3 before the edge, CK first, so the edge stays free for the
+# latch's VDD tap.
 set ck_u    [latch_u CK]
-set turn_u  [expr {$ck_u - 0.8}]
+set ck_turn [expr {$ck_u - 1.55}]
+set cb_turn [expr {$ck_u - 0.8}]
 set ck_dx   [expr {$ck_x - $leaf_cross}]
 set ckb_dx  [expr {$ckb_x - $leaf_cross}]
 foreach end $leaf_ends {
     lassign $end side x y
     set pin_y  [Y $side $ck_u]
-    set turn_y [Y $side $turn_u]
     set wide_y [Y $side [expr {$root_band + 6 * $tree_step}]]
     tree_wire $x $y $x $wide_y
     set y $wide_y
-    wire metal3 $leaf_w $x $y $x $turn_y
-    wire metal3 $leaf_w $x $turn_y [expr {$x + $ck_dx}] $turn_y
-    wire metal3 $leaf_w [expr {$x + $ck_dx}] $turn_y [expr {$x + $ck_dx}] $pin_y
-    via via2 [expr {$x + $ck_dx}] $pin_y 0.28
-    wire metal4 $leaf_w $x $y $x $pin_y
-    via via3 $x $pin_y 0.32
-    wire metal3 $leaf_w $x $pin_y [expr {$x + $ckb_dx}] $pin_y
-    via via2 [expr {$x + $ckb_dx}] $pin_y 0.28
+    foreach {layer turn dx} [list metal3 $ck_turn $ck_dx metal4 $cb_turn $ckb_dx] {
+        set turn_y [Y $side $turn]
+        wire $layer $leaf_w $x $y $x $turn_y
+        if {$layer eq "metal4"} { via via3 $x $turn_y 0.32 }
+        wire metal3 $leaf_w $x $turn_y [expr {$x + $dx}] $turn_y
+        wire metal3 $leaf_w [expr {$x + $dx}] $turn_y [expr {$x + $dx}] $pin_y
+        via via2 [expr {$x + $dx}] $pin_y 0.28
+    }
 }
 
 # Driver to the centre line. CK steps left first, clear of the CKB via.
@@ -498,6 +499,23 @@ foreach side {1 -1} {
         lappend rail_ys($net) $y $bus_y
     }
 }
+# Every latch's VDD pin also reaches the metal 5 line, through a metal 4 jog
+# between the lower row's S line and the clock leaf.
+set vdd_x [pin_x dalsteer_latch VDD]
+set tap_x [expr {($s_x + $s_w / 2.0 + $leaf_cross - $leaf_w / 2.0) / 2.0}]
+foreach side {1 -1} {
+    set pin_y [Y $side [latch_u VDD]]
+    set bus_y [Y $side [dict get $supply_u VDD]]
+    for {set site 0} {$site < $sites} {incr site} {
+        set x0 [expr {$site * $site_w}]
+        via via2 [expr {$x0 + $vdd_x}] $pin_y 0.28
+        via via3 [expr {$x0 + $vdd_x}] $pin_y 0.32
+        wire metal4 $leaf_w [expr {$x0 + $vdd_x}] $pin_y [expr {$x0 + $tap_x}] $pin_y
+        wire metal4 $leaf_w [expr {$x0 + $tap_x}] $pin_y [expr {$x0 + $tap_x}] $bus_y
+        via4_pad [expr {$x0 + $tap_x}] $bus_y
+    }
+}
+
 foreach net {VDD VSS} {
     set ys [lsort -real $rail_ys($net)]
     set ys [list [lindex $ys 0] [lindex $ys end]]
@@ -574,8 +592,8 @@ foreach side {1 -1} {
 puts [format "row: %.1f x %.1f um, %d sites in two rows, channel %.1f um" \
           [expr {$outn_x + 0.8 - $left_end}] $height [expr {2 * $sites}] $channel_h]
 puts [format "row: clock tree %.2f um across, CK %.2f um and CKB %.2f um from the split to every latch" \
-          $tree_length [expr {$tree_length + abs($pin_y - $centre_y) + abs($ck_dx)}] \
-          [expr {$tree_length + abs($pin_y - $centre_y) + abs($ckb_dx)}]]
+          $tree_length [expr {$tree_length + [latch_u CK] + abs($ck_dx)}] \
+          [expr {$tree_length + [latch_u CK] + abs($ckb_dx)}]]
 puts [format "row: S lines %.2f um (upper row), %.2f um (lower row with its stub)" \
           $s_length(upper) $s_length(lower)]
 
