@@ -309,23 +309,32 @@ foreach side {1 -1} {
 }
 
 # Leaves at the tree's width up to the top of the centre leaf's winding,
-# then narrower across the switch and the latch to the latch's far edge. Both
-# turn on metal 3 before the edge, CK first, so the edge stays free for the
-# latch's VDD tap.
+# then narrower across the switch. Past the switch's buses each leaf steps
+# over the latch's supply column, away from its GN track, and runs on to the
+# latch's far edge. Both phases turn on metal 3 before the edge, CK first,
+# so that the edge stays free for the latch's VDD tap.
 set ck_u    [latch_u CK]
 set ck_turn [expr {$ck_u - 1.55}]
 set cb_turn [expr {$ck_u - 0.8}]
-set ck_dx   [expr {$ck_x - $leaf_cross}]
-set ckb_dx  [expr {$ckb_x - $leaf_cross}]
+set leaf_x  [pin_x dalsteer_latch VDD]
+set step_u  [expr {[switch_u OP] + ($bus_w + $m5_w) / 2.0 + 1.5}]
+set step_dx [expr {$leaf_x - $leaf_cross}]
+set ck_dx   [expr {$ck_x - $leaf_x}]
+set ckb_dx  [expr {$ckb_x - $leaf_x}]
 foreach end $leaf_ends {
     lassign $end side x y
     set pin_y  [Y $side $ck_u]
     set wide_y [Y $side [expr {$root_band + 6 * $tree_step}]]
+    set step_y [Y $side $step_u]
     tree_wire $x $y $x $wide_y
-    set y $wide_y
+    foreach layer {metal3 metal4} {
+        wire $layer $leaf_w $x $wide_y $x $step_y
+        wire $layer $leaf_w $x $step_y [expr {$x + $step_dx}] $step_y
+    }
+    set x [expr {$x + $step_dx}]
     foreach {layer turn dx} [list metal3 $ck_turn $ck_dx metal4 $cb_turn $ckb_dx] {
         set turn_y [Y $side $turn]
-        wire $layer $leaf_w $x $y $x $turn_y
+        wire $layer $leaf_w $x $step_y $x $turn_y
         if {$layer eq "metal4"} { via via3 $x $turn_y 0.32 }
         wire metal3 $leaf_w $x $turn_y [expr {$x + $dx}] $turn_y
         wire metal3 $leaf_w [expr {$x + $dx}] $turn_y [expr {$x + $dx}] $pin_y
@@ -500,9 +509,9 @@ foreach side {1 -1} {
     }
 }
 # Every latch's VDD pin also reaches the metal 5 line, through a metal 4 jog
-# between the lower row's S line and the clock leaf.
+# between the clock leaf and the upper row's S line.
 set vdd_x [pin_x dalsteer_latch VDD]
-set tap_x [expr {($s_x + $s_w / 2.0 + $leaf_cross - $leaf_w / 2.0) / 2.0}]
+set tap_x [expr {($leaf_x + $leaf_w / 2.0 + $s_x + $s_latch - $s_w / 2.0) / 2.0}]
 foreach side {1 -1} {
     set pin_y [Y $side [latch_u VDD]]
     set bus_y [Y $side [dict get $supply_u VDD]]
@@ -592,8 +601,8 @@ foreach side {1 -1} {
 puts [format "row: %.1f x %.1f um, %d sites in two rows, channel %.1f um" \
           [expr {$outn_x + 0.8 - $left_end}] $height [expr {2 * $sites}] $channel_h]
 puts [format "row: clock tree %.2f um across, CK %.2f um and CKB %.2f um from the split to every latch" \
-          $tree_length [expr {$tree_length + [latch_u CK] + abs($ck_dx)}] \
-          [expr {$tree_length + [latch_u CK] + abs($ckb_dx)}]]
+          $tree_length [expr {$tree_length + [latch_u CK] + abs($step_dx) + abs($ck_dx)}] \
+          [expr {$tree_length + [latch_u CK] + abs($step_dx) + abs($ckb_dx)}]]
 puts [format "row: S lines %.2f um (upper row), %.2f um (lower row with its stub)" \
           $s_length(upper) $s_length(lower)]
 
