@@ -400,9 +400,13 @@ proc row_cells::draw_latch {} {
     # mirrored places. The local nodes of the series stacks share one column
     # at different heights, and so do VSS and VDD. GP and GN each run between
     # M and MB, which swing in opposite directions. With CK beside GP, the
-    # extraction gave GP 1.8 fF to CK and GN none.
+    # extraction gave GP 1.8 fF to CK and GN none. Q runs between CK and CKB,
+    # so their kicks cancel on it. The innermost drain track faces CKB and
+    # holds DB, which is still at the clock edge. With QB there, QB took
+    # 2.7 fF from CKB and the 0 to 255 crossings came 21 ps before the 255
+    # to 0 ones.
     set left  {QB M GP MB D DB CK Q CKB}
-    set right {Q MB GN M supply DB local QB}
+    set right {Q MB GN M supply QB local DB}
     set core_x [expr {$edge + ([llength $left] - 1) * $pitch + $core_gap}]
     foreach net $left index [lsearch -all $left *] {
         dict lappend tracks $net [expr {$edge + $index * $pitch}]
