@@ -784,3 +784,110 @@ figure was not broken down by block.
 
 No fix has been tried. The row gates nothing and stays in the project's
 pending list.
+
+27. The model's edge run on the drawn row
+=========================================
+
+The model's edge run measures each cell size's delay, edge times and
+charge from the output current of that cell alone. The drawn row joins all
+34 switch drains on its two buses, so a run of the row can only give the
+sum of every cell.
+
+Attempts. A scratch change of the block runs gave each measured cell (T1,
+B2, B1, B0) a deck of its own, with the whole row (schematic, tt, header
+and cells of the CI run of commit 16fa694) and only the measured cell's
+group current in it. With the other cells' S lines carrying no current the
+transient took sub-picosecond steps and reached 4.5 of 27.5 ns in six
+minutes, when it was stopped. With the other cells fed by bench sources
+and their currents subtracted from the outputs exactly, the B0 deck ran in
+2.8 minutes and read an arrive delay of 159 ps and a fall time of 285 ps,
+against 407 and 72 ps in the cell deck of that CI run. The other 33 cells'
+clock feedthrough on the shared buses lands in the small cell's record.
+
+Not fixed. Removing the feedthrough takes a reference run of the static
+row, subtracted point by point, which doubles four runs that already take
+about 1.3 times the old edge run each. The edge run stays on the schematic
+cells with the top level's estimated clock line, and the model's block
+runs say so. The item stays in the project's pending list.
+
+28. The converter on the drawn row
+==================================
+
+With the row's layout key in the converter's configuration (capacitance
+only, the row drawn at commit be4429f) and the top level's clock line, gate
+and output estimates taken out, three converter benches at tt
+(`signoff sim signoff/dalsteer.toml BENCH --corner tt --samples 0`, bias
+and array extracted too) read a full-scale error of 3.49 % on both sides
+against 0.13 %, no full-scale settling within the 5 ns window, and no
+midscale tail, since the glitch record had too few points after the edge.
+The same three runs on the row of commit 3ea0a82 read the same.
+
+Cause. Every clock edge reaches the outputs. In a scratch copy of the
+full-scale deck at tt the OUTP current, held at code 255, rose by 0.4 mA
+for about 0.7 ns after each falling CLK edge and fell by 0.3 mA after each
+rising one. The extraction couples CKB to the 34 S lines with 140 fF in
+all (about 4 fF each) and CK with 23 fF, because the upper row's S lines
+cross the clock channel on metal 5 over the tree's CKB on metal 4 and run
+beside the CKB leaves. The full-scale window (27 to 30 ns) holds the dip
+of the rising edge at 27.5 ns. Besides, the drawn row delays every GP and
+GN crossing by 0.82 ns after the CLK pin's falling edge, against 0.30 ns
+for the row's schematic (the skew deck on the extraction with capacitance
+only and on the schematic), since the tree loads CK with 737 fF and CKB
+with 689 fF of wiring before any gate, where the clock driver was sized
+for about 200 um of line.
+
+Not fixed in this issue. The S lines need a route that sees CK and CKB
+alike, or a shield, and the driver a load that it was sized for. Both
+change the row's floorplan. The converter keeps the row's schematic with
+the top level's estimates, and the row's own configuration carries its
+figures (item 29).
+
+29. Row skew
+============
+
+The row's skew row (at most 10 ps, every corner, extracted with wire
+resistance) was missed at tt by every drawing so far. All runs are
+`signoff sim signoff/dalsteer_row.toml skew --corner tt`, except where the
+capacitance-only configuration is named, which is the same with
+parasitics = "c".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Skew (ps)
+     - Clock to crossing (ps)
+   * - Row's schematic (`--schematic`)
+     - 1.79
+     - 304
+   * - First drawing, every supply fed from the left edge (KLU)
+     - 61.3
+     - 1,079
+   * - Latch rails fed from both edges on metal 5, a VDD tap at every
+       latch, clock leaves off the GN track (commit 08f166e)
+     - 42.75 (capacitance only 32.9)
+     - 1,020
+   * - Clock driver with three times the output stages and twice the
+       stages before them, in a scratch copy of the extracted netlist of
+       commit be4429f, capacitance only
+     - 29.6 (35.0 before)
+     - 633 (817 before)
+   * - Latch drain tracks with DB facing CKB in place of QB (commit
+       3ea0a82)
+     - 31.8 (capacitance only 14.35)
+     - 1,035
+
+Cause. Three effects were separated in the capacitance-only runs. The
+directions differed by 21 ps, because QB's innermost drain track faced CKB
+(2.7 fF) while Q sat between CK and CKB, whose kicks cancel. With DB on
+that track the gap fell to 4 ps. The sites at both ends of each row are
+10 to 15 ps early: across every site edge a latch's Q track runs 0.9 um
+from its neighbour's QB track (1.3 fF), and with every cell switching at
+once the end sites have one such neighbour instead of two. The binary
+cells are 3 to 7 ps early, from their smaller switch cells. With wire
+resistance the spread grows by 10 to 17 ps, and the clock's 340 ps edges
+turn every such difference into delay.
+
+Not met. The row stays in the project's pending list with 31.8 ps at tt.
+The end sites want a shield or a dummy site at each end, and the delay a
+driver sized for the drawn tree (item 28).
