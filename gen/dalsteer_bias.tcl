@@ -69,35 +69,7 @@ proc copies {count prefix drain gate source kind width length} {
     }
 }
 
-# inverter: out in, n and p widths, one length
-proc inverter {name out in wn wp {length 0.15}} {
-    fet ${name}N $out $in VSS n $wn $length
-    fet ${name}P $out $in VDD p $wp $length
-}
-
-# two-input NAND: out a b; its series node is N and the name's suffix
-proc nand {name suffix out a b} {
-    fet ${name}N1 $out     $a N$suffix n 1 0.15
-    fet ${name}N2 N$suffix $b VSS      n 1 0.15
-    fet ${name}P1 $out     $a VDD      p 1 0.15
-    fet ${name}P2 $out     $b VDD      p 1 0.15
-}
-
-# two-input NOR: out a b; its series node is P and the name's suffix
-proc nor {name suffix out a b} {
-    fet ${name}N1 $out     $a VSS      n 1 0.15
-    fet ${name}N2 $out     $b VSS      n 1 0.15
-    fet ${name}P1 P$suffix $a VDD      p 2 0.15
-    fet ${name}P2 $out     $b P$suffix p 2 0.15
-}
-
-# A gate switch: out follows in through a transmission gate while on is high
-# (off its inverse), and is held at VDD while on is low.
-proc gate_switch {name out in on off width} {
-    fet ${name}N $out $on  $in n $width 0.15
-    fet ${name}P $out $off $in p $width 0.35
-    fet ${name}U $out $on  VDD p 1 0.15
-}
+source [file join [file dirname [info script]] bias_gates.tcl]
 
 # -----------------------------------------------------------------------------
 # Sizes

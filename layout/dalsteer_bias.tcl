@@ -81,30 +81,7 @@ proc fet {name drain gate source kind width length} {
     put $well [mos $name $drain $gate $source $kind $width $length]
 }
 
-proc inverter {name out in wn wp {length 0.15}} {
-    fet ${name}N $out $in VSS n $wn $length
-    fet ${name}P $out $in VDD p $wp $length
-}
-
-proc nand {name suffix out a b} {
-    fet ${name}N1 $out     $a N$suffix n 1 0.15
-    fet ${name}N2 N$suffix $b VSS      n 1 0.15
-    fet ${name}P1 $out     $a VDD      p 1 0.15
-    fet ${name}P2 $out     $b VDD      p 1 0.15
-}
-
-proc nor {name suffix out a b} {
-    fet ${name}N1 $out     $a VSS      n 1 0.15
-    fet ${name}N2 $out     $b VSS      n 1 0.15
-    fet ${name}P1 P$suffix $a VDD      p 2 0.15
-    fet ${name}P2 $out     $b P$suffix p 2 0.15
-}
-
-proc gate_switch {name out in on off width} {
-    fet ${name}N $out $on  $in n $width 0.15
-    fet ${name}P $out $off $in p $width 0.35
-    fet ${name}U $out $on  VDD p 1 0.15
-}
+source gen/bias_gates.tcl
 
 row copies    n
 row aid_diode n

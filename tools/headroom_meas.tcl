@@ -7,16 +7,7 @@
 source [file join [file dirname [info script]] headroom.tcl]
 
 wave::main {
-    if {$argc > 1} {
-        error "usage: headroom_meas.tcl ?LOG?"
-    }
-    if {$argc == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) run.log]
-    } else {
-        error "no log given and SIGNOFF_DIR is not set"
-    }
+    set path [wave::log_argument $argv]
     set result [headroom::worst [headroom::read $path]]
     list \
         headroom_pct [dict get $result headroom_pct] \

@@ -7,16 +7,7 @@
 source [file join [file dirname [info script]] skew.tcl]
 
 wave::main {
-    if {$argc > 1} {
-        error "usage: skew_meas.tcl ?LOG?"
-    }
-    if {$argc == 1} {
-        set path [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) run.log]
-    } else {
-        error "no log given and SIGNOFF_DIR is not set"
-    }
+    set path [wave::log_argument $argv]
     set delays [skew::delays [skew::read $path]]
     set result [skew::spread $delays]
     set on  [lmap {key delay} $delays {expr {[lindex $key 1] eq "on" ? $delay : [continue]}}]

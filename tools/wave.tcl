@@ -275,6 +275,22 @@ proc wave::codes {text} {
     return $codes
 }
 
+# The log that a bench's post step reads: the one given, or run.log in the
+# run folder that signoff names
+proc wave::log_argument {argv} {
+    set script [file tail [info script]]
+    if {[llength $argv] > 1} {
+        error "usage: $script ?LOG?"
+    }
+    if {[llength $argv] == 1} {
+        return [lindex $argv 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return [file join $::env(SIGNOFF_DIR) run.log]
+    }
+    error "no log given and SIGNOFF_DIR is not set"
+}
+
 # Runs a script body that returns name/value pairs, prints them as "name =
 # value", or reports the error and exits 1. Nothing is printed unless every
 # figure is a finite number.
