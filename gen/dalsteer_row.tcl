@@ -13,14 +13,6 @@ set column_step 2.6
 set map   [sitemap::read [file join [file dirname [info script]] .. cells dalsteer_array.map]]
 set order [lsearch -all -inline -not -exact [sitemap::column_order $map $pitch_x $column_step] REF]
 
-proc switch_of {group} {
-    switch -- $group {
-        B0      { return dalsteer_switch1 }
-        B1      { return dalsteer_switch2 }
-        B2      { return dalsteer_switch4 }
-        default { return dalsteer_switch8 }
-    }
-}
 
 set lines {}
 for {set t 1} {$t <= 31} {incr t} { lappend lines T$t }
@@ -58,7 +50,7 @@ puts $thin
 foreach group $order {
     puts ""
     puts "XLATCH_$group VDD VSS $group CK CKB GP_$group GN_$group dalsteer_latch"
-    puts "XSW_$group    VSS GP_$group GN_$group S_$group OUTP OUTN [switch_of $group]"
+    puts "XSW_$group    VSS GP_$group GN_$group S_$group OUTP OUTN [sitemap::switch_of $group]"
 }
 puts ""
 puts ".ends"

@@ -216,3 +216,13 @@ proc sitemap::column_order {map pitch step} {
     dict for {group x} $columns { lappend order [list $group $x] }
     return [lmap entry [lsort -real -index 1 $order] {lindex $entry 0}]
 }
+
+# Switch pair subcircuit of a group
+proc sitemap::switch_of {group} {
+    switch -- $group {
+        B0      { return dalsteer_switch1 }
+        B1      { return dalsteer_switch2 }
+        B2      { return dalsteer_switch4 }
+        default { return dalsteer_switch8 }
+    }
+}

@@ -22,7 +22,7 @@ bias-layout: $(BIAS_GDS)
 
 # Magic reports a script error and still exits 0, so the GDS is removed first
 # and must exist afterwards.
-$(BIAS_GDS): layout/dalsteer_bias.tcl gen/bias_gates.tcl
+$(BIAS_GDS): layout/dalsteer_bias.tcl gen/bias_gates.tcl gen/bias_sizes.tcl
 	mkdir -p $(BIAS_OUT)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(BIAS_MAGICRC) layout/dalsteer_bias.tcl \

@@ -25,25 +25,8 @@ set cap_gap     1.5   ;# um, between MIM capacitors and around their band
 set cell dalsteer_bias
 set gds  build/layout/$cell.gds
 
-# unit sizes of gen/dalsteer_bias.tcl, held to it by LVS
-set nmos_w   24
-set nmos_l   8
-set ncas_w   24
-set ncas_l   1
-set pmos_w   20
-set pmos_l   4
-set pcas_w   80
-set pcas_l   0.5
-set array_w  3
-set array_l  2.7
-set arcas_w  4
-set arcas_l  1
-set group_units {1 1 2 4}
-set aid_copies  7
-set ref_units   8
-set pass_w      1
-set aid_pass_w  4
-set cut_w       10
+# unit sizes, shared with the netlist generator
+source gen/bias_sizes.tcl
 
 # -----------------------------------------------------------------------------
 # Unit tables

@@ -45,14 +45,6 @@ if {[llength $order] != 2 * $sites} {
     error "[llength $order] cells for two rows of $sites sites"
 }
 
-proc switch_of {group} {
-    switch -- $group {
-        B0      { return dalsteer_switch1 }
-        B1      { return dalsteer_switch2 }
-        B2      { return dalsteer_switch4 }
-        default { return dalsteer_switch8 }
-    }
-}
 
 # -----------------------------------------------------------------------------
 # Drawing procedures
@@ -215,11 +207,11 @@ foreach side {1 -1} {
         set group [dict get $rows $side $site]
         set x [expr {$site * $site_w}]
         if {$side > 0} {
-            place [switch_of $group] XSW_$group $x [Y 1 $half_channel] $switch_h 0
+            place [sitemap::switch_of $group] XSW_$group $x [Y 1 $half_channel] $switch_h 0
             place dalsteer_latch XLATCH_$group $x [Y 1 [expr {$half_channel + $switch_h}]] \
                 $latch_h 0
         } else {
-            place [switch_of $group] XSW_$group $x \
+            place [sitemap::switch_of $group] XSW_$group $x \
                 [Y -1 [expr {$half_channel + $switch_h}]] $switch_h 1
             place dalsteer_latch XLATCH_$group $x 0 $latch_h 1
         }
