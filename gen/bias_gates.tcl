@@ -34,3 +34,16 @@ proc gate_switch {name out in on off width} {
     fet ${name}P $out $off $in p $width 0.35
     fet ${name}U $out $on  VDD p 1 0.15
 }
+
+# Gain decoder: ON1 to ON3 enable the gain groups of GAIN0 to GAIN2 while
+# awake, AON1 to AON3 their aid copies while AIDD2 is high. OFF and AOFF are
+# their inverses. The script between runs before each group.
+proc gain_decoder {{between {}}} {
+    foreach group {1 2 3} bit {0 1 2} {
+        uplevel #0 $between
+        nand     XDG$group DG$group OFF$group GAIN$bit SLEEPB
+        inverter XIG$group ON$group OFF$group 1 1
+        nand     XDA$group DA$group AOFF$group GAIN$bit AIDD2
+        inverter XIA$group AON$group AOFF$group 1 1
+    }
+}

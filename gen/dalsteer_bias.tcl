@@ -172,13 +172,7 @@ comment {
     ON1 to ON3 enable the gain groups of GAIN0 to GAIN2 while awake, AON1 to
     AON3 their aid copies while AIDD2 is high. OFF and AOFF are their inverses.
 }
-foreach group {1 2 3} bit {0 1 2} {
-    puts ""
-    nand     XDG$group DG$group OFF$group GAIN$bit SLEEPB
-    inverter XIG$group ON$group OFF$group 1 1
-    nand     XDA$group DA$group AOFF$group GAIN$bit AIDD2
-    inverter XIA$group AON$group AOFF$group 1 1
-}
+gain_decoder {puts ""}
 
 # --- reference mirror --------------------------------------------------------
 

@@ -107,12 +107,7 @@ foreach bit {0 1 2} {
 }
 
 # gain decoder
-foreach group {1 2 3} bit {0 1 2} {
-    nand     XDG$group DG$group OFF$group GAIN$bit SLEEPB
-    inverter XIG$group ON$group OFF$group 1 1
-    nand     XDA$group DA$group AOFF$group GAIN$bit AIDD2
-    inverter XIA$group AON$group AOFF$group 1 1
-}
+gain_decoder
 
 # reference mirror
 put reference [list res XRIN 1.4 IREF NIN]
