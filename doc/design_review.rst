@@ -455,3 +455,48 @@ below names the run or test that covers the finding now.
        modes_step_refuses, modes_worst), model tests model_gain_step,
        model_gain_step_instant, model_gain_step_cancelled,
        model_gain_step_in_wake and model_gain_step_verilator
+
+7. Findings on the Drawn Row and Bias
+=====================================
+
+Two findings of the review of the plan for the modes and the drawn row
+bear on the drawings, which were made after the modes. Each row names the
+run or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 8 26 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Skew row blind to the clock line's resistance
+     - The top level's estimate put the far tap 14 ps behind the middle
+       one, and a spine extracted as capacitance only would read a few ps
+       and pass.
+     - High
+     - The row is drawn with an H-tree from one driver at the centre (CK
+       121.16 um and CKB 120.32 um from the split to every latch, one width
+       profile), its own configuration extracts it with wire resistance,
+       and the converter keeps capacitance only. The sleep gate and its
+       port are in the first drawing.
+     - Row skew (skew bench on the resistance extraction, every corner),
+       skew tests (skew_known_answer, skew_worst_either_order,
+       skew_refuses). The row is missed: 31.8 ps at tt against 14.35 ps
+       with capacitance only (design failures, item 29), so it stands in
+       the pending list.
+   * - Core as the only drawn cell
+     - With the core listed alone, the linearity bench and the model's
+       block runs would fall back to schematics, and a bias bench on the
+       schematic array could not read its operating points.
+     - High
+     - The array and the bias stay drawn cells of the converter, each
+       with its layout key. The bias's margin is taken from currents
+       alone, with VCN lowered 50 mV by a bench source. The core is left
+       for its own configuration.
+     - Row headroom (bias configuration, extracted bias and array, GAIN
+       = 7 and 0, every corner), headroom tests (headroom_known_answer,
+       headroom_worst_either_order, headroom_refuses). The row's layout key and
+       the core are in the pending list (design failures, item 28).

@@ -732,6 +732,12 @@ the cascode bias of item 22. The CI run of commit 34e63f6 read the row at
 -2.17 % (mean - 3 sigma) at slow and -1.14 to +1.37 % at fast, against
 2 %; the row stays in the project's pending list with that figure.
 
+With the bias drawn and extracted, the CI run of commit 4a989af read the
+row at -1.65 and +1.50 % at slow and -0.74 and +1.28 % at fast, with the
+same ten seeds drawing other values on the extracted devices. The row is
+met there and left the pending list, but ten samples do not settle a
+3 sigma figure this close to its limit, and the circuit did not change.
+
 24. The sleep deck's start state
 ================================
 
@@ -888,6 +894,8 @@ cells are 3 to 7 ps early, from their smaller switch cells. With wire
 resistance the spread grows by 10 to 17 ps, and the clock's 340 ps edges
 turn every such difference into delay.
 
-Not met. The row stays in the project's pending list with 31.8 ps at tt.
+Not met. In the CI run of commit 4a989af the row read 31.8 ps at tt, 54.6
+ps at slow and 22.5 ps at fast, with clock-to-crossing delays of 1,035,
+1,626 and 791 ps, and it stays in the project's pending list.
 The end sites want a shield or a dummy site at each end, and the delay a
 driver sized for the drawn tree (item 28).

@@ -6,8 +6,8 @@ segmented as five thermometer bits over three binary bits. The 31 thermometer ce
 currents each and the binary cells four, two and one. A differential latch flip-flop retimes every
 cell, so all 34 switch pairs move on the same clock edge. Each output sinks up to 2 mA from a 50 ohm
 load tied to VDD. GAIN2:GAIN0 set the full scale in eight equal steps of 0.25 mA and settle within
-0.75 us of a change, SLEEP (registered at the rising edge) cuts every current and wakes within
-0.79 us, and SIGNED takes two's complement codes (CI run of commit 34e63f6, three corners;
+0.89 us of a change, SLEEP (registered at the rising edge) cuts every current and wakes within
+0.88 us, and SIGNED takes two's complement codes (CI run of commit 4a989af, three corners;
 datasheet section 4.4 gives the modes at the crossings and over mismatch too).
 
 ```
@@ -18,21 +18,23 @@ datasheet section 4.4 gives the modes at the crossings and over mismatch too).
  IREF --> wide-swing cascode bias --VBN/VCN--> current-source array (263 units + 97 dummies) --+
 ```
 
-The current-source array is drawn by a Magic script from the kit's device generator and simulated
-from its extraction in every converter bench. The other blocks are simulated as schematics with
-estimated wire loads.
+The current-source array and the bias are drawn by Magic scripts from the kit's device generators
+and simulated from their extractions in every converter bench. The steering row of retiming
+latches, switch pairs and clock driver is drawn and checked in its own configuration, but the
+converter's benches still simulate its cells as schematics with estimated wire loads, because the
+drawn row passes every clock edge to the outputs (section 1.6). The logic is a mapped netlist of
+the kit's standard cells.
 
 ## 1. Results
 
 ### 1.1 Converter
 
-The figures below were printed by the CI run of commit 34e63f6 on a fresh clone (`signoff run
-signoff/dalsteer.toml`; its spec check passed all 32 rows, and its fault check failed on the gain
-decoder's planted patch, which commit 3cc5abb rewrote for the generated bias netlist without a
-change to any circuit, bench or deck) on this project's eight-core machine. The CI run of commit
-6aaabf2 on a fresh clone with an empty HOME ended SIGNOFF PASS for both configurations in 3,225 s,
-with every row figure equal to these. The transistor figures
-come from benches with the extracted array and the other blocks as schematics, and the model's from
+The figures below were printed by the CI run of commit 4a989af on a fresh clone with an empty
+HOME (`signoff run signoff/dalsteer.toml`) on this project's eight-core machine. Its spec check
+passed all 32 rows. Its fault check failed on the gain decoder's planted patch, which still changed
+the bias's netlist while the benches now simulate the drawn bias; the patch now slips the decoder in the file from which both the netlist and the drawing place it, and `signoff run signoff/dalsteer.toml --only faults` on the working tree that became the next commit read gain_fullscale at -49.99 % at slow, GAIN = 1 (12 of 24 values outside), where the planted slip is caught. The transistor
+figures come from benches with the extracted array and bias and the other blocks as schematics,
+and the model's from
 the model run in the same sine bench with the parameters of that corner's block runs. The corners
 are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V,
 125 C, low ones). The mismatch rows take fixed-seed samples at slow (and fast for the gain), and
@@ -42,34 +44,34 @@ every row with its plots.
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | SFDR at fs x 11/128 (dB) | 59.18 | 59.11 | 59.14 | at least 50 |
-| SNDR at fs x 11/128 (dB) | 50.07 | 50.12 | 50.02 | none |
-| Circuit-added error at fs x 11/128, circuit_error_lsb (LSB rms) | 0.033 | 0.028 | 0.036 | none |
-| Circuit-added spurs, excess_sfdr_db (dB) | 69.54 | 71.41 | 68.76 | none |
-| SNDR at fs x 29/64, 64 points (dB) | 49.84 | 49.92 | 49.80 | at least 48 (project's row) |
+| SNDR at fs x 11/128 (dB) | 50.08 | 50.13 | 50.03 | none |
+| Circuit-added error at fs x 11/128, circuit_error_lsb (LSB rms) | 0.033 | 0.027 | 0.036 | none |
+| Circuit-added spurs, excess_sfdr_db (dB) | 69.51 | 71.65 | 68.76 | none |
+| SNDR at fs x 29/64, 64 points (dB) | 49.85 | 49.87 | 49.80 | at least 48 (project's row) |
 | Circuit-added error at fs x 29/64 (LSB rms) | 0.025 | 0.030 | 0.024 | none |
-| SNDR at fs x 29/64, worst of three mismatch samples (dB) | | 49.49 | | at least 48 (project's row) |
-| Circuit-added error at fs x 29/64, worst of three mismatch samples (LSB rms) | | 0.062 | | at most 0.15 (project's row) |
-| Clock-edge spread over the 29/64 record (ps) | 1.62 | 1.82 | 1.50 | under 3 (convergence rule) |
-| Start current at 1 ns against the lead-in's end, both records (%) | -0.004, -0.008 | -0.006, -0.008 | -0.002, -0.009 | within 0.1 (project's rows) |
-| Start current at 29/64, worst of three mismatch samples (%) | | -0.020 | | within 0.1 (project's row) |
+| SNDR at fs x 29/64, worst of three mismatch samples (dB) | | 49.61 | | at least 48 (project's row) |
+| Circuit-added error at fs x 29/64, worst of three mismatch samples (LSB rms) | | 0.069 | | at most 0.15 (project's row) |
+| Clock-edge spread over the 29/64 record (ps) | 1.62 | 1.65 | 1.47 | under 3 (convergence rule) |
+| Start current at 1 ns against the lead-in's end, both records (%) | -0.004, -0.008 | -0.006, -0.008 | -0.002, -0.008 | within 0.1 (project's rows) |
+| Start current at 29/64, worst of three mismatch samples (%) | | -0.016 | | within 0.1 (project's row) |
 | Total power at 200 MS/s (mW) | 5.10 | 4.45 | 5.98 | at most 11, at tt |
-| Midscale glitch ratio | 0.383 | 0.323 | 0.404 | at most 2 |
-| Midscale tail, 1.0 to 2.5 ns after the edge (LSB) | 0.039 | 0.042 | 0.041 | at most 0.1 (project's row) |
-| Full-scale settling (ns) | 0.80 | 1.09 | 0.86 | at most 2.5 |
-| Full-scale error, worse side (%) | 0.130 | 0.072 | 0.281 | at most 5 |
-| Ramp, smallest step (LSB) | 0.9996 | | | at least 0, at tt |
+| Midscale glitch ratio | 0.384 | 0.324 | 0.405 | at most 2 |
+| Midscale tail, 1.0 to 2.5 ns after the edge (LSB) | 0.039 | 0.043 | 0.041 | at most 0.1 (project's row) |
+| Full-scale settling (ns) | 0.79 | 1.09 | 0.88 | at most 2.5 |
+| Full-scale error, worse side (%) | 0.130 | 0.073 | 0.281 | at most 5 |
+| Ramp, smallest step (LSB) | 0.9997 | | | at least 0, at tt |
 | Ramp, worst DNL (LSB) | 0.0006 | | | at most 0.5, at tt |
 | Full-scale error at GAIN = 0 and 7 (%) | +0.23, +0.13 | +0.03, -0.07 | +0.49, +0.28 | within 5 |
-| The same, mean - and + 3 sigma of ten mismatch samples, GAIN = 0 (%) | | -3.28, +2.51 | -1.77, +2.15 | within 5 (project's row) |
-| The same at GAIN = 7 (%) | | -2.17, +1.56 | -1.14, +1.37 | within 5; within 2 unmet (stretch) |
-| Wake at GAIN = 0 and 7 (us) | 0.71, 0.67 | 0.78, 0.60 | 0.69, 0.57 | at most 1 |
-| Wake at GAIN = 0, five mismatch samples (us) | | 0.786 to 0.799 | | at most 1 (project's row) |
-| Gain step, 7 to 0 and 0 to 7 (us) | 0.75, 0.72 | 0.73, 0.69 | 0.72, 0.62 | at most 1 (project's row) |
-| Sleep current with CLK running (uA) | 4.01 | 3.39 | 37.35 | at most 25, at tt |
+| The same, mean - and + 3 sigma of ten mismatch samples, GAIN = 0 (%) | | -2.99, +2.83 | -1.46, +2.29 | within 5 (project's row) |
+| The same at GAIN = 7 (%) | | -1.65, +1.50 | -0.74, +1.28 | within 5; within 2 (stretch) |
+| Wake at GAIN = 0 and 7 (us) | 0.83, 0.76 | 0.87, 0.73 | 0.83, 0.67 | at most 1 |
+| Wake at GAIN = 0, five mismatch samples (us) | | 0.838 to 0.917 | | at most 1 (project's row) |
+| Gain step, 7 to 0 and 0 to 7 (us) | 0.86, 0.84 | 0.87, 0.88 | 0.87, 0.74 | at most 1 (project's row) |
+| Sleep current with CLK running (uA) | 4.30 | 3.88 | 38.05 | at most 25, at tt |
 | Model SFDR at fs x 11/128 (dB) | 59.17 | 59.17 | 59.17 | none |
-| Model agreement on SFDR (dB) | 0.01 | 0.06 | 0.03 | at most 3 |
-| Model agreement on excess_sfdr_db (dB) | 0.91 | 2.37 | 0.41 | at most 3 (project's row) |
-| Model agreement on SNDR at fs x 29/64 (dB) | 0.23 | 0.31 | 0.19 | at most 1 (project's row) |
+| Model agreement on SFDR (dB) | 0.01 | 0.06 | 0.02 | at most 3 |
+| Model agreement on excess_sfdr_db (dB) | 0.88 | 2.63 | 0.41 | at most 3 (project's row) |
+| Model agreement on SNDR at fs x 29/64 (dB) | 0.24 | 0.26 | 0.19 | at most 1 (project's row) |
 | Model agreement on circuit_error_lsb at fs x 29/64 (LSB rms) | 0.003 | 0.009 | 0.001 | at most 0.03 (project's row) |
 | Model SNDR at fs x 101/256, 256 points (dB) | 49.78 | 49.78 | 49.79 | at least 47 (stretch) |
 | Model SFDR at fs x 101/256, 256 points (dB) | 61.80 | 61.76 | 61.82 | at least 50 (stretch) |
@@ -128,19 +130,40 @@ against the end-point line.
 | Worst DNL over the samples (LSB) | 0.123 | 0.5 |
 | Mean of the samples' worst INL and DNL (LSB) | 0.152, 0.084 | none |
 
-### 1.3 Drawn Array
+### 1.3 Drawn Blocks
 
-The array's own configuration (`signoff run signoff/dalsteer_array.toml`, CI run of commit 34e63f6, SIGNOFF PASS, with the same figures as that of commit 0cd214a) passes
-Magic's and KLayout's DRC and LVS (720 devices), and its bench on the extracted array alone
-compares every group's current with its units times one eighth of the reference group's.
+Three blocks are drawn by Magic scripts from the kit's device generators, each checked in its
+own configuration with the converter's three corners. The figures below come from the CI run of
+commit 4a989af, in which the three configurations ran beside the converter's.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Worst group current error (%) | 0.007 | 0.004 | 0.032 | at most 1 |
-| Area (um2) | 23,624 | | | at most 40,000 |
-| Wiring capacitance, all nets (fF) | 2,689 | | | none |
+| Block | Configuration's verdict | DRC and LVS | Devices, schematic / extracted | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|---|
+| Current-source array | SIGNOFF PASS | pass | 720 / 720 | 23,624 | 2,689 |
+| Bias | SIGNOFF PASS | pass | 488 / 490 | 141,091 | 13,739 |
+| Steering row | SIGNOFF OPEN (skew) | pass | 1,180 / 1,331 | 16,805 | 4,798 |
+
+The extracted counts hold fingers, which LVS merges. Every bias unit that shares all its nodes
+with another is drawn and extracted as a device of its own. The rows of the three
+configurations are given below.
+
+| Row | Testbench | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| group_current, worst group current error (%) | extracted array alone | 0.007 | 0.004 | 0.032 | at most 1 |
+| headroom, GAIN = 7 and 0 (%) | extracted bias and array, VCN lowered 50 mV | 0.0003, 0.0150 | 0.0006, 0.0096 | 0.0050, 0.0229 | at most 0.1 |
+| skew (ps) | extracted row with wire resistance, every cell switched at once | 31.8 | 54.6 | 22.5 | at most 10 (unmet) |
+| clock_delay, CLK pin to the GP and GN crossings (ps) | the same | 1,035 | 1,626 | 791 | none (stretch) |
+
+The converter's testbenches simulate the array and the bias from their extractions with
+capacitance only. The row's cells stay schematics there with the top level's estimated loads:
+with the drawn row every clock edge reached the outputs through 140 fF from CKB to the S lines,
+and the full-scale error read 3.49 % at tt (Dalsteer Design Failures, section 28). The row's
+schematic gives 1.8 ps of skew and 304 ps of delay at tt.
 
 ![Drawn array](doc/array.png)
+
+![Drawn bias](doc/bias.png)
+
+![Drawn steering row](doc/row.png)
 
 ### 1.4 Crossings
 
@@ -162,15 +185,17 @@ capacitors.
 The mode benches (gain, wake and gain step) ran at those four crossings and at the aid timer's two
 extremes, ss, 1.98 V, -40 C with high passives and ff, 1.62 V, 125 C with low ones, on the working
 tree that became commit 200a506 (`signoff sim crossings/dalsteer_crossings.toml gain_step wake
-gain --samples 0`; `make crossings-modes` runs the same): every gain error within -0.09 to +0.46 %,
-every wake within 0.46 to 0.75 us and every gain step within 0.50 to 0.80 us (datasheet section
-4.4).
+gain --samples 0`; `make crossings-modes` runs the same): every gain error within -0.09 to +0.46 %.
+`make crossings-modes` ran the wake and the gain step again with the extracted bias of commit
+ef28583: every wake within 0.64 to 0.90 us and every gain step within 0.73 to 0.95 us, the
+longest at ss, 1.62 V, 125 C (datasheet section 4.4).
 
 ### 1.5 Planted Faults
 
 The CI runs of commits 0cd214a, 83b4f4d and 1da0325 caught every planted fault with the same readings, each a patch
-applied to a copy, and the CI run of commit 6aaabf2 caught all five (the gain decoder's patch
-rewritten for the generated bias netlist).
+applied to a copy, and the CI run of commit 6aaabf2 caught all five. The CI run of commit 4a989af
+caught every fault but the gain decoder's, whose patch changed only the bias's netlist while the
+benches simulate the drawn bias; it is now planted where both are built from.
 
 | Fault | Slip | Row | Reading |
 |---|---|---|---|
@@ -178,37 +203,49 @@ rewritten for the generated bias netlist).
 | map_ninth_unit | the site map gives T5 a ninth unit | linearity_yield | 0 of 40 samples |
 | latch_gn_from_qb | a latch's gate driver fed from the wrong node | fullscale | 100 % error |
 | vcn_line_on_source | the cascode gate line drawn at the source's height | LVS of the array | mismatch |
-| gain_decoder_slip | the first gain group's NAND reads GAIN1 in place of GAIN0 | gain_fullscale | -49.99 % at slow, GAIN = 1 (12 of 24 values outside), CI run of commit 6aaabf2 |
+| gain_decoder_slip | the first gain group's NAND reads GAIN1 in place of GAIN0, in the netlist and the drawing | gain_fullscale | -49.99 % at slow, GAIN = 1 (12 of 24 values outside), fault check of the working tree after commit 4a989af |
+| row_clock_leaf_open | the row's clock leaf loop starts one entry late, so T25's latch has no CK and CKB | LVS of the row | mismatch, CI run of commit 4a989af |
 
 ### 1.6 Open Items
 
 Every row of the specification is built and met, and so is every row of the plan's trustworthy
-sine records and modes and of the bias after the review of the modes. `signoff/pending` names the
-plan's parts that are not built yet, the drawn steering row and bias, each with its rows and
-planted fault, and four stretch rows that are printed unmet: full-scale settling (2.87 ns) and the
-linearity yield (0.90) at GAIN = 0, the sleep current at the fast corner (37.35 uA), and the full
-scale at GAIN = 7 over mismatch at slow, -2.17 % at 3 sigma against the bias's own aim of 2 %
-(three recorded attempts, Dalsteer Design Failures, section 23). No row that gates sign-off fails.
+sine records and modes and of the bias after the review of the modes. The array and the bias are
+drawn and extracted in every converter bench. `signoff/pending` holds what is open:
+
+- The row's skew, 31.8 ps at tt, 54.6 ps at slow and 22.5 ps at fast against 10 ps, after four
+  recorded attempts (Dalsteer Design Failures, section 29).
+- The converter's benches on the drawn row, which passes every clock edge to the outputs through
+  the coupling of CKB to the S lines (section 28), the model's edge run on the drawn row (section
+  27), and the assembled core.
+- Three stretch rows that are printed unmet: full-scale settling (2.88 ns) and the linearity yield
+  (0.875) at GAIN = 0, and the sleep current at the fast corner (38.05 uA). The full scale at
+  GAIN = 7 over mismatch at slow, unmet on the schematic bias, read -1.65 % at 3 sigma on the
+  extracted bias's draws and is met in this run (section 23).
+
+No row that gates the converter's sign-off fails. The row's configuration ends SIGNOFF OPEN on its
+skew row.
 
 ### 1.7 Run Time
 
-CI prints each phase and each check. The CI run of commit 34e63f6 on a fresh clone with an empty
-HOME took 3,281 s in all on this project's eight-core machine, with nothing else running. Its
-fault check stopped at the gain decoder's patch, which did not apply (section 1.1), so the fault
-phase below is short by that fault's run.
+CI prints each phase and each check. The CI run of commit 4a989af on a fresh clone with an empty
+HOME took 4,417 s in all on this project's eight-core machine, with nothing else running, and the
+four configurations ran side by side.
 
 | Phase | Time (s) |
 |---|---|
-| Build and tests | 87 |
-| Converter's rows (spec check) | 3,020 |
-| Converter's planted faults | 173 |
-| Both configurations side by side, in all | 3,194 |
+| Build and tests | 98 |
+| Converter's rows (spec check) | 3,991 |
+| Converter's planted faults | 327 |
+| Array's configuration | 22 |
+| Bias's configuration | 111 |
+| Row's configuration (skew on the resistance extraction at three corners) | 670 |
+| The four configurations side by side, in all | 4,319 |
 
-The spec check took about 500 s more than in the CI run of commit 36f08c2 (2,526 s), before the
-modes, whose benches, mismatch samples and gain step were added since; this run's time was not
-broken down by bench. The slow sine is the longest bench, and the model's block runs and model runs go
-beside it. A whole-converter transient has about 3,000 MOSFETs. In the first circuit's CI run
-(commit c5e1180) it took 5.5 s of CPU per clock period at tt on one thread with KLU.
+The spec check took about 1,000 s more than in the CI run of commit 34e63f6 (3,020 s), with the
+schematic bias. Every converter transient now holds the bias's 13.7 pF of extracted wiring in
+about 2,000 capacitors, and the row's skew runs beside the converter's benches. The time was not
+broken down by bench, and the aim of 40 minutes for CI is not met. The slow sine is the longest
+bench, and the model's block runs and model runs go beside it.
 
 ## 2. Use
 
@@ -222,11 +259,12 @@ make flow       # the logic through the stock OpenROAD flow into build/flow
 make test       # measurement, model and logic tests, ending 'N passed, N failed'
 ```
 
-The benches need the logic netlist (Yosys) and the drawn array (Magic), and each target builds
-both first. They run through `signoff`, the project's sign-off tool, which must be installed. The
-sign-off of both configurations is `make signoff`. Only a run whose last line is SIGNOFF PASS is
+The benches need the logic netlist (Yosys) and the drawn array and bias (Magic), and each target
+builds them first. They run through `signoff`, the project's sign-off tool, which must be installed. The
+sign-off of the four configurations (converter, array, row and bias) is `make signoff`. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is in `signoff/pending`, which CI
-prints. `make layout` draws the array into build/layout, `make layout-png` redraws its picture,
+prints. `make layout` draws the array, the row and the bias into build/layout, `make layout-png`,
+`make row-png` and `make bias-png` redraw their pictures,
 `make layout-caps` prints each group's wiring capacitance, and `make crossings` runs the
 crossings (`make crossings-modes` the mode benches alone). `make convergence` reruns every dynamic bench at every corner with its time-step
 control tightened and writes the convergence table, `make nyquist-transistors` runs the
@@ -246,15 +284,15 @@ tcllib and the SKY130 PDK under `$PDK_ROOT`.
 | Folder | Content |
 |---|---|
 | cells | Leaf blocks as SPICE subcircuits, the array's site map, and the top level `dalsteer.spice` |
-| layout | Magic script that draws the array from the site map, its picture and make fragment |
+| layout | Magic scripts that draw the array from the site map, the bias, and the steering row with its leaf cells, the pictures' script and make fragments |
 | rtl, logic | Input format, decoder, register, sleep register and clock gate in SystemVerilog, synthesis and SPICE netlisting |
 | model | Real-number SystemVerilog model of the converter, its transfer and sine testbenches |
-| benches | Transistor benches of the specification's rows and of the modes (gain, wake, gain step, sleep), the model's block runs, the logic benches, the flow bench, the array's bench, and block benches under `blocks` |
-| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array, cell impedance and edges, logic and flow reports, convergence, the mismatch samples' table, and the supply, wake, gain-step and gain figures of the modes) |
+| benches | Transistor benches of the specification's rows and of the modes (gain, wake, gain step, sleep), the model's block runs, the logic benches, the flow bench, the array's, the bias's headroom and the row's skew benches, and block benches under `blocks` |
+| tools | Measurement procedures in Tcl (spectrum, linearity, glitch, settling, full scale, array, headroom, row skew, cell impedance and edges, logic and flow reports, convergence, the mismatch samples' table, and the supply, wake, gain-step and gain figures of the modes) |
 | flow | Configuration, constraints and script of the logic's run through the stock OpenROAD flow |
-| gen | Generators of the site map, the array netlist, the bias netlist, the top level and the converter decks |
+| gen | Generators of the site map, the array netlist, the bias netlist, the row netlist, the top level and the converter decks |
 | tests | Tests of the measurements, the model and the logic, test cases and planted faults |
-| signoff | Sign-off configurations of the converter and the array, the copied limits and the pending list |
+| signoff | Sign-off configurations of the converter, the array, the row and the bias, the copied limits and the pending list |
 | crossings | Configuration and make fragment of the corner crossings, outside CI |
 | convergence | Configuration and make fragment of the time-step convergence run, outside CI |
 | nyquist | Configuration, make fragment and table script of the transistor sine at fs x 101/256, outside CI |

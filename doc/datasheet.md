@@ -21,7 +21,10 @@ Features:
 - 2 mA full scale per side, 200 mV peak to peak differential into 50 ohm loads
 - Every cell retimed on the same clock edge
 - Synchronous reset to midscale (code 128)
-- Drawn current-source array of 263 units and 97 dummies, 23,624 um2
+- Drawn current-source array of 263 units and 97 dummies, 23,624 um2, and drawn bias, simulated
+  from their extractions in every converter testbench
+- Drawn steering row of 34 retiming cells and switch pairs with an H-tree clock, checked in its
+  own configuration
 - Real-number SystemVerilog model for system simulation, in closed form, for Icarus and Verilator,
   with parameter sets of three corners
 
@@ -119,38 +122,36 @@ the input paths at ss_n40C_1v60, so the testbenches' later code edge also meets 
 ### 4.1 Converter
 
 The table holds every row of the specification and the project's own rows, with the figures of
-the CI run of commit 34e63f6 on a fresh clone (`signoff run signoff/dalsteer.toml`), which ran the
-converter's testbenches at the three corners and the near-Nyquist record's three mismatch samples
-at the slow corner; its spec check passed all 32 rows in 3,020 s. That run's fault check failed on
-the gain decoder's planted patch, which no longer applied to the generated bias netlist; commit
-3cc5abb rewrote the patch and changed no circuit, bench or deck. The CI run of commit 6aaabf2 on a
-fresh clone ended SIGNOFF PASS for both configurations, with every row figure equal to these and
-all five planted faults caught. The linearity, logic and flow figures come from the same runs. Every converter testbench simulates the current-source array from
-its Magic extraction (capacitance only) and the bias, switches, latches, clock driver and logic as
-schematics with estimated wire loads. The sign-off tool's own table prints these rows as met "on
-the schematic", although each testbench's netlist holds the extracted array. A dash marks a corner
-at which the row is not judged. The mode rows are in section 4.4.
+the CI run of commit 4a989af on a fresh clone with an empty HOME (`signoff run
+signoff/dalsteer.toml`, whose spec check passed all 32 rows; its fault check missed the gain decoder's slip, which is now planted where the drawn bias follows it (README, section 1.5)), which ran the converter's testbenches at the three corners
+and the near-Nyquist record's three mismatch samples at the slow corner. The linearity, logic and
+flow figures come from the same run. Every converter testbench simulates the current-source array
+and the bias from their Magic extractions (capacitance only), and the switch pairs, latches,
+clock driver and logic as schematics with estimated wire loads. The drawn row is not in these
+testbenches (section 9). The sign-off tool's own table prints these rows as met "on the
+schematic", although each testbench's netlist holds the extracted array and bias. A dash marks a
+corner at which the row is not judged. The mode rows are in section 4.4.
 
 | Row                     | Figure                                                              | Limit          | tt     | slow   | fast   | Source                                       |
 |-------------------------|---------------------------------------------------------------------|----------------|--------|--------|--------|----------------------------------------------|
-| linearity_yield         | Share of 40 mismatch samples with INL and DNL within 0.5 LSB        | at least 0.95  | -      | 1.00   | -      | Model's static transfer, extracted array     |
-| ramp_monotonic          | Smallest step of the 256-code ramp (LSB)                            | at least 0     | 0.9996 | -      | -      | Transistors, extracted array                 |
-| ramp_dnl                | Worst DNL of the 256-code ramp (LSB)                                | at most 0.5    | 0.0006 | -      | -      | Transistors, extracted array                 |
-| sfdr                    | SFDR at fs x 11/128, 128 points (dB)                                | at least 50    | 59.18  | 59.11  | 59.14  | Transistors, extracted array                 |
-| midscale_glitch         | Glitch impulse of 127 to 128 over that of 64 to 72                  | at most 2      | 0.383  | 0.323  | 0.404  | Transistors, extracted array                 |
-| settling                | Full-scale step to 0.5 LSB from the clock edge (ns)                 | at most 2.5    | 0.80   | 1.09   | 0.86   | Transistors, extracted array                 |
-| fullscale               | Full-scale error of the worse side, before trim (%)                 | at most 5      | 0.130  | 0.072  | 0.281  | Transistors, extracted array                 |
-| power                   | Total power during the sine, 200 MS/s (mW)                          | at most 11     | 5.10   | -      | -      | Transistors, extracted array                 |
-| midscale_tail           | Deviation of the 127 to 128 step 1.0 to 2.5 ns after the edge (LSB) | at most 0.1    | 0.039  | 0.042  | 0.041  | Transistors, extracted array (project's row) |
-| nyquist_sndr            | SNDR at fs x 29/64, 64 points (dB)                                  | at least 48    | 49.84  | 49.92  | 49.80  | Transistors, extracted array (project's row) |
-| nyquist_mismatch_sndr   | SNDR at fs x 29/64, worst of three mismatch samples (dB)            | at least 48    | -      | 49.49  | -      | Transistors, extracted array (project's row) |
-| nyquist_mismatch_error  | circuit_error_lsb at fs x 29/64, worst of three mismatch samples    | at most 0.15   | -      | 0.062  | -      | Transistors, extracted array (project's row) |
-| start_current           | Full-scale current at 1 ns against the lead-in's end, 11/128 (%)    | within 0.1     | -0.004 | -0.006 | -0.002 | Transistors, extracted array (project's row) |
-| start_current_nyquist   | Full-scale current at 1 ns against the lead-in's end, 29/64 (%)     | within 0.1     | -0.008 | -0.008 | -0.009 | Transistors, extracted array (project's row) |
-| start_current_mismatch  | The same at 29/64, worst of three mismatch samples (%)              | within 0.1     | -      | -0.020 | -      | Transistors, extracted array (project's row) |
-| model_agreement         | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3      | 0.01   | 0.06   | 0.03   | Model and transistors, extracted array       |
-| model_excess_agreement  | Model excess_sfdr_db against the transistors' at fs x 11/128 (dB)   | at most 3      | 0.91   | 2.37   | 0.41   | Model and transistors (project's row)        |
-| model_nyquist_agreement | Model SNDR against transistor SNDR at fs x 29/64 (dB)               | at most 1      | 0.23   | 0.31   | 0.19   | Model and transistors (project's row)        |
+| linearity_yield         | Share of 40 mismatch samples with INL and DNL within 0.5 LSB        | at least 0.95  | -      | 1.00   | -      | Model's static transfer, extracted array and bias |
+| ramp_monotonic          | Smallest step of the 256-code ramp (LSB)                            | at least 0     | 0.9997 | -      | -      | Transistors, extracted array and bias        |
+| ramp_dnl                | Worst DNL of the 256-code ramp (LSB)                                | at most 0.5    | 0.0006 | -      | -      | Transistors, extracted array and bias        |
+| sfdr                    | SFDR at fs x 11/128, 128 points (dB)                                | at least 50    | 59.18  | 59.11  | 59.14  | Transistors, extracted array and bias        |
+| midscale_glitch         | Glitch impulse of 127 to 128 over that of 64 to 72                  | at most 2      | 0.384  | 0.324  | 0.405  | Transistors, extracted array and bias        |
+| settling                | Full-scale step to 0.5 LSB from the clock edge (ns)                 | at most 2.5    | 0.79   | 1.09   | 0.88   | Transistors, extracted array and bias        |
+| fullscale               | Full-scale error of the worse side, before trim (%)                 | at most 5      | 0.130  | 0.073  | 0.281  | Transistors, extracted array and bias        |
+| power                   | Total power during the sine, 200 MS/s (mW)                          | at most 11     | 5.10   | -      | -      | Transistors, extracted array and bias        |
+| midscale_tail           | Deviation of the 127 to 128 step 1.0 to 2.5 ns after the edge (LSB) | at most 0.1    | 0.039  | 0.043  | 0.041  | Transistors, extracted array and bias (project's row) |
+| nyquist_sndr            | SNDR at fs x 29/64, 64 points (dB)                                  | at least 48    | 49.85  | 49.87  | 49.80  | Transistors, extracted array and bias (project's row) |
+| nyquist_mismatch_sndr   | SNDR at fs x 29/64, worst of three mismatch samples (dB)            | at least 48    | -      | 49.61  | -      | Transistors, extracted array and bias (project's row) |
+| nyquist_mismatch_error  | circuit_error_lsb at fs x 29/64, worst of three mismatch samples    | at most 0.15   | -      | 0.069  | -      | Transistors, extracted array and bias (project's row) |
+| start_current           | Full-scale current at 1 ns against the lead-in's end, 11/128 (%)    | within 0.1     | -0.004 | -0.006 | -0.002 | Transistors, extracted array and bias (project's row) |
+| start_current_nyquist   | Full-scale current at 1 ns against the lead-in's end, 29/64 (%)     | within 0.1     | -0.008 | -0.008 | -0.008 | Transistors, extracted array and bias (project's row) |
+| start_current_mismatch  | The same at 29/64, worst of three mismatch samples (%)              | within 0.1     | -      | -0.016 | -      | Transistors, extracted array and bias (project's row) |
+| model_agreement         | Model SFDR against transistor SFDR at fs x 11/128 (dB)              | at most 3      | 0.01   | 0.06   | 0.02   | Model and transistors, extracted array and bias |
+| model_excess_agreement  | Model excess_sfdr_db against the transistors' at fs x 11/128 (dB)   | at most 3      | 0.88   | 2.63   | 0.41   | Model and transistors (project's row)        |
+| model_nyquist_agreement | Model SNDR against transistor SNDR at fs x 29/64 (dB)               | at most 1      | 0.24   | 0.26   | 0.19   | Model and transistors (project's row)        |
 | model_error_agreement   | Model circuit_error_lsb against the transistors' at fs x 29/64 (LSB)| at most 0.03   | 0.003  | 0.009  | 0.001  | Model and transistors (project's row)        |
 | model_sndr_nyquist      | Model SNDR at fs x 101/256, 256 points (dB), stretch                | at least 47    | 49.78  | 49.78  | 49.79  | Model                                        |
 | model_sfdr_nyquist      | Model SFDR at fs x 101/256, 256 points (dB), stretch                | at least 50    | 61.80  | 61.76  | 61.82  | Model                                        |
@@ -170,10 +171,12 @@ CI runs of commits 0cd214a, 83b4f4d and 1da0325 caught its three planted faults 
 ninth unit in one thermometer group of the site map (linearity_yield read 0) and a latch gate
 driver taken from the wrong node (fullscale read 100 %).
 
-### 4.2 Drawn Array
+### 4.2 Drawn Blocks
 
-The array's own configuration ran in the same CI run (`signoff run signoff/dalsteer_array.toml`)
-and ended SIGNOFF PASS. Its testbench simulates the extracted array alone, with the reference
+Each drawn block has its own configuration of kind analog with the converter's three corners. The
+three ran side by side with the converter in the CI run of commit 4a989af.
+
+The array's configuration (`signoff run signoff/dalsteer_array.toml`) ended SIGNOFF PASS. Its testbench simulates the extracted array alone, with the reference
 group fed from a testbench current. Magic's and KLayout's DRC found no violation, LVS matched
 720 devices and 38 ports, and the extraction held 2,689 fF of wiring capacitance and no
 resistors.
@@ -182,6 +185,38 @@ resistors.
 |---------------|-------------------------------------------------------------------------------------|----------------|--------|-------|-------|-----------------|
 | group_current | Worst group current against its units times one eighth of the reference group's (%) | at most 1      | 0.007  | 0.004 | 0.032 | Extracted array |
 | area          | Array with its dummy ring (um2)                                                     | at most 40,000 | 23,624 | -     | -     | Layout          |
+
+The bias's configuration (`signoff run signoff/dalsteer_bias.toml`) lists the bias and the
+array, both drawn, and ended SIGNOFF PASS. Its testbench joins the extracted bias and array as
+the converter does, holds every group's drain at 0.8 V through its own 0 V source (the lowest
+common source that the switch pairs set, at the slow corner), and breaks VCN with a testbench
+source that is 0 V for one operating point and -50 mV for the second.
+
+| Row      | Figure                                                                          | Limit           | tt | slow | fast | Source |
+|----------|---------------------------------------------------------------------------------|-----------------|----|------|------|--------|
+| headroom | Largest change of a group current with VCN lowered 50 mV, GAIN = 7 (%)         | at most 0.1     | 0.0003 | 0.0006 | 0.0050 | Extracted bias and array |
+| headroom | The same at GAIN = 0 (%)                                                        | at most 0.1     | 0.0150 | 0.0096 | 0.0229 | Extracted bias and array |
+| area     | Bias with its capacitors (um2)                                                  | at most 150,000 | 141,091 | - | - | Layout |
+
+The row's configuration (`signoff run signoff/dalsteer_row.toml`) extracts the row with wire
+resistance and ended SIGNOFF OPEN, with the skew row in the pending list. Its testbench drives CLK through a kit clock buffer (clkbuf_8),
+feeds every S line with its group's full-scale current from a testbench source, loads the outputs
+as the converter's testbenches do, and switches every cell at once, from code 0 to 255 and back.
+The skew is the spread, across the 34 cells and both directions, of the time from the CLK pin's
+falling edge to the crossing of each cell's GP and GN. The delay is the mean of those times. The
+row's schematic gives 1.8 ps and 304 ps at tt. Its planted fault (a clock leaf loop that leaves
+T25's latch without CK and CKB) was caught by LVS.
+
+| Row         | Figure                                                         | Limit          | tt | slow | fast | Source |
+|-------------|----------------------------------------------------------------|----------------|----|------|------|--------|
+| skew        | Spread of the clock-to-crossing times (ps)                     | at most 10     | 31.8 | 54.6 | 22.5 | Extracted row with resistance |
+| clock_delay | Mean time from the CLK pin's falling edge to a crossing (ps)   | none (stretch) | 1,035 | 1,626 | 791 | Extracted row with resistance |
+| area        | Two rows of 17 sites with the clock channel (um2)              | at most 20,000 | 16,805 | - | - | Layout |
+
+The skew row is not met, and stands in the project's pending list. The converter's testbenches
+take the clock line's delay from the top level's estimate (0.30 ns from the CLK pin to the
+crossings at tt on the schematic), against the drawn row's delay above (design failures, items 28
+and 29).
 
 ### 4.3 Crossings
 
@@ -221,27 +256,28 @@ units stop. SIGNED inverts D7 ahead of the decoder, so code 0 of a signed input 
 are both midscale.
 
 The table gives the mode rows at the three corners. The figures come from the CI run of commit
-34e63f6 (`signoff run signoff/dalsteer.toml`, section 4.1), schematic bias with the extracted
-array.
+4a989af (`signoff run signoff/dalsteer.toml`, section 4.1), with the bias and the array extracted.
+The bias's wiring, the timer's above all, lengthens the wake and the gain step by 0.09 to 0.16 us
+against the schematic bias (0.71 and 0.75 us at tt in the CI run of commit 34e63f6).
 
 | Row                                        | Limit            | tt     | slow   | fast   |
 |--------------------------------------------|------------------|--------|--------|--------|
 | gain_fullscale, GAIN = 0 (%)               | within 5         | +0.23  | +0.03  | +0.49  |
 | gain_fullscale, GAIN = 1 to 6 (%)          | within 5         | +0.14 to +0.19 | -0.06 to -0.00 | +0.33 to +0.40 |
 | gain_fullscale, GAIN = 7 (%)               | within 5         | +0.13  | -0.07  | +0.28  |
-| wake_time, GAIN = 0 (us)                   | at most 1        | 0.71   | 0.78   | 0.69   |
-| wake_time, GAIN = 7 (us)                   | at most 1        | 0.67   | 0.60   | 0.57   |
-| gain_step_time, 7 to 0 (us)                | at most 1        | 0.75   | 0.73   | 0.72   |
-| gain_step_time, 0 to 7 (us)                | at most 1        | 0.72   | 0.69   | 0.62   |
-| sleep_current (uA)                         | at most 25 at tt | 4.01   | 3.39 (printed) | 37.35 (printed, stretch unmet) |
+| wake_time, GAIN = 0 (us)                   | at most 1        | 0.83   | 0.87   | 0.83   |
+| wake_time, GAIN = 7 (us)                   | at most 1        | 0.76   | 0.73   | 0.67   |
+| gain_step_time, 7 to 0 (us)                | at most 1        | 0.86   | 0.87   | 0.87   |
+| gain_step_time, 0 to 7 (us)                | at most 1        | 0.84   | 0.88   | 0.74   |
+| sleep_current (uA)                         | at most 25 at tt | 4.30   | 3.88 (printed) | 38.05 (printed, stretch unmet) |
 
 The wake time runs from the bias's SLEEP input and the gain step from the bias's GAIN pins, each
 to the last entry of full scale into the 0.5 LSB band of its new level, with code 255 on the
 switch pairs and both outputs on their loads. From the SLEEP pin the register adds up to one clock
 period and its clock-to-output delay, 0.73 ns at tt and 1.29 ns at ss in the logic's transistor
-smoke testbench (`make logic-bench`), so the converter wakes within 0.79 us of the edge that
+smoke testbench (`make logic-bench`), so the converter wakes within 0.88 us of the edge that
 registers SLEEP low at every corner, inside the 2 us receive-to-transmit turnaround of IEEE
-802.11p. A GAIN change settles within 0.75 us at the three corners and 0.80 us at the crossings
+802.11p. A GAIN change settles within 0.89 us at the three corners and 0.95 us at the crossings
 below. The gain pins are not registered: a change reaches the bias as it arrives.
 
 Over mismatch, the gain testbench runs ten fixed-seed samples at slow and fast at GAIN = 0 and 7,
@@ -249,35 +285,41 @@ and the wake testbench five samples at slow, GAIN = 0:
 
 | Row                       | Statistic                   | Limit       | slow       | fast       |
 |---------------------------|-----------------------------|-------------|------------|------------|
-| gain_mismatch, GAIN = 0 (%)             | mean - and + 3 sigma of 10  | within 5    | -3.28, +2.51 | -1.77, +2.15 |
-| gain_mismatch, GAIN = 7 (%)             | mean - and + 3 sigma of 10  | within 5    | -2.17, +1.56 | -1.14, +1.37 |
-| gain_mismatch_fullscale7 (%), stretch   | mean - and + 3 sigma of 10  | within 2    | -2.17, +1.56 (unmet) | -1.14, +1.37 |
-| wake_mismatch, GAIN = 0 (us)            | each of 5 samples           | at most 1   | 0.786 to 0.799 | -          |
+| gain_mismatch, GAIN = 0 (%)             | mean - and + 3 sigma of 10  | within 5    | -2.99, +2.83 | -1.46, +2.29 |
+| gain_mismatch, GAIN = 7 (%)             | mean - and + 3 sigma of 10  | within 5    | -1.65, +1.50 | -0.74, +1.28 |
+| gain_mismatch_fullscale7 (%), stretch   | mean - and + 3 sigma of 10  | within 2    | -1.65, +1.50 | -0.74, +1.28 |
+| wake_mismatch, GAIN = 0 (us)            | each of 5 samples           | at most 1   | 0.838 to 0.917 | -          |
 
 At GAIN = 0 each array unit carries 0.98 uA, and about 1 % sigma of the gain comes from the array's
 reference group against its units, which the bias does not set. The stretch row on the full scale
-at GAIN = 7, 3 sigma within 2 %, is not met (Dalsteer Design Failures, section 23): by hand the PMOS
-output units against the diode take about 0.6 % sigma, and larger PMOS units slow the wake.
+at GAIN = 7, 3 sigma within 2 %, reads -1.65 and +1.50 % at slow in this run, and so is met. The
+extracted bias's devices draw other values than the schematic's, and the same ten seeds read
+-2.17 and +1.56 % on the schematic bias in the CI run of commit 34e63f6 (Dalsteer Design
+Failures, section 23). Ten samples do not settle a 3 sigma figure this close to its limit: by hand
+the PMOS output units against the diode take about 0.6 % sigma.
 
-The mode testbenches also ran at the six crossings, nominal devices (`signoff sim
-crossings/dalsteer_crossings.toml gain_step wake gain --samples 0` on the working tree that became
-commit 200a506, the bias of this datasheet; `make crossings-modes` runs the same benches). The gain
-error is given at GAIN = 0 and 7; the other gains lie between.
+The mode testbenches also ran at the six crossings, nominal devices, outside CI. The wake and gain
+step columns come from `make crossings-modes` with the extracted bias of commit ef28583 (later
+commits changed the bias's drawing only in a comment). The gain error column comes from `signoff
+sim crossings/dalsteer_crossings.toml gain --samples 0` on the working tree that became commit
+200a506, with the bias as a schematic; the extraction adds only capacitance, and at tt the gain
+testbench read the same errors to the fourth digit on the schematic and on the extracted bias. The
+gain error is given at GAIN = 0 and 7; the other gains lie between.
 
 | Corner                                          | Gain error, GAIN = 0 and 7 (%) | Wake, GAIN = 0 and 7 (us) | Gain step, 7 to 0 and 0 to 7 (us) |
 |-------------------------------------------------|--------------------------------|---------------------------|-----------------------------------|
-| ff, 1.62 V, 125 C                               | +0.22, +0.04                   | 0.58, 0.55                | 0.50, 0.63                        |
-| ss, 1.62 V, 125 C                               | +0.11, +0.02                   | 0.74, 0.70                | 0.80, 0.77                        |
-| ss, 1.62 V, -40 C, low resistors and capacitors | +0.03, -0.09                   | 0.75, 0.60                | 0.72, 0.67                        |
-| ff, 1.98 V, 125 C, high resistors and capacitors | +0.46, +0.26                  | 0.64, 0.56                | 0.69, 0.63                        |
-| ss, 1.98 V, -40 C, high resistors and capacitors | +0.20, +0.11                  | 0.65, 0.63                | 0.70, 0.67                        |
-| ff, 1.62 V, 125 C, low resistors and capacitors | +0.22, +0.04                   | 0.46, 0.55                | 0.61, 0.62                        |
+| ff, 1.62 V, 125 C                               | +0.22, +0.04                   | 0.75, 0.64                | 0.80, 0.74                        |
+| ss, 1.62 V, 125 C                               | +0.11, +0.02                   | 0.90, 0.81                | 0.95, 0.94                        |
+| ss, 1.62 V, -40 C, low resistors and capacitors | +0.03, -0.09                   | 0.85, 0.74                | 0.88, 0.87                        |
+| ff, 1.98 V, 125 C, high resistors and capacitors | +0.46, +0.26                  | 0.80, 0.64                | 0.85, 0.73                        |
+| ss, 1.98 V, -40 C, high resistors and capacitors | +0.20, +0.11                  | 0.83, 0.72                | 0.86, 0.79                        |
+| ff, 1.62 V, 125 C, low resistors and capacitors | +0.22, +0.04                   | 0.76, 0.64                | 0.80, 0.73                        |
 
 The two last crossings are the aid timer's extremes: the longest aid, at the high rail with high
-capacitors and cold, and the shortest. At GAIN = 0 the stretch rows read, at tt, 2.87 ns of
+capacitors and cold, and the shortest. At GAIN = 0 the stretch rows read, at tt, 2.88 ns of
 full-scale settling (2.5 ns is the specification's limit at full scale), a glitch ratio of
 0.130 and a midscale tail of 0.087 LSB. The linearity yield at GAIN = 0, from the
-linearity testbench with 40 mismatch samples at the slow corner, is 0.90, against the
+linearity testbench with 40 mismatch samples at the slow corner, is 0.875, against the
 specification's 0.95 at GAIN = 7 (section 6). These four figures come from the same CI run. The
 unmet stretch figures stand in the project's pending list.
 
@@ -622,14 +664,55 @@ the logic.
 
 ## 9. Layout
 
-The current-source array is drawn by a Magic script from the kit's device generator and is the
-only drawn block. The other blocks have no layout yet.
+Three blocks are drawn by short Magic scripts from the kit's device generators: the
+current-source array, the bias and the steering row. The logic is placed and routed by the flow
+(section 4.1), and the blocks are not yet assembled into a core. Each drawn block has its own
+sign-off configuration with the converter's three corners (section 4.2). The converter's
+testbenches simulate the array and the bias from their extractions with capacitance only. The
+row's cells stay schematics there, with the estimated clock line, gate and output loads of the
+top level, because the drawn row passes every clock edge to the outputs (section 11).
+
+| Block | Script | Size (um) | Area (um2) | Devices, schematic / extracted | Wiring capacitance (fF) |
+|-------|--------|-----------|------------|-------------------------------|-------------------------|
+| Current-source array | layout/dalsteer_array.tcl | 129.8 x 182.0 | 23,624 | 720 / 720 | 2,689 |
+| Bias | layout/dalsteer_bias.tcl | 249.1 x 566.3 | 141,091 | 488 / 490 | 13,739 |
+| Steering row | layout/dalsteer_row.tcl, layout/row_cells.tcl | 148.0 x 113.1 | 16,805 | 1,180 / 1,331 | 4,798 |
+
+The extracted counts hold fingers. LVS merges parallel devices, and the bias's two-finger XMPD
+and XMPO extract as two devices each. The units of the bias's mirrors that share all four nodes
+(XMCOPY, XMCA, XMDIODE, XMDA) are drawn and extracted as separate devices, so each keeps its own
+mismatch draw. Resistance is extracted only in the row's own configuration. No inductance is
+extracted.
 
 ![Drawn current-source array](array.png)
 
 Figure 6. The drawn current-source array, 263 units with their cascodes and 97 dummies in a ring,
 23,624 um2. The picture was drawn by `make layout-png` at commit dfa3291. The drawing script
-has changed since only in a comment, so it shows the array of commit 0cd214a.
+has changed since only in a comment and in where the column tracks are placed from (the same
+procedure, moved to gen/sitemap.tcl, with an unchanged GDS), so it shows the array of commit
+0cd214a.
+
+The bias is drawn in nine lines of devices, each with a metal 3 channel above it and joined by
+metal 4 spines: the two decoupling capacitors, the reference copies and cascode gates, two lines
+of the aid diode, the reference mirror with its two resistors, the mode logic's NMOS, the timer
+and aid capacitors, the logic's PMOS and three lines of the 72 PMOS unit pairs. Every unit and
+its cascode sit side by side with their shared node on a metal 1 strap of its own.
+
+![Drawn bias](bias.png)
+
+Figure 7. The drawn bias, drawn by `make bias-png` at commit 4a989af.
+
+The row holds two rows of 17 sites that face each other across a clock channel, the lower row
+upside down. Each site is a retiming latch above its switch pair, 7.7 um wide, and the lower row
+takes the even and the upper row the odd column tracks of the array. The clock driver lies in the
+channel, and an H-tree on metal 3 (CK) and metal 4 (CKB) reaches every latch at the same length,
+121.16 um for CK and 120.32 um for CKB from the split. OUTP and OUTN are 1.8 um metal 5 buses,
+OUTN the image of OUTP turned about the row's centre. The S lines leave at the row's bottom edge
+on the 7.7 um site pitch, so the core will need a fan-out to the array's 2.6 um column step.
+
+![Drawn steering row](row.png)
+
+Figure 8. The drawn steering row, drawn by `make row-png` at commit 4a989af.
 
 ## 10. Model
 
@@ -668,6 +751,12 @@ and netlist:
 - The delays from the CLK pin's falling edge, the transition times and the coupled charges come
   from a transient of the clock driver with its line and all 34 latches, of which T1, T18, B2, B1
   and B0 drive their switch pairs and groups into outputs held at VDD - 50 mV.
+
+The operating point and the AC run take the bias and the array from their extractions and the
+switch pairs as schematics. The edge run takes the latches, switch pairs and clock driver as
+schematics with the top level's estimated clock line, since the drawn row joins every cell's
+drains on its buses and a run of it cannot give one cell's current alone (design failures, item
+27).
 
 Cells T2 to T17 take the figures of T1, and T19 to T31 those of T18. The mode lines come from the
 mode testbenches' decks: the full scale at every gain over that at GAIN = 7 (operating points),
@@ -810,9 +899,15 @@ not hold is listed under the plot and not drawn.
 
 The following checks were not run for the figures in this datasheet.
 
-- Layout of the bias, switch pairs, latches, clock driver and logic. They are simulated as
-  schematics with estimated wire loads. The array's extraction holds capacitance only. The
-  logic's routed layout from the stock flow is not put back into the converter's testbenches.
+- The drawn row in the converter's testbenches. The switch pairs, latches and clock driver are
+  simulated as schematics with the top level's estimated wire loads, because the drawn row passes
+  every clock edge to the outputs (design failures, item 28). The array's and the bias's
+  extractions hold capacitance only, and no testbench has the wire resistance or inductance of
+  any block. The logic's routed layout from the stock flow is not put back into the converter's
+  testbenches.
+- The assembled core: the S lines and bias lines between the blocks are the top level's estimates.
+- The converter's full-scale, settle and glitch testbenches at the crossings on the extracted bias
+  (section 4.3 holds the earlier run), and the skew testbench at the crossings.
 - Mismatch in the transients other than the sine records. Mismatch enters the linearity yield,
   the near-Nyquist record (three samples) and, outside CI, the 128-point record (five samples), all
   at the slow corner only. The settling, glitch, full-scale and ramp testbenches run nominal devices.
@@ -823,7 +918,7 @@ The following checks were not run for the figures in this datasheet.
 - The model at the crossings. The model takes mismatch in its currents and timing only through the
   block runs of a mismatch sample in the sine testbenches.
 - The sine, ramp and linearity testbenches at the crossings.
-- DRC density and antenna rules on the array. The sign-off tool runs neither on this cell.
+- DRC density and antenna rules on the drawn blocks. The sign-off tool runs neither on them.
 - The flow's LVS of the routed logic, which fails as installed on this machine.
 - The modes over mismatch other than the gain at slow and fast and the wake at slow (section 4.4),
   and gain steps other than 7 to 0 and 0 to 7 in transients.
@@ -837,4 +932,5 @@ The plots in this datasheet are generated files, committed with their generators
 and model/sweep.tcl. They are redrawn with `make plots RUN=build/signoff/dalsteer RUN_LABEL="CI
 run of ..."` from a sign-off run folder and with `make sweep`. Figures 1, 3, 4 and 5 were drawn
 with `make plots` from the folder of the CI run of commit 1da0325, and Figure 2 with `make sweep`
-and that run's folder as RUN. The array's picture is redrawn with `make layout-png`.
+and that run's folder as RUN. The pictures of the drawn blocks are redrawn with `make layout-png`,
+`make bias-png` and `make row-png`.
