@@ -215,8 +215,8 @@ T25's latch without CK and CKB) was caught by LVS.
 
 The skew row is not met, and stands in the project's pending list. The converter's testbenches
 take the clock line's delay from the top level's estimate (0.30 ns from the CLK pin to the
-crossings at tt on the schematic), against the drawn row's delay above (design failures, items 28
-and 29).
+crossings at tt on the schematic), against the drawn row's delay above (Dalsteer Design Failures,
+sections 28 and 29).
 
 ### 4.3 Crossings
 
@@ -338,9 +338,11 @@ with the time constant fitted to the gain step, from GAIN 7 to 0 for a fall of t
 ## 5. Dynamic Performance
 
 Sections 5 to 7 give the figures and plots of the CI run of commit 1da0325 and of earlier runs,
-each named, all with the bias before the one of section 4.4. The rows of the CI run of commit
-34e63f6, with this bias, are in section 4.1: they moved by at most 0.02 dB of SFDR, 0.03 dB of
-SNDR near Nyquist, 0.11 ns of settling (at fast) and 0.23 % of full-scale error at any corner.
+each named, all with the bias before the one of section 4.4 and as a schematic. The rows of the CI
+run of commit 4a989af, with this bias drawn and extracted, are in section 4.1. Against the CI run
+of commit 34e63f6, with the same bias as a schematic, they moved by at most 0.01 dB of SFDR, 0.06
+dB of SNDR near Nyquist, 0.03 ns of settling (at fast) and 0.001 % of full-scale error at any
+corner.
 
 ### 5.1 Sine at fs x 11/128
 
@@ -648,8 +650,9 @@ commit 1da0325.
 
 The power row is the mean current of the VDD pin during the 128 samples of the sine, times VDD. It
 includes the current drawn through the 50 ohm loads, which are tied to VDD, and excludes the
-testbench buffers, which run from their own supply. The CI run of commit 34e63f6 read the
-figures below. The mismatch samples of `make mismatch-sine` (section 5.6), with the bias before
+testbench buffers, which run from their own supply. The CI run of commit 4a989af, with the array
+and bias extracted, read the figures below, as did the CI run of commit 34e63f6 with the bias as a
+schematic. The mismatch samples of `make mismatch-sine` (section 5.6), with the bias before
 section 4.4's, read 4.05 to 4.08 mW at the slow corner.
 
 | Corner | Power (mW) | Limit (mW) |
@@ -752,11 +755,12 @@ and netlist:
   from a transient of the clock driver with its line and all 34 latches, of which T1, T18, B2, B1
   and B0 drive their switch pairs and groups into outputs held at VDD - 50 mV.
 
-The operating point and the AC run take the bias and the array from their extractions and the
-switch pairs as schematics. The edge run takes the latches, switch pairs and clock driver as
+The operating point and the AC run take the array and, since commit 4a989af, the bias from their
+extractions and the switch pairs as schematics. The committed parameter sets of commit 200a506
+took the bias as a schematic and were not made again. The edge run takes the latches, switch pairs and clock driver as
 schematics with the top level's estimated clock line, since the drawn row joins every cell's
-drains on its buses and a run of it cannot give one cell's current alone (design failures, item
-27).
+drains on its buses and a run of it cannot give one cell's current alone (Dalsteer Design Failures,
+section 27).
 
 Cells T2 to T17 take the figures of T1, and T19 to T31 those of T18. The mode lines come from the
 mode testbenches' decks: the full scale at every gain over that at GAIN = 7 (operating points),
@@ -901,7 +905,7 @@ The following checks were not run for the figures in this datasheet.
 
 - The drawn row in the converter's testbenches. The switch pairs, latches and clock driver are
   simulated as schematics with the top level's estimated wire loads, because the drawn row passes
-  every clock edge to the outputs (design failures, item 28). The array's and the bias's
+  every clock edge to the outputs (Dalsteer Design Failures, section 28). The array's and the bias's
   extractions hold capacitance only, and no testbench has the wire resistance or inductance of
   any block. The logic's routed layout from the stock flow is not put back into the converter's
   testbenches.
