@@ -896,6 +896,7 @@ turn every such difference into delay.
 
 Not met. In the CI run of commit 4a989af the row read 31.8 ps at tt, 54.6
 ps at slow and 22.5 ps at fast, with clock-to-crossing delays of 1,035,
-1,626 and 791 ps, and it stays in the project's pending list.
+1,626 and 791 ps, and it stays in the project's pending list. The CI run
+of commit 935a348, with the same row, read 31.9, 54.6 and 22.7 ps.
 The end sites want a shield or a dummy site at each end, and the delay a
 driver sized for the drawn tree (item 28).
