@@ -195,15 +195,17 @@ longest at ss, 1.62 V, 125 C (datasheet section 4.4).
 The CI runs of commits 0cd214a, 83b4f4d and 1da0325 caught every planted fault with the same readings, each a patch
 applied to a copy, and the CI run of commit 6aaabf2 caught all five. The CI run of commit 4a989af
 caught every fault but the gain decoder's, whose patch changed only the bias's netlist while the
-benches simulate the drawn bias; it is now planted where both are built from.
+benches simulate the drawn bias; it is now planted where both are built from, and the CI run of
+commit 935a348 on a fresh clone with an empty HOME caught all four converter faults and the row's
+(converter, array and bias SIGNOFF PASS, row SIGNOFF OPEN on its skew row, 3,947 s in all).
 
 | Fault | Slip | Row | Reading |
 |---|---|---|---|
-| logic_decoder_slip | decoder compares with > where >= is meant | logic_bench | 1,250 failures |
+| logic_decoder_slip | decoder compares with > where >= is meant | logic_bench | 1,250 failures (4,783 in the CI run of commit 935a348, whose logic bench holds the modes' checks) |
 | map_ninth_unit | the site map gives T5 a ninth unit | linearity_yield | 0 of 40 samples |
 | latch_gn_from_qb | a latch's gate driver fed from the wrong node | fullscale | 100 % error |
 | vcn_line_on_source | the cascode gate line drawn at the source's height | LVS of the array | mismatch |
-| gain_decoder_slip | the first gain group's NAND reads GAIN1 in place of GAIN0, in the netlist and the drawing | gain_fullscale | -49.99 % at slow, GAIN = 1 (12 of 24 values outside), fault check of the working tree after commit 4a989af |
+| gain_decoder_slip | the first gain group's NAND reads GAIN1 in place of GAIN0, in the netlist and the drawing | gain_fullscale | -49.99 % at slow, GAIN = 1 (12 of 24 values outside), CI run of commit 935a348 |
 | row_clock_leaf_open | the row's clock leaf loop starts one entry late, so T25's latch has no CK and CKB | LVS of the row | mismatch, CI run of commit 4a989af |
 
 ### 1.6 Open Items
