@@ -374,6 +374,9 @@ foreach side {1 -1} {
     set outp_y [Y $side $outp_u]
     set outn_y [Y $side $outn_u]
     set vss_y  [Y $side $vss_bus_u]
+    lappend outp_ys $outp_y
+    lappend outn_ys $outn_y
+    lappend vss_ys  $vss_y
     wire metal5 $bus_w [dict get $strap_x OUTP] $outp_y $width $outp_y
     wire metal5 $bus_w 0 $outn_y $outn_x $outn_y
     wire metal5 $m5_w [dict get $strap_x VSW] $vss_y $width $vss_y
@@ -400,14 +403,7 @@ foreach side {1 -1} {
     }
 }
 
-# straps joining both rows
-foreach side {1 -1} {
-    set outp_u [expr {$side > 0 ? $near_u : $far_u}]
-    set outn_u [expr {$side > 0 ? $far_u : $near_u}]
-    lappend outp_ys [Y $side $outp_u]
-    lappend outn_ys [Y $side $outn_u]
-    lappend vss_ys  [Y $side $vss_bus_u]
-}
+# straps joining both rows, upper line first
 rect metal4 [expr {[dict get $strap_x OUTP] - 0.8}] [lindex $outp_ys 1] \
             [expr {[dict get $strap_x OUTP] + 0.8}] [lindex $outp_ys 0]
 rect metal4 [expr {$outn_x - 0.8}] [lindex $outn_ys 1] [expr {$outn_x + 0.8}] [lindex $outn_ys 0]

@@ -201,7 +201,7 @@ commit 935a348 on a fresh clone with an empty HOME caught all four converter fau
 
 | Fault | Slip | Row | Reading |
 |---|---|---|---|
-| logic_decoder_slip | decoder compares with > where >= is meant | logic_bench | 1,250 failures (4,783 in the CI run of commit 935a348, whose logic bench holds the modes' checks) |
+| logic_decoder_slip | decoder compares with > where >= is meant | logic_bench | 1,250 failures (4,783 in the CI runs of commits 16fa694 and 935a348) |
 | map_ninth_unit | the site map gives T5 a ninth unit | linearity_yield | 0 of 40 samples |
 | latch_gn_from_qb | a latch's gate driver fed from the wrong node | fullscale | 100 % error |
 | vcn_line_on_source | the cascode gate line drawn at the source's height | LVS of the array | mismatch |
