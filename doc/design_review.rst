@@ -371,6 +371,13 @@ the run or test that covers the finding now.
        to VSS and cuts every branch.
      - Row sleep_current (sleep testbench), logic rows with the gate's check
        in the flow report, logic bench through sleeps and wakes
+   * - Logic cells' capacitance
+     - Found after sign-off: the sleep current and the logic's stated view
+       did not say that the kit's cell netlists hold no junction or wiring
+       capacitance.
+     - Minor
+     - Documents say so.
+     - No run; datasheet, sections 4.1 and 4.4
    * - Sleep and wake as whole-converter transients
      - 2 us asleep and a wake record of about 230 periods would each pass
        signoff's 30-minute limit.

@@ -67,7 +67,7 @@ every row with its plots.
 | Wake at GAIN = 0 and 7 (us) | 0.83, 0.76 | 0.87, 0.73 | 0.83, 0.67 | at most 1 |
 | Wake at GAIN = 0, five mismatch samples (us) | | 0.838 to 0.917 | | at most 1 (project's row) |
 | Gain step, 7 to 0 and 0 to 7 (us) | 0.86, 0.84 | 0.87, 0.88 | 0.87, 0.74 | at most 1 (project's row) |
-| Sleep current with CLK running (uA) | 4.30 | 3.88 | 38.05 | at most 25, at tt |
+| Sleep current with CLK running (uA) (logic's kit cells without junction or wiring capacitance) | 4.30 | 3.88 | 38.05 | at most 25, at tt |
 | Model SFDR at fs x 11/128 (dB) | 59.17 | 59.17 | 59.17 | none |
 | Model agreement on SFDR (dB) | 0.01 | 0.06 | 0.02 | at most 3 |
 | Model agreement on excess_sfdr_db (dB) | 0.88 | 2.63 | 0.41 | at most 3 (project's row) |

@@ -126,8 +126,9 @@ the CI run of commit 4a989af on a fresh clone with an empty HOME (`signoff run
 signoff/dalsteer.toml`, whose spec check passed all 32 rows; its fault check missed the gain decoder's slip, which is now planted where the drawn bias follows it (README, section 1.5)), which ran the converter's testbenches at the three corners
 and the near-Nyquist record's three mismatch samples at the slow corner. The linearity, logic and
 flow figures come from the same run. Every converter testbench simulates the current-source array
-and the bias from their Magic extractions (capacitance only), and the switch pairs, latches,
-clock driver and logic as schematics with estimated wire loads. The drawn row is not in these
+and the bias from their Magic extractions (capacitance only), the switch pairs, latches and
+clock driver as schematics with estimated wire loads, and the logic's cells as the kit's
+standard-cell netlists, which carry no junction or wiring capacitance. The drawn row is not in these
 testbenches (section 9). The sign-off tool's own table prints these rows as met "on the
 schematic", although each testbench's netlist holds the extracted array and bias. A dash marks a
 corner at which the row is not judged. The mode rows are in section 4.4.
@@ -270,6 +271,10 @@ against the schematic bias (0.71 and 0.75 us at tt in the CI run of commit 34e63
 | gain_step_time, 7 to 0 (us)                | at most 1        | 0.86   | 0.87   | 0.87   |
 | gain_step_time, 0 to 7 (us)                | at most 1        | 0.84   | 0.88   | 0.74   |
 | sleep_current (uA)                         | at most 25 at tt | 4.30   | 3.88 (printed) | 38.05 (printed, stretch unmet) |
+
+The logic's kit cells are simulated without their junction and wiring capacitance. The clock gate
+and the sleep register keep their clock while asleep, so the cells as drawn draw more than the
+sleep_current figures above.
 
 The wake time runs from the bias's SLEEP input and the gain step from the bias's GAIN pins, each
 to the last entry of full scale into the 0.5 LSB band of its new level, with code 255 on the
