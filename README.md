@@ -249,6 +249,13 @@ about 2,000 capacitors, and the row's skew runs beside the converter's benches. 
 broken down by bench, and the aim of 40 minutes for CI is not met. The slow sine is the longest
 bench, and the model's block runs and model runs go beside it.
 
+On a 2.0 GHz eight-core machine the CI run of commit 7ff5f69 took 8,287 s and failed: the ramp,
+glitch and settle runs and one planted fault's full-scale run reached their time-outs and gave no
+value, and its build and tests took 198 s. The converter's configuration has since multiplied
+every bench's time-out by three (patience), and the CI run of commit ca15b7d on a fresh clone with
+an empty HOME passed on that machine in 7,778 s: build and tests 227 s, converter's spec check
+6,919 s and planted faults 630 s, array 44 s, bias 188 s, row 1,596 s.
+
 ## 2. Use
 
 These commands serve a new user, from the project root:
