@@ -98,10 +98,17 @@ lappend lines "* time step: trtol of $tolerance, at most $largest_step" \
     {*}[sequence::waveform_lines {tap v(xdut.ck_mid)}] \
     ".endc" \
     ".end"
-if {[catch {cellruns::decks $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit} blocks]} {
-    fail $blocks
+# A mismatch sample (SIGNOFF_SEED set) runs the transistor record alone: no
+# row reads the model at a sample, and its block runs would hold the run's
+# last record six minutes longer.
+set nominal [expr {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""}]
+set decks [dict create sine [join $lines \n]]
+if {$nominal} {
+    if {[catch {cellruns::decks $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit} blocks]} {
+        fail $blocks
+    }
+    set decks [dict merge $decks $blocks]
 }
-set decks [dict merge [dict create sine [join $lines \n]] $blocks]
 
 # -----------------------------------------------------------------------------
 # Runs
@@ -175,19 +182,21 @@ proc model_figures {parameters codes points bin name} {
 
 start sine
 set text [finish sine]
-foreach name {operating_point impedance edges} {
-    start $name
-    finish $name
-}
-if {[catch {
-    set parameters [cellruns::measure $folder $vdd]
-    set model [model_figures $parameters $codes $points $cycles model]
-    if {$stretch} {
-        set model_101 [model_figures $parameters $codes_101 256 101 model_101]
-        model::waveform $parameters $codes $folder model_wave
+if {$nominal} {
+    foreach name {operating_point impedance edges} {
+        start $name
+        finish $name
     }
-} message]} {
-    fail "model: $message"
+    if {[catch {
+        set parameters [cellruns::measure $folder $vdd]
+        set model [model_figures $parameters $codes $points $cycles model]
+        if {$stretch} {
+            set model_101 [model_figures $parameters $codes_101 256 101 model_101]
+            model::waveform $parameters $codes $folder model_wave
+        }
+    } message]} {
+        fail "model: $message"
+    }
 }
 
 check_start $text sine.log
@@ -226,6 +235,9 @@ dict for {name value} $transistor {
 }
 puts [format "power_mw = %.4f" [expr {-1000.0 * $supply * $vdd}]]
 puts [format "start_current_pct = %.4f" [expr {100.0 * ($start - $settled) / $settled}]]
+if {!$nominal} {
+    exit 0
+}
 dict for {name value} $model {
     puts "model_$name = $value"
 }

@@ -900,3 +900,32 @@ ps at slow and 22.5 ps at fast, with clock-to-crossing delays of 1,035,
 of commit 935a348, with the same row, read 31.9, 54.6 and 22.7 ps.
 The end sites want a shield or a dummy site at each end, and the delay a
 driver sized for the drawn tree (item 28).
+
+30. CI over its two hours
+=========================
+
+The project's CI run of commit 3b7fbab did not end within its 7,200 s. The
+CI run of commit ca15b7d on a fresh clone here had taken 7,778 s, 6,919 s of
+them in the converter's spec check.
+
+Cause. A spec check alone (`signoff run signoff/dalsteer.toml --only spec`
+on a clone of commit 3b7fbab, with nothing else running) took 6,121 s. Timed
+from the files of each run's folder, the three 11/128 sine benches took
+3,108 to 3,350 s (transistor records of 23,262 to 24,911 time points, 2,773
+to 3,020 s, then about 330 s of block runs), the six near-Nyquist benches
+2,625 to 2,922 s (the three mismatch samples' records 2,466 to 2,576 s), the
+four ramp segments 937 to 968 s, and every other run at most 420 s. Each
+record costs about 0.125 s a time point whether eight run at once or one
+runs alone, so the cores are not what limits it. Each converter transient
+holds about 2.5 GB, so eight fill the machine's 24 GB, and signoff runs
+eight at once: the ninth record, the third mismatch sample, started at
+3,226 s, when the fast corner's 11/128 bench ended, and ran on with seven
+cores idle. In CI the row's three skew runs, about 26 minutes each, shared
+the cores with the converter's first records.
+
+Fix. A mismatch sample of the sine bench runs its transistor record alone,
+without the block runs and the model, which no row reads at a sample. CI
+runs the row's configuration at a lower priority and two runs at a time
+(about 1.1 GB each), so that its skew runs take the cores that the converter
+leaves idle once its first eight records end, and its patience covers that
+wait; the tests run beside the sign-off.
