@@ -929,3 +929,7 @@ runs the row's configuration at a lower priority and two runs at a time
 (about 1.1 GB each), so that its skew runs take the cores that the converter
 leaves idle once its first eight records end, and its patience covers that
 wait; the tests run beside the sign-off.
+
+The CI run of commit 8cf5a0e on a fresh clone with an empty HOME passed in
+6,239 s: spec check 5,769 s (the third mismatch sample started at 3,340 s),
+planted faults 449 s, and the row's configuration 5,692 s beside them.

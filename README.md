@@ -229,32 +229,28 @@ skew row.
 
 ### 1.7 Run Time
 
-CI prints each phase and each check. The CI run of commit 4a989af on a fresh clone with an empty
-HOME took 4,417 s in all on this project's eight-core machine, with nothing else running, and the
-four configurations ran side by side.
+CI prints each phase and each check. After the build it runs the tests and the four configurations
+side by side. The converter's spec check is the longest phase: nine sine records of 41 to 50
+minutes hold about 2.5 GB each, so signoff runs eight at once and the ninth starts when the first
+ends (design failures, item 30). The row's configuration runs at a lower priority and two runs at
+a time, so its skew runs take the cores that the converter leaves idle after its first eight
+records. The CI run of commit 8cf5a0e on a fresh clone with an empty HOME took 6,239 s in all on
+this project's eight-core 2.0 GHz machine, against its limit of 7,200 s, with nothing else running.
 
 | Phase | Time (s) |
 |---|---|
-| Build and tests | 98 |
-| Converter's rows (spec check) | 3,991 |
-| Converter's planted faults | 327 |
-| Array's configuration | 22 |
-| Bias's configuration | 111 |
-| Row's configuration (skew on the resistance extraction at three corners) | 670 |
-| The four configurations side by side, in all | 4,319 |
+| Build | 18 |
+| Tests (beside the sign-off) | 203 |
+| Converter's rows (spec check) | 5,769 |
+| Converter's planted faults | 449 |
+| Array's configuration | 37 |
+| Bias's configuration | 133 |
+| Row's configuration (skew on the resistance extraction at three corners, lower priority) | 5,692 |
+| Tests and the four configurations side by side, in all | 6,221 |
 
-The spec check took about 1,000 s more than in the CI run of commit 34e63f6 (3,020 s), with the
-schematic bias. Every converter transient now holds the bias's 13.7 pF of extracted wiring in
-about 2,000 capacitors, and the row's skew runs beside the converter's benches. The time was not
-broken down by bench, and the aim of 40 minutes for CI is not met. The slow sine is the longest
-bench, and the model's block runs and model runs go beside it.
-
-On a 2.0 GHz eight-core machine the CI run of commit 7ff5f69 took 8,287 s and failed: the ramp,
-glitch and settle runs and one planted fault's full-scale run reached their time-outs and gave no
-value, and its build and tests took 198 s. The converter's configuration has since multiplied
-every bench's time-out by three (patience), and the CI run of commit ca15b7d on a fresh clone with
-an empty HOME passed on that machine in 7,778 s: build and tests 227 s, converter's spec check
-6,919 s and planted faults 630 s, array 44 s, bias 188 s, row 1,596 s.
+The project's CI run of commit 3b7fbab, with the row at the normal priority and the mismatch
+samples running the model's block runs, did not end within 7,200 s; the CI run of commit ca15b7d
+had taken 7,778 s on the same machine.
 
 ## 2. Use
 
